@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, report and sign-off of aropixelsizer
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH    ?= tclsh
+BUILD    := build
+
+export PDK_ROOT PDK
+
+CELLS    := aps_pixel aps_array4
+GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
+EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
+
+.PHONY: all layouts netlists report test unit signoff lock clean
+
+# ---- build ------------------------------------------------------------------
+
+all: report
+
+layouts: $(GDS)
+
+netlists: $(EXTRACT)
+
+$(BUILD)/gds/aps_pixel.gds: layout/aps_pixel.tcl layout/common.tcl
+	@mkdir -p $(BUILD)/log
+	$(MAGIC) layout/aps_pixel.tcl > $(BUILD)/log/aps_pixel.gen.log 2>&1 \
+	    || { tail -n 5 $(BUILD)/log/aps_pixel.gen.log; exit 1; }
+
+$(BUILD)/gds/aps_array4.gds: layout/aps_array4.tcl layout/common.tcl $(BUILD)/gds/aps_pixel.gds
+	@mkdir -p $(BUILD)/log
+	$(MAGIC) layout/aps_array4.tcl > $(BUILD)/log/aps_array4.gen.log 2>&1 \
+	    || { tail -n 5 $(BUILD)/log/aps_array4.gen.log; exit 1; }
+
+# Layout netlists for the build report; sign-off extracts its own
+$(BUILD)/ext/%.spice: $(BUILD)/gds/%.gds layout/extract.tcl
+	@mkdir -p $(BUILD)/log
+	APS_CELL=$* $(MAGIC) layout/extract.tcl > $(BUILD)/log/$*.ext.log 2>&1 \
+	    || { tail -n 5 $(BUILD)/log/$*.ext.log; exit 1; }
+
+report: layouts netlists
+	$(TCLSH) tool/buildreport.tcl $(CELLS)
+
+# ---- test -------------------------------------------------------------------
+
+test: unit signoff
+
+unit: all
+	$(TCLSH) tests/all.tcl
+
+signoff: all
+	signoff run signoff/aps.toml
+
+# ---- developer ------------------------------------------------------------------
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,201 @@
+# ----------------------------------------------------------------------------
+# common.tcl  shared procedures of the Magic layout generators
+# ----------------------------------------------------------------------------
+# Sourced by each generator under Magic 8.3 with the sky130A technology.
+# Coordinates are in microns; Magic's internal unit is 5 nm (magscale 1 2).
+
+namespace eval aps {}
+
+# ---- failure ------------------------------------------------------------------
+
+proc aps::fail {message} {
+    puts stderr "aps layout: $message"
+    exit 1
+}
+
+# ---- parameters -----------------------------------------------------------------
+
+# Merge overrides from the environment variable APS_PARAMS into the defaults.
+# An unknown key is refused, so a misspelt override never passes silently.
+proc aps::parameters {defaults} {
+    set params $defaults
+    if {[info exists ::env(APS_PARAMS)] && $::env(APS_PARAMS) ne ""} {
+        if {[catch {dict size $::env(APS_PARAMS)}]} {
+            aps::fail "APS_PARAMS is not a list of key and value pairs"
+        }
+        dict for {key value} $::env(APS_PARAMS) {
+            if {![dict exists $defaults $key]} {
+                aps::fail "unknown parameter '$key'"
+            }
+            dict set params $key $value
+        }
+    }
+    return $params
+}
+
+proc aps::check_kit {params} {
+    set kit [dict get $params kit]
+    if {$kit ne "sky130A"} {
+        aps::fail "kit '$kit' is not supported: the generators draw for sky130A only"
+    }
+    if {[tech name] ne "sky130A"} {
+        aps::fail "Magic has loaded technology '[tech name]', not sky130A"
+    }
+}
+
+proc aps::check_size {params key low high} {
+    set value [dict get $params $key]
+    if {![string is double -strict $value]} {
+        aps::fail "parameter $key = '$value' is not a number"
+    }
+    if {$value < $low || $value > $high} {
+        aps::fail "parameter $key = $value um is outside $low to $high um"
+    }
+}
+
+proc aps::check_device {params key allowed} {
+    set device [dict get $params $key]
+    if {$device ni $allowed} {
+        aps::fail "parameter $key names device '$device', not one of: $allowed"
+    }
+}
+
+# ---- painting -------------------------------------------------------------------
+
+proc aps::internal {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc aps::setbox {x1 y1 x2 y2} {
+    box values [aps::internal $x1] [aps::internal $y1] \
+        [aps::internal $x2] [aps::internal $y2]
+}
+
+proc aps::rect {layer x1 y1 x2 y2} {
+    aps::setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Contact from li to metal1, centred on (x, y)
+proc aps::mcon {x y {dir default}} {
+    aps::setbox [expr {$x - 0.085}] [expr {$y - 0.085}] \
+        [expr {$x + 0.085}] [expr {$y + 0.085}]
+    sky130::mcon_draw $dir
+}
+
+# Via from metal1 to metal2, centred on (x, y)
+proc aps::via1 {x y} {
+    aps::setbox [expr {$x - 0.13}] [expr {$y - 0.13}] \
+        [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+}
+
+# Port label on metal, numbered in port order
+proc aps::pin {name index layer x1 y1 x2 y2} {
+    aps::setbox $x1 $y1 $x2 $y2
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    port make $index
+}
+
+# ---- devices --------------------------------------------------------------------
+
+# Draw a device with the kit's generator into its own cell, which the
+# generators always draw about the origin, and place it centred on (x, y)
+proc aps::device {top name device x y params} {
+    load $name -silent
+    box values 0 0 0 0
+    set drawn [dict merge [sky130::${device}_defaults] $params]
+    sky130::${device}_draw $drawn
+    load $top -silent
+    aps::setbox $x $y $x $y
+    getcell $name child 0 0
+}
+
+# Geometry of an nfet drawn by the kit's mos generator with one gate contact
+# on top: returns the diffusion box and the centre x of each diffusion contact.
+proc aps::mos_geometry {x y w l nf} {
+    set height [expr {$w + 0.57}]
+    set bottom [expr {$y - $height / 2.0 + 0.13}]
+    set half   [expr {($nf * $l + ($nf + 1) * 0.29) / 2.0}]
+    set contacts {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend contacts [expr {$x - $half + 0.145 + $k * ($l + 0.29)}]
+    }
+    return [dict create \
+        left   [expr {$x - $half}] \
+        right  [expr {$x + $half}] \
+        bottom $bottom \
+        top    [expr {$bottom + $w}] \
+        gate_y [expr {$bottom + $w + 0.275}] \
+        contacts $contacts]
+}
+
+# ---- running ------------------------------------------------------------------
+
+# Run a generator body; any Tcl error stops Magic with a non-zero status
+proc aps::run {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        aps::fail $message
+    }
+    exit 0
+}
+
+# ---- output ---------------------------------------------------------------------
+
+# Flatten the drawn cell into its final name, dropping the device cells
+proc aps::flatten_into {draft cell} {
+    load $draft -silent
+    flatten $cell
+    load $cell -silent
+    cellname delete $draft
+}
+
+proc aps::build_dir {} {
+    if {[info exists ::env(APS_BUILD)] && $::env(APS_BUILD) ne ""} {
+        return $::env(APS_BUILD)
+    }
+    return build
+}
+
+# Port lines of a saved cell, read from its .mag file: name -> layer x1 y1 x2 y2
+proc aps::pixel_lines {cell} {
+    set path [aps::build_dir]/mag/$cell.mag
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set lines [dict create]
+    foreach line [split $text \n] {
+        if {[lindex $line 0] ne "flabel"} {
+            continue
+        }
+        # An optional sticky flag may stand before the coordinates
+        if {[string is integer -strict [lindex $line 2]]} {
+            lassign $line kind layer x1 y1 x2 y2
+        } else {
+            lassign $line kind layer sticky x1 y1 x2 y2
+        }
+        set name [lindex $line end]
+        dict set lines $name [list $layer [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+            [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+    }
+    foreach name {VDD VSS RST RSTD SEL COL} {
+        if {![dict exists $lines $name]} {
+            aps::fail "$path has no port label $name"
+        }
+    }
+    return $lines
+}
+
+# Remove an earlier build of a cell, so that a generator never loads its own
+# old output from the search path
+proc aps::clear_cell {cell} {
+    file delete -force [aps::build_dir]/mag/$cell.mag [aps::build_dir]/gds/$cell.gds
+}
+
+# Write the GDS first: saving to another folder renames the cell in memory
+proc aps::write_cell {cell} {
+    set build [aps::build_dir]
+    file mkdir $build/mag $build/gds
+    gds write $build/gds/$cell.gds
+    save $build/mag/$cell
+}

@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# buildreport.tcl  short report of the built cells
+# ----------------------------------------------------------------------------
+# Usage: tclsh tool/buildreport.tcl CELL ...
+# Reads build/ext/CELL.bbox and build/ext/CELL.spice written by layout/extract.tcl.
+
+source [file join [file dirname [info script]] spice.tcl]
+
+proc fail {message} {
+    puts stderr "buildreport: $message"
+    exit 1
+}
+
+if {$argc == 0} {
+    fail "no cell named"
+}
+
+puts [format "%-12s %9s %9s %8s  %s" cell width_um height_um devices "by model"]
+foreach cell $argv {
+    set bbox_file build/ext/$cell.bbox
+    set spice_file build/ext/$cell.spice
+    foreach path [list $bbox_file $spice_file] {
+        if {![file exists $path]} {
+            fail "$path is missing"
+        }
+    }
+    set file [open $bbox_file]
+    set bbox [string trim [read $file]]
+    close $file
+    if {[llength $bbox] != 4 || ![string is double -strict [lindex $bbox 0]]} {
+        fail "$bbox_file does not hold four numbers"
+    }
+    lassign $bbox x1 y1 x2 y2
+    set counts [spice::device_counts $spice_file $cell]
+    set total 0
+    set parts {}
+    foreach model [lsort [dict keys $counts]] {
+        set n [dict get $counts $model]
+        incr total $n
+        lappend parts "[string map {sky130_fd_pr__ {}} $model] $n"
+    }
+    puts [format "%-12s %9.3f %9.3f %8d  %s" $cell [expr {$x2 - $x1}] \
+        [expr {$y2 - $y1}] $total [join $parts {, }]]
+}
