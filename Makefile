@@ -7,9 +7,10 @@ PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
-BUILD    := build
+BUILD    ?= build
+APS_BUILD = $(BUILD)
 
-export PDK_ROOT PDK
+export PDK_ROOT PDK APS_BUILD
 
 CELLS    := aps_pixel aps_array4
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
@@ -48,11 +49,14 @@ report: layouts netlists
 
 test: unit signoff
 
+# Each step prints its own time
 unit: all
-	$(TCLSH) tests/all.tcl
+	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
+	echo "time unit: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: all
-	signoff run signoff/aps.toml
+	@start=$$(date +%s); signoff run signoff/aps.toml; status=$$?; \
+	echo "time signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # ---- developer ------------------------------------------------------------------
 

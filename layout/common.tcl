@@ -15,9 +15,13 @@ proc aps::fail {message} {
 
 # ---- parameters -----------------------------------------------------------------
 
-# Merge overrides from the environment variable APS_PARAMS into the defaults.
+# Merge overrides from the environment variable APS_PARAMS into the defaults;
+# the kit defaults to $PDK.
 # An unknown key is refused, so a misspelt override never passes silently.
 proc aps::parameters {defaults} {
+    if {[dict exists $defaults kit] && [info exists ::env(PDK)] && $::env(PDK) ne ""} {
+        dict set defaults kit $::env(PDK)
+    }
     set params $defaults
     if {[info exists ::env(APS_PARAMS)] && $::env(APS_PARAMS) ne ""} {
         if {[catch {dict size $::env(APS_PARAMS)}]} {

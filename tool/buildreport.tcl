@@ -2,7 +2,8 @@
 # buildreport.tcl  short report of the built cells
 # ----------------------------------------------------------------------------
 # Usage: tclsh tool/buildreport.tcl CELL ...
-# Reads build/ext/CELL.bbox and build/ext/CELL.spice written by layout/extract.tcl.
+# Reads $APS_BUILD/ext/CELL.bbox and CELL.spice (default build/ext), written
+# by layout/extract.tcl.
 
 source [file join [file dirname [info script]] spice.tcl]
 
@@ -15,10 +16,15 @@ if {$argc == 0} {
     fail "no cell named"
 }
 
+set build build
+if {[info exists env(APS_BUILD)] && $env(APS_BUILD) ne ""} {
+    set build $env(APS_BUILD)
+}
+
 puts [format "%-12s %9s %9s %8s  %s" cell width_um height_um devices "by model"]
 foreach cell $argv {
-    set bbox_file build/ext/$cell.bbox
-    set spice_file build/ext/$cell.spice
+    set bbox_file  $build/ext/$cell.bbox
+    set spice_file $build/ext/$cell.spice
     foreach path [list $bbox_file $spice_file] {
         if {![file exists $path]} {
             fail "$path is missing"

@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# layout.test  generator inputs and a smoke build of the cells
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import -force tcltest::*
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set pdkroot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set magicrc $pdkroot/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Run one generator into its own build folder; returns exit status and stderr
+proc generate {script build params {kit sky130A}} {
+    global root magicrc
+    set status [catch {
+        exec env APS_BUILD=$build APS_PARAMS=$params PDK=$kit \
+            magic -dnull -noconsole -rcfile $magicrc $root/layout/$script \
+            < /dev/null 2>@1
+    } output]
+    set errors [lsearch -all -inline -glob [split $output \n] "aps layout:*"]
+    return [list $status [join $errors \n]]
+}
+
+proc fresh_build {} {
+    set build [makeDirectory build_[pid]_[clock clicks]]
+    return $build
+}
+
+# ---- bad inputs of the pixel ---------------------------------------------------------
+
+test layout-pixel-negative {a negative size stops the build} -body {
+    generate aps_pixel.tcl [fresh_build] {m1_w -0.5}
+} -result {1 {aps layout: parameter m1_w = -0.5 um is outside 0.42 to 0.6 um}}
+
+test layout-pixel-not-number {a size that is not a number stops the build} -body {
+    generate aps_pixel.tcl [fresh_build] {m2_l wide}
+} -result {1 {aps layout: parameter m2_l = 'wide' is not a number}}
+
+test layout-pixel-unknown-device {an unknown device stops the build} -body {
+    generate aps_pixel.tcl [fresh_build] {fet_device sky130_fd_pr__nfet_nodevice}
+} -match glob -result {1 {aps layout: parameter fet_device names device 'sky130_fd_pr__nfet_nodevice'*}}
+
+test layout-pixel-wrong-kit {a kit other than sky130A stops the build} -body {
+    generate aps_pixel.tcl [fresh_build] {} nokit
+} -result {1 {aps layout: kit 'nokit' is not supported: the generators draw for sky130A only}}
+
+test layout-pixel-unknown-key {a misspelt parameter stops the build} -body {
+    generate aps_pixel.tcl [fresh_build] {m1_width 0.5}
+} -result {1 {aps layout: unknown parameter 'm1_width'}}
+
+test layout-pixel-garbled {overrides that are not key and value pairs stop the build} -body {
+    generate aps_pixel.tcl [fresh_build] {m1_w}
+} -result {1 {aps layout: APS_PARAMS is not a list of key and value pairs}}
+
+test layout-pixel-too-large {a pitch past 12 um stops the build} -body {
+    generate aps_pixel.tcl [fresh_build] {pitch 12.005}
+} -result {1 {aps layout: parameter pitch = 12.005 um is outside 10.0 to 12.0 um}}
+
+# ---- bad inputs of the array -----------------------------------------------------------
+
+test layout-array-no-pixel {the array without a built pixel stops the build} -body {
+    generate aps_array4.tcl [fresh_build] {}
+} -match glob -result {1 {aps layout: */mag/aps_pixel.mag is missing: build aps_pixel first}}
+
+test layout-array-rows {an array that is not 4 x 4 stops the build} -body {
+    generate aps_array4.tcl [fresh_build] {rows 5}
+} -result {1 {aps layout: parameter rows = 5: aps_array4 is 4 x 4}}
+
+test layout-array-wrong-kit {the array refuses a kit other than sky130A} -body {
+    generate aps_array4.tcl [fresh_build] {} nokit
+} -result {1 {aps layout: kit 'nokit' is not supported: the generators draw for sky130A only}}
+
+# ---- smoke build --------------------------------------------------------------------------
+
+test layout-smoke {both cells build from a clean tree with the expected sizes} -body {
+    set build [fresh_build]
+    exec env -u APS_PARAMS -u APS_BUILD PDK=sky130A make -C $root BUILD=$build report 2>@1
+    set file [open $build/ext/aps_pixel.bbox]
+    set pixel [string trim [read $file]]
+    close $file
+    set file [open $build/ext/aps_array4.bbox]
+    set array [string trim [read $file]]
+    close $file
+    list $pixel $array [file exists $build/gds/aps_pixel.gds] \
+        [file exists $build/gds/aps_array4.gds]
+} -result {{0.000 0.000 12.000 12.000} {0.000 0.000 48.000 48.000} 1 1}
+
+cleanupTests

@@ -1,0 +1,61 @@
+# aropixelsizer
+
+aropixelsizer sizes, draws and signs off a 3T photodiode pixel with pseudo-flash
+reset and its column readout on sky130 at 3.3 V. The pixel holds an n+ to p-well
+photodiode, a reset transistor whose drain line is pulsed low at the start of
+reset, a source follower and a row access transistor, all thick-oxide
+nfet_g5v0d10v5 devices. The sizing follows the subthreshold reset-noise analysis
+of *Analysis of Temporal Noise in CMOS Photodiode Active Pixel Sensor*. A Tcl 8.6
+tool writes SPICE decks and runs ngspice in batch mode, Magic Tcl scripts draw
+every layout, and the `signoff` command judges the result on extracted netlists
+over the corners of the specification.
+
+## Set-up
+
+Two commands build and check the project on a fresh machine of the `chip` kind:
+
+    make         # builds every layout and netlist from source and prints a report
+    make test    # runs the unit tests, then signoff run signoff/aps.toml
+
+`.ci/run` installs what is missing, runs both with an empty HOME and prints the
+time of each step and the rows of `signoff/pending`.
+
+## Tools
+
+The project needs the tools in the table below. `.ci/run` installs the Debian
+package named beside a tool only where the tool is missing from PATH.
+
+| tool | used for | Debian package used where missing |
+|---|---|---|
+| tclsh 8.6 with tcllib | the tool, the build report and the unit tests | tcl8.6, tcllib |
+| ngspice 45 | every simulation | ngspice 44.2, the nearest served version |
+| Magic 8.3 | layout generators and extraction | none served; the machine kind has it |
+| netgen | LVS, called by `signoff` | netgen-lvs |
+| KLayout | DRC, called by `signoff` | klayout |
+| OpenVAF | the Verilog-A pixel (not used yet) | none served; the machine kind has it |
+| signoff | sign-off of every check | none served; the machine kind has it |
+| sky130A under PDK_ROOT | devices, models and rules | none served; the machine kind has it |
+
+## Sign-off
+
+`signoff run signoff/aps.toml` prints a verdict as its last line. Only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`, which also lists every row, cell and fault of the
+specification not built yet.
+
+## Layout of the repository
+
+The folders hold one kind of source each, as listed below.
+
+| path | contents |
+|---|---|
+| `netlist/` | hand-written SPICE schematics of the cells |
+| `layout/` | Magic Tcl generators, one a cell, and the extraction script |
+| `tool/` | Tcl library of the tool and the build report |
+| `bench/` | ngspice decks; `bench/probe/` holds the probes behind the design notes |
+| `signoff/` | `aps.toml`, the copied specification and `pending` |
+| `tests/` | tcltest suites, `cases/` for inputs written here, `faults/` for fault patches |
+| `doc/` | design notes and the design review table |
+| `build/` | everything generated, never committed |
+
+A developer copies the locked specification with `make lock`; CI never does.
