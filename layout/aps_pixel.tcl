@@ -13,7 +13,6 @@ aps::run {
 
 set defaults {
     kit         sky130A
-    pitch       12.0
     pd_device   sky130_fd_pr__diode_pw2nd_05v5
     pd_w        5.0
     pd_l        5.0
@@ -30,13 +29,15 @@ set p [aps::parameters $defaults]
 aps::check_kit $p
 aps::check_device $p pd_device {sky130_fd_pr__diode_pw2nd_05v5}
 aps::check_device $p fet_device {sky130_fd_pr__nfet_g5v0d10v5}
-aps::check_size $p pitch 10.0 12.0
+
+# Ranges over which the floorplan below was drawn and found clean in Magic's
+# full rules and the kit's KLayout deck at each end, one size at a time
 aps::check_size $p pd_w  4.0 5.0
-aps::check_size $p pd_l  4.0 5.0
+aps::check_size $p pd_l  4.8 5.0
 aps::check_size $p m1_w  0.42 0.6
 aps::check_size $p m1_l  0.5 1.0
 aps::check_size $p m2_w  2.0 4.0
-aps::check_size $p m2_l  0.5 1.0
+aps::check_size $p m2_l  1.0 1.0
 aps::check_size $p m3_w  0.42 2.0
 aps::check_size $p m3_l  0.5 1.0
 dict with p {}
@@ -48,7 +49,8 @@ aps::clear_cell $cell
 
 # ---- floorplan -------------------------------------------------------------------
 
-# Lines crossing the cell
+# Lines crossing the cell, which also set its boundary
+set pitch   12.0
 set line_w   0.30
 set half_w   [expr {$line_w / 2.0}]
 set vss_y    0.45

@@ -52,9 +52,13 @@ test layout-pixel-garbled {overrides that are not key and value pairs stop the b
     generate aps_pixel.tcl [fresh_build] {m1_w}
 } -result {1 {aps layout: APS_PARAMS is not a list of key and value pairs}}
 
-test layout-pixel-too-large {a pitch past 12 um stops the build} -body {
-    generate aps_pixel.tcl [fresh_build] {pitch 12.005}
-} -result {1 {aps layout: parameter pitch = 12.005 um is outside 10.0 to 12.0 um}}
+test layout-pixel-too-wide {a follower just past its widest size stops the build} -body {
+    generate aps_pixel.tcl [fresh_build] {m2_w 4.005}
+} -result {1 {aps layout: parameter m2_w = 4.005 um is outside 2.0 to 4.0 um}}
+
+test layout-pixel-too-short {a photodiode just short of its range stops the build} -body {
+    generate aps_pixel.tcl [fresh_build] {pd_l 4.795}
+} -result {1 {aps layout: parameter pd_l = 4.795 um is outside 4.8 to 5.0 um}}
 
 # ---- bad inputs of the array -----------------------------------------------------------
 

@@ -1,0 +1,191 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  findings of the plan reviews and what covers them
+.. ----------------------------------------------------------------------------
+
+=========================
+Design review of the plan
+=========================
+
+1 Scope
+=======
+
+The plan of aropixelsizer was reviewed twice before the design work. The first
+review worked nine findings with short ngspice probes of the sky130 models. The
+second review read the plan and the specification and found three cases, which
+were simulated here before they were entered. This table keeps each finding with
+its failing case, its severity, the fix made or the reason for none, and the
+test or run that covers it. Where the covering part is not built yet, the row
+names its step in the order of work of the architecture (Section 8) and the row
+of ``signoff/pending`` that keeps it open.
+
+2 First review
+==============
+
+The nine findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 6 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 1
+     - The eq. (9) ratio with the shot source cannot fall in 0.40 to 0.60 with
+       this kit.
+     - The weak-inversion source conductance of nfet_g5v0d10v5 is Id / (m Vt)
+       with m near 1.64, so eq. (9) gives about m/2 = 0.82 of kT/C.
+     - high
+     - The limit stays. m and the kit-source ratio are printed beside the ratio,
+       never in its place, and the row stays pending until three recorded
+       attempts (reset L of 0.5, 1 and 4 um) show it out of reach.
+     - Not built yet (order of work, step 2). Kept open by
+       ``aps:spec:reset_noise_ratio`` and ``own:method:reset_noise_attempts``.
+       The engine test on synthetic trajectories (0.50 for m = 1, 0.82 for
+       m = 1.64) comes with the engine.
+   * - 2
+     - Fully-on devices get negative or non-finite thermal noise at cold
+       corners.
+     - A fully-on access device or sample switch reads negative at ss and
+       -40 C, so the total noise reads low and the access term of eq. (23) is
+       far off. A plain deck cannot pick out M2 to M4 after extraction.
+     - high
+     - M3 is 2/1. The readout row sums the M2, M3 and M4 lines found by
+       connection, never the total, and the tool stops on a negative or
+       non-finite density. A probe here (bench/probe/m1_noise_probe.sp, ss and
+       ff at -40 C) found the 2/1 device negative with its source at 0 V
+       (ratio -1.36 and -1.75 to 4kT gds) and positive with its source at
+       1.0 V (0.52 and 0.45), so the fix holds only because COL sits near 1 V
+       in the pixel. The readout bench must take M3 at its real operating
+       point.
+     - Not built yet (order of work, step 4). Kept open by
+       ``aps:spec:readout_noise`` and ``aps:spec:readout_hand_terms``.
+   * - 3
+     - Swing falls below 1.0 V at ss and -40 C, and a fixed VBN starves the
+       bias.
+     - With 2 uA and the sizes that the review probed first, 0.97 V at ss and
+       -40 C; a fixed
+       VBN gives 0.67 to 0.87 uA there.
+     - high
+     - Mirrored 2 uA bias, M2 at 8/1, M4 at 16/4. The schematic must show
+       1.08 V at ss and -40 C before layout. The probe of the drawn sizes
+       (bench/probe/swing_reset_probe.sp and swing_floor_probe.sp, ss, -40 C,
+       0.3 pF on COL) gave 1.082 V with the reset level taken at the end of
+       reset, and 1.064 V with the level taken 2 us after RST falls (17.5 mV
+       of clock feedthrough). The second is the level that is sampled, so the
+       1.08 V target is missed by 16 mV and the pixel must be resized with
+       the pixel bench.
+     - Not built yet (order of work, step 4). Kept open by
+       ``aps:spec:pixel_swing``.
+   * - 4
+     - CI cannot end within 60 minutes on 2 cores.
+     - About 860 ngspice runs with 4 s of model parsing each.
+     - high
+     - The budget is kept in core-minutes and the transient reference runs its
+       40 seeds in one session a corner.
+     - ``.ci/run`` prints the time of each step. With the pixel and the array
+       only, a clean clone took 16 s on 8 cores. The run under
+       ``taskset -c 0,1`` is due once the benches exist.
+   * - 5
+     - The reset-L fault cannot fail the lag row, and the lag accuracy check
+       cannot fail.
+     - The flash empties PD, so dark and bright starts give the same level;
+       two identical runs always agree.
+     - medium
+     - The lag fault entry stays and its escape is listed; a second entry on
+       pixel_swing catches the drop of the reset level. Accuracy is checked by
+       a rerun at reltol 1e-7 and half the step.
+     - Not built yet (order of work, steps 3 and 6). Kept open by
+       ``own:fault:reset_length_lag``, ``own:fault:reset_length_swing`` and
+       ``own:method:lag_accuracy``.
+   * - 6
+     - Removing the dummies cannot move the offset sigma, and the dummy was not
+       half the switch.
+     - Equal pedestals cancel in CDS; a 0.42 um dummy is 84% of a 0.5 um
+       switch.
+     - medium
+     - Switch at 0.84/0.5. The cds_offset fault stays as a listed escape, and
+       an own pedestal check with its own fault entry is added.
+     - Not built yet (order of work, step 5). Kept open by
+       ``own:method:pedestal_check``, ``own:fault:dummy_offset`` and
+       ``own:fault:dummy_pedestal``.
+   * - 7
+     - The hand readout terms leave out body effect.
+     - The follower term is 28.6% off its .noise contribution without gmbs2.
+     - medium
+     - gs2 = gm2 + gmbs2 + gds2 in the column conductance and both division
+       factors.
+     - Not built yet (order of work, step 4). Kept open by
+       ``aps:spec:readout_hand_terms``.
+   * - 8
+     - The scheme comparison depends on the start.
+     - A standard reset from a dark start leaves part of the earlier noise, so
+       eq. (9) gives 0.641 against 0.821 from a bright start.
+     - medium
+     - Ratios are taken at the frame-to-frame fixed point v2_new / (1 - W(0)).
+     - Not built yet (order of work, steps 2 and 3). Kept open by
+       ``own:method:scheme_study`` and ``aps:spec:flash_noise_change``. The
+       unit case (dark start with the carried term equals the bright start
+       within 2%) comes with the engine.
+   * - 9
+     - Column motion during reset couples into PD as lag.
+     - With 0.3 pF on COL and 2 uA, COL still moves at the end of reset and
+       the lag is 884 uV.
+     - high
+     - Budget I_bias t_flash > C_col V_col at ss and -40 C; storage capacitors
+       off during reset; the lag bench runs on the extracted column.
+     - Not built yet (order of work, steps 3 and 8). Kept open by
+       ``aps:spec:reset_lag`` and ``own:method:tile16``.
+
+3 Second review
+===============
+
+The three cases of the second review are listed below with the probe that was
+run for each and the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 22 8 45
+
+   * - #
+     - case
+     - shortest simulation
+     - outcome
+     - what is kept
+   * - 1
+     - The storage capacitor budget covers slewing only, so an unsettled signal
+       sample that depends on the previous frame passes every row.
+     - None yet: aps_sample and aps_column are not built.
+     - not built yet
+     - Rule for the readout sizing: the bias current and the storage
+       capacitance are sized for slewing plus settling, and an own check at
+       every corner compares OUTS after a dark-to-floor step, and after the
+       reverse step, with a sample window ten times longer. Kept open by
+       ``own:method:sample_settling`` (order of work, step 4).
+   * - 2
+     - M1 at L = 0.5 um has no valid kit noise at -40 C in the overdriven reset,
+       and lengthening it breaks the swing.
+     - bench/probe/m1_noise_probe.sp: one nfet_g5v0d10v5 of W = 0.5 um, gate
+       at 5.0 V, drain and source at 3.3 V, L from 0.5 to 1.0 um, tt, ss and
+       ff at -40, 27 and 85 C.
+     - wrong
+     - Every point of the overdriven reset is finite and positive, at 0.65 to
+       0.77 of 4kT gds (L = 0.5 um at ss and -40 C: 0.720), so M1 stays at
+       0.5 um and keeps the most swing. The same probe found the density
+       negative at another bias that the engine meets: gate at 3.3 V with
+       drain and source at 0 V, the end of the flash, at every length up to
+       1.0 um at -40 C (L = 0.5 um, ss, -40 C: -4.53 of 4kT gds). The
+       kit-source table of eq. (9) must therefore stop on such points rather
+       than integrate them (order of work, step 2).
+   * - 3
+     - Signed lag and error figures pass rows that have only an upper limit.
+     - None yet: no bench prints these figures.
+     - not built yet
+     - Rule for every bench: lag_uv and each error or change figure
+       (reset_error_pct, gain_error_pct, error_pct, hard_error_pct,
+       flash_change_pct, term_error_pct) is printed as a magnitude, and each is
+       tested with the two compared values in both orders. Kept open by
+       ``own:method:signed_figures``.
