@@ -16,11 +16,11 @@ CELLS    := aps_pixel aps_array4
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 
-.PHONY: all layouts netlists report test unit signoff lock clean
+.PHONY: all layouts netlists report extracted pdcap test unit signoff lock clean
 
 # ---- build ------------------------------------------------------------------
 
-all: report
+all: report pdcap
 
 layouts: $(GDS)
 
@@ -44,6 +44,16 @@ $(BUILD)/ext/%.spice: $(BUILD)/gds/%.gds layout/extract.tcl
 
 report: layouts netlists
 	$(TCLSH) tool/buildreport.tcl $(CELLS)
+
+# Sign-off's extraction with parasitics, the netlist that is characterised
+extracted: build/extracted/aps_pixel.spice
+
+build/extracted/aps_pixel.spice: $(GDS) netlist/aps_pixel.spice netlist/aps_array4.spice
+	signoff extract signoff/aps.toml $(CELLS)
+
+# Photodiode node capacitance at 2.4 V against the hand calculation
+pdcap: extracted
+	$(TCLSH) tool/pdcap.tcl build/extracted/aps_pixel.spice
 
 # ---- test -------------------------------------------------------------------
 

@@ -33,11 +33,14 @@ foreach cell $argv {
     set file [open $bbox_file]
     set bbox [string trim [read $file]]
     close $file
-    if {[llength $bbox] != 4 || ![string is double -strict [lindex $bbox 0]]} {
+    set numbers [lmap value $bbox {string is double -strict $value}]
+    if {[llength $bbox] != 4 || 0 in $numbers} {
         fail "$bbox_file does not hold four numbers"
     }
     lassign $bbox x1 y1 x2 y2
-    set counts [spice::device_counts $spice_file $cell]
+    if {[catch {spice::device_counts $spice_file $cell} counts]} {
+        fail $counts
+    }
     set total 0
     set parts {}
     foreach model [lsort [dict keys $counts]] {

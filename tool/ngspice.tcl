@@ -6,7 +6,8 @@
 # "print NAME >> results.txt"; ngspice::read_values reads that file back.
 
 namespace eval ngspice {
-    variable root   build/runs
+    variable root   [file join [file dirname [file dirname [file normalize [info script]]]] \
+        build runs]
     variable binary ngspice
 
     # Iteration limits, so that a run ends on a count and never on a clock
@@ -29,26 +30,36 @@ namespace eval ngspice {
 
 # ---- decks ---------------------------------------------------------------------
 
-# Library line of the kit for one corner
-proc ngspice::kit_library {corner} {
+# Folder of the kit's combined ngspice models
+proc ngspice::kit_folder {} {
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set pdk      [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
-    set path [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
+    return [file join $pdk_root $pdk libs.tech combined]
+}
+
+# Library line of the kit for one corner
+proc ngspice::kit_library {corner} {
+    set path [file join [ngspice::kit_folder] sky130.lib.spice]
     if {![file exists $path]} {
         error "ngspice: kit library $path is missing"
     }
     return ".lib $path $corner"
 }
 
-# Full deck text from a title, circuit lines and control commands
+# Full deck text from a title, circuit text and control text
 proc ngspice::deck {title circuit commands} {
     variable limits
     set options {}
     dict for {name value} $limits {
         lappend options $name=$value
     }
-    set lines [list "* $title" ".options [join $options]" $circuit .control]
-    lappend lines {*}$commands .endc .end
+    set lines [list "* $title" ".options [join $options]"]
+    foreach line [split "$circuit\n.control\n$commands\n.endc\n.end" \n] {
+        set line [string trim $line]
+        if {$line ne ""} {
+            lappend lines $line
+        }
+    }
     return [join $lines \n]\n
 }
 
@@ -104,6 +115,7 @@ proc ngspice::run {name text} {
 # ---- results ---------------------------------------------------------------------
 
 # Values of NAMES from a file of "name = number" lines: name -> value
+# Blank lines and "*" comment lines are allowed, every other line must parse.
 proc ngspice::read_values {path names} {
     if {![file exists $path]} {
         error "ngspice: results file $path is missing"
@@ -117,7 +129,7 @@ proc ngspice::read_values {path names} {
     set index 0
     foreach line [split $text \n] {
         incr index
-        if {[string trim $line] eq ""} {
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} {
             continue
         }
         if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {

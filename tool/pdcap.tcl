@@ -37,15 +37,12 @@ namespace eval pdcap {
     variable fet_model   sky130_fd_pr__nfet_g5v0d10v5
 
     variable eps0 8.8541878128e-12
+
+    # Model cards already read: path,subckt -> cards
+    variable card_cache
 }
 
 # ---- kit cards -------------------------------------------------------------------
-
-proc pdcap::kit_folder {} {
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set pdk      [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
-    return [file join $pdk_root $pdk libs.tech combined]
-}
 
 # Statements of a kit file, with ";" comments dropped
 proc pdcap::statements {path} {
@@ -82,7 +79,7 @@ proc pdcap::assignments {text} {
 
 # Global parameters of a corner: lower-case name -> expression text
 proc pdcap::parameters {corner} {
-    set folder [pdcap::kit_folder]
+    set folder [ngspice::kit_folder]
     set inside 0
     set found  0
     set params [dict create]
@@ -158,6 +155,10 @@ proc pdcap::evaluate {params text {depth 0}} {
 
 # Model cards inside one subcircuit of a kit file: list of {name parameters}
 proc pdcap::model_cards {path subckt} {
+    variable card_cache
+    if {[info exists card_cache($path,$subckt)]} {
+        return $card_cache($path,$subckt)
+    }
     set cards {}
     set inside 0
     foreach line [pdcap::statements $path] {
@@ -175,6 +176,7 @@ proc pdcap::model_cards {path subckt} {
     if {[llength $cards] == 0} {
         error "pdcap: $path has no model card in subcircuit $subckt"
     }
+    set card_cache($path,$subckt) $cards
     return $cards
 }
 
@@ -201,7 +203,7 @@ proc pdcap::card_values {params card names {defaults {}}} {
 # Junction values of the photodiode card
 proc pdcap::diode_card {params} {
     variable diode_model
-    set path [file join [pdcap::kit_folder] continuous models_diodes.spice]
+    set path [file join [ngspice::kit_folder] continuous models_diodes.spice]
     set cards [pdcap::model_cards $path $diode_model]
     if {[llength $cards] != 1} {
         error "pdcap: subcircuit $diode_model has [llength $cards] model cards, not one"
@@ -212,7 +214,7 @@ proc pdcap::diode_card {params} {
 # Capacitance values of the FET bins that hold W and L (um)
 proc pdcap::fet_card {params w l} {
     variable fet_model
-    set path [file join [pdcap::kit_folder] continuous models_fet.spice]
+    set path [file join [ngspice::kit_folder] continuous models_fet.spice]
     set names {
         toxe epsrox cgso cgdo cgsl cgdl ckappas ckappad cf dlc dwc
         llc lwc lwlc wlc wwc wwlc
@@ -249,7 +251,6 @@ proc pdcap::fet_card {params w l} {
             error "pdcap: bin [lindex $chosen 0] has $name, not handled"
         }
     }
-    dict set values bins $chosen
     return $values
 }
 
@@ -300,8 +301,9 @@ proc pdcap::pixel {path} {
                 error "pdcap: $path capacitor [lindex $words 0] value '$value' is not a number"
             }
             set other [expr {$net_one eq "pd" ? $net_two : $net_one}]
-            dict set pixel wiring $other \
-                [expr {[dict getdef [dict get $pixel wiring] $other 0.0] + $value}]
+            set sum [expr {[dict exists $pixel wiring $other]
+                ? [dict get $pixel wiring $other] : 0.0}]
+            dict set pixel wiring $other [expr {$sum + $value}]
             continue
         }
         if {![string match x* $first]} {
@@ -312,8 +314,9 @@ proc pdcap::pixel {path} {
 
         # Photodiode, cathode on pd
         if {$model eq $diode_model && [lindex $nets 1] eq "pd"} {
-            dict set pixel diode [list area [dict get $settings area] \
-                perim [dict get $settings perim] anode [lindex $nets 0]]
+            dict set pixel diode [list instance [string tolower [lindex $words 0]] \
+                area [dict get $settings area] perim [dict get $settings perim] \
+                anode [lindex $nets 0]]
             continue
         }
         if {$model ne $fet_model} {
@@ -325,19 +328,15 @@ proc pdcap::pixel {path} {
 
         # Follower finger: gate on pd
         if {$gate eq "pd"} {
-            foreach side {drain source} net [list $drain $source] {
-                dict set pixel follower fingers [incr finger] $side $net
-            }
-            dict set pixel follower fingers $finger w $w
-            dict set pixel follower fingers $finger l $l
-            dict set pixel follower bulk $bulk
+            dict set pixel follower fingers [string tolower [lindex $words 0]] \
+                [list drain $drain source $source w $w l $l]
             continue
         }
 
         # Reset device: pd on drain or source
-        foreach side {d s} net [list $drain $source] other [list $source $drain] {
+        foreach side {d s} net [list $drain $source] {
             if {$net eq "pd"} {
-                dict set pixel reset [list w $w l $l gate $gate bulk $bulk far $other \
+                dict set pixel reset [list w $w l $l gate $gate bulk $bulk \
                     area [dict get $settings a$side] perim [dict get $settings p$side]]
             }
         }
@@ -388,13 +387,13 @@ proc pdcap::hand_terms {pixel gain} {
         [expr {$cjsw * [dict get $pixel diode perim]}] $reverse $php $mjsw]
 
     # Reset device, pd side: junction with the gate edge, and overlap
-    set reset [dict get $pixel reset]
-    set fet   [pdcap::fet_card $params [dict get $reset w] [dict get $reset l]]
-    set w_m      [expr {[dict get $reset w] * 1e-6}]
-    set area_m   [expr {[dict get $reset area] * 1e-12}]
-    set perim_m  [expr {[dict get $reset perim] * 1e-6}]
-    set side_m   [expr {[dict get $fet permod] == 1 ? max(0.0, $perim_m - $w_m) : $perim_m}]
-    set reverse  [expr {$v_pd - [dict get $bias [dict get $reset bulk]]}]
+    set reset   [dict get $pixel reset]
+    set fet     [pdcap::fet_card $params [dict get $reset w] [dict get $reset l]]
+    set w_m     [expr {[dict get $reset w] * 1e-6}]
+    set area_m  [expr {[dict get $reset area] * 1e-12}]
+    set perim_m [expr {[dict get $reset perim] * 1e-6}]
+    set side_m  [expr {[dict get $fet permod] == 1 ? max(0.0, $perim_m - $w_m) : $perim_m}]
+    set reverse [expr {$v_pd - [dict get $bias [dict get $reset bulk]]}]
     dict with fet {}
     dict set terms m1_junction [expr {
         [pdcap::junction [expr {$cjs * $area_m}] $reverse $pbs $mjs]
@@ -407,7 +406,7 @@ proc pdcap::hand_terms {pixel gain} {
     set drain_cap  0.0
     set source_cap 0.0
     set bulk_cap   0.0
-    dict for {finger device} [dict get $pixel follower fingers] {
+    dict for {instance device} [dict get $pixel follower fingers] {
         set fet [pdcap::fet_card $params [dict get $device w] [dict get $device l]]
         dict with fet {}
         set cox   [expr {$epsrox * $eps0 / $toxe}]
@@ -451,11 +450,10 @@ proc pdcap::hand_terms {pixel gain} {
 
 # ---- measurement -------------------------------------------------------------------
 
-# AC measurement of pd in the reset condition: cap_1meg, flatness, gains, op
-proc pdcap::measure {extracted} {
+# Testbench circuit of the reset condition around the extracted pixel
+proc pdcap::circuit {extracted} {
     variable corner
     variable temperature
-    variable frequency
     variable bias
     variable column_current
     set extracted [file normalize $extracted]
@@ -474,15 +472,14 @@ proc pdcap::measure {extracted} {
         if {![dict exists $bias $port]} {
             error "pdcap: port $port of $cell has no bias"
         }
-        set value [dict get $bias $port]
-        lappend supplies [format "V%-5s %-5s 0  %s" $node $node $value]
+        lappend supplies [format "V%-5s %-5s 0  %s" $node $node [dict get $bias $port]]
     }
     if {"col" ni $ports} {
         error "pdcap: $cell has no port COL"
     }
 
     # pd is an internal net, reached by its flattened name
-    set circuit [join [list \
+    return [join [list \
         [ngspice::kit_library $corner] \
         ".include $extracted" \
         ".temp $temperature" \
@@ -492,32 +489,38 @@ proc pdcap::measure {extracted} {
         "Lhold  xpix.pd hold  1e9" \
         "Vhold  hold  0  [dict get $bias pd]" \
         "Iinj   0     xpix.pd  dc 0 ac 1"] \n]
+}
+
+# AC measurement of pd: capacitance at 1 MHz and at the band ends, gains, op
+proc pdcap::measure {extracted} {
+    variable frequency
+    variable bias
+    set circuit [pdcap::circuit $extracted]
 
     # 21 points, 10 per decade: index 10 is 1 MHz
-    set commands {
-        op
-        let v_pd = v(xpix.pd)
-        let v_fol = v(xpix.fol)
-        let v_col = v(col)
-    }
-    lappend commands [ngspice::print_results {v_pd v_fol v_col}]
-    lappend commands {*}{
-        ac dec 10 100k 10meg
-        let c_pd = -1 / (2 * pi * frequency * imag(v(xpix.pd)))
-        let f_low = real(frequency[0])
-        let f_mid = real(frequency[10])
-        let f_high = real(frequency[20])
-        let cap_low = real(c_pd[0])
-        let cap_mid = real(c_pd[10])
-        let cap_high = real(c_pd[20])
-        let gain_col = mag(v(col)[10] / v(xpix.pd)[10])
-        let gain_fol = mag(v(xpix.fol)[10] / v(xpix.pd)[10])
-    }
+    set operating {v_pd v_fol v_col}
     set names {f_low f_mid f_high cap_low cap_mid cap_high gain_col gain_fol}
-    lappend commands [ngspice::print_results $names]
+    set commands "
+        op
+        let v_pd     = v(xpix.pd)
+        let v_fol    = v(xpix.fol)
+        let v_col    = v(col)
+        [ngspice::print_results $operating]
+        ac dec 10 100k 10meg
+        let c_pd     = -1 / (2 * pi * frequency * imag(v(xpix.pd)))
+        let f_low    = real(frequency\[0\])
+        let f_mid    = real(frequency\[10\])
+        let f_high   = real(frequency\[20\])
+        let cap_low  = real(c_pd\[0\])
+        let cap_mid  = real(c_pd\[10\])
+        let cap_high = real(c_pd\[20\])
+        let gain_col = mag(v(col)\[10\] / v(xpix.pd)\[10\])
+        let gain_fol = mag(v(xpix.fol)\[10\] / v(xpix.pd)\[10\])
+        [ngspice::print_results $names]
+    "
 
-    set deck [ngspice::deck "pd capacitance of $cell at the reset condition" $circuit $commands]
-    set values [ngspice::simulate pd_cap $deck [concat {v_pd v_fol v_col} $names]]
+    set deck [ngspice::deck "pd capacitance at the reset condition" $circuit $commands]
+    set values [ngspice::simulate pd_cap $deck [concat $operating $names]]
 
     # The hold and the frequency grid must be what the deck asked for
     dict with values {}
@@ -577,18 +580,25 @@ proc pdcap::main {argv} {
     set simulated [dict get $sim cap_mid]
     set error [pdcap::error_pct $simulated $hand]
 
-    puts [format "pd_v_dc          = %.4f" [dict get $sim v_pd]]
-    puts [format "pd_gain_col      = %.5f" [dict get $sim gain_col]]
-    puts [format "pd_gain_fol      = %.5f" $gain]
-    puts [format "pd_cap_100k_ff   = %.4f" [expr {[dict get $sim cap_low] * 1e15}]]
-    puts [format "pd_cap_10meg_ff  = %.4f" [expr {[dict get $sim cap_high] * 1e15}]]
-    puts [format "pd_cap_flat_pct  = %.4f" [dict get $sim flat_pct]]
+    set low  [expr {[dict get $sim cap_low] * 1e15}]
+    set high [expr {[dict get $sim cap_high] * 1e15}]
+    set lines [list \
+        pd_v_dc         [dict get $sim v_pd]     %.4f \
+        pd_gain_col     [dict get $sim gain_col] %.5f \
+        pd_gain_fol     $gain                    %.5f \
+        pd_cap_100k_ff  $low                     %.4f \
+        pd_cap_10meg_ff $high                    %.4f \
+        pd_cap_flat_pct [dict get $sim flat_pct] %.4f]
     dict for {name value} $terms {
-        puts [format "%-16s = %.4f" hand_${name}_ff [expr {$value * 1e15}]]
+        lappend lines hand_${name}_ff [expr {$value * 1e15}] %.4f
     }
-    puts [format "pd_cap_sim_ff    = %.4f" [expr {$simulated * 1e15}]]
-    puts [format "pd_cap_hand_ff   = %.4f" [expr {$hand * 1e15}]]
-    puts [format "pd_cap_error_pct = %.3f" $error]
+    lappend lines \
+        pd_cap_sim_ff    [expr {$simulated * 1e15}] %.4f \
+        pd_cap_hand_ff   [expr {$hand * 1e15}]      %.4f \
+        pd_cap_error_pct $error                     %.3f
+    foreach {name value form} $lines {
+        puts [format "%-24s = $form" $name $value]
+    }
 
     if {[dict get $sim flat_pct] > $flat_pct} {
         error "pdcap: C varies by [dict get $sim flat_pct] % over 100 kHz to 10 MHz"
