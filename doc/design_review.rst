@@ -9,10 +9,11 @@ Design review of the plan
 1 Scope
 =======
 
-The plan of aropixelsizer was reviewed twice before the design work. The first
-review worked nine findings with short ngspice probes of the sky130 models. The
-second review read the plan and the specification and found three cases, which
-were simulated here before they were entered. This table keeps each finding with
+The plan of aropixelsizer was reviewed twice. The first review, before any
+design work, worked nine findings with short ngspice probes of the sky130
+models. The second review read the plan and the specification and found three
+cases, for which the shortest simulation that would show each was run here
+where the part exists. This table keeps each finding with
 its failing case, its severity, the fix made or the reason for none, and the
 test or run that covers it. Where the covering part is not built yet, the row
 names its step in the order of work of the architecture (Section 8) and the row

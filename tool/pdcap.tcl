@@ -268,25 +268,14 @@ proc pdcap::pixel {path} {
     variable fet_model
     set pixel [dict create diode {} reset {} follower {} wiring {}]
     set cell ""
-    foreach line [spice::lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
+    foreach element [spice::elements $path] {
+        set first    [dict get $element element]
+        set nets     [dict get $element nets]
+        set settings [dict get $element settings]
         if {$first eq ".subckt"} {
-            set cell  [lindex $words 1]
-            set ports [lrange $words 2 end]
+            set cell  [dict get $element cell]
+            set ports [dict get $element ports]
             continue
-        }
-        if {$cell eq "" || $first eq ".ends"} {
-            continue
-        }
-        set nets {}
-        set settings [dict create]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                dict set settings [string tolower $key] $value
-            } else {
-                lappend nets $word
-            }
         }
 
         # Coupling from pd to one other net
@@ -298,7 +287,7 @@ proc pdcap::pixel {path} {
                 continue
             }
             if {![string is double -strict $value]} {
-                error "pdcap: $path capacitor [lindex $words 0] value '$value' is not a number"
+                error "pdcap: $path capacitor $first value '$value' is not a number"
             }
             set other [expr {$net_one eq "pd" ? $net_two : $net_one}]
             set sum [expr {[dict exists $pixel wiring $other]
@@ -314,7 +303,7 @@ proc pdcap::pixel {path} {
 
         # Photodiode, cathode on pd
         if {$model eq $diode_model && [lindex $nets 1] eq "pd"} {
-            dict set pixel diode [list instance [string tolower [lindex $words 0]] \
+            dict set pixel diode [list instance $first \
                 area [dict get $settings area] perim [dict get $settings perim] \
                 anode [lindex $nets 0]]
             continue
@@ -328,7 +317,7 @@ proc pdcap::pixel {path} {
 
         # Follower finger: gate on pd
         if {$gate eq "pd"} {
-            dict set pixel follower fingers [string tolower [lindex $words 0]] \
+            dict set pixel follower fingers $first \
                 [list drain $drain source $source w $w l $l]
             continue
         }

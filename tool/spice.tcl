@@ -27,28 +27,56 @@ proc spice::lines {path} {
     return $lines
 }
 
-# Subcircuits of a netlist: name -> list of instances, each {model nets}
-proc spice::subcircuits {path} {
-    set circuits [dict create]
-    set current ""
+# Element lines inside subcircuits, each a dict of cell, ports (of the cell),
+# element (its name, lower case), nets (the words without "=") and settings
+# (lower-case key -> value)
+proc spice::elements {path} {
+    set elements {}
+    set cell ""
     foreach line [spice::lines $path] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
-            set current [lindex $words 1]
-            dict set circuits $current {}
-        } elseif {$first eq ".ends"} {
-            set current ""
-        } elseif {$current ne "" && [string match -nocase x* $first]} {
-            # The model is the last word that is not a parameter
-            set names {}
-            foreach word [lrange $words 1 end] {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                lappend names $word
+            set cell  [lindex $words 1]
+            set ports [lrange $words 2 end]
+            lappend elements [dict create cell $cell ports $ports element .subckt \
+                nets {} settings {}]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set cell ""
+            continue
+        }
+        if {$cell eq "" || [string index $first 0] eq "."} {
+            continue
+        }
+        set nets {}
+        set settings [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                dict set settings [string tolower $key] $value
+            } else {
+                lappend nets $word
             }
-            dict lappend circuits $current [list [lindex $names end] [lrange $names 0 end-1]]
+        }
+        lappend elements [dict create cell $cell ports $ports element $first \
+            nets $nets settings $settings]
+    }
+    return $elements
+}
+
+# Subcircuits of a netlist: name -> list of instances, each {model nets}
+proc spice::subcircuits {path} {
+    set circuits [dict create]
+    foreach element [spice::elements $path] {
+        set cell [dict get $element cell]
+        set name [dict get $element element]
+        if {$name eq ".subckt"} {
+            dict set circuits $cell {}
+        } elseif {[string index $name 0] eq "x"} {
+            # The model is the last word that is not a parameter
+            set nets [dict get $element nets]
+            dict lappend circuits $cell [list [lindex $nets end] [lrange $nets 0 end-1]]
         }
     }
     return $circuits
