@@ -76,17 +76,24 @@ test layout-array-wrong-kit {the array refuses a kit other than sky130A} -body {
 
 # ---- smoke build --------------------------------------------------------------------------
 
-test layout-smoke {both cells build from a clean tree with the expected sizes} -body {
+test layout-smoke {both cells build from a clean tree with the expected sizes and device counts} -body {
     set build [fresh_build]
-    exec env -u APS_PARAMS -u APS_BUILD PDK=sky130A make -C $root BUILD=$build report 2>@1
+    set output [exec env -u APS_PARAMS -u APS_BUILD PDK=sky130A \
+        make -C $root BUILD=$build report 2>@1]
+    set counts {}
+    foreach line [split $output \n] {
+        if {[regexp {^(aps_\w+)\s+\S+\s+\S+\s+(\d+)\s} $line -> cell devices]} {
+            lappend counts $cell $devices
+        }
+    }
     set file [open $build/ext/aps_pixel.bbox]
     set pixel [string trim [read $file]]
     close $file
     set file [open $build/ext/aps_array4.bbox]
     set array [string trim [read $file]]
     close $file
-    list $pixel $array [file exists $build/gds/aps_pixel.gds] \
+    list $pixel $array $counts [file exists $build/gds/aps_pixel.gds] \
         [file exists $build/gds/aps_array4.gds]
-} -result {{0.000 0.000 12.000 12.000} {0.000 0.000 48.000 48.000} 1 1}
+} -result {{0.000 0.000 12.000 12.000} {0.000 0.000 48.000 48.000} {aps_pixel 5 aps_array4 80} 1 1}
 
 cleanupTests
