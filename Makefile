@@ -52,8 +52,12 @@ build/extracted/aps_pixel.spice: $(GDS) netlist/aps_pixel.spice netlist/aps_arra
 	signoff extract signoff/aps.toml $(CELLS)
 
 # Photodiode node capacitance at 2.4 V against the hand calculation
-pdcap: extracted
-	$(TCLSH) tool/pdcap.tcl build/extracted/aps_pixel.spice
+pdcap: build/pdcap.txt
+	@grep '^pd_cap_' build/pdcap.txt
+
+build/pdcap.txt: build/extracted/aps_pixel.spice tool/pdcap.tcl tool/ngspice.tcl tool/spice.tcl
+	$(TCLSH) tool/pdcap.tcl build/extracted/aps_pixel.spice > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
 
 # ---- test -------------------------------------------------------------------
 
