@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # all.tcl  runs every tcltest suite under tests/
 # ----------------------------------------------------------------------------
-# Usage: tclsh tests/all.tcl [tcltest options]
+# Usage: tclsh tests/all.tcl [tcltest options, such as -file NAME.test]
 # Ends with the line "N passed, N failed". A failure named in tests/misses is
 # a listed miss: it is counted and printed, and does not fail the run. A
 # skipped test counts as failed, because nothing here may be skipped.
@@ -34,10 +34,18 @@ namespace eval tcltest {
 }
 namespace import tcltest::*
 
+# ---- run ---------------------------------------------------------------------------
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    aropixelsizer_tests_[pid]]
+file mkdir $scratch
+configure -testdir $here -tmpdir $scratch -verbose e {*}$argv
+set folder [testsDirectory]
+
 # ---- listed misses ----------------------------------------------------------------
 
 set misses {}
-set file [open $here/misses]
+set file [open $folder/misses]
 foreach line [split [read $file] \n] {
     set line [string trim $line]
     if {$line ne "" && [string index $line 0] ne "#"} {
@@ -46,13 +54,26 @@ foreach line [split [read $file] \n] {
 }
 close $file
 
-# ---- run ---------------------------------------------------------------------------
 
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-    aropixelsizer_tests_[pid]]
-file mkdir $scratch
-configure -testdir $here -tmpdir $scratch -singleproc 1 -verbose e {*}$argv
-runAllTests
+# Each file is sourced here, so that a file that stops with an error counts
+# as a failure under its own name
+foreach path [lsort [glob -nocomplain -directory $folder *.test]] {
+    set name [file tail $path]
+    set wanted 0
+    foreach pattern [matchFiles] {
+        if {[string match $pattern $name]} {
+            set wanted 1
+        }
+    }
+    if {!$wanted} {
+        continue
+    }
+    puts $name
+    if {[catch {source $path} message]} {
+        puts "test file $name stopped: $message"
+        lappend failed file:$name
+    }
+}
 
 puts ""
 set unlisted 0
