@@ -38,7 +38,7 @@ append commands "let diode_cd = @d.xpix.[dict get $pixel diode instance].d$diode
 append commands [ngspice::print_results $names]\n
 
 set deck [ngspice::deck "intrinsic follower capacitances at the pd reset point" \
-    [pdcap::circuit $extracted] $commands]
+    [pdcap::circuit $extracted $pixel] $commands]
 set values [ngspice::simulate pd_cap_bench $deck $names]
 
 # ---- report -----------------------------------------------------------------------

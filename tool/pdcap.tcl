@@ -440,13 +440,12 @@ proc pdcap::hand_terms {pixel gain} {
 # ---- measurement -------------------------------------------------------------------
 
 # Testbench circuit of the reset condition around the extracted pixel
-proc pdcap::circuit {extracted} {
+proc pdcap::circuit {extracted pixel} {
     variable corner
     variable temperature
     variable bias
     variable column_current
     set extracted [file normalize $extracted]
-    set pixel [pdcap::pixel $extracted]
     set cell  [dict get $pixel cell]
 
     # Ports by name, so the order of the extracted subcircuit is kept
@@ -481,10 +480,10 @@ proc pdcap::circuit {extracted} {
 }
 
 # AC measurement of pd: capacitance at 1 MHz and at the band ends, gains, op
-proc pdcap::measure {extracted} {
+proc pdcap::measure {extracted pixel} {
     variable frequency
     variable bias
-    set circuit [pdcap::circuit $extracted]
+    set circuit [pdcap::circuit $extracted $pixel]
 
     # 21 points, 10 per decade: index 10 is 1 MHz
     set operating {v_pd v_fol v_col}
@@ -559,9 +558,10 @@ proc pdcap::main {argv} {
         error "pdcap: $extracted is missing"
     }
 
-    set sim [pdcap::measure $extracted]
-    set gain [dict get $sim gain_fol]
-    set terms [pdcap::hand_terms [pdcap::pixel $extracted] $gain]
+    set pixel [pdcap::pixel $extracted]
+    set sim   [pdcap::measure $extracted $pixel]
+    set gain  [dict get $sim gain_fol]
+    set terms [pdcap::hand_terms $pixel $gain]
     set hand 0.0
     dict for {name value} $terms {
         set hand [expr {$hand + $value}]
