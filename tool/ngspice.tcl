@@ -10,6 +10,10 @@ namespace eval ngspice {
         build runs]
     variable binary ngspice
 
+    # Runs made so far and their summed wall time, for the speed line
+    variable count   0
+    variable seconds 0.0
+
     # Iteration limits, so that a run ends on a count and never on a clock
     variable limits {
         itl1       100
@@ -25,6 +29,7 @@ namespace eval ngspice {
         ng_nomodcheck {}
         num_threads   1
         rndseed       1
+        numdgt        12
     }
 }
 
@@ -37,13 +42,35 @@ proc ngspice::kit_folder {} {
     return [file join $pdk_root $pdk libs.tech combined]
 }
 
-# Library line of the kit for one corner
+# Lines of the kit library's section for one corner, its includes made
+# absolute. They stand in for ".lib sky130.lib.spice CORNER", which makes
+# ngspice parse every section of the library (about 6 s against 0.2 s).
 proc ngspice::kit_library {corner} {
-    set path [file join [ngspice::kit_folder] sky130.lib.spice]
+    set folder [ngspice::kit_folder]
+    set path [file join $folder sky130.lib.spice]
     if {![file exists $path]} {
         error "ngspice: kit library $path is missing"
     }
-    return ".lib $path $corner"
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set inside 0
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".lib" && [lindex $words 1] eq $corner} {
+            set inside 1
+        } elseif {$inside && $first eq ".endl"} {
+            return [join $lines \n]
+        } elseif {$inside && $first eq ".include"} {
+            set include [string trim [lindex $words 1] {"'}]
+            lappend lines ".include [file join $folder $include]"
+        } elseif {$inside && $first eq ".param"} {
+            lappend lines [string trim $line]
+        }
+    }
+    error "ngspice: kit library $path has no complete section $corner"
 }
 
 # Full deck text from a title, circuit text and control text
@@ -92,21 +119,26 @@ proc ngspice::run {name text} {
     close $file
 
     # ngspice reads .spiceinit from its working folder only
+    variable count
+    variable seconds
     set here [pwd]
     cd $folder
+    set start [clock milliseconds]
     set failed [catch {exec $binary -b deck.sp > ngspice.log 2>@1} message]
+    incr count
+    set seconds [expr {$seconds + ([clock milliseconds] - $start) / 1000.0}]
     cd $here
     if {$failed} {
         error "ngspice: run $name failed ($message), see $folder/ngspice.log"
     }
 
-    # Control-block errors leave the exit code at zero
+    # Control-block errors and aborted analyses leave the exit code at zero
     set file [open [file join $folder ngspice.log]]
     set log [read $file]
     close $file
     foreach line [split $log \n] {
-        if {[string match Error* $line]} {
-            error "ngspice: run $name reported '$line', see $folder/ngspice.log"
+        if {[regexp {Error|aborted|Timestep too small|doAnalyses:} $line]} {
+            error "ngspice: run $name reported '[string trim $line]', see $folder/ngspice.log"
         }
     }
     return $folder
@@ -155,6 +187,59 @@ proc ngspice::read_values {path names} {
         }
     }
     return $values
+}
+
+# Columns of a wrdata table written with wr_singlescale and wr_vecnames:
+# name -> list of values. The header must name exactly NAMES after the
+# scale, every row must hold one finite number a column, and the scale must
+# rise.
+proc ngspice::read_table {path scale names} {
+    if {![file exists $path]} {
+        error "ngspice: table $path is missing"
+    }
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne [concat $scale $names]} {
+        error "ngspice: table $path has columns '$header', not '[concat $scale $names]'"
+    }
+    set columns [concat $scale $names]
+    set width [llength $columns]
+    set table [dict create]
+    foreach name $columns {
+        dict set table $name {}
+    }
+    set last {}
+    set index 1
+    foreach line [lrange $lines 1 end] {
+        incr index
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $width} {
+            error "ngspice: table $path line $index has [llength $values] values, not $width"
+        }
+        foreach name $columns value $values {
+            if {![string is double -strict $value]
+                || [regexp -nocase {nan|inf} $value]} {
+                error "ngspice: table $path line $index: $name is not a finite number: $value"
+            }
+        }
+        set x [lindex $values 0]
+        if {$last ne "" && $x <= $last} {
+            error "ngspice: table $path line $index: $scale does not rise ($x after $last)"
+        }
+        set last $x
+        foreach name $columns value $values {
+            dict lappend table $name [expr {double($value)}]
+        }
+    }
+    if {$last eq ""} {
+        error "ngspice: table $path has no rows"
+    }
+    return $table
 }
 
 # Run a deck and read its results

@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# devices.tcl  kit devices found by their connections
+# ----------------------------------------------------------------------------
+# Extracted devices are renumbered, so a device is found by the nets on its
+# terminals. Extracted nets carry pieces such as pd__label0xt3; the net is
+# the part before "__", compared without case.
+
+namespace eval devices {
+    variable fet_model sky130_fd_pr__nfet_g5v0d10v5
+}
+
+# Net of a node: pd__label0xt3 -> pd
+proc devices::net_of {node} {
+    regsub {__.*$} $node {} net
+    return [string tolower $net]
+}
+
+# Ports of subcircuit CELL in a netlist, as written
+proc devices::ports {path cell} {
+    foreach element [spice::elements $path] {
+        if {[dict get $element element] eq ".subckt" && [dict get $element cell] eq $cell} {
+            return [dict get $element ports]
+        }
+    }
+    error "devices: $path has no subcircuit $cell"
+}
+
+# FETs of MODEL inside CELL whose gate is on GATE and one diffusion on NET.
+# Each is a dict: instance (lower case), side (d or s, the diffusion on NET),
+# drain, gate, source, bulk (nets) and settings (lower-case key -> value).
+proc devices::fets_between {path cell model gate net} {
+    set gate [string tolower $gate]
+    set net  [string tolower $net]
+    set found {}
+    foreach element [spice::elements $path] {
+        if {[dict get $element cell] ne $cell || [dict get $element element] eq ".subckt"} {
+            continue
+        }
+        set name [dict get $element element]
+        set nets [dict get $element nets]
+        if {[string index $name 0] ne "x" || [llength $nets] != 5
+            || [lindex $nets end] ne $model} {
+            continue
+        }
+        lassign [lmap node [lrange $nets 0 3] {devices::net_of $node}] drain g source bulk
+        if {$g ne $gate} {
+            continue
+        }
+        foreach side {d s} diffusion [list $drain $source] other [list $source $drain] {
+            if {$diffusion eq $net && $other ne $net} {
+                lappend found [dict create instance $name side $side drain $drain \
+                    gate $g source $source bulk $bulk settings [dict get $element settings]]
+            }
+        }
+    }
+    return $found
+}
+
+# The reset device of the pixel: gate on RST, one diffusion on PD
+proc devices::reset_device {path {cell aps_pixel}} {
+    variable fet_model
+    if {![file exists $path]} {
+        error "devices: netlist $path is missing"
+    }
+    devices::ports $path $cell
+    set found [devices::fets_between $path $cell $fet_model RST PD]
+    if {[llength $found] == 0} {
+        error "devices: no reset device (gate on RST, one diffusion on PD) in $cell of $path"
+    }
+    if {[llength $found] > 1} {
+        set names [lmap device $found {dict get $device instance}]
+        error "devices: more than one reset device in $cell of $path: [join $names {, }]"
+    }
+    set device [lindex $found 0]
+    foreach key {w l} {
+        if {![dict exists $device settings $key]} {
+            error "devices: reset device [dict get $device instance] has no $key"
+        }
+    }
+    return $device
+}
+
+# Settings of a device as seen from NET: the diffusion on NET becomes the
+# source (as, ps), the other the drain (ad, pd)
+proc devices::settings_from_source {device} {
+    set settings [dict get $device settings]
+    if {[dict get $device side] eq "s"} {
+        return $settings
+    }
+    set pairs {ad as as ad pd ps ps pd nrd nrs nrs nrd}
+    set swapped [dict create]
+    dict for {key value} $settings {
+        if {[dict exists $pairs $key]} {
+            set key [dict get $pairs $key]
+        }
+        dict set swapped $key $value
+    }
+    return $swapped
+}
+
+# Path of the kit's inner BSIM4 device of an instance under a top instance
+proc devices::bsim_path {top device} {
+    variable fet_model
+    return "m.$top.[dict get $device instance].m$fet_model"
+}
+
+# Copy of a netlist with the length of one device of CELL set to LENGTH (um),
+# continuation lines joined; for sizing attempts on a schematic
+proc devices::with_length {path cell device length out} {
+    if {![string is double -strict $length] || $length <= 0.0} {
+        error "devices: length '$length' is not a positive number"
+    }
+    set inside ""
+    set changed 0
+    set lines {}
+    foreach line [spice::lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [lindex $words 1]
+        } elseif {$first eq ".ends"} {
+            set inside ""
+        } elseif {$inside eq $cell && $first eq [dict get $device instance]} {
+            set words [lmap word $words {
+                regsub -nocase {^l=.*$} $word "l=$length"
+            }]
+            set line [join $words]
+            incr changed
+        }
+        lappend lines $line
+    }
+    if {$changed != 1} {
+        error "devices: [dict get $device instance] of $cell found $changed times in $path"
+    }
+    set file [open $out w]
+    puts $file "* [file tail $path] with [dict get $device instance] at L = $length um"
+    puts $file [join $lines \n]
+    close $file
+    return $out
+}

@@ -1,0 +1,527 @@
+# ----------------------------------------------------------------------------
+# resetnoise.tcl  reset noise of the pixel by eqs. (9) and (13)
+# ----------------------------------------------------------------------------
+# The pixel is reset in a testbench of its own: SEL high, COL loaded by a
+# 16/4 mirror of 2 uA, and PD precharged through a switch that opens before
+# the reset. Three ngspice runs a corner: the pseudo-flash transients, the
+# overdriven reset with its .ac and .noise, and the kit's channel noise of
+# one reset device over the bias points that the transients visit.
+
+namespace eval resetnoise {
+
+    # Timing in seconds; the reset starts at start and ends at start + reset
+    variable timing {
+        open      50e-9
+        start    100e-9
+        edge       1e-9
+        flash    100e-9
+        reset      1e-6
+        step       1e-9
+    }
+
+    # Levels in volts; high is the supply of the context
+    variable bright     0.5
+    variable overdrive  5.0
+
+    # Column load
+    variable column_current 2e-6
+    variable column_size    {w 16 l 4}
+
+    # Charge window for C at the end of reset
+    variable charge_window 100e-9
+
+    # Kit noise table: step in V(PD) and margin beyond the visited range
+    variable table_step   0.01
+    variable table_margin 0.02
+    variable noise_frequency 1e6
+
+    # Overdriven reset: .ac point for C and the .noise band
+    variable ac_frequency 1e7
+    variable noise_band   {1e3 1e13 20}
+
+    # Transient tolerances. An abstol below 1e-12 A stops the fast cold
+    # corner where the follower turns on at the end of the flash.
+    variable options "reltol=1e-6 vntol=1e-9 abstol=1e-12"
+
+    # Largest W at the end of the flash, where the kit table starts
+    variable flash_weight 1e-6
+
+    # Cell and its bench nets by port
+    variable cell aps_pixel
+    variable pd_node xpix.pd
+
+    # Saved vectors of the reset device: short name -> BSIM4 parameter
+    variable device_vectors {
+        id    id
+        gm    gm
+        gmbs  gmbs
+        gds   gds
+        vds   vds
+        vgs   vgs
+        vth   vth
+    }
+}
+
+# ---- testbench -------------------------------------------------------------------
+
+# PWL text from a flat list of time and value pairs
+proc resetnoise::pwl {points} {
+    return "pwl([join [lmap value $points {format %.6g $value}]])"
+}
+
+# Circuit lines around the pixel. SCHEME is flash (RSTD pulsed low) or
+# overdriven (RST to the overdrive level, RSTD high). PRECHARGE is the
+# voltage of PD before the reset.
+proc resetnoise::circuit {context device scheme precharge} {
+    variable timing
+    variable overdrive
+    variable column_current
+    variable column_size
+    variable cell
+    variable pd_node
+    variable options
+    dict with timing {}
+    set vdd  [dict get $context vdd]
+    set stop [expr {$start + $reset}]
+
+    # Ports by name, so the order of the extracted subcircuit is kept
+    set ports [devices::ports [dict get $context netlist] $cell]
+    foreach port {VDD VSS RST RSTD SEL COL} {
+        if {$port ni $ports} {
+            error "resetnoise: $cell has no port $port"
+        }
+    }
+    if {[llength $ports] != 6} {
+        error "resetnoise: $cell has ports '$ports', not six"
+    }
+    set nets [lmap port $ports {string tolower $port}]
+
+    # Reset drive
+    switch -- $scheme {
+        flash {
+            set high $vdd
+            set rstd "Vrstd rstd 0 dc $vdd [resetnoise::pwl [list \
+                0 $vdd $start $vdd [expr {$start + $edge}] 0 \
+                [expr {$start + $flash}] 0 [expr {$start + $flash + $edge}] $vdd]]"
+        }
+        overdriven {
+            set high $overdrive
+            set rstd "Vrstd rstd 0 dc $vdd"
+        }
+        default {
+            error "resetnoise: unknown scheme $scheme"
+        }
+    }
+    set rst "Vrst rst 0 dc $high [resetnoise::pwl [list \
+        0 0 $start 0 [expr {$start + $edge}] $high $stop $high [expr {$stop + $edge}] 0]]"
+    set ctl "Vctl ctl 0 dc 0 [resetnoise::pwl [list 0 1 $open 1 [expr {$open + $edge}] 0]]"
+
+    set fet $devices::fet_model
+    set w [dict get $column_size w]
+    set l [dict get $column_size l]
+    return [join [list \
+        {*}[dict get $context header] \
+        ".include [dict get $context netlist]" \
+        "Xpix  [join $nets]  $cell" \
+        "Vvdd  vdd  0  $vdd" \
+        "Vvss  vss  0  0" \
+        "Vsel  sel  0  $vdd" \
+        $rst \
+        $rstd \
+        "XM4   col  vbn  vss  vss  $fet  w=$w l=$l" \
+        "XMB   vbn  vbn  vss  vss  $fet  w=$w l=$l" \
+        "Ibias vdd  vbn  $column_current" \
+        "Vpre  pre  0  $precharge" \
+        $ctl \
+        "Spre  $pd_node  pre  ctl  0  precharge" \
+        ".model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16" \
+        "Iinj  0  $pd_node  dc 0 ac 1" \
+        ".options $options"] \n]
+}
+
+# Control lines that save the trajectory, run the reset and write TABLE
+proc resetnoise::transient_commands {device table} {
+    variable timing
+    variable device_vectors
+    variable pd_node
+    dict with timing {}
+    set bsim [devices::bsim_path xpix $device]
+    set saved [list "v($pd_node)" "v(rst)" "v(rstd)"]
+    set lets  [list "let pd = v($pd_node)" "let rst = v(rst)" "let rstd = v(rstd)"]
+    dict for {name parameter} $device_vectors {
+        lappend saved "@$bsim\[$parameter\]"
+        lappend lets  "let $name = @$bsim\[$parameter\]"
+    }
+    set names [concat pd rst rstd [dict keys $device_vectors]]
+    return [join [list \
+        "save [join $saved]" \
+        "tran $step [format %.6g [expr {$start + $reset}]] 0 $step" \
+        "linearize [join $saved]" \
+        {*}$lets \
+        "wrdata $table [join $names]"] \n]
+}
+
+# ---- runs -------------------------------------------------------------------------
+
+# Pseudo-flash resets from a bright start and from the reset level it
+# reaches (the dark start): dict of bright and dark trajectories
+proc resetnoise::flash_run {context device} {
+    variable bright
+    set names [concat pd rst rstd [dict keys $resetnoise::device_vectors]]
+    set commands [join [list \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        [resetnoise::transient_commands $device bright.txt] \
+        "let level = pd\[length(pd) - 1\]" \
+        "alter vpre dc = \$&level" \
+        [resetnoise::transient_commands $device dark.txt]] \n]
+    set deck [ngspice::deck "pseudo-flash reset from bright and dark starts" \
+        [resetnoise::circuit $context $device flash $bright] $commands]
+    set folder [ngspice::run resetnoise_flash $deck]
+    set result [dict create]
+    foreach start {bright dark} {
+        dict set result $start [ngspice::read_table [file join $folder $start.txt] time $names]
+    }
+    return $result
+}
+
+# Overdriven reset from PRECHARGE: its trajectory, and at the steady state
+# the .ac admittance of PD and the .noise density of the reset channel.
+# The small-signal runs come first, because the transient's save list
+# would keep .noise from saving each device's density.
+proc resetnoise::overdriven_run {context device precharge} {
+    variable ac_frequency
+    variable noise_band
+    variable pd_node
+    set names [concat pd rst rstd [dict keys $resetnoise::device_vectors]]
+    set bsim [devices::bsim_path xpix $device]
+    lassign $noise_band low high per_decade
+    set scalars {pd_op g_ac c_ac}
+    set commands [join [list \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "set sqrnoise" \
+        "op" \
+        "let pd_op = v($pd_node)" \
+        [ngspice::print_results pd_op] \
+        "ac lin 1 $ac_frequency $ac_frequency" \
+        "let admittance = 1 / v($pd_node)" \
+        "let g_ac = real(admittance)" \
+        "let c_ac = imag(admittance) / (2 * pi * $ac_frequency)" \
+        [ngspice::print_results {g_ac c_ac}] \
+        "noise v($pd_node) iinj dec $per_decade $low $high 1" \
+        "setplot previous" \
+        "let channel = onoise.$bsim.id" \
+        "wrdata spectrum.txt channel" \
+        [resetnoise::transient_commands $device overdriven.txt]] \n]
+    set deck [ngspice::deck "overdriven reset and its steady-state noise" \
+        [resetnoise::circuit $context $device overdriven $precharge] $commands]
+    set folder [ngspice::run resetnoise_overdriven $deck]
+    return [dict create \
+        trajectory [ngspice::read_table [file join $folder overdriven.txt] time $names] \
+        values     [ngspice::read_values [file join $folder results.txt] $scalars] \
+        spectrum   [ngspice::read_table [file join $folder spectrum.txt] frequency channel]]
+}
+
+# Channel noise of the reset device, one copy a bias point, from the kit's
+# model by .noise. GROUPS is a list of {gate sources} with the source
+# voltages of PD to tabulate; the drain is on the supply. Returns a list of
+# densities in A^2/Hz for each group, in order.
+proc resetnoise::kit_run {context device groups} {
+    variable noise_frequency
+    set vdd [dict get $context vdd]
+    set fet $devices::fet_model
+    set settings [devices::settings_from_source $device]
+    set words [lmap {key value} $settings {string cat $key = $value}]
+
+    # Each copy's channel current flows through its own sense source, and
+    # the sense currents add in a chain of 1-ohm transresistances
+    set lines [list {*}[dict get $context header] "Vdrain kd 0 $vdd"]
+    set index 0
+    set previous 0
+    set names {}
+    set group_index 0
+    foreach group $groups {
+        lassign $group gate sources
+        lappend lines "Vgate$group_index kg$group_index 0 dc $gate ac 1"
+        foreach source $sources {
+            lappend lines \
+                "XK$index kd kg$group_index ks$index 0 $fet [join $words]" \
+                "Vsense$index ks$index kv$index 0" \
+                "Vsource$index kv$index 0 [format %.6g $source]" \
+                "Hsum$index kn$index $previous Vsense$index 1"
+            set previous kn$index
+            lappend names "onoise.m.xk$index.m$fet.id"
+            incr index
+        }
+        incr group_index
+    }
+    if {$index == 0} {
+        error "resetnoise: no bias point to tabulate"
+    }
+    set commands [join [list \
+        "set sqrnoise" \
+        "noise v($previous) vgate0 lin 1 $noise_frequency $noise_frequency 1" \
+        [ngspice::print_results $names]] \n]
+    set deck [ngspice::deck "channel noise of the reset device against V(PD)" \
+        [join $lines \n] $commands]
+    set values [ngspice::simulate resetnoise_kit $deck $names]
+
+    # Every density must be finite and positive
+    set corner [dict get $context corner]
+    set result {}
+    set index 0
+    foreach group $groups {
+        lassign $group gate sources
+        set densities {}
+        foreach source $sources {
+            set value [dict get $values [lindex $names $index]]
+            if {!($value > 0.0)} {
+                error "resetnoise: the kit gives reset device [dict get $device instance]\
+                    a channel noise of $value A^2/Hz at corner $corner\
+                    (gate $gate V, drain $vdd V, PD $source V)"
+            }
+            lappend densities $value
+            incr index
+        }
+        lappend result $densities
+    }
+    return $result
+}
+
+# ---- analysis --------------------------------------------------------------------
+
+# Points of a trajectory from time FROM to its end: dict of lists
+proc resetnoise::window {trajectory from} {
+    set times [dict get $trajectory time]
+    set first [lsearch -bisect -real $times $from]
+    if {$first < 0 || [lindex $times $first] < $from - 1e-15} {
+        incr first
+    }
+    set result [dict create]
+    dict for {name values} $trajectory {
+        dict set result $name [lrange $values $first end]
+    }
+    if {[llength [dict get $result time]] < 2} {
+        error "resetnoise: the trajectory has fewer than two points after $from s"
+    }
+    return $result
+}
+
+# Gate-source voltage of the reset device against PD, whichever diffusion
+# the netlist names its source
+proc resetnoise::gate_to_pd {device trajectory} {
+    if {[dict get $device side] eq "s"} {
+        return [dict get $trajectory vgs]
+    }
+    return [lmap vgs [dict get $trajectory vgs] vds [dict get $trajectory vds] {
+        expr {$vgs - $vds}
+    }]
+}
+
+# Bias points from index FIRST to LAST of the table step
+proc resetnoise::range {first last} {
+    variable table_step
+    set points {}
+    for {set i $first} {$i <= $last} {incr i} {
+        lappend points [expr {$i * $table_step}]
+    }
+    return $points
+}
+
+# Conductance g = gm + gmbs + gds of the reset device at each point
+proc resetnoise::conductance {trajectory} {
+    return [lmap gm [dict get $trajectory gm] gmbs [dict get $trajectory gmbs] \
+        gds [dict get $trajectory gds] {expr {$gm + $gmbs + $gds}}]
+}
+
+# Shot PSD of the reset channel at each point
+proc resetnoise::shot {context trajectory} {
+    set temp [dict get $context temp]
+    return [lmap id [dict get $trajectory id] vds [dict get $trajectory vds] \
+        gds [dict get $trajectory gds] {eq9::shot_psd $id $vds $gds $temp}]
+}
+
+# Eq. (9) with the shot source over the whole reset window of one
+# pseudo-flash trajectory, from RST's rise. Returns a dict: capacitance
+# (from the charge of the last part of the subthreshold phase), new, w0,
+# v2 (the frame-to-frame fixed point), ratio, m, level (V(PD) at the end)
+# and trace (time, pd, integrand, weight).
+proc resetnoise::shot_analysis {context trajectory} {
+    variable timing
+    variable charge_window
+    dict with timing {}
+    set temp [dict get $context temp]
+    set end  [expr {$start + $reset}]
+
+    set window [resetnoise::window $trajectory $start]
+    set times [dict get $window time]
+    set g [resetnoise::conductance $window]
+    set capacitance [eq9::capacitance $times [lmap id [dict get $window id] {expr {abs($id)}}] \
+        [dict get $window pd] [expr {$end - $charge_window}] $end]
+    set noise [eq9::integrate $times $g [resetnoise::shot $context $window] $capacitance]
+    set v2 [eq9::fixed_point [dict get $noise new] [dict get $noise w0]]
+    return [dict create \
+        capacitance $capacitance \
+        new         [dict get $noise new] \
+        w0          [dict get $noise w0] \
+        v2          $v2 \
+        ratio       [expr {$v2 / [eq9::ktc $capacitance $temp]}] \
+        m           [eq9::slope_factor [lindex [dict get $window id] end] [lindex $g end] $temp] \
+        level       [lindex [dict get $window pd] end] \
+        trace       [dict create time $times pd [dict get $window pd] \
+                        integrand [dict get $noise integrand] weight [dict get $noise weights]]]
+}
+
+# Eq. (9) with the kit source KIT {points densities} from the end of the
+# flash, where the drain is high again and the table applies: dict of new
+# and w_flash (W at that point, which bounds the part left out)
+proc resetnoise::kit_analysis {trajectory kit capacitance} {
+    variable timing
+    variable flash_weight
+    dict with timing {}
+    lassign $kit points densities
+    set window [resetnoise::window $trajectory [expr {$start + $flash + $edge}]]
+    set source [lmap v [dict get $window pd] {eq9::log_interpolate $points $densities $v}]
+    set noise [eq9::integrate [dict get $window time] [resetnoise::conductance $window] \
+        $source $capacitance]
+    if {[dict get $noise w0] > $flash_weight} {
+        error "resetnoise: W at the end of the flash is [dict get $noise w0],\
+            above $flash_weight, so the kit source cannot start there"
+    }
+    return [dict create new [dict get $noise new] w_flash [dict get $noise w0]]
+}
+
+# Eq. (13) with t1, where the gate overdrive against PD falls through zero
+# after the flash, and tth = C Vt / Ith at t1: dict of v2, t1 (from RST's
+# rise), tth and ith
+proc resetnoise::closed_form_analysis {context device trajectory capacitance} {
+    variable timing
+    dict with timing {}
+    set temp [dict get $context temp]
+    set window [resetnoise::window $trajectory [expr {$start + $flash + $edge}]]
+    set times [dict get $window time]
+    set overdrive [lmap vgs [resetnoise::gate_to_pd $device $window] \
+        vth [dict get $window vth] {expr {$vgs - $vth}}]
+    lassign [eq9::falling_crossing $times $overdrive [lindex $times 0]] t1 index
+    set pair [list $index [expr {$index + 1}]]
+    set ith [eq9::log_interpolate [lmap i $pair {lindex $times $i}] \
+        [lmap i $pair {expr {abs([lindex [dict get $window id] $i])}}] $t1]
+    set tth [eq9::thermal_time $capacitance $temp $ith]
+    return [dict create \
+        v2  [eq9::closed_form $capacitance $temp $t1 $tth [expr {$start + $reset}]] \
+        t1  [expr {$t1 - $start}] \
+        tth $tth \
+        ith $ith]
+}
+
+# Eqs. (9) and (13) on one pseudo-flash trajectory
+proc resetnoise::analyse_flash {context device trajectory kit} {
+    set shot [resetnoise::shot_analysis $context $trajectory]
+    set capacitance [dict get $shot capacitance]
+    set ktc [eq9::ktc $capacitance [dict get $context temp]]
+    set kit [resetnoise::kit_analysis $trajectory $kit $capacitance]
+    set closed [resetnoise::closed_form_analysis $context $device $trajectory $capacitance]
+    return [dict merge $shot [dict create \
+        ratio_kit  [expr {[dict get $kit new] / $ktc}] \
+        w_flash    [dict get $kit w_flash] \
+        ratio_eq13 [expr {[dict get $closed v2] / $ktc}] \
+        t1         [dict get $closed t1] \
+        tth        [dict get $closed tth] \
+        ith        [dict get $closed ith]]]
+}
+
+# Eq. (9) with the kit source on the overdriven reset against the
+# integrated .noise of its reset channel at the steady state
+proc resetnoise::analyse_overdriven {context device run kit} {
+    variable timing
+    dict with timing {}
+    set temp [dict get $context temp]
+    set capacitance [dict get $run values c_ac]
+
+    set window [resetnoise::window [dict get $run trajectory] $start]
+    set times [dict get $window time]
+    set g [resetnoise::conductance $window]
+    lassign $kit points densities
+    set source [lmap v [dict get $window pd] {eq9::log_interpolate $points $densities $v}]
+    set predicted [dict get [eq9::integrate $times $g $source $capacitance] new]
+
+    set spectrum [dict get $run spectrum]
+    set measured [eq9::integrate_spectrum [dict get $spectrum frequency] [dict get $spectrum channel]]
+    set ktc [eq9::ktc $capacitance $temp]
+    return [dict create \
+        capacitance $capacitance \
+        level       [lindex [dict get $window pd] end] \
+        g_transient [lindex $g end] \
+        g_ac        [dict get $run values g_ac] \
+        eq9         [expr {$predicted / $ktc}] \
+        noise       [expr {$measured / $ktc}] \
+        error_pct   [resetnoise::error_pct $predicted $measured]]
+}
+
+# Magnitude of the difference of VALUE from REFERENCE, in percent of REFERENCE
+proc resetnoise::error_pct {value reference} {
+    eq9::positive reference $reference
+    eq9::finite value $value
+    return [expr {abs($value - $reference) / $reference * 100.0}]
+}
+
+# ---- command ------------------------------------------------------------------------
+
+# Whole analysis at the context's corner: dict of flash results by start,
+# the overdriven comparison, and the run count and times
+proc resetnoise::analyse {context} {
+    variable overdrive
+    set device [devices::reset_device [dict get $context netlist]]
+    set vdd [dict get $context vdd]
+
+    set flash [resetnoise::flash_run $context $device]
+    set dark_level [lindex [dict get $flash bright pd] end]
+    set overdriven [resetnoise::overdriven_run $context $device $dark_level]
+
+    # Kit tables over the PD range of the subthreshold phases and the
+    # overdriven reset
+    set visited {}
+    foreach start {bright dark} {
+        set part [resetnoise::window [dict get $flash $start] \
+            [expr {[dict get $resetnoise::timing start] + [dict get $resetnoise::timing flash]
+                   + [dict get $resetnoise::timing edge]}]]
+        lappend visited {*}[dict get $part pd]
+    }
+    set flash_points [resetnoise::range_over $visited]
+    set hard_points [resetnoise::range_over [dict get [resetnoise::window \
+        [dict get $overdriven trajectory] [dict get $resetnoise::timing start]] pd]]
+    lassign [resetnoise::kit_run $context $device [list \
+        [list $vdd $flash_points] [list $overdrive $hard_points]]] flash_kit hard_kit
+
+    set result [dict create device $device]
+    foreach start {dark bright} {
+        dict set result $start [resetnoise::analyse_flash $context $device \
+            [dict get $flash $start] [list $flash_points $flash_kit]]
+    }
+    dict set result overdriven [resetnoise::analyse_overdriven $context $device $overdriven \
+        [list $hard_points $hard_kit]]
+    return $result
+}
+
+# Bias points covering VALUES, clipped at zero
+proc resetnoise::range_over {values} {
+    variable table_step
+    variable table_margin
+    set low  [expr {max(0.0, [tcl::mathfunc::min {*}$values] - $table_margin)}]
+    set high [expr {[tcl::mathfunc::max {*}$values] + $table_margin}]
+    return [resetnoise::range [expr {int(floor($low / $table_step))}] \
+        [expr {int(ceil($high / $table_step))}]]
+}
+
+# Trace of one reset for the datasheet plot: time (ns), V(PD) (V), the eq. (9)
+# integrand (V^2/s) and W, one point a line
+proc resetnoise::write_trace {path trace} {
+    set file [open $path w]
+    puts $file "# time_ns pd_v integrand_v2_per_s weight"
+    foreach t [dict get $trace time] v [dict get $trace pd] \
+        s [dict get $trace integrand] w [dict get $trace weight] {
+        puts $file [format "%.4f %.9f %.6e %.6e" [expr {$t * 1e9}] $v $s $w]
+    }
+    close $file
+}

@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------------
+# setup.tcl  corner, kit header and netlist of one tool run
+# ----------------------------------------------------------------------------
+# Under `signoff`, the corner, header, netlist and working folder come from
+# the SIGNOFF_* variables of a command bench. Run by hand, the corner is one
+# of the specification's and the kit's own library section stands in for
+# signoff's header, with typical passives.
+
+namespace eval setup {
+    variable project [file dirname [file dirname [file normalize [info script]]]]
+
+    # Corners of the specification: name -> process and temperature (C)
+    variable corners {
+        tt       {tt   27}
+        ss_cold  {ss  -40}
+        ss_hot   {ss   85}
+        ff_cold  {ff  -40}
+        ff_hot   {ff   85}
+    }
+    variable vdd 3.3
+}
+
+# ---- context ---------------------------------------------------------------------
+
+# Context of a run: corner, process, temp, vdd, header (deck lines), netlist,
+# folder (root of the run folders) and signoff (1 under signoff)
+proc setup::context {command options} {
+    variable project
+    variable corners
+    variable vdd
+    global env
+
+    # Under signoff
+    if {[info exists env(SIGNOFF_NETLIST)] && $env(SIGNOFF_NETLIST) ne ""} {
+        foreach name {SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD} {
+            if {![info exists env($name)] || $env($name) eq ""} {
+                error "setup: $name is not set, though SIGNOFF_NETLIST is"
+            }
+        }
+        foreach path [list $env(SIGNOFF_NETLIST) $env(SIGNOFF_HEADER)] {
+            if {![file exists $path]} {
+                error "setup: $path is missing"
+            }
+        }
+        set process [expr {[info exists env(SIGNOFF_PROCESS)] ? $env(SIGNOFF_PROCESS) : ""}]
+        return [dict create \
+            corner  $env(SIGNOFF_CORNER) \
+            process $process \
+            temp    [setup::number SIGNOFF_TEMP $env(SIGNOFF_TEMP)] \
+            vdd     [setup::number SIGNOFF_VDD $env(SIGNOFF_VDD)] \
+            header  [list ".include [file normalize $env(SIGNOFF_HEADER)]"] \
+            netlist [file normalize $env(SIGNOFF_NETLIST)] \
+            folder  [file join [file normalize $env(SIGNOFF_DIR)] runs] \
+            signoff 1]
+    }
+
+    # By hand: a corner of the specification, or a process and temperature
+    set corner [expr {[dict exists $options corner] ? [dict get $options corner] : "tt"}]
+    if {[dict exists $corners $corner]} {
+        lassign [dict get $corners $corner] process temp
+    } elseif {[dict exists $options process] && [dict exists $options temp]} {
+        set process $corner
+    } else {
+        error "setup: corner $corner is not one of [dict keys $corners]"
+    }
+    if {[dict exists $options process]} {
+        set process [dict get $options process]
+    }
+    if {[dict exists $options temp]} {
+        set temp [setup::number --temp [dict get $options temp]]
+    }
+    set netlist [expr {[dict exists $options netlist] ? [dict get $options netlist]
+        : [file join $project build extracted aps_pixel.spice]}]
+    if {![file exists $netlist]} {
+        error "setup: netlist $netlist is missing"
+    }
+    set name ${command}_${process}_[string map {- m} $temp]
+    return [dict create \
+        corner  $corner \
+        process $process \
+        temp    $temp \
+        vdd     $vdd \
+        header  [list [ngspice::kit_library $process] ".temp $temp"] \
+        netlist [file normalize $netlist] \
+        folder  [file join $project build runs $name] \
+        signoff 0]
+}
+
+# A number given by NAME, or an error naming it
+proc setup::number {name value} {
+    if {![string is double -strict $value]} {
+        error "setup: $name is not a number: '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+# ---- options -----------------------------------------------------------------------
+
+# Options "--name value" of ARGS against the names in ALLOWED: name -> value
+proc setup::options {args allowed} {
+    set options [dict create]
+    if {[llength $args] % 2 != 0} {
+        error "options come in pairs: --name value"
+    }
+    foreach {key value} $args {
+        if {![regexp {^--([a-z][a-z-]*)$} $key -> name] || $name ni $allowed} {
+            error "unknown option $key; the options are --[join $allowed { --}]"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
