@@ -16,7 +16,7 @@ CELLS    := aps_pixel aps_array4
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 
-.PHONY: all layouts netlists report extracted pdcap test unit signoff lock clean
+.PHONY: all layouts netlists report extracted pdcap plots test unit signoff lock clean
 
 # ---- build ------------------------------------------------------------------
 
@@ -58,6 +58,10 @@ pdcap: build/pdcap.txt
 build/pdcap.txt: build/extracted/aps_pixel.spice tool/pdcap.tcl tool/ngspice.tcl tool/spice.tcl
 	$(TCLSH) tool/pdcap.tcl build/extracted/aps_pixel.spice > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
+
+# Committed figure of one reset at tt, made by the tool
+plots: build/extracted/aps_pixel.spice
+	$(TCLSH) bin/aropixelsizer resetnoise --corner tt --plot doc/reset_noise_tt.png
 
 # ---- test -------------------------------------------------------------------
 

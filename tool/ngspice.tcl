@@ -90,9 +90,14 @@ proc ngspice::deck {title circuit commands} {
     return [join $lines \n]\n
 }
 
-# Control line that appends scalars to the results file
+# Control lines that append scalars to the results file, 20 names a line,
+# because ngspice drops a long print line without an error
 proc ngspice::print_results {names} {
-    return "print [join $names] >> results.txt"
+    set lines {}
+    for {set i 0} {$i < [llength $names]} {incr i 20} {
+        lappend lines "print [join [lrange $names $i [expr {$i + 19}]]] >> results.txt"
+    }
+    return [join $lines \n]
 }
 
 # ---- runs ---------------------------------------------------------------------

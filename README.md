@@ -32,6 +32,7 @@ package named beside a tool only where the tool is missing from PATH.
 | Magic 8.3 | layout generators and extraction | none served; the machine kind has it |
 | netgen | LVS, called by `signoff` | netgen-lvs |
 | KLayout | DRC, called by `signoff` | klayout |
+| gnuplot | the PNG plots of the tool | gnuplot-nox |
 | OpenVAF | the Verilog-A pixel (not used yet) | none served; the machine kind has it |
 | signoff | sign-off of every check | none served; the machine kind has it |
 | sky130A under PDK_ROOT | devices, models and rules | none served; the machine kind has it |
@@ -51,6 +52,7 @@ The folders hold one kind of source each, as listed below.
 |---|---|
 | `netlist/` | hand-written SPICE schematics of the cells |
 | `layout/` | Magic Tcl generators, one a cell, and the extraction script |
+| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`) |
 | `tool/` | Tcl library of the tool and the build report |
 | `bench/` | ngspice decks; `bench/probe/` holds the probes behind the design notes |
 | `signoff/` | `aps.toml`, the copied specification and `pending` |

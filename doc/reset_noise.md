@@ -1,0 +1,121 @@
+<!-- ----------------------------------------------------------------------------
+     reset_noise.md  reset noise of the pixel by eqs. (9) and (13)
+     ---------------------------------------------------------------------------- -->
+
+# Reset noise of aps_pixel
+
+## 1. Method
+
+The tool predicts the mean-square noise left on PD at the end of the 1 us
+pseudo-flash reset with eq. (9) and eq. (13) of *Analysis of Temporal Noise in
+CMOS Photodiode Active Pixel Sensor* (Section III), in the notation of the
+architecture (Section 5.1). `aropixelsizer resetnoise` finds the reset device by
+its connections (gate on RST, one diffusion on PD), resets the pixel in a
+testbench of its own and reads the trajectory of the reset device on a 1 ns
+grid. The testbench holds SEL high, loads COL with a 16/4 mirror of 2 uA, and
+precharges PD through a switch that opens 50 ns before RST rises. Three ngspice
+runs are made at each corner, as listed below.
+
+| run | contents |
+|---|---|
+| resetnoise_flash | pseudo-flash reset from a bright start (PD at 0.5 V), then from the reset level that it reached (the dark start) |
+| resetnoise_overdriven | reset with RST at 5.0 V and RSTD at 3.3 V from the dark start, and at its steady state an .ac point and a .noise sweep of PD |
+| resetnoise_kit | one copy of the reset device a bias point, each with its own sense source, for the kit's channel noise against V(PD) |
+
+Eq. (9) is integrated backwards from the end of reset. Over each 1 ns step the
+conductance g = gm + gmbs + gds and the PSD are held at the mean of the step's
+ends and the step is solved exactly, so the integrator is stable at any step.
+C is the charge that the reset device delivers over the last 100 ns of the
+reset divided by the rise of V(PD) over the same time. The ratio is the
+frame-to-frame fixed point v2_new / (1 - W(0)) over kT/C. For the pseudo-flash
+reset W(0) is below 1e-8, so the fixed point equals v2_new.
+
+The shot source 2 q Id coth(q Vds / 2kT) is integrated over the whole reset
+window. The kit source is integrated from the end of the flash, because the
+table is taken with the drain high and does not hold while RSTD is low. W at
+that point is printed as `w_flash` and must be below 1e-6, which bounds the
+part left out. The tool stops when the kit returns a density that is not
+positive at a bias point of the table.
+
+Eq. (13) takes t1 where the gate-source voltage of the reset device against PD
+falls through its threshold voltage after the flash, and tth = C Vt / Ith with
+Ith the drain current at t1.
+
+For the overdriven reset, C is the quasi-static capacitance of PD taken from
+the .ac admittance at 10 MHz, because the transient settles in about 1 ns and
+has no charging current left at its end. The .noise density of the reset
+channel (the kit's `id` entry of the device) is integrated from 1 kHz to
+10 THz, each step a power law, as ngspice integrates its own totals.
+
+## 2. Results
+
+The figures below were made by `signoff sim signoff/aps.toml resetnoise` on
+the extracted pixel at the five corners of the specification. Each corner is
+one run of `tclsh bin/aropixelsizer resetnoise` under signoff. The dark and
+bright starts give the same ratios to five digits.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ratio, eq. (9) with the shot source | 0.82265 | 0.83295 | 0.81195 | 0.83654 | 0.81177 |
+| m | 1.6417 | 1.6630 | 1.6197 | 1.6703 | 1.6192 |
+| ratio_kit, eq. (9) with the kit source | 0.53791 | 0.52339 | 0.54609 | 0.52693 | 0.55141 |
+| ratio_eq13 | 0.50000 | 0.50000 | 0.50000 | 0.50000 | 0.50000 |
+| hard_error_pct | 0.727 | 1.694 | 0.168 | 2.937 | 0.755 |
+| overdriven reset, eq. (9) over kT/C | 0.73804 | 0.72006 | 0.76225 | 0.67826 | 0.74349 |
+| overdriven reset, .noise over kT/C | 0.74344 | 0.73246 | 0.76097 | 0.69878 | 0.73792 |
+| C at the end of reset (fF) | 28.982 | 32.060 | 32.080 | 25.936 | 25.956 |
+| reset level (V) | 2.3893 | 2.2122 | 2.3969 | 2.3627 | 2.5550 |
+| t1 after RST rises (ns) | 104.23 | 104.09 | 106.31 | 102.77 | 103.95 |
+| tth (ns) | 1.112 | 0.967 | 1.874 | 0.594 | 1.130 |
+| w_flash | 2.8e-9 | 1.9e-9 | 2.2e-9 | 5.4e-9 | 5.7e-9 |
+
+The closed form and the overdriven comparison meet their rows at every corner.
+The shot-source ratio misses the row of 0.40 to 0.60 at every corner, as
+Section 3 explains.
+
+A speed line is printed by every run. At tt (`tclsh bin/aropixelsizer
+resetnoise --corner tt`, by hand on the extracted pixel) one corner took 2.2 s
+of wall time, of which 1.54 s were spent in its 3 ngspice runs.
+
+## 3. The ratio row
+
+Eq. (9) with the shot source cannot meet the reset noise ratio row with this
+kit. In weak inversion the kit's nfet_g5v0d10v5 has a source conductance
+g = Id / (m Vt). While the reset device charges PD, C dV/dt = Id, so the
+exponent of W is 2 (V(tr) - V(t)) / (m Vt), and eq. (9) with S = 2 q Id gives
+
+    v2(tr) = (m / 2) (kT / C) (1 - exp(-2 (V(tr) - V(t1)) / (m Vt)))
+
+which is m/2 of kT/C once PD has risen a few m Vt in weak inversion. The paper's
+device physics gives m = 1 and so the ratio of 0.5. The kit gives m between
+1.62 and 1.67 at the five corners, so the ratio lies between 0.81 and 0.84. A
+ratio of 0.60 would need m of 1.2, which a thick-oxide device does not reach.
+
+Three attempts were made at the length of the reset device, on the schematic at
+tt and 27 C. Each figure below was made by `tclsh bin/aropixelsizer resetnoise
+--corner tt --netlist netlist/aps_pixel.spice --reset-length L` with the kit's
+tt library section and typical passives.
+
+| L (um) | ratio | m | m/2 | ratio_kit | reset level (V) | hard_error_pct |
+|---|---|---|---|---|---|---|
+| 0.5 | 0.82236 | 1.6412 | 0.8206 | 0.53797 | 2.3927 | 6.211 |
+| 1 | 0.79297 | 1.5898 | 0.7949 | 0.52755 | 2.1587 | 2.046 |
+| 4 | 0.77911 | 1.5704 | 0.7852 | 0.61749 | 2.0444 | 0.284 |
+
+A longer device lowers m a little and the ratio with it, but the ratio stays
+above 0.77, and the reset level falls by 234 mV at 1 um and 348 mV at 4 um,
+which the swing cannot spare. The reset device therefore stays at 0.5 um and
+the row stays in `signoff/pending` with its figure. The kit-source ratio is
+printed beside it and never in its place.
+
+## 4. Known limits
+
+The overdriven comparison uses one capacitance for PD. At the pole of the
+overdriven reset, near 300 MHz, the follower stops bootstrapping its gate
+capacitance and C of the schematic pixel rises from 24.25 fF (below 10 MHz) to
+27.96 fF (1 GHz). The lumped eq. (9) therefore reads high on the schematic by
+6.2% at L = 0.5 um (the first row of the table above), which would miss the
+5% row. On the extracted pixel the wiring resistance of PD (about 380 ohm from
+the reset device) raises the noise that the far part of PD sees above 1 GHz,
+and the two effects nearly cancel. The signed-off figures are those of the
+extracted pixel. The schematic case is kept as a listed miss of the unit tests.
