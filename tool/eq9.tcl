@@ -64,6 +64,11 @@ proc eq9::grid {times args} {
             error "eq9: $name has [llength $values] points, the time grid $n"
         }
     }
+    set i 0
+    foreach time $times {
+        eq9::finite "time at point $i" $time
+        incr i
+    }
     for {set i 1} {$i < $n} {incr i} {
         if {[lindex $times $i] <= [lindex $times [expr {$i - 1}]]} {
             error "eq9: time does not rise at point $i"
@@ -130,7 +135,7 @@ proc eq9::integrate {times conductance psd capacitance} {
     for {set i [expr {$n - 2}]} {$i >= 0} {incr i -1} {
         set j [expr {$i + 1}]
         set step [expr {[lindex $times $j] - [lindex $times $i]}]
-        set rate [expr {([lindex $conductance $i] + [lindex $conductance $j]) / $capacitance}]
+        set rate [expr {([lindex $conductance $i] + [lindex $conductance $j]) / double($capacitance)}]
         set mean [expr {0.5 * ([lindex $psd $i] + [lindex $psd $j])}]
         set decay [expr {exp(-$rate * $step)}]
 
@@ -190,7 +195,7 @@ proc eq9::capacitance {times current voltage from to} {
     if {$change == 0.0} {
         error "eq9: the voltage does not change between $from and $to s"
     }
-    set value [expr {$charge / $change}]
+    set value [expr {$charge / double($change)}]
     eq9::positive "C between $from and $to s" $value
     return $value
 }
@@ -215,7 +220,7 @@ proc eq9::falling_crossing {times values after} {
         set b [lindex $values $i]
         if {$a > 0.0 && $b <= 0.0} {
             set t1 [lindex $times $i]
-            return [list [expr {$t0 + ($t1 - $t0) * $a / ($a - $b)}] [expr {$i - 1}]]
+            return [list [expr {$t0 + ($t1 - $t0) * double($a) / ($a - $b)}] [expr {$i - 1}]]
         }
     }
     error "eq9: no falling crossing after $after s"
@@ -237,7 +242,7 @@ proc eq9::interpolate {xs ys x} {
     set x1 [lindex $xs $i]
     set y0 [lindex $ys [expr {$i - 1}]]
     set y1 [lindex $ys $i]
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
 }
 
 # Interpolation of a positive table in log Y, exact for exponentials
@@ -262,7 +267,8 @@ proc eq9::closed_form {capacitance temp t1 tth tr} {
     if {$t1 >= $tr} {
         error "eq9: t1 = $t1 s is not before the end of reset, $tr s"
     }
-    set fraction [expr {$tth / ($tr - $t1 + $tth)}]
+    eq9::positive tth $tth
+    set fraction [expr {$tth / double($tr - $t1 + $tth)}]
     return [expr {[eq9::ktc $capacitance $temp] / 2.0 * (1.0 - $fraction * $fraction)}]
 }
 
@@ -282,8 +288,8 @@ proc eq9::integrate_spectrum {frequencies densities} {
         eq9::positive "density at $f0 Hz" $s0
         eq9::positive "density at $f1 Hz" $s1
         eq9::positive "frequency" $f0
-        set ratio [expr {$f1 / $f0}]
-        set power [expr {log($s1 / $s0) / log($ratio)}]
+        set ratio [expr {$f1 / double($f0)}]
+        set power [expr {log($s1 / double($s0)) / log($ratio)}]
         if {abs($power + 1.0) < 1e-9} {
             set total [expr {$total + $s0 * $f0 * log($ratio)}]
         } else {

@@ -39,9 +39,11 @@ namespace eval resetnoise {
     variable ac_frequency 1e7
     variable noise_band   {1e3 1e13 20}
 
-    # Transient tolerances. An abstol below 1e-12 A stops the fast cold
-    # corner where the follower turns on at the end of the flash.
-    variable options "reltol=1e-6 vntol=1e-9 abstol=1e-12"
+    # Transient tolerances. Where the follower turns on again at the end of
+    # the flash, the trapezoidal rule at abstol 1e-15 A stopped on a time
+    # step of 1e-21 s at ff and -40 C, and at 1e-12 A at ss and ff at 27 C
+    # and tt at -40 C; Gear's rule runs at every corner and crossing.
+    variable options "reltol=1e-6 vntol=1e-9 abstol=1e-12 method=gear"
 
     # Largest W at the end of the flash, where the kit table starts
     variable flash_weight 1e-6
@@ -463,7 +465,7 @@ proc resetnoise::analyse_overdriven {context device run kit} {
 proc resetnoise::error_pct {value reference} {
     eq9::positive reference $reference
     eq9::finite value $value
-    return [expr {abs($value - $reference) / $reference * 100.0}]
+    return [expr {abs($value - $reference) / double($reference) * 100.0}]
 }
 
 # ---- command ------------------------------------------------------------------------

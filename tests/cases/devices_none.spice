@@ -1,0 +1,10 @@
+* ----------------------------------------------------------------------------
+* devices_none.spice  pixel whose reset gate is on RSTD
+* ----------------------------------------------------------------------------
+
+.subckt aps_pixel VDD VSS RST RSTD SEL COL
+XPD  VSS  PD   sky130_fd_pr__diode_pw2nd_05v5  area=25 perim=20
+XM1  RST  RSTD PD   VSS  sky130_fd_pr__nfet_g5v0d10v5  W=0.5 L=0.5
+XM2  VDD  PD   FOL  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=8   L=1
+XM3  FOL  SEL  COL  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=2   L=1
+.ends aps_pixel

@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------------
+# resetnoise.test  table reader, error figure and resetnoise command
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import -force tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {spice ngspice setup devices eq9 resetnoise} {
+    source $root/tool/$part.tcl
+}
+set cases $root/tests/cases
+set tool  $root/bin/aropixelsizer
+
+# Run the tool; returns its exit status and its output, stderr included
+proc run_tool {args} {
+    global tool
+    if {[catch {exec [info nameofexecutable] $tool {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        return [list [lindex $code 2] $output]
+    }
+    return [list 0 $output]
+}
+
+# ---- table reader -----------------------------------------------------------------
+
+# Table files carry no banner, because the reader takes the first line as
+# the header of vector names
+test resetnoise-table-good {a clean table gives its columns} -body {
+    ngspice::read_table $cases/resetnoise_table_good.txt time {pd id}
+} -result {time {0.0 1e-9 2e-9} pd {0.5 2.38927 2.38928} id {1.2e-7 3.4e-9 1.7e-9}}
+
+test resetnoise-table-missing {a missing table fails} -body {
+    ngspice::read_table $cases/resetnoise_table_no_such.txt time {pd id}
+} -returnCodes error -match glob -result {*resetnoise_table_no_such.txt is missing}
+
+test resetnoise-table-header {a header without a wanted vector fails} -body {
+    ngspice::read_table $cases/resetnoise_table_header.txt time {pd id}
+} -returnCodes error -match glob -result {*has columns 'time pd', not 'time pd id'}
+
+test resetnoise-table-garbled {a garbled value fails} -body {
+    ngspice::read_table $cases/resetnoise_table_garbled.txt time {pd id}
+} -returnCodes error -match glob -result {*line 3: pd is not a finite number: 2.3892x0000000e+00}
+
+test resetnoise-table-nan {a nan fails} -body {
+    ngspice::read_table $cases/resetnoise_table_nan.txt time {pd id}
+} -returnCodes error -match glob -result {*line 3: id is not a finite number: nan}
+
+test resetnoise-table-short {a row with too few values fails} -body {
+    ngspice::read_table $cases/resetnoise_table_short.txt time {pd id}
+} -returnCodes error -match glob -result {*line 3 has 2 values, not 3}
+
+test resetnoise-table-scale {a scale that does not rise fails} -body {
+    ngspice::read_table $cases/resetnoise_table_scale.txt time {pd id}
+} -returnCodes error -match glob -result {*line 4: time does not rise*}
+
+# ---- error figure ------------------------------------------------------------------
+
+# The second argument is the reference: 1.05 against 1 is 5 %, 1 against
+# 1.05 is 4.76 %
+test resetnoise-error-orders {the error is relative to the reference, the second value} -body {
+    list [format %.2f [resetnoise::error_pct 1.05e-14 1e-14]] \
+        [format %.2f [resetnoise::error_pct 1e-14 1.05e-14]]
+} -result {5.00 4.76}
+
+test resetnoise-error-past-limit {5.01 % reads above the 5 % limit} -body {
+    set percent [resetnoise::error_pct 1.0501e-14 1e-14]
+    list [format %.3f $percent] [expr {$percent > 5.0}]
+} -result {5.010 1}
+
+# ---- command ------------------------------------------------------------------------
+
+# Figures of the tool's output: name -> list of values, since a judged
+# figure is printed once for each start
+proc figures {output} {
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+=\s+(\S+)$} $line -> name value]
+            || ![string is double -strict $value]} {
+            error "unparsed line of the tool: '$line'"
+        }
+        dict lappend result $name $value
+    }
+    return $result
+}
+
+test resetnoise-command-tt {the command at tt prints figures in their expected ranges} -body {
+    lassign [run_tool resetnoise --corner tt] status output
+    if {$status != 0} {
+        error "resetnoise exited $status: $output"
+    }
+    set values [figures $output]
+    set ranges {ratio {0.80 0.85} ratio_eq13 {0.45 0.55} m {1.55 1.75} hard_error_pct {0 5}}
+    set result {}
+    dict for {name range} $ranges {
+        lassign $range low high
+        foreach value [dict get $values $name] {
+            lappend result $name [expr {$value >= $low && $value <= $high}]
+        }
+    }
+    set result
+} -result {ratio 1 ratio 1 ratio_eq13 1 ratio_eq13 1 m 1 hard_error_pct 1}
+
+test resetnoise-error-whole-numbers {whole-number values are divided as reals} -body {
+    resetnoise::error_pct 105 100
+} -result 5.0
+
+test resetnoise-command-no-netlist {a netlist that does not exist fails the command} -body {
+    lassign [run_tool resetnoise --corner tt --netlist $cases/resetnoise_no_such.spice] \
+        status output
+    list [expr {$status != 0}] [string match {*resetnoise_no_such.spice is missing*} $output]
+} -result {1 1}
+
+test resetnoise-command-no-corner {a corner that is not known fails the command} -body {
+    lassign [run_tool resetnoise --corner nokit] status output
+    list [expr {$status != 0}] [string match {*corner nokit is not one of*} $output]
+} -result {1 1}
+
+# ---- second simulations ---------------------------------------------------------------
+
+# C from the charge of the transient against C from the .ac admittance of PD
+# at the same bias: RST and RSTD high, PD held at the dark reset level
+# through the closed precharge switch, whose 1 kohm adds only a real part
+test resetnoise-capacitance-ac {the transient C agrees with the .ac C within 2%} -body {
+    set extracted $root/build/extracted/aps_pixel.spice
+    if {![file exists $extracted]} {
+        error "$extracted is missing: run make first"
+    }
+    set context [setup::context resetnoise_test [dict create corner tt netlist $extracted]]
+    set ngspice::root [dict get $context folder]
+    set device [devices::reset_device $extracted]
+    set flash [resetnoise::flash_run $context $device]
+    set shot [resetnoise::shot_analysis $context [dict get $flash dark]]
+    set level [dict get $shot level]
+
+    set commands [join [list \
+        "alter vctl dc = 1" \
+        "op" \
+        "let pd_op = v(xpix.pd)" \
+        [ngspice::print_results pd_op] \
+        "ac lin 1 1e6 1e6" \
+        "let c_ac = imag(1 / v(xpix.pd)) / (2 * pi * 1e6)" \
+        [ngspice::print_results c_ac]] \n]
+    set deck [ngspice::deck "C of PD at the end of reset by .ac" \
+        [resetnoise::circuit $context $device flash $level] $commands]
+    set values [ngspice::simulate resetnoise_test_cap $deck {pd_op c_ac}]
+    set difference [resetnoise::error_pct [dict get $shot capacitance] [dict get $values c_ac]]
+    list [expr {abs([dict get $values pd_op] - $level) < 1e-3}] [expr {$difference <= 2.0}] \
+        [format %.2f $difference]
+} -match glob -result {1 1 *}
+
+# The overdriven comparison on the schematic, where the lumped C of eq. (9)
+# meets the follower's fading bootstrap near the reset pole
+test resetnoise-overdriven-schematic {hard_error_pct of the schematic at tt is within 5%} -body {
+    lassign [run_tool resetnoise --corner tt --netlist $root/netlist/aps_pixel.spice] status output
+    if {$status != 0} {
+        error "resetnoise exited $status: $output"
+    }
+    set error [lindex [dict get [figures $output] hard_error_pct] 0]
+    list [expr {$error <= 5.0}] $error
+} -match glob -result {1 *}
+
+cleanupTests
