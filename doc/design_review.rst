@@ -43,10 +43,14 @@ The nine findings of the first review are listed below.
      - The limit stays. m and the kit-source ratio are printed beside the ratio,
        never in its place, and the row stays pending until three recorded
        attempts (reset L of 0.5, 1 and 4 um) show it out of reach.
-     - Not built yet (order of work, step 2). Kept open by
-       ``aps:spec:reset_noise_ratio`` and ``own:method:reset_noise_attempts``.
-       The engine test on synthetic trajectories (0.50 for m = 1, 0.82 for
-       m = 1.64) comes with the engine.
+     - The engine tests ``eq9-subthreshold-m1`` and ``eq9-subthreshold-m164``
+       (tests/eq9.test) give 0.50 for m = 1 and 0.82 for m = 1.64 on
+       synthetic trajectories, within 1%. The resetnoise bench of
+       ``signoff run`` measures 0.812 to 0.837 with m of 1.62 to 1.67 on the
+       extracted pixel at the five corners, with the kit-source ratio printed
+       beside it. The three attempts (L of 0.5, 1 and 4 um at tt: 0.822,
+       0.793 and 0.779) are recorded in the reset noise note, Section 3. The
+       row stays open as ``aps:spec:reset_noise_ratio``.
    * - 2
      - Fully-on devices get negative or non-finite thermal noise at cold
        corners.
@@ -127,10 +131,12 @@ The nine findings of the first review are listed below.
        eq. (9) gives 0.641 against 0.821 from a bright start.
      - medium
      - Ratios are taken at the frame-to-frame fixed point v2_new / (1 - W(0)).
-     - Not built yet (order of work, steps 2 and 3). Kept open by
-       ``own:method:scheme_study`` and ``aps:spec:flash_noise_change``. The
-       unit case (dark start with the carried term equals the bright start
-       within 2%) comes with the engine.
+     - The engine test ``eq9-carried-fixed-point`` (tests/eq9.test): on
+       synthetic subthreshold trajectories of a standard reset, the dark
+       start's fixed point equals the bright start within 2% (0.8200 against
+       0.8200), while its new part alone (0.6148) does not. The scheme study
+       itself is not built yet (order of work, step 3) and is kept open by
+       ``own:method:scheme_study`` and ``aps:spec:flash_noise_change``.
    * - 9
      - Column motion during reset couples into PD as lag.
      - With 0.3 pF on COL and 2 uA, COL still moves at the end of reset and
@@ -179,8 +185,10 @@ run for each and the outcome.
        negative at another bias that the engine meets: gate at 3.3 V with
        drain and source at 0 V, the end of the flash, at every length up to
        1.0 um at -40 C (L = 0.5 um, ss, -40 C: -4.53 of 4kT gds). The
-       kit-source table of eq. (9) must therefore stop on such points rather
-       than integrate them (order of work, step 2).
+       kit-source table of eq. (9) is therefore taken only with the drain
+       high, from the end of the flash, where W is below 1e-8 at every
+       corner, and the tool stops on any density of the table that is not
+       positive (reset noise note, Section 1).
    * - 3
      - Signed lag and error figures pass rows that have only an upper limit.
      - None yet: no bench prints these figures.
