@@ -71,22 +71,9 @@ proc resetnoise::pwl {points} {
     return "pwl([join [lmap value $points {format %.6g $value}]])"
 }
 
-# Circuit lines around the pixel. SCHEME is flash (RSTD pulsed low) or
-# overdriven (RST to the overdrive level, RSTD high). PRECHARGE is the
-# voltage of PD before the reset.
-proc resetnoise::circuit {context device scheme precharge} {
-    variable timing
-    variable overdrive
-    variable column_current
-    variable column_size
+# Ports of the pixel cell, checked to be the six of the cell table
+proc resetnoise::ports {context} {
     variable cell
-    variable pd_node
-    variable options
-    dict with timing {}
-    set vdd  [dict get $context vdd]
-    set stop [expr {$start + $reset}]
-
-    # Ports by name, so the order of the extracted subcircuit is kept
     set ports [devices::ports [dict get $context netlist] $cell]
     foreach port {VDD VSS RST RSTD SEL COL} {
         if {$port ni $ports} {
@@ -96,9 +83,19 @@ proc resetnoise::circuit {context device scheme precharge} {
     if {[llength $ports] != 6} {
         error "resetnoise: $cell has ports '$ports', not six"
     }
-    set nets [lmap port $ports {string tolower $port}]
+    return $ports
+}
 
-    # Reset drive
+# Supplies, reset drive and precharge control shared by every copy of the
+# pixel. SCHEME is flash (RSTD pulsed low) or overdriven (RST to the
+# overdrive level, RSTD high). PRECHARGE is the voltage of PD before the
+# reset. The DC values are those of the end of reset, for .op and .ac.
+proc resetnoise::drive {context scheme precharge} {
+    variable timing
+    variable overdrive
+    dict with timing {}
+    set vdd  [dict get $context vdd]
+    set stop [expr {$start + $reset}]
     switch -- $scheme {
         flash {
             set high $vdd
@@ -114,29 +111,46 @@ proc resetnoise::circuit {context device scheme precharge} {
             error "resetnoise: unknown scheme $scheme"
         }
     }
-    set rst "Vrst rst 0 dc $high [resetnoise::pwl [list \
-        0 0 $start 0 [expr {$start + $edge}] $high $stop $high [expr {$stop + $edge}] 0]]"
-    set ctl "Vctl ctl 0 dc 0 [resetnoise::pwl [list 0 1 $open 1 [expr {$open + $edge}] 0]]"
+    return [list \
+        "Vvdd  vdd  0  $vdd" \
+        "Vvss  vss  0  0" \
+        "Vsel  sel  0  $vdd" \
+        "Vrst  rst  0  dc $high [resetnoise::pwl [list 0 0 $start 0 [expr {$start + $edge}] \
+            $high $stop $high [expr {$stop + $edge}] 0]]" \
+        $rstd \
+        "Vpre  pre  0  [format %.12g $precharge]" \
+        "Vctl  ctl  0  dc 0 [resetnoise::pwl [list 0 1 $open 1 [expr {$open + $edge}] 0]]" \
+        ".model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16"]
+}
 
+# Column load, precharge switch and noise injection of one copy of the
+# pixel: instance TOP with its column on COLUMN
+proc resetnoise::copy {top column suffix} {
+    variable column_current
+    variable column_size
     set fet $devices::fet_model
     set w [dict get $column_size w]
     set l [dict get $column_size l]
+    return [list \
+        "XM4$suffix  $column  vbn$suffix  vss  vss  $fet  w=$w l=$l" \
+        "XMB$suffix  vbn$suffix  vbn$suffix  vss  vss  $fet  w=$w l=$l" \
+        "Ibias$suffix  vdd  vbn$suffix  $column_current" \
+        "Spre$suffix  $top.pd  pre  ctl  0  precharge"]
+}
+
+# Circuit lines of the testbench: the pixel with its column load and
+# precharge, fed by resetnoise::drive
+proc resetnoise::circuit {context device scheme precharge} {
+    variable cell
+    variable pd_node
+    variable options
+    set nets [lmap port [resetnoise::ports $context] {string tolower $port}]
     return [join [list \
         {*}[dict get $context header] \
         ".include [dict get $context netlist]" \
         "Xpix  [join $nets]  $cell" \
-        "Vvdd  vdd  0  $vdd" \
-        "Vvss  vss  0  0" \
-        "Vsel  sel  0  $vdd" \
-        $rst \
-        $rstd \
-        "XM4   col  vbn  vss  vss  $fet  w=$w l=$l" \
-        "XMB   vbn  vbn  vss  vss  $fet  w=$w l=$l" \
-        "Ibias vdd  vbn  $column_current" \
-        "Vpre  pre  0  $precharge" \
-        $ctl \
-        "Spre  $pd_node  pre  ctl  0  precharge" \
-        ".model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16" \
+        {*}[resetnoise::drive $context $scheme $precharge] \
+        {*}[resetnoise::copy xpix col ""] \
         "Iinj  0  $pd_node  dc 0 ac 1" \
         ".options $options"] \n]
 }

@@ -74,7 +74,8 @@ proc setup::context {command options} {
     if {![file exists $netlist]} {
         error "setup: netlist $netlist is missing"
     }
-    set name ${command}_${process}_[string map {- m} $temp]
+    # One run folder a process, so that runs at the same corner never share one
+    set name ${command}_${process}_[string map {- m} $temp]_[pid]
     return [dict create \
         corner  $corner \
         process $process \

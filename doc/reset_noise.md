@@ -13,7 +13,10 @@ architecture (Section 5.1). `aropixelsizer resetnoise` finds the reset device by
 its connections (gate on RST, one diffusion on PD), resets the pixel in a
 testbench of its own and reads the trajectory of the reset device on a 1 ns
 grid. The testbench holds SEL high, loads COL with a 16/4 mirror of 2 uA, and
-precharges PD through a switch that opens 50 ns before RST rises. Three ngspice
+precharges PD through a switch that opens 50 ns before RST rises. The
+transients use Gear's rule at reltol 1e-6, because the trapezoidal rule
+stopped on a time step of 1e-21 s where the follower turns on again at the
+end of the flash (ff at -40 C, and ss and ff at 27 C). Three ngspice
 runs are made at each corner, as listed below.
 
 | run | contents |
@@ -26,9 +29,11 @@ Eq. (9) is integrated backwards from the end of reset. Over each 1 ns step the
 conductance g = gm + gmbs + gds and the PSD are held at the mean of the step's
 ends and the step is solved exactly, so the integrator is stable at any step.
 C is the charge that the reset device delivers over the last 100 ns of the
-reset divided by the rise of V(PD) over the same time. The ratio is the
+reset divided by the rise of V(PD) over the same time. At tt this C
+(28.98 fF) agrees with the .ac capacitance of PD at the same bias (28.89 fF)
+within 0.4%, in the unit test `resetnoise-capacitance-ac`. The ratio is the
 frame-to-frame fixed point v2_new / (1 - W(0)) over kT/C. For the pseudo-flash
-reset W(0) is below 1e-8, so the fixed point equals v2_new.
+reset W(0) underflows to zero, so the fixed point equals v2_new.
 
 The shot source 2 q Id coth(q Vds / 2kT) is integrated over the whole reset
 window. The kit source is integrated from the end of the flash, because the
@@ -47,35 +52,33 @@ has no charging current left at its end. The .noise density of the reset
 channel (the kit's `id` entry of the device) is integrated from 1 kHz to
 10 THz, each step a power law, as ngspice integrates its own totals.
 
-## 2. Results
+## 2. Transient reference
 
-The figures below were made by `signoff sim signoff/aps.toml resetnoise` on
-the extracted pixel at the five corners of the specification. Each corner is
-one run of `tclsh bin/aropixelsizer resetnoise` under signoff. The dark and
-bright starts give the same ratios to five digits.
+`aropixelsizer tranref` checks eq. (9) with the shot source against transient
+noise simulation. The dark-start trajectory of the first run gives the shot
+PSD S(t) on the 1 ns grid, and its square root is replayed as a table in a
+B-source that scales a unit white-noise source into a current into PD. 25
+copies of the testbench, each with its own pixel, column load and noise source,
+run in one transient, and 40 seeds (1 to 40) run in one ngspice session, so the
+variance is taken over 1000 endpoints with a standard error near 4.5%.
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| ratio, eq. (9) with the shot source | 0.82265 | 0.83295 | 0.81195 | 0.83654 | 0.81177 |
-| m | 1.6417 | 1.6630 | 1.6197 | 1.6703 | 1.6192 |
-| ratio_kit, eq. (9) with the kit source | 0.53791 | 0.52339 | 0.54609 | 0.52693 | 0.55141 |
-| ratio_eq13 | 0.50000 | 0.50000 | 0.50000 | 0.50000 | 0.50000 |
-| hard_error_pct | 0.727 | 1.694 | 0.168 | 2.937 | 0.755 |
-| overdriven reset, eq. (9) over kT/C | 0.73804 | 0.72006 | 0.76225 | 0.67826 | 0.74349 |
-| overdriven reset, .noise over kT/C | 0.74344 | 0.73246 | 0.76097 | 0.69878 | 0.73792 |
-| C at the end of reset (fF) | 28.982 | 32.060 | 32.080 | 25.936 | 25.956 |
-| reset level (V) | 2.3893 | 2.2122 | 2.3969 | 2.3627 | 2.5550 |
-| t1 after RST rises (ns) | 104.23 | 104.09 | 106.31 | 102.77 | 103.95 |
-| tth (ns) | 1.112 | 0.967 | 1.874 | 0.594 | 1.130 |
-| w_flash | 2.8e-9 | 1.9e-9 | 2.2e-9 | 5.4e-9 | 5.7e-9 |
+The unit source is ngspice's `trrandom` (Gaussian), each sample held for
+20 ns with a variance of 1 / (2 x 20 ns), which is a one-sided PSD of 1 per Hz
+well below 25 MHz. `trnoise` was the plan, but in ngspice 45 its samples change
+from one session to the next and do not repeat after `setseed`, so no run could
+be repeated for the floor check. The hold time of 20 ns lowers eq. (9) by
+0.02% against white noise on the tt, ss_cold and ff_hot trajectories, because
+the noise that is left at the end of reset is made where C/2g is 50 ns or
+longer. The scaling of the unit source is checked against kT/C of a 100 kohm
+resistor and a 1 pF capacitor by the unit test `tranref-scaling-ktc`
+(200 copies and 20 seeds gave 0.982 of kT/C).
 
-The closed form and the overdriven comparison meet their rows at every corner.
-The shot-source ratio misses the row of 0.40 to 0.60 at every corner, as
-Section 3 explains.
-
-A speed line is printed by every run. At tt (`tclsh bin/aropixelsizer
-resetnoise --corner tt`, by hand on the extracted pixel) one corner took 2.2 s
-of wall time, of which 1.54 s were spent in its 3 ngspice runs.
+The numerical floor is checked in the same session by seed 1 again at
+reltol 1e-7, half the time step and the trapezoidal rule, whose endpoints must
+move by less than 1% of the variance in mean square (`floor_pct`). Gear's rule
+at reltol 1e-7 stops on a time step of 6e-21 s where RSTD rises at ss and
+-40 C, and the trapezoidal rule adds no numerical damping, so the rerun also
+bounds the damping of Gear's rule in the reference runs.
 
 ## 3. The ratio row
 
