@@ -10,20 +10,7 @@ foreach part {spice ngspice setup devices eq9 resetnoise} {
     source $root/tool/$part.tcl
 }
 set cases $root/tests/cases
-set tool  $root/bin/aropixelsizer
-
-# Run the tool; returns its exit status and its output, stderr included
-proc run_tool {args} {
-    global tool
-    if {[catch {exec [info nameofexecutable] $tool {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        return [list [lindex $code 2] $output]
-    }
-    return [list 0 $output]
-}
+source $root/tests/tool.tcl
 
 # ---- table reader -----------------------------------------------------------------
 
@@ -73,22 +60,6 @@ test resetnoise-error-past-limit {5.01 % reads above the 5 % limit} -body {
 
 # ---- command ------------------------------------------------------------------------
 
-# Figures of the tool's output: name -> list of values, since a judged
-# figure is printed once for each start
-proc figures {output} {
-    set result [dict create]
-    foreach line [split $output \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp {^(\S+)\s+=\s+(\S+)$} $line -> name value]
-            || ![string is double -strict $value]} {
-            error "unparsed line of the tool: '$line'"
-        }
-        dict lappend result $name $value
-    }
-    return $result
-}
 
 test resetnoise-command-tt {the command at tt prints figures in their expected ranges} -body {
     lassign [run_tool resetnoise --corner tt] status output

@@ -10,20 +10,7 @@ foreach part {spice ngspice setup devices eq9 resetnoise tranref} {
     source $root/tool/$part.tcl
 }
 set cases $root/tests/cases
-set tool  $root/bin/aropixelsizer
-
-# Run the tool; returns its exit status and its output, stderr included
-proc run_tool {args} {
-    global tool
-    if {[catch {exec [info nameofexecutable] $tool {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        return [list [lindex $code 2] $output]
-    }
-    return [list 0 $output]
-}
+source $root/tests/tool.tcl
 
 # ---- unit source against kT/C ------------------------------------------------------
 

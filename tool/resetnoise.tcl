@@ -35,9 +35,11 @@ namespace eval resetnoise {
     variable table_margin 0.02
     variable noise_frequency 1e6
 
-    # Overdriven reset: .ac point for C and the .noise band
-    variable ac_frequency 1e7
-    variable noise_band   {1e3 1e13 20}
+    # Overdriven reset: .ac point for C, the .noise band, and how close its
+    # end must come to the steady state that .noise takes
+    variable ac_frequency     1e7
+    variable noise_band       {1e3 1e13 20}
+    variable steady_tolerance 1e-3
 
     # Transient tolerances. Where the follower turns on again at the end of
     # the flash, the trapezoidal rule at abstol 1e-15 A stopped on a time
@@ -155,6 +157,12 @@ proc resetnoise::circuit {context device scheme precharge} {
         ".options $options"] \n]
 }
 
+# Columns of a trajectory table after its time
+proc resetnoise::vector_names {} {
+    variable device_vectors
+    return [concat pd rst rstd [dict keys $device_vectors]]
+}
+
 # Control lines that save the trajectory, run the reset and write TABLE
 proc resetnoise::transient_commands {device table} {
     variable timing
@@ -168,13 +176,12 @@ proc resetnoise::transient_commands {device table} {
         lappend saved "@$bsim\[$parameter\]"
         lappend lets  "let $name = @$bsim\[$parameter\]"
     }
-    set names [concat pd rst rstd [dict keys $device_vectors]]
     return [join [list \
         "save [join $saved]" \
         "tran $step [format %.6g [expr {$start + $reset}]] 0 $step" \
         "linearize [join $saved]" \
         {*}$lets \
-        "wrdata $table [join $names]"] \n]
+        "wrdata $table [join [resetnoise::vector_names]]"] \n]
 }
 
 # ---- runs -------------------------------------------------------------------------
@@ -183,7 +190,6 @@ proc resetnoise::transient_commands {device table} {
 # reaches (the dark start): dict of bright and dark trajectories
 proc resetnoise::flash_run {context device} {
     variable bright
-    set names [concat pd rst rstd [dict keys $resetnoise::device_vectors]]
     set commands [join [list \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -196,7 +202,8 @@ proc resetnoise::flash_run {context device} {
     set folder [ngspice::run resetnoise_flash $deck]
     set result [dict create]
     foreach start {bright dark} {
-        dict set result $start [ngspice::read_table [file join $folder $start.txt] time $names]
+        dict set result $start [ngspice::read_table [file join $folder $start.txt] time \
+            [resetnoise::vector_names]]
     }
     return $result
 }
@@ -209,7 +216,6 @@ proc resetnoise::overdriven_run {context device precharge} {
     variable ac_frequency
     variable noise_band
     variable pd_node
-    set names [concat pd rst rstd [dict keys $resetnoise::device_vectors]]
     set bsim [devices::bsim_path xpix $device]
     lassign $noise_band low high per_decade
     set scalars {pd_op g_ac c_ac}
@@ -234,7 +240,8 @@ proc resetnoise::overdriven_run {context device precharge} {
         [resetnoise::circuit $context $device overdriven $precharge] $commands]
     set folder [ngspice::run resetnoise_overdriven $deck]
     return [dict create \
-        trajectory [ngspice::read_table [file join $folder overdriven.txt] time $names] \
+        trajectory [ngspice::read_table [file join $folder overdriven.txt] time \
+                       [resetnoise::vector_names]] \
         values     [ngspice::read_values [file join $folder results.txt] $scalars] \
         spectrum   [ngspice::read_table [file join $folder spectrum.txt] frequency channel]]
 }
@@ -451,6 +458,7 @@ proc resetnoise::analyse_flash {context device trajectory kit} {
 # integrated .noise of its reset channel at the steady state
 proc resetnoise::analyse_overdriven {context device run kit} {
     variable timing
+    variable steady_tolerance
     dict with timing {}
     set temp [dict get $context temp]
     set capacitance [dict get $run values c_ac]
@@ -458,6 +466,14 @@ proc resetnoise::analyse_overdriven {context device run kit} {
     set window [resetnoise::window [dict get $run trajectory] $start]
     set times [dict get $window time]
     set g [resetnoise::conductance $window]
+
+    # The transient must end at the operating point that .noise takes
+    set level [lindex [dict get $window pd] end]
+    set steady [dict get $run values pd_op]
+    if {abs($level - $steady) > $steady_tolerance} {
+        error "resetnoise: the overdriven reset ends at $level V, not at its\
+            steady state of $steady V"
+    }
     lassign $kit points densities
     set source [lmap v [dict get $window pd] {eq9::log_interpolate $points $densities $v}]
     set predicted [dict get [eq9::integrate $times $g $source $capacitance] new]
@@ -467,7 +483,7 @@ proc resetnoise::analyse_overdriven {context device run kit} {
     set ktc [eq9::ktc $capacitance $temp]
     return [dict create \
         capacitance $capacitance \
-        level       [lindex [dict get $window pd] end] \
+        level       $level \
         g_transient [lindex $g end] \
         g_ac        [dict get $run values g_ac] \
         eq9         [expr {$predicted / $ktc}] \
