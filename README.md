@@ -20,6 +20,20 @@ Two commands build and check the project on a fresh machine of the `chip` kind:
 `.ci/run` installs what is missing, runs both with an empty HOME and prints the
 time of each step and the rows of `signoff/pending`.
 
+## The tool
+
+`bin/aropixelsizer` is run from the project folder after `make`. It prints its
+figures as `name = number` and its notes after `#`, and `signoff` runs the same
+commands as benches on the extracted cells.
+
+    tclsh bin/aropixelsizer resetnoise --corner tt   # eqs. (9) and (13), overdriven reset against .noise
+    tclsh bin/aropixelsizer tranref --corner tt      # eq. (9) against transient noise, about 45 s
+    make plots                                       # the reset plot of the datasheet
+
+`--corner` takes a corner of the specification, `--netlist` another netlist
+of aps_pixel (the schematic, for example), and `resetnoise --reset-length L`
+runs a copy with the reset device L um long.
+
 ## Tools
 
 The project needs the tools in the table below. `.ci/run` installs the Debian
