@@ -93,6 +93,18 @@ test resetnoise-command-no-corner {a corner that is not known fails the command}
     list [expr {$status != 0}] [string match {*corner nokit is not one of*} $output]
 } -result {1 1}
 
+# ---- kit noise table ---------------------------------------------------------------------
+
+# With drain and source at 0 V and the gate at 3.3 V, the end of the flash,
+# the kit gives the reset device a negative channel noise at ss and -40 C
+test resetnoise-kit-negative {a negative density of the kit stops the table, naming device and corner} -body {
+    set netlist $root/netlist/aps_pixel.spice
+    set context [setup::context resetnoise_test [dict create corner ss_cold netlist $netlist]]
+    set ngspice::root [dict get $context folder]
+    dict set context vdd 0.0
+    resetnoise::kit_run $context [devices::reset_device $netlist] {{3.3 {0.0}}}
+} -returnCodes error -match glob -result {*reset device xm1 a channel noise of -* at corner ss_cold*}
+
 # ---- second simulations ---------------------------------------------------------------
 
 # C from the charge of the transient against C from the .ac admittance of PD

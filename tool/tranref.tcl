@@ -324,7 +324,7 @@ proc tranref::check_distinct {endpoints} {
 # ---- command ----------------------------------------------------------------------
 
 # Transient reference at the context's corner against eq. (9) on the dark
-# start: dict of variance, v2, ktc, ratio_tran, ratio_eq9, error_pct,
+# start: dict of variance, v2, ktc, ratio_tran, ratio_eq9, m, error_pct,
 # samples, floor_pct, w0, level (noiseless end of reset) and mean (of the
 # endpoints)
 proc tranref::analyse {context} {
@@ -357,6 +357,7 @@ proc tranref::analyse {context} {
         ktc        $ktc \
         ratio_tran [expr {$variance / $ktc}] \
         ratio_eq9  [dict get $shot ratio] \
+        m          [dict get $shot m] \
         error_pct  [tranref::error_pct $variance [dict get $shot v2]] \
         samples    [llength $values] \
         floor_pct  $floor \
