@@ -6,6 +6,7 @@ package require tcltest 2
 namespace import -force tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tool/ngspice.tcl
 source $root/tool/plot.tcl
 set cases $root/tests/cases
 set figure [file join [temporaryDirectory] plot_test.png]

@@ -30,11 +30,11 @@ test resetnoise-table-header {a header without a wanted vector fails} -body {
 
 test resetnoise-table-garbled {a garbled value fails} -body {
     ngspice::read_table $cases/resetnoise_table_garbled.txt time {pd id}
-} -returnCodes error -match glob -result {*line 3: pd is not a finite number: 2.3892x0000000e+00}
+} -returnCodes error -match glob -result {*line 3: pd is not a number: 2.3892x0000000e+00}
 
 test resetnoise-table-nan {a nan fails} -body {
     ngspice::read_table $cases/resetnoise_table_nan.txt time {pd id}
-} -returnCodes error -match glob -result {*line 3: id is not a finite number: nan}
+} -returnCodes error -match glob -result {*line 3: id is not finite: nan}
 
 test resetnoise-table-short {a row with too few values fails} -body {
     ngspice::read_table $cases/resetnoise_table_short.txt time {pd id}

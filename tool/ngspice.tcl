@@ -151,6 +151,21 @@ proc ngspice::run {name text} {
 
 # ---- results ---------------------------------------------------------------------
 
+# A decimal number written by ngspice, as a real; WHAT names it in the error
+proc ngspice::number {what value} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {[regexp -nocase {^[-+]?(nan|inf)} $value]} {
+        error "$what is not finite: $value"
+    }
+    if {![regexp $number $value] || ![string is double -strict $value]} {
+        error "$what is not a number: $value"
+    }
+    if {abs($value) > 1.7976931348623157e308} {
+        error "$what is not finite: $value"
+    }
+    return [expr {double($value)}]
+}
+
 # Values of NAMES from a file of "name = number" lines: name -> value
 # Blank lines and "*" comment lines are allowed, every other line must parse.
 proc ngspice::read_values {path names} {
@@ -162,7 +177,6 @@ proc ngspice::read_values {path names} {
     close $file
 
     set values [dict create]
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set index 0
     foreach line [split $text \n] {
         incr index
@@ -172,19 +186,11 @@ proc ngspice::read_values {path names} {
         if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
             error "ngspice: $path line $index does not parse: '$line'"
         }
-        if {[regexp -nocase {^[-+]?(nan|inf)} $value]} {
-            error "ngspice: $path value of $name is not finite: $value"
-        }
-        if {![regexp $number $value] || ![string is double -strict $value]} {
-            error "ngspice: $path value of $name is not a number: $value"
-        }
-        if {abs($value) > 1.7976931348623157e308} {
-            error "ngspice: $path value of $name is not finite: $value"
-        }
+        set value [ngspice::number "ngspice: $path value of $name" $value]
         if {[dict exists $values $name]} {
             error "ngspice: $path gives $name twice"
         }
-        dict set values $name [expr {double($value)}]
+        dict set values $name $value
     }
     foreach name $names {
         if {![dict exists $values $name]} {
@@ -226,19 +232,16 @@ proc ngspice::read_table {path scale names} {
         if {[llength $values] != $width} {
             error "ngspice: table $path line $index has [llength $values] values, not $width"
         }
-        foreach name $columns value $values {
-            if {![string is double -strict $value]
-                || [regexp -nocase {nan|inf} $value]} {
-                error "ngspice: table $path line $index: $name is not a finite number: $value"
-            }
-        }
+        set values [lmap name $columns value $values {
+            ngspice::number "ngspice: table $path line $index: $name" $value
+        }]
         set x [lindex $values 0]
         if {$last ne "" && $x <= $last} {
             error "ngspice: table $path line $index: $scale does not rise ($x after $last)"
         }
         set last $x
         foreach name $columns value $values {
-            dict lappend table $name [expr {double($value)}]
+            dict lappend table $name $value
         }
     }
     if {$last eq ""} {

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # plot.tcl  PNG figure of one reset trace by gnuplot
 # ----------------------------------------------------------------------------
+# Needs ngspice.tcl for its number reader.
 
 namespace eval plot {
     variable gnuplot gnuplot
@@ -28,7 +29,6 @@ proc plot::read_trace {path} {
     set text [read $file]
     close $file
 
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set time {}
     set pd {}
     set integrand {}
@@ -42,17 +42,9 @@ proc plot::read_trace {path} {
         if {[llength $fields] != 4} {
             error "plot: trace $path line $index does not hold four numbers: '$line'"
         }
-        foreach value $fields {
-            if {[regexp -nocase {^[-+]?(nan|inf)} $value]} {
-                error "plot: trace $path line $index value is not finite: $value"
-            }
-            if {![regexp $number $value] || ![string is double -strict $value]} {
-                error "plot: trace $path line $index value is not a number: $value"
-            }
-            if {abs($value) > 1.7976931348623157e308} {
-                error "plot: trace $path line $index value is not finite: $value"
-            }
-        }
+        set fields [lmap value $fields {
+            ngspice::number "plot: trace $path line $index value" $value
+        }]
         lassign $fields t v s
         if {[llength $time] > 0 && $t <= [lindex $time end]} {
             error "plot: trace $path line $index time does not increase: $t ns"
