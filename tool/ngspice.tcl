@@ -23,13 +23,16 @@ namespace eval ngspice {
         gminsteps   10
     }
 
-    # Settings read by ngspice from .spiceinit in the run folder
+    # Settings read by ngspice from .spiceinit in the run folder; wrdata
+    # writes one time column and a header, as ngspice::read_table needs
     variable init {
-        ngbehavior    hsa
-        ng_nomodcheck {}
-        num_threads   1
-        rndseed       1
-        numdgt        12
+        ngbehavior     hsa
+        ng_nomodcheck  {}
+        num_threads    1
+        rndseed        1
+        numdgt         12
+        wr_singlescale {}
+        wr_vecnames    {}
     }
 }
 

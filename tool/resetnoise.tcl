@@ -191,8 +191,6 @@ proc resetnoise::transient_commands {device table} {
 proc resetnoise::flash_run {context device} {
     variable bright
     set commands [join [list \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
         [resetnoise::transient_commands $device bright.txt] \
         "let level = pd\[length(pd) - 1\]" \
         "alter vpre dc = \$&level" \
@@ -220,8 +218,6 @@ proc resetnoise::overdriven_run {context device precharge} {
     lassign $noise_band low high per_decade
     set scalars {pd_op g_ac c_ac}
     set commands [join [list \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
         "set sqrnoise" \
         "op" \
         "let pd_op = v($pd_node)" \
