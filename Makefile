@@ -16,7 +16,7 @@ CELLS    := aps_pixel aps_array4
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 
-.PHONY: all layouts netlists report extracted pdcap plots test unit signoff lock clean
+.PHONY: all layouts netlists report extracted pdcap plots test unit lag-accuracy signoff lock clean
 
 # ---- build ------------------------------------------------------------------
 
@@ -65,12 +65,24 @@ plots: build/extracted/aps_pixel.spice
 
 # ---- test -------------------------------------------------------------------
 
-test: unit signoff
+test: unit lag-accuracy signoff
 
 # Each step prints its own time
 unit: all
 	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
 	echo "time unit: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Lag pair of the lag bench against a rerun at reltol 1e-7 and half the
+# step, on the schematic of aps_core4 at every corner
+LAG_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+lag-accuracy:
+	@start=$$(date +%s); status=0; \
+	for corner in $(LAG_CORNERS); do \
+	    echo "lag accuracy at $$corner"; \
+	    $(TCLSH) bin/aropixelsizer lagaccuracy --corner $$corner || status=1; \
+	done; \
+	echo "time lag-accuracy: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: all
 	@start=$$(date +%s); signoff run signoff/aps.toml; status=$$?; \

@@ -9,11 +9,13 @@ Design review of the plan
 1 Scope
 =======
 
-The plan of aropixelsizer was reviewed twice. The first review, before any
-design work, worked nine findings with short ngspice probes of the sky130
+The plan of aropixelsizer was reviewed three times. The first review, before
+any design work, worked nine findings with short ngspice probes of the sky130
 models. The second review read the plan and the specification and found three
 cases, for which the shortest simulation that would show each was run here
-where the part exists. This table keeps each finding with
+where the part exists. The third review worked the readout and the column with
+schematic probes before the column was designed, and its five findings are
+numbered 10 to 14 after those of the first. This table keeps each finding with
 its failing case, its severity, the fix made or the reason for none, and the
 test or run that covers it. Where the covering part is not built yet, the row
 names its step in the order of work of the architecture (Section 8) and the row
@@ -103,9 +105,18 @@ The nine findings of the first review are listed below.
      - The lag fault entry stays and its escape is listed; a second entry on
        pixel_swing catches the drop of the reset level. Accuracy is checked by
        a rerun at reltol 1e-7 and half the step.
-     - Not built yet (order of work, steps 3 and 6). Kept open by
-       ``own:fault:reset_length_lag``, ``own:fault:reset_length_swing`` and
-       ``own:method:lag_accuracy``.
+     - The fault ``reset_length_lag`` (tests/faults/reset_length.patch) is
+       entered against spec:reset_lag. It cannot be judged while aps_core4 has
+       no layout, and on the patched schematic the lag bench by hand gives
+       0.11 to 0.95 uV at the five corners, so it escapes as expected and is
+       listed as ``aps:faults:reset_length_lag``. The pixel_swing entry comes
+       with the pixel bench (``own:fault:reset_length_swing``). The accuracy
+       rerun runs in ``make test`` (``aropixelsizer lagaccuracy`` at the five
+       corners) and agreed within 0.12 to 0.49 uV. It did fail at first, by
+       up to 688 uV: at reltol 1e-7 the operating point did not converge with
+       the idle rows' follower sources floating, and ngspice's transient-ramp
+       fallback started them elsewhere. The bench now selects the idle rows
+       until 20 ns, and the tool stops on that fallback.
    * - 6
      - Removing the dummies cannot move the offset sigma, and the dummy was not
        half the switch.
@@ -144,8 +155,12 @@ The nine findings of the first review are listed below.
      - high
      - Budget I_bias t_flash > C_col V_col at ss and -40 C; storage capacitors
        off during reset; the lag bench runs on the extracted column.
-     - Not built yet (order of work, steps 3 and 8). Kept open by
-       ``aps:spec:reset_lag`` and ``own:method:tile16``.
+     - The clamp MCL replaced the budget (finding 12). The lag bench on the
+       schematic of aps_core4 meets the row at the five corners (``signoff
+       run``, lag bench held to the schematic) and the bitline study
+       (bench/study/lag_bitline.tcl) covers added bitlines to 1 pF. The row
+       stays open as ``aps:spec:reset_lag`` until aps_core4 is laid out, and
+       the 16 x 16 tile as ``own:method:tile16``.
 
 3 Second review
 ===============
@@ -198,3 +213,82 @@ run for each and the outcome.
        flash_change_pct, term_error_pct) is printed as a magnitude, and each is
        tested with the two compared values in both orders. Kept open by
        ``own:method:signed_figures``.
+
+4 Readout and column review
+===========================
+
+The five findings of the readout and column review are listed below. The lag
+figures are those of ``signoff run`` (lag bench held to the schematic of
+aps_core4) and of the studies in ``bench/study/``, run by hand on the same
+bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 6 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 10
+     - The shared VBN carries every column's swing during reset into every
+       column's lag.
+     - With MB a single device of M4's size, the review's probe gave 87 uV at
+       tt and 189 uV at ff and 85 C with four columns switching, and 4188 uV
+       with sixteen columns of sixteen rows.
+     - high
+     - MB is ten devices of M4's size fed 20 uA through IBN, and the clamp
+       holds every column at VSS during the flash.
+     - The lag bench runs both patterns (every column the same way, and
+       columns 0, 2 and 3 against column 1) at the five corners, 0.003 to
+       0.536 uV (``signoff run``). The tile study
+       (bench/study/lag_tile.tcl, 16 columns of 16 rows) gave 0.921 uV at ff
+       and 85 C with all sixteen columns switching, 0.228 uV with four and
+       0.441 uV with one, and at most 0.180 uV at ss and -40 C and at tt.
+   * - 11
+     - The bitline budget was checked at the wrong corner.
+     - The dark column level is 0.96 V at ss and -40 C but 1.40 V at ff and
+       85 C, so a 196 fF bitline gave 25 uV of lag at the first and 260 uV at
+       the second.
+     - high
+     - The clamp removes the dependence on the bias current. The study and
+       the bench run at ff and 85 C as well as ss and -40 C.
+     - The bitline study (bench/study/lag_bitline.tcl) at ff and 85 C and at
+       ss and -40 C. Without the clamp the lag passes 50 uV above 0.1 pF
+       added at ff and 85 C (364 uV at 0.2 pF) and above 0.2 pF at ss and
+       -40 C (175 uV at 0.3 pF), so the hot fast corner binds, as found.
+   * - 12
+     - With a 0.1 us flash no bias current meets both lag and swing on a
+       0.3 pF bitline.
+     - Lag at ff and 85 C needed more than about 5.5 uA, while swing at ss and
+       -40 C allowed at most 4.45 uA.
+     - high
+     - The column clamp MCL (2/0.5) pulls COL to VSS while CLP is high during
+       the flash, with 2 uA kept for the swing.
+     - The bitline study with the clamp: at most 3.237 uV up to 1 pF added at
+       ff and 85 C and 1.408 uV at ss and -40 C, against 1514 uV and 175 uV
+       without it at 0.3 pF. The clamp holds the row over the whole sweep.
+   * - 13
+     - The swing gate used the reset level from before RST's feedthrough.
+     - At ss and -40 C PD is 2.2156 V when RST falls and 2.1981 V 2 us later,
+       so the sampled swing is 1.066 V, below the 1.08 V gate.
+     - medium
+     - The reset level is taken at the SHR sample, and the pixel is resized
+       to 1.08 V at ss and -40 C. The lag bench already takes PD at the end
+       of the SHR sample (7 us).
+     - The pixel bench at ss and -40 C (order of work, step 4). Kept open by
+       ``aps:spec:pixel_swing``.
+   * - 14
+     - The noise of the bias reference is left out and is common to all
+       columns.
+     - MB added 46 to 60 uV at OUTS in the review's probe, against 95 to
+       119 uV for the M2 to M4 row, and it appears in every column at once.
+     - medium
+     - MB's contribution is printed beside the readout row, and the ten-device
+       MB cuts it. The stop on a negative or non-finite density applies to
+       M2, M3, M4 and MB.
+     - The readout bench report at the five corners (order of work, step 4).
+       Kept open by ``aps:spec:readout_noise`` and
+       ``aps:spec:readout_hand_terms``.

@@ -4,18 +4,19 @@
 # Under `signoff`, the corner, header, netlist and working folder come from
 # the SIGNOFF_* variables of a command bench. Run by hand, the corner is one
 # of the specification's and the kit's own library section stands in for
-# signoff's header, with typical passives.
+# signoff's header, with the corner's passives in place of its typical ones.
 
 namespace eval setup {
     variable project [file dirname [file dirname [file normalize [info script]]]]
 
-    # Corners of the specification: name -> process and temperature (C)
+    # Corners of the specification: name -> process, temperature (C) and
+    # the resistor and capacitor corner
     variable corners {
-        tt       {tt   27}
-        ss_cold  {ss  -40}
-        ss_hot   {ss   85}
-        ff_cold  {ff  -40}
-        ff_hot   {ff   85}
+        tt       {tt   27  typical}
+        ss_cold  {ss  -40  high}
+        ss_hot   {ss   85  low}
+        ff_cold  {ff  -40  low}
+        ff_hot   {ff   85  high}
     }
     variable vdd 3.3
 }
@@ -56,8 +57,9 @@ proc setup::context {command options} {
 
     # By hand: a corner of the specification, or a process and temperature
     set corner [expr {[dict exists $options corner] ? [dict get $options corner] : "tt"}]
+    set passives typical
     if {[dict exists $corners $corner]} {
-        lassign [dict get $corners $corner] process temp
+        lassign [dict get $corners $corner] process temp passives
     } elseif {[dict exists $options process] && [dict exists $options temp]} {
         set process $corner
     } else {
@@ -69,22 +71,41 @@ proc setup::context {command options} {
     if {[dict exists $options temp]} {
         set temp [setup::number --temp [dict get $options temp]]
     }
+    if {[dict exists $options passives]} {
+        set passives [dict get $options passives]
+    }
     set netlist [expr {[dict exists $options netlist] ? [dict get $options netlist]
         : [file join $project build extracted aps_pixel.spice]}]
     if {![file exists $netlist]} {
         error "setup: netlist $netlist is missing"
     }
     # One run folder a process, so that runs at the same corner never share one
-    set name ${command}_${process}_[string map {- m} $temp]_[pid]
+    set name ${command}_${process}_[string map {- m} $temp]_${passives}_[pid]
     return [dict create \
         corner  $corner \
         process $process \
         temp    $temp \
         vdd     $vdd \
-        header  [list [ngspice::kit_library $process] ".temp $temp"] \
+        header  [list [setup::passives [ngspice::kit_library $process] $passives] ".temp $temp"] \
         netlist [file normalize $netlist] \
         folder  [file join $project build runs $name] \
         signoff 0]
+}
+
+# Library lines with the typical resistor and capacitor corner replaced by
+# CORNER (typical, high or low for both)
+proc setup::passives {library corner} {
+    if {$corner ni {typical high low}} {
+        error "setup: passive corner $corner is not typical, high or low"
+    }
+    set typical res_typical__cap_typical
+    if {[string first $typical $library] < 0} {
+        error "setup: the kit library section has no $typical passives"
+    }
+    set parameters [expr {$corner eq "typical" ? "nom" : $corner}]
+    return [string map [list $typical res_${corner}__cap_${corner} \
+        parameters_res_nom parameters_res_$parameters \
+        parameters_cap_nom parameters_cap_$parameters] $library]
 }
 
 # A number given by NAME, or an error naming it

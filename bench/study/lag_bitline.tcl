@@ -1,0 +1,153 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# lag_bitline.tcl  reset lag against added bitline capacitance
+# ----------------------------------------------------------------------------
+# Usage: tclsh bench/study/lag_bitline.tcl
+# Runs the lag bench by hand through the tool, four runs at a time, and
+# writes build/study/lag_bitline.txt and doc/lag_bitline.png.
+
+set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $project tool ngspice.tcl]
+
+set tool    [file join $project bin aropixelsizer]
+set table   [file join $project build study lag_bitline.txt]
+set script  [file join $project build study lag_bitline.gp]
+set png     [file join $project doc lag_bitline.png]
+
+set corners   {ff_hot ss_cold}
+set clamps    {on off}
+set bitlines  {0 0.1 0.2 0.3 0.5 0.7 1.0}
+set limit_uv  50
+set parallel  4
+set names     {lag_same_uv lag_opposite_uv lag_uv}
+
+# ---- cases ------------------------------------------------------------------------
+
+set cases {}
+foreach corner $corners {
+    foreach clamp $clamps {
+        foreach pf $bitlines {
+            lappend cases [list $corner $clamp $pf]
+        }
+    }
+}
+
+# Arguments of the tool for one case; 0 pF is the bench without --bitline
+proc arguments {case} {
+    lassign $case corner clamp pf
+    set words [list lag --corner $corner --clamp $clamp]
+    if {$pf > 0} {
+        lappend words --bitline [format %g [expr {$pf * 1e-12}]]
+    }
+    return $words
+}
+
+# Figures of one finished run, or an error naming the case
+proc figures {case output} {
+    global names
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+)\s+=\s+(\S+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "lag_bitline: case $case gave no $name:\n$output"
+        }
+        ngspice::number "lag_bitline: case $case, $name" [dict get $values $name]
+    }
+    return $values
+}
+
+# ---- runs -------------------------------------------------------------------------
+
+# Batches of four pipes; close raises the tool's exit status as an error
+set results [dict create]
+for {set first 0} {$first < [llength $cases]} {incr first $parallel} {
+    set batch [lrange $cases $first [expr {$first + $parallel - 1}]]
+    set pipes {}
+    foreach case $batch {
+        lappend pipes [open |[list tclsh $tool {*}[arguments $case] 2>@1] r]
+    }
+    foreach case $batch pipe $pipes {
+        set output [read $pipe]
+        if {[catch {close $pipe} message]} {
+            error "lag_bitline: case $case failed:\n$output"
+        }
+        dict set results $case [figures $case $output]
+    }
+}
+
+# ---- table ------------------------------------------------------------------------
+
+file mkdir [file dirname $table]
+set rows [list [format "%-8s %-5s %10s %12s %16s %10s" \
+    corner clamp bitline_pf lag_same_uv lag_opposite_uv lag_uv]]
+foreach case $cases {
+    lassign $case corner clamp pf
+    set values [dict get $results $case]
+    lappend rows [format "%-8s %-5s %10.1f %12.3f %16.3f %10.3f" $corner $clamp $pf \
+        [dict get $values lag_same_uv] [dict get $values lag_opposite_uv] \
+        [dict get $values lag_uv]]
+}
+set file [open $table w]
+puts $file [join $rows \n]
+close $file
+puts [join $rows \n]
+
+# Largest bitline below which every point holds the limit
+puts ""
+foreach corner $corners {
+    foreach clamp $clamps {
+        set largest none
+        foreach pf $bitlines {
+            if {[dict get $results [list $corner $clamp $pf] lag_uv] > $limit_uv} {
+                break
+            }
+            set largest "$pf pF"
+        }
+        puts [format "%-8s clamp %-3s  largest bitline holding %d uV: %s" \
+            $corner $clamp $limit_uv $largest]
+    }
+}
+
+# ---- figure -----------------------------------------------------------------------
+
+set lines {}
+lappend lines "set terminal pngcairo size 900,650 noenhanced font 'sans,11'"
+lappend lines "set output '$png'"
+lappend lines "set title 'bench/study/lag_bitline.tcl, lag bench by hand at ff_hot and ss_cold'"
+lappend lines "set xlabel 'added bitline capacitance (pF)'"
+lappend lines "set ylabel 'lag, worse pattern (uV)'"
+lappend lines "set logscale y"
+lappend lines "set grid"
+lappend lines "set key top left"
+lappend lines "set xrange \[0:1.05\]"
+set plots {}
+foreach corner $corners {
+    foreach clamp $clamps {
+        set block [string map {_ {}} "\$${corner}_$clamp"]
+        lappend lines "$block << EOD"
+        foreach pf $bitlines {
+            lappend lines "$pf [dict get $results [list $corner $clamp $pf] lag_uv]"
+        }
+        lappend lines "EOD"
+        set dash [expr {$clamp eq "on" ? 1 : 2}]
+        lappend plots "$block using 1:2 with linespoints linewidth 2 dashtype $dash\
+            title '$corner, clamp $clamp'"
+    }
+}
+lappend plots "$limit_uv with lines linecolor rgb 'black' dashtype 3 title 'limit $limit_uv uV'"
+lappend lines "plot [join $plots {, }]"
+lappend lines "unset output"
+
+set file [open $script w]
+puts $file [join $lines \n]
+close $file
+file delete $png
+exec gnuplot $script 2>@1
+if {![file exists $png] || [file size $png] == 0} {
+    error "lag_bitline: gnuplot left no PNG at $png"
+}
+puts "\nwrote $table and $png"

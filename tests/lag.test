@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------------
+# lag.test  reset lag from the lag bench's reset levels
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import -force tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {spice ngspice setup lag} {
+    source $root/tool/$part.tcl
+}
+set cases $root/tests/cases
+source $root/tests/tool.tcl
+
+# Levels of the four frames: the same pattern and the opposite pattern
+proc levels {same_dark same_bright opposite_dark opposite_bright} {
+    return [dict create same_dark $same_dark same_bright $same_bright \
+        opposite_dark $opposite_dark opposite_bright $opposite_bright]
+}
+
+# ---- magnitude ----------------------------------------------------------------------
+
+test lag-magnitude-dark-higher {the lag is a magnitude with the dark level above} -body {
+    format %.3f [lag::magnitude_uv 2.400012 2.400000]
+} -result 12.000
+
+test lag-magnitude-bright-higher {the lag is a magnitude with the bright level above} -body {
+    format %.3f [lag::magnitude_uv 2.400000 2.400012]
+} -result 12.000
+
+# ---- limit ------------------------------------------------------------------------------
+
+# The printed figure must keep the 0.01 uV past the 50 uV limit, so that the
+# row fails, and stay below it just inside
+test lag-past-limit {levels 50.01 uV apart print a lag above 50 uV} -body {
+    set result [lag::figures [levels 2.40005001 2.4 2.4 2.4]]
+    set printed [format %.3f [dict get $result worse]]
+    list $printed [expr {$printed > 50}]
+} -result {50.010 1}
+
+test lag-inside-limit {levels 49.99 uV apart print a lag below 50 uV} -body {
+    set result [lag::figures [levels 2.4 2.4 2.4 2.40004999]]
+    set printed [format %.3f [dict get $result worse]]
+    list $printed [expr {$printed > 50}]
+} -result {49.990 0}
+
+# ---- worse pattern --------------------------------------------------------------------------
+
+test lag-worse-same {the same pattern is picked when its lag is greater} -body {
+    set result [lag::figures [levels 2.400030 2.400000 2.400000 2.400010]]
+    format "%.3f %.3f %.3f" [dict get $result same] [dict get $result opposite] \
+        [dict get $result worse]
+} -result {30.000 10.000 30.000}
+
+test lag-worse-opposite {the opposite pattern is picked when its lag is greater} -body {
+    set result [lag::figures [levels 2.400000 2.400010 2.400030 2.400000]]
+    format "%.3f %.3f %.3f" [dict get $result same] [dict get $result opposite] \
+        [dict get $result worse]
+} -result {10.000 30.000 30.000}
+
+test lag-worse-order {the worse of two lags does not depend on their order} -body {
+    list [lag::worse {same 3.0 opposite 7.0}] [lag::worse {opposite 7.0 same 3.0}] \
+        [lag::worse {same 7.0 opposite 3.0}] [lag::worse {opposite 3.0 same 7.0}]
+} -result {{opposite 7.0} {opposite 7.0} {same 7.0} {same 7.0}}
+
+test lag-worse-none {no pattern to compare fails} -body {
+    lag::worse {}
+} -returnCodes error -result {lag: no pattern to compare}
+
+# ---- bench log --------------------------------------------------------------------------------
+
+test lag-log-good {the figures of a bench log} -body {
+    set result [lag::from_log $cases/lag_log_good.txt]
+    format "%.3f %.3f %.3f" [dict get $result same] [dict get $result opposite] \
+        [dict get $result worse]
+} -result {0.296 0.216 0.296}
+
+test lag-log-missing-level {a log without one level fails} -body {
+    lag::from_log $cases/lag_log_missing.txt
+} -returnCodes error -result {lag: the bench printed no value for opposite_dark}
+
+test lag-log-garbled {a garbled level fails} -body {
+    lag::from_log $cases/lag_log_garbled.txt
+} -returnCodes error -result {lag: same_dark is not a number: 2.3713127.87e+00}
+
+test lag-log-nan {a level that is not finite fails} -body {
+    lag::from_log $cases/lag_log_nan.txt
+} -returnCodes error -result {lag: same_dark is not finite: nan}
+
+test lag-log-empty {a level without a value fails} -body {
+    lag::from_log $cases/lag_log_empty.txt
+} -returnCodes error -result {lag: same_dark is not a number: }
+
+test lag-log-twice {a level printed twice fails} -body {
+    lag::from_log $cases/lag_log_twice.txt
+} -returnCodes error -result {lag: the bench printed same_bright twice}
+
+test lag-log-no-file {a missing log fails} -body {
+    lag::from_log $cases/lag_log_none.txt
+} -returnCodes error -match glob -result {lag: bench log */lag_log_none.txt is missing}
+
+# ---- post step of the tool -----------------------------------------------------------------------
+
+test lag-post-figures {the post step prints the three lag figures} -body {
+    lassign [run_tool lag --log $cases/lag_log_good.txt] status output
+    list $status [figures $output]
+} -result {0 {lag_same_uv 0.296 lag_opposite_uv 0.216 lag_uv 0.296}}
+
+test lag-post-missing {the post step exits non-zero on a log without a level} -body {
+    lassign [run_tool lag --log $cases/lag_log_missing.txt] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {aropixelsizer lag: lag: the bench printed no value for opposite_dark}}
+
+test lag-post-other-option {the post step takes no other option} -body {
+    lassign [run_tool lag --log $cases/lag_log_good.txt --corner tt] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {aropixelsizer lag: --log takes no other option}}
+
+# ---- accuracy rerun ------------------------------------------------------------------------------
+
+test lag-accuracy-past {a rerun 5.01 uV away disagrees} -body {
+    lassign [lag::agreement {same 10.0 opposite 2.0} {same 15.01 opposite 2.0}] difference agrees
+    list [format %.2f [expr {$difference * 1e6}]] $agrees
+} -result {5.01 0}
+
+test lag-accuracy-inside {a rerun 4.99 uV away agrees} -body {
+    lassign [lag::agreement {same 10.0 opposite 2.0} {same 10.0 opposite 6.99}] difference agrees
+    list [format %.2f [expr {$difference * 1e6}]] $agrees
+} -result {4.99 1}
+
+test lag-accuracy-sense {a rerun below the bench by 5.01 uV disagrees too} -body {
+    lassign [lag::agreement {same 15.01 opposite 2.0} {same 10.0 opposite 2.0}] difference agrees
+    list [format %.2f [expr {$difference * 1e6}]] $agrees
+} -result {5.01 0}
+
+# ---- deck by hand ----------------------------------------------------------------------------------
+
+test lag-deck-settings {the tight deck changes the options and every transient} -body {
+    set context [dict create header {{* kit}} vdd 3.3]
+    set text [lag::deck $context {reltol 1e-7 step 2.5e-9 bitline 1e-13 clamp 0}]
+    list [regexp -all -line {^\.options reltol=1e-7 vntol=1e-9 method=gear$} $text] \
+        [regexp -all -line {^tran 2\.5e-09 7u 0 2\.5e-09$} $text] \
+        [regexp -all -line {^tran 5n} $text] \
+        [regexp -all -line {^Cbitline[0-3] xcore\.col[0-3] 0 1e-13$} $text] \
+        [regexp -all -line {^Vclp   clp   0  0$} $text]
+} -result {1 4 0 4 1}
+
+test lag-deck-line-missing {a bench without the options line fails} -body {
+    lag::replace_line {{tran 5n 7u 0 5n}} $lag::options_line {.options reltol=1e-7}
+} -returnCodes error -result {lag: the bench does not hold exactly one line '.options reltol=1e-6 vntol=1e-9 method=gear'}
+
+test lag-deck-line-twice {a bench with the options line twice fails} -body {
+    lag::replace_line [list $lag::options_line $lag::options_line] $lag::options_line {.options reltol=1e-7}
+} -returnCodes error -result {lag: the bench does not hold exactly one line '.options reltol=1e-6 vntol=1e-9 method=gear'}
+
+cleanupTests

@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------------
+# lag.tcl  reset lag from the lag bench's reset levels
+# ----------------------------------------------------------------------------
+# The lag bench prints four reset levels at the SHR sample: a dark and a
+# bright previous frame in the pattern where every column switches the
+# same way, and in the pattern where the other columns switch against the
+# measured one. The same deck is run here by hand, with its accuracy
+# settings, bitline load or clamp changed for the accuracy check and the
+# bitline study.
+
+namespace eval lag {
+    variable project [file dirname [file dirname [file normalize [info script]]]]
+    variable bench   [file join $project bench lag.sp]
+    variable core    [file join $project netlist aps_core4.spice]
+
+    # Pattern -> the two levels whose difference is its lag
+    variable patterns {
+        same     {same_dark     same_bright}
+        opposite {opposite_dark opposite_bright}
+    }
+
+    # Accuracy settings of the bench, as written in the deck
+    variable options_line {.options reltol=1e-6 vntol=1e-9 method=gear}
+    variable tran_line    {tran 5n 7u 0 5n}
+
+    # Agreement of the tight rerun, V
+    variable accuracy_limit 5e-6
+
+    # Nets of the trace: photodiode of the measured pixel, its column, VBN
+    variable trace_nets {v(xcore.xarr.xp01.pd) v(xcore.col1) v(ibn) v(clp)}
+}
+
+# ---- levels -----------------------------------------------------------------------
+
+# The four reset levels printed in TEXT, a bench log: name -> volts. Each
+# must be printed exactly once as "name = number".
+proc lag::levels {text} {
+    variable patterns
+    set names [concat {*}[dict values $patterns]]
+    set levels [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([a-z_]+)\s*=\s*(\S*)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {[dict exists $levels $name]} {
+            error "lag: the bench printed $name twice"
+        }
+        dict set levels $name [ngspice::number "lag: $name" $value]
+    }
+    foreach name $names {
+        if {![dict exists $levels $name]} {
+            error "lag: the bench printed no value for $name"
+        }
+    }
+    return $levels
+}
+
+# Magnitude of the difference of two reset levels, uV
+proc lag::magnitude_uv {dark bright} {
+    return [expr {abs($dark - $bright) * 1e6}]
+}
+
+# The pattern of greatest lag in LAGS (pattern -> uV), as {pattern uV}
+proc lag::worse {lags} {
+    if {[dict size $lags] == 0} {
+        error "lag: no pattern to compare"
+    }
+    set worst {}
+    dict for {pattern value} $lags {
+        if {$worst eq "" || $value > [lindex $worst 1]} {
+            set worst [list $pattern $value]
+        }
+    }
+    return $worst
+}
+
+# Lag of each pattern and the worse, from the levels: a dict of
+# pattern -> uV, with "worse" the greatest
+proc lag::figures {levels} {
+    variable patterns
+    set lags [dict create]
+    dict for {pattern names} $patterns {
+        lassign $names dark bright
+        dict set lags $pattern [lag::magnitude_uv [dict get $levels $dark] [dict get $levels $bright]]
+    }
+    dict set lags worse [lindex [lag::worse $lags] 1]
+    return $lags
+}
+
+# Figures from the bench log at PATH
+proc lag::from_log {path} {
+    if {![file exists $path]} {
+        error "lag: bench log $path is missing"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return [lag::figures [lag::levels $text]]
+}
+
+# Whether a rerun's lag agrees with the bench's within the limit: the
+# largest difference over the patterns, V, and 1 or 0
+proc lag::agreement {bench rerun} {
+    variable accuracy_limit
+    set largest 0.0
+    foreach pattern {same opposite} {
+        set difference [expr {abs([dict get $bench $pattern] - [dict get $rerun $pattern]) * 1e-6}]
+        set largest [expr {max($largest, $difference)}]
+    }
+    return [list $largest [expr {$largest <= $accuracy_limit}]]
+}
+
+# ---- deck by hand ------------------------------------------------------------------
+
+# Replace the one line equal to OLD in LINES by NEW, or fail
+proc lag::replace_line {lines old new} {
+    set index [lsearch -exact $lines $old]
+    if {$index < 0 || [lsearch -exact -start [expr {$index + 1}] $lines $old] >= 0} {
+        error "lag: the bench does not hold exactly one line '$old'"
+    }
+    return [lreplace $lines $index $index $new]
+}
+
+# The bench deck for a run by hand. SETTINGS may hold reltol, step (s),
+# bitline (F added on every column), clamp (0 holds CLP low) and trace
+# (a file stem: each frame's nets are written to STEM_N.txt).
+proc lag::deck {context settings} {
+    variable bench
+    variable core
+    variable options_line
+    variable tran_line
+    variable trace_nets
+    if {![file exists $bench]} {
+        error "lag: bench $bench is missing"
+    }
+    set file [open $bench]
+    set lines [split [read $file] \n]
+    close $file
+
+    # accuracy
+    if {[dict exists $settings reltol] || [dict exists $settings step]} {
+        set reltol [expr {[dict exists $settings reltol] ? [dict get $settings reltol] : 1e-6}]
+        set step   [expr {[dict exists $settings step] ? [dict get $settings step] : 5e-9}]
+        set lines [lag::replace_line $lines $options_line \
+            ".options reltol=$reltol vntol=1e-9 method=gear"]
+        set new_tran [format "tran %g 7u 0 %g" $step $step]
+        while {[lsearch -exact $lines $tran_line] >= 0} {
+            set index [lsearch -exact $lines $tran_line]
+            set lines [lreplace $lines $index $index $new_tran]
+        }
+    }
+
+    # clamp held off
+    if {[dict exists $settings clamp] && ![dict get $settings clamp]} {
+        set index [lsearch -glob $lines {Vclp *}]
+        if {$index < 0} {
+            error "lag: the bench has no clamp source Vclp"
+        }
+        set lines [lreplace $lines $index $index "Vclp   clp   0  0"]
+    }
+
+    # trace of each frame
+    if {[dict exists $settings trace]} {
+        set frame 0
+        set traced {}
+        foreach line $lines {
+            lappend traced $line
+            if {[string match {tran *} $line]} {
+                incr frame
+                lappend traced "wrdata [dict get $settings trace]_$frame.txt [join $trace_nets]"
+            }
+        }
+        set lines $traced
+    }
+
+    # circuit and added bitline
+    set added [list {*}[dict get $context header] \
+        ".param vdd = [dict get $context vdd]" ".include $core"]
+    if {[dict exists $settings bitline]} {
+        foreach column {0 1 2 3} {
+            lappend added "Cbitline$column xcore.col$column 0 [dict get $settings bitline]"
+        }
+    }
+    return [join [concat [lrange $lines 0 0] $added [lrange $lines 1 end]] \n]
+}
+
+# Run the bench by hand in run folder NAME: the figures of lag::figures,
+# with the levels beside them under "levels"
+proc lag::run {context name settings} {
+    set folder [ngspice::run $name [lag::deck $context $settings]]
+    set file [open [file join $folder ngspice.log]]
+    set text [read $file]
+    close $file
+
+    # A transient ramp stands in for the operating point when Newton's
+    # method fails; it leaves the floating follower sources of the idle rows
+    # unsettled, and the reset level moves with them
+    if {[string first "Transient op started" $text] >= 0} {
+        error "lag: run $name: the operating point did not converge and ngspice\
+            fell back to a transient ramp, which starts the idle rows elsewhere;\
+            see $folder/ngspice.log"
+    }
+    set levels [lag::levels $text]
+    set result [lag::figures $levels]
+    dict set result levels $levels
+    dict set result folder $folder
+    return $result
+}

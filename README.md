@@ -28,11 +28,18 @@ commands as benches on the extracted cells.
 
     tclsh bin/aropixelsizer resetnoise --corner tt   # eqs. (9) and (13), overdriven reset against .noise
     tclsh bin/aropixelsizer tranref --corner tt      # eq. (9) against transient noise, about 45 s
+    tclsh bin/aropixelsizer lag --corner ff_hot      # the lag bench on the schematic of aps_core4
+    tclsh bin/aropixelsizer lagaccuracy --corner tt  # the lag pair against a rerun at reltol 1e-7
     make plots                                       # the reset plot of the datasheet
 
 `--corner` takes a corner of the specification, `--netlist` another netlist
 of aps_pixel (the schematic, for example), and `resetnoise --reset-length L`
-runs a copy with the reset device L um long.
+runs a copy with the reset device L um long. A corner outside the
+specification is given as `--corner NAME --process P --temp T`, and
+`--passives high` or `low` crosses the resistors and capacitors. `lag` also
+takes `--bitline F` (added on every column), `--clamp off`, `--reltol`,
+`--step` and `--trace STEM`, and under `signoff` it reads the lag bench's log
+with `--log`. The bitline and tile studies of the lag are in `bench/study/`.
 
 ## Tools
 
@@ -66,9 +73,9 @@ The folders hold one kind of source each, as listed below.
 |---|---|
 | `netlist/` | hand-written SPICE schematics of the cells |
 | `layout/` | Magic Tcl generators, one a cell, and the extraction script |
-| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`) |
+| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`) |
 | `tool/` | Tcl library of the tool and the build report |
-| `bench/` | ngspice decks; `bench/probe/` holds the probes behind the design notes |
+| `bench/` | ngspice decks; `bench/probe/` holds the probes behind the design notes, `bench/study/` the studies run outside CI |
 | `signoff/` | `aps.toml`, the copied specification and `pending` |
 | `tests/` | tcltest suites, `cases/` for inputs written here, `faults/` for fault patches |
 | `doc/` | design notes and the design review table |

@@ -6,11 +6,13 @@
 
 ## 1. Scope
 
-This datasheet gives the figures that have been measured so far on the
-extracted cells, each with the run that made it. The pixel and the 4 x 4 array
-are described in the pixel note. The column, the readout and the other
-sections of the specification come with their blocks, and until then their
-rows stand in `signoff/pending`.
+This datasheet gives the figures that have been measured so far, each with the
+run that made it. The pixel and the 4 x 4 array are measured on their
+extracted netlists, and are described in the pixel note. The column cells
+(aps_sample, aps_column and the central block aps_core4) exist as schematics
+only, so the lag is measured on the schematic of aps_core4. The readout and the
+other sections of the specification come with their blocks, and until then
+their rows stand in `signoff/pending`.
 
 ## 2. Reset noise
 
@@ -58,3 +60,85 @@ section.
 Each run prints its speed. In the same sign-off run, at tt, the resetnoise
 bench took 1.80 s of wall time, 1.24 s of it in 3 ngspice runs, and the
 tranref bench took 43.31 s, 43.18 s of it in 2 ngspice runs.
+
+## 3. Lag
+
+The lag is the magnitude of the difference of the reset levels at PD after a
+dark and after a bright previous frame, taken at the end of the SHR sample
+(7 us). The lag bench (`bench/lag.sp`) reads row 0 of aps_core4 with the row
+timing of the operation table, with 20 uA into IBN and the column clamp on
+during the 0.1 us flash. A bright frame leaves PD at 0.5 V, and a dark frame
+leaves it at the reset level. The measured pixel is in column 1. In the
+pattern "same" every column switches the same way, and in the pattern
+"opposite" columns 0, 2 and 3 switch against column 1. The figure `lag_uv` is
+the worse of the two.
+
+The table below was made by `signoff run signoff/aps.toml`, lag bench held to
+the schematic of aps_core4, one run each corner. Each run takes about 5 s.
+
+| figure (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| lag, pattern same | | 0.021 | 0.493 | 0.179 | 0.185 | 0.536 |
+| lag, pattern opposite | | 0.205 | 0.089 | 0.262 | 0.003 | 0.074 |
+| lag_uv, the worse | at most 50 | 0.205 | 0.493 | 0.262 | 0.185 | 0.536 |
+| rerun at reltol 1e-7 and half the step, largest change | at most 5 (own check) | 0.124 | 0.491 | 0.227 | 0.143 | 0.461 |
+
+The last line was made by `make lag-accuracy`, which runs
+`tclsh bin/aropixelsizer lagaccuracy` at each corner. Every lag here is below
+the accuracy of the bench, so the figures show that the row holds with a
+margin of about 100, and not how the lag is shared between the patterns.
+
+### 3.1 Bitline study
+
+The table below gives the lag against a capacitance added on every column, at
+ff and 85 C and at ss and -40 C, with the clamp and with CLP held low. It was
+made by `tclsh bench/study/lag_bitline.tcl`, which runs
+`tclsh bin/aropixelsizer lag --corner C --bitline F [--clamp off]` on the
+schematic of aps_core4 with the kit's library section and the corner's
+passives. The 0 pF column is the bench as signed off.
+
+| lag_uv (uV) at added pF | 0 | 0.1 | 0.2 | 0.3 | 0.5 | 0.7 | 1.0 |
+|---|---|---|---|---|---|---|---|
+| ff_hot, clamp | 0.536 | 0.273 | 1.118 | 0.704 | 0.636 | 1.183 | 3.237 |
+| ff_hot, no clamp | 0.800 | 30.835 | 363.982 | 1513.730 | 5881.478 | 11959.342 | 22736.021 |
+| ss_cold, clamp | 0.493 | 0.091 | 0.100 | 0.408 | 0.440 | 0.691 | 1.408 |
+| ss_cold, no clamp | 0.077 | 1.203 | 40.019 | 175.388 | 911.436 | 2152.932 | 4644.219 |
+
+With the clamp, every bitline up to 1 pF holds the row, so the largest bitline
+that holds 50 uV is above the sweep. Without it, the largest is 0.1 pF at ff
+and 85 C and 0.2 pF at ss and -40 C. The bias current of 2 uA moves about
+0.2 pC in the 0.1 us flash, which pulls a column of 1.2 to 1.4 V down only
+when the bitline is below about 0.15 pF, and that hand figure lies between the
+last passing and the first failing point at ff and 85 C. The plot below shows
+the same table.
+
+![Lag against added bitline capacitance, bench/study/lag_bitline.tcl](lag_bitline.png)
+
+The widest tile was studied on a 16 x 16 tile (16 columns of 16 rows, one
+VBN, the ten MB devices and 20 uA), with 1, 4 or all 16 columns switching and
+the others left dark in both frames. The table below was made by
+`tclsh bench/study/lag_tile.tcl`, two transients a deck of 46 to 54 s each.
+
+| lag_uv (uV), columns switching | 1 | 4 | 16 |
+|---|---|---|---|
+| ff_hot | 0.441 | 0.228 | 0.921 |
+| ss_cold | 0.180 | 0.107 | 0.031 |
+| tt | 0.122 | 0.077 | 0.156 |
+
+The widest tile studied, 16 columns, holds the row, so the budget that the
+16 x 16 tile needs is met by the clamp and the ten-device MB. A rerun of the
+ff and 85 C decks at reltol 1e-7 and a 2.5 ns step gave 1.128, 0.415 and
+0.117 uV for 16, 4 and 1 columns.
+
+### 3.2 Waveforms over the reset
+
+The plot below shows V(PD) of the measured pixel, COL of its column and VBN
+from 2.9 to 4.5 us at ff and 85 C, for the dark and the bright previous frame
+of the pattern "same". It was made by `tclsh bench/study/lag_trace.tcl`, which
+runs `tclsh bin/aropixelsizer lag --corner ff_hot --trace` on the schematic of
+aps_core4. The clamp holds COL at VSS from 3.0 to 3.1 us after either frame.
+VBN dips to about 0.73 V when the dark columns are clamped and kicks to about
+0.81 V when the clamp releases, and it has settled by 3.15 us, well before RST
+falls at 4 us.
+
+![V(PD), COL and VBN over the reset at ff and 85 C](lag_reset_ff_hot.png)
