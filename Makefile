@@ -59,9 +59,10 @@ build/pdcap.txt: build/extracted/aps_pixel.spice tool/pdcap.tcl tool/ngspice.tcl
 	$(TCLSH) tool/pdcap.tcl build/extracted/aps_pixel.spice > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 
-# Committed figure of one reset at tt, made by the tool
+# Committed figures of one reset and of two frames at tt, made by the tool
 plots: build/extracted/aps_pixel.spice
 	$(TCLSH) bin/aropixelsizer resetnoise --corner tt --plot doc/reset_noise_tt.png
+	$(TCLSH) bin/aropixelsizer frames --corner tt --plot doc/frames_tt.png
 
 # ---- test -------------------------------------------------------------------
 

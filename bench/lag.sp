@@ -31,11 +31,13 @@ Ibn   vdd   ibn  20u
 * ---- row clocks ----------------------------------------------------------------------
 * Row 0 is read. Edges are 10 ns. SEL is high from 0, SHS samples from 2 to
 * 3 us, RST rises at 3 us with RSTD low and CLP high for the 0.1 us flash,
-* RST falls at 4 us, SHR samples from 6 to 7 us.
+* RST falls at 4 us, SHR samples from 6 to 7 us. CLP falls in the flash's
+* last edge, so that COL is free before RSTD rises and the subthreshold
+* reset starts from the same state as in the reset-noise testbench.
 Vsel0  sel0  0  {vdd}
 Vrst0  rst0  0  pwl(0 0  3u 0  3.01u {vdd}  4u {vdd}  4.01u 0)
 Vrstd0 rstd0 0  pwl(0 {vdd}  3u {vdd}  3.01u 0  3.1u 0  3.11u {vdd})
-Vclp   clp   0  pwl(0 0  3u 0  3.01u {vdd}  3.1u {vdd}  3.11u 0)
+Vclp   clp   0  pwl(0 0  3u 0  3.01u {vdd}  3.09u {vdd}  3.1u 0)
 Vshs   shs   0  pwl(0 0  2u 0  2.01u {vdd}  2.99u {vdd}  3u 0)
 Vshsb  shsb  0  pwl(0 {vdd}  2u {vdd}  2.01u 0  2.99u 0  3u {vdd})
 Vshr   shr   0  pwl(0 0  6u 0  6.01u {vdd}  6.99u {vdd}  7u 0)

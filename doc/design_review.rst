@@ -108,7 +108,7 @@ The nine findings of the first review are listed below.
      - The fault ``reset_length_lag`` (tests/faults/reset_length.patch) is
        entered against spec:reset_lag. It cannot be judged while aps_core4 has
        no layout, and on the patched schematic the lag bench by hand gives
-       0.11 to 0.95 uV at the five corners, so it escapes as expected and is
+       0.03 to 1.10 uV at the five corners, so it escapes as expected and is
        listed as ``aps:faults:reset_length_lag``. The pixel_swing entry comes
        with the pixel bench (``own:fault:reset_length_swing``). The accuracy
        rerun runs in ``make test`` (``aropixelsizer lagaccuracy`` at the five
@@ -145,9 +145,11 @@ The nine findings of the first review are listed below.
      - The engine test ``eq9-carried-fixed-point`` (tests/eq9.test): on
        synthetic subthreshold trajectories of a standard reset, the dark
        start's fixed point equals the bright start within 2% (0.8200 against
-       0.8200), while its new part alone (0.6148) does not. The scheme study
-       itself is not built yet (order of work, step 3) and is kept open by
-       ``own:method:scheme_study`` and ``aps:spec:flash_noise_change``.
+       0.8200), while its new part alone (0.6148) does not. The schemes bench
+       of ``signoff run`` takes every scheme at its fixed point from the dark
+       start (standard 0.819 at tt against 0.823 for the flash reset, a change
+       of 0.42%), and ``schemes-fixed-point-hand`` (tests/schemes.test) checks
+       the fixed point against a hand value.
    * - 9
      - Column motion during reset couples into PD as lag.
      - With 0.3 pF on COL and 2 uA, COL still moves at the end of reset and
@@ -244,9 +246,9 @@ bench.
      - The lag bench runs both patterns (every column the same way, and
        columns 0, 2 and 3 against column 1) at the five corners, 0.003 to
        0.536 uV (``signoff run``). The tile study
-       (bench/study/lag_tile.tcl, 16 columns of 16 rows) gave 0.921 uV at ff
-       and 85 C with all sixteen columns switching, 0.228 uV with four and
-       0.441 uV with one, and at most 0.180 uV at ss and -40 C and at tt.
+       (bench/study/lag_tile.tcl, 16 columns of 16 rows) gave 0.522 uV at ff
+       and 85 C with all sixteen columns switching, 0.057 uV with four and
+       0.317 uV with one, and at most 0.440 uV at ss and -40 C and at tt.
    * - 11
      - The bitline budget was checked at the wrong corner.
      - The dark column level is 0.96 V at ss and -40 C but 1.40 V at ff and
@@ -267,8 +269,8 @@ bench.
      - high
      - The column clamp MCL (2/0.5) pulls COL to VSS while CLP is high during
        the flash, with 2 uA kept for the swing.
-     - The bitline study with the clamp: at most 3.237 uV up to 1 pF added at
-       ff and 85 C and 1.408 uV at ss and -40 C, against 1514 uV and 175 uV
+     - The bitline study with the clamp: at most 1.029 uV up to 1 pF added at
+       ff and 85 C and 1.165 uV at ss and -40 C, against 1514 uV and 175 uV
        without it at 0.3 pF. The clamp holds the row over the whole sweep.
    * - 13
      - The swing gate used the reset level from before RST's feedthrough.

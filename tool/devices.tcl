@@ -99,9 +99,12 @@ proc devices::settings_from_source {device} {
 }
 
 # Path of the kit's inner BSIM4 device of an instance under a top instance
-proc devices::bsim_path {top device} {
+proc devices::bsim_path {top device {model ""}} {
     variable fet_model
-    return "m.$top.[dict get $device instance].m$fet_model"
+    if {$model eq ""} {
+        set model $fet_model
+    }
+    return "m.$top.[dict get $device instance].m$model"
 }
 
 # Copy of a netlist with the length of one device of CELL set to LENGTH (um),
@@ -134,6 +137,51 @@ proc devices::with_length {path cell device length out} {
     }
     set file [open $out w]
     puts $file "* [file tail $path] with [dict get $device instance] at L = $length um"
+    puts $file [join $lines \n]
+    close $file
+    return $out
+}
+
+# Copy of a netlist with one device of CELL made a pfet of MODEL with its
+# body on BULK, continuation lines joined; for the pMOS reset variant. The
+# diffusion on PD becomes the drain, the other the source.
+proc devices::as_pfet {path cell device model bulk out} {
+    set inside ""
+    set changed 0
+    set lines {}
+    foreach line [spice::lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [lindex $words 1]
+        } elseif {$first eq ".ends"} {
+            set inside ""
+        } elseif {$inside eq $cell && $first eq [dict get $device instance]} {
+            lassign [lrange $words 1 4] drain gate source
+            if {[dict get $device side] eq "s"} {
+                lassign [list $source $drain] drain source
+            }
+            set settings [lrange $words 6 end]
+            if {[dict get $device side] eq "s"} {
+                set pairs {ad as as ad pd ps ps pd nrd nrs nrs nrd}
+                set settings [lmap word $settings {
+                    if {[regexp {^([A-Za-z]+)=(.*)$} $word -> key value]
+                        && [dict exists $pairs [string tolower $key]]} {
+                        set word [dict get $pairs [string tolower $key]]=$value
+                    }
+                    set word
+                }]
+            }
+            set line [join [list [lindex $words 0] $drain $gate $source $bulk $model {*}$settings]]
+            incr changed
+        }
+        lappend lines $line
+    }
+    if {$changed != 1} {
+        error "devices: [dict get $device instance] of $cell found $changed times in $path"
+    }
+    set file [open $out w]
+    puts $file "* [file tail $path] with [dict get $device instance] made a $model, body on $bulk"
     puts $file [join $lines \n]
     close $file
     return $out

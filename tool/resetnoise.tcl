@@ -243,15 +243,14 @@ proc resetnoise::overdriven_run {context device precharge} {
 }
 
 # Channel noise of the reset device, one copy a bias point, from the kit's
-# model by .noise. GROUPS is a list of {gate sources} with the source
-# voltages of PD to tabulate; the drain is on the supply. Returns a list of
+# model by .noise. GROUPS is a list of {gate sources} with the voltages of
+# PD to tabulate, each optionally with its own device dict and model. An
+# nfet has PD on its source and its drain on the supply; a pfet has PD on
+# its drain and its source and body on the supply. Returns a list of
 # densities in A^2/Hz for each group, in order.
 proc resetnoise::kit_run {context device groups} {
     variable noise_frequency
     set vdd [dict get $context vdd]
-    set fet $devices::fet_model
-    set settings [devices::settings_from_source $device]
-    set words [lmap {key value} $settings {string cat $key = $value}]
 
     # Each copy's channel current flows through its own sense source, and
     # the sense currents add in a chain of 1-ohm transresistances
@@ -261,11 +260,24 @@ proc resetnoise::kit_run {context device groups} {
     set names {}
     set group_index 0
     foreach group $groups {
-        lassign $group gate sources
+        lassign $group gate sources group_device fet
+        if {$group_device eq ""} {
+            set group_device $device
+        }
+        if {$fet eq ""} {
+            set fet $devices::fet_model
+        }
+        set words [lmap {key value} [devices::settings_from_source $group_device] {
+            string cat $key = $value
+        }]
         lappend lines "Vgate$group_index kg$group_index 0 dc $gate ac 1"
         foreach source $sources {
-            lappend lines \
-                "XK$index kd kg$group_index ks$index 0 $fet [join $words]" \
+            if {[string match *pfet* $fet]} {
+                set copy "XK$index ks$index kg$group_index kd kd $fet [join $words]"
+            } else {
+                set copy "XK$index kd kg$group_index ks$index 0 $fet [join $words]"
+            }
+            lappend lines $copy \
                 "Vsense$index ks$index kv$index 0" \
                 "Vsource$index kv$index 0 [format %.6g $source]" \
                 "Hsum$index kn$index $previous Vsense$index 1"
@@ -291,14 +303,17 @@ proc resetnoise::kit_run {context device groups} {
     set result {}
     set index 0
     foreach group $groups {
-        lassign $group gate sources
+        lassign $group gate sources group_device
+        if {$group_device eq ""} {
+            set group_device $device
+        }
         set densities {}
         foreach source $sources {
             set value [dict get $values [lindex $names $index]]
             if {!($value > 0.0)} {
-                error "resetnoise: the kit gives reset device [dict get $device instance]\
+                error "resetnoise: the kit gives reset device [dict get $group_device instance]\
                     a channel noise of $value A^2/Hz at corner $corner\
-                    (gate $gate V, drain $vdd V, PD $source V)"
+                    (gate $gate V, supply $vdd V, PD $source V)"
             }
             lappend densities $value
             incr index

@@ -30,11 +30,14 @@ commands as benches on the extracted cells.
     tclsh bin/aropixelsizer tranref --corner tt      # eq. (9) against transient noise, about 45 s
     tclsh bin/aropixelsizer lag --corner ff_hot      # the lag bench on the schematic of aps_core4
     tclsh bin/aropixelsizer lagaccuracy --corner tt  # the lag pair against a rerun at reltol 1e-7
-    make plots                                       # the reset plot of the datasheet
+    tclsh bin/aropixelsizer schemes --corner tt      # four reset schemes on noise, lag and swing
+    tclsh bin/aropixelsizer frames --corner tt --plot frames.png  # V(PD) over two frames
+    make plots                                       # the reset and frame plots of the datasheet
 
 `--corner` takes a corner of the specification, `--netlist` another netlist
 of aps_pixel (the schematic, for example), and `resetnoise --reset-length L`
-runs a copy with the reset device L um long. A corner outside the
+runs a copy with the reset device L um long, and `schemes --rst-high V` sets
+the flash scheme's RST level. A corner outside the
 specification is given as `--corner NAME --process P --temp T`, and
 `--passives high` or `low` crosses the resistors and capacitors. `lag` also
 takes `--bitline F` (added on every column), `--clamp off`, `--reltol`,
@@ -73,7 +76,7 @@ The folders hold one kind of source each, as listed below.
 |---|---|
 | `netlist/` | hand-written SPICE schematics of the cells |
 | `layout/` | Magic Tcl generators, one a cell, and the extraction script |
-| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`) |
+| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`, `schemes`, `frames`) |
 | `tool/` | Tcl library of the tool and the build report |
 | `bench/` | ngspice decks; `bench/probe/` holds the probes behind the design notes, `bench/study/` the studies run outside CI |
 | `signoff/` | `aps.toml`, the copied specification and `pending` |

@@ -99,9 +99,9 @@ passives. The 0 pF column is the bench as signed off.
 
 | lag_uv (uV) at added pF | 0 | 0.1 | 0.2 | 0.3 | 0.5 | 0.7 | 1.0 |
 |---|---|---|---|---|---|---|---|
-| ff_hot, clamp | 0.536 | 0.273 | 1.118 | 0.704 | 0.636 | 1.183 | 3.237 |
+| ff_hot, clamp | 0.626 | 0.460 | 0.286 | 0.395 | 1.029 | 0.746 | 0.609 |
 | ff_hot, no clamp | 0.800 | 30.835 | 363.982 | 1513.730 | 5881.478 | 11959.342 | 22736.021 |
-| ss_cold, clamp | 0.493 | 0.091 | 0.100 | 0.408 | 0.440 | 0.691 | 1.408 |
+| ss_cold, clamp | 0.112 | 0.585 | 1.165 | 0.560 | 0.371 | 0.845 | 0.676 |
 | ss_cold, no clamp | 0.077 | 1.203 | 40.019 | 175.388 | 911.436 | 2152.932 | 4644.219 |
 
 With the clamp, every bitline up to 1 pF holds the row, so the largest bitline
@@ -117,18 +117,18 @@ the same table.
 The widest tile was studied on a 16 x 16 tile (16 columns of 16 rows, one
 VBN, the ten MB devices and 20 uA), with 1, 4 or all 16 columns switching and
 the others left dark in both frames. The table below was made by
-`tclsh bench/study/lag_tile.tcl`, two transients a deck of 46 to 54 s each.
+`tclsh bench/study/lag_tile.tcl`, two transients a deck of 44 to 62 s each.
 
 | lag_uv (uV), columns switching | 1 | 4 | 16 |
 |---|---|---|---|
-| ff_hot | 0.441 | 0.228 | 0.921 |
-| ss_cold | 0.180 | 0.107 | 0.031 |
-| tt | 0.122 | 0.077 | 0.156 |
+| ff_hot | 0.317 | 0.057 | 0.522 |
+| ss_cold | 0.440 | 0.090 | 0.153 |
+| tt | 0.107 | 0.125 | 0.296 |
 
 The widest tile studied, 16 columns, holds the row, so the budget that the
-16 x 16 tile needs is met by the clamp and the ten-device MB. A rerun of the
-ff and 85 C decks at reltol 1e-7 and a 2.5 ns step gave 1.128, 0.415 and
-0.117 uV for 16, 4 and 1 columns.
+16 x 16 tile needs is met by the clamp and the ten-device MB. Every figure of
+the tile study lies below 1 uV, the accuracy of the bench, so it does not show
+a trend with the number of columns.
 
 ### 3.2 Waveforms over the reset
 
@@ -136,9 +136,93 @@ The plot below shows V(PD) of the measured pixel, COL of its column and VBN
 from 2.9 to 4.5 us at ff and 85 C, for the dark and the bright previous frame
 of the pattern "same". It was made by `tclsh bench/study/lag_trace.tcl`, which
 runs `tclsh bin/aropixelsizer lag --corner ff_hot --trace` on the schematic of
-aps_core4. The clamp holds COL at VSS from 3.0 to 3.1 us after either frame.
+aps_core4. The clamp holds COL at VSS from 3.0 to 3.1 us after either frame, and it is
+released in the flash's last 10 ns edge, before RSTD rises.
 VBN dips to about 0.73 V when the dark columns are clamped and kicks to about
 0.81 V when the clamp releases, and it has settled by 3.15 us, well before RST
 falls at 4 us.
 
 ![V(PD), COL and VBN over the reset at ff and 85 C](lag_reset_ff_hot.png)
+
+## 4. Reset schemes
+
+Four reset schemes of the same pixel are compared by
+`tclsh bin/aropixelsizer schemes`, which `signoff run` runs as the schemes
+bench on the extracted pixel. The schemes differ only in the reset device and
+its drive, as the table below gives.
+
+| scheme | reset device | drive during the 1 us reset |
+|---|---|---|
+| standard | M1, nfet_g5v0d10v5 | RSTD on VDD, RST at 3.3 V, no clamp |
+| overdriven | M1, nfet_g5v0d10v5 | RSTD on VDD, RST at 5.0 V, no clamp |
+| pmos | M1 made a pfet_g5v0d10v5 with its body on VDD, simulated only | RSTD on VDD, RST low |
+| flash | M1, nfet_g5v0d10v5 | RSTD low and CLP high for 0.1 us, then RSTD on VDD |
+
+Each scheme resets the pixel in the testbench of the reset-noise engine from a
+bright start (PD at 0.5 V) and again from the level that it leaves (the dark
+start). The ratio is eq. (9) with the shot source at the frame-to-frame fixed
+point from the dark start, over kT/C of PD. The lag is the lag bench's figure
+for one pixel, the magnitude of the difference of the two levels 3 us after
+RST falls (the end of the SHR sample). The swing is that level less the
+follower floor, the lowest PD at which the follower's gain is 90% of its value
+at the level. The flash row of the specification compares the flash ratio with
+the standard ratio.
+
+The tables below were made by `signoff run signoff/aps.toml` (schemes bench,
+one run each corner) at tt and at ff_hot, the corner of the largest change.
+
+| tt | ratio | ratio, kit source | m | lag (uV) | reset level (V) | swing (V) |
+|---|---|---|---|---|---|---|
+| standard | 0.81923 | 0.53946 | 1.6368 | 29360.833 | 2.40188 | 1.33336 |
+| overdriven | 1.00000 | 0.73804 | | 0.711 | 3.25901 | 2.46122 |
+| pmos | 1.00000 | 0.71611 | | 3.274 | 3.33267 | 2.61098 |
+| flash | 0.82265 | 0.53791 | 1.6417 | 0.012 | 2.36802 | 1.30094 |
+
+| ff_hot | ratio | ratio, kit source | m | lag (uV) | reset level (V) | swing (V) |
+|---|---|---|---|---|---|---|
+| standard | 0.80764 | 0.55320 | 1.6131 | 33047.724 | 2.56650 | 1.58465 |
+| overdriven | 1.00000 | 0.74349 | | 0.267 | 3.24966 | 2.55419 |
+| pmos | 1.00000 | 0.71969 | | 25.109 | 3.33368 | 2.73028 |
+| flash | 0.81177 | 0.55141 | 1.6192 | 0.019 | 2.52821 | 1.54452 |
+
+The change of the flash ratio from the standard ratio, flash_change_pct, is
+given below for every corner (limit at most 10%).
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| flash_change_pct (%) | 0.418 | 0.325 | 0.477 | 0.322 | 0.512 |
+
+The overdriven and pMOS resets end in the linear region, where the shot
+source reduces to 4kT gds, so eq. (9) gives exactly kT/C there, which is the
+hand value, and m is no subthreshold slope for them. The standard reset from
+a dark start goes on charging PD in weak inversion for a second 1 us, so its
+lag is close to the hand value m Vt ln 2, 29.3 mV at tt against 29.4 mV
+measured (checked by the test `schemes-hand-values` on the schematic). The
+flash reset erases the previous frame, so its lag is at the simulator's floor,
+and its ratio stays within 0.6% of the standard ratio at every corner, because
+both resets end in the same weak-inversion charging with the same m.
+
+The noise against the RST high level of the flash scheme (2.6, 2.9 and 3.3 V at
+tt) is recorded in the reset noise note, Section 3. A lower level raises m and
+the ratio (0.840 at 2.6 V) and costs 0.55 V of swing, so RST stays at 3.3 V.
+
+In the same sign-off run, at tt, the schemes bench took 9.86 s of wall time,
+7.23 s of it in 6 ngspice runs (one a scheme, the kit noise table and the
+follower sweep).
+
+### 4.1 Frame waveforms
+
+The plot below shows V(PD) over two frames for the four frame-to-frame
+illuminations (dark or bright, then dark or bright), with the standard reset
+above and the pseudo-flash reset below, in the manner of the simulated
+photodiode waveforms of *Analysis of Temporal Noise in CMOS Photodiode Active
+Pixel Sensor*, Section IV. It was made by
+`tclsh bin/aropixelsizer frames --corner tt --plot doc/frames_tt.png` on the
+extracted pixel (`make plots`), with the kit's tt library section. The bright
+frames integrate a photocurrent of 2.755 nA for 20 us, the hand value that
+takes 29 fF from 2.4 V to 0.5 V. Because the photodiode capacitance grows at
+low reverse bias, PD only reaches 0.72 V. The second reset after a dark frame
+lands 27.9 mV higher than after a bright frame with the standard reset, and
+0.047 uV higher with the pseudo-flash reset.
+
+![V(PD) over two frames, standard and pseudo-flash reset](frames_tt.png)

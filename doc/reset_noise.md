@@ -111,6 +111,25 @@ which the swing cannot spare. The reset device therefore stays at 0.5 um and
 the row stays in `signoff/pending` with its figure. The kit-source ratio is
 printed beside it and never in its place.
 
+Three further attempts were made at the high level of RST, because m depends on
+the body bias of the reset device at the end of reset. Each figure below was
+made by `tclsh bin/aropixelsizer schemes --corner tt --rst-high V` on the
+extracted pixel with the kit's tt library section and typical passives. The
+ratio is the pseudo-flash scheme's, at the frame-to-frame fixed point, and the
+reset level and swing are taken at the end of the SHR sample, 3 us after RST
+falls.
+
+| RST high (V) | ratio | m | m/2 | ratio_kit | reset level (V) | swing (V) |
+|---|---|---|---|---|---|---|
+| 2.6 | 0.84017 | 1.6766 | 0.8383 | 0.51879 | 1.7758 | 0.750 |
+| 2.9 | 0.83337 | 1.6632 | 0.8316 | 0.52696 | 2.0294 | 0.984 |
+| 3.3 | 0.82265 | 1.6417 | 0.8209 | 0.53791 | 2.3680 | 1.301 |
+
+A lower RST level ends the reset at a lower PD, where the source-body voltage is
+smaller and m larger, so the ratio rises and the swing falls by about 0.55 V
+at 2.6 V. The pixel keeps RST at 3.3 V, which the swing row needs, and the
+six attempts show the row out of reach by m/2 with this kit.
+
 ## 4. Known limits
 
 The overdriven comparison uses one capacitance for PD. At the pole of the
