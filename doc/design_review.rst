@@ -68,8 +68,15 @@ The nine findings of the first review are listed below.
        1.0 V (0.52 and 0.45), so the fix holds only because COL sits near 1 V
        in the pixel. The readout bench must take M3 at its real operating
        point.
-     - Not built yet (order of work, step 4). Kept open by
-       ``aps:spec:readout_noise`` and ``aps:spec:readout_hand_terms``.
+     - The readout bench of ``signoff run`` (``aropixelsizer readout``, on
+       the schematic of aps_core4 until its layout exists) sums the M2, M3 and
+       M4 lines found by connection and stops on a negative or non-finite
+       density of M2, M3, M4 or MB. With M3 at 2/1 on COL near 1 V every
+       judged density was positive at the five corners and eight crossings,
+       and the report names the open dummies and, at -40 C, the closed
+       switches, whose kit noise is negative. The unit cases
+       ``readout-spectrum-negative`` and ``readout-spectrum-nan``
+       (tests/readout.test) stop with the device and corner named.
    * - 3
      - Swing falls below 1.0 V at ss and -40 C, and a fixed VBN starves the
        bias.
@@ -85,8 +92,14 @@ The nine findings of the first review are listed below.
        of clock feedthrough). The second is the level that is sampled, so the
        1.08 V target is missed by 16 mV and the pixel must be resized with
        the pixel bench.
-     - Not built yet (order of work, step 4). Kept open by
-       ``aps:spec:pixel_swing``.
+     - The pixel bench of ``signoff run`` at ss and -40 C on the schematic of
+       aps_core4 gives 1.0845 V with the reset level taken at the end of the
+       SHR sample. The pixel's devices were already at the largest sizes of
+       the 12 um pitch, so M4 (and with it each MB device) was resized from
+       16/4 to 48/2, which raised the swing there from 1.057 V; the sample
+       settling check (``make settling``) covers the mirrored bias. The row
+       stays open as ``aps:spec:pixel_swing`` until aps_core4 is laid out and
+       extracted.
    * - 4
      - CI cannot end within 60 minutes on 2 cores.
      - About 860 ngspice runs with 4 s of model parsing each.
@@ -108,9 +121,10 @@ The nine findings of the first review are listed below.
      - The fault ``reset_length_lag`` (tests/faults/reset_length.patch) is
        entered against spec:reset_lag. It cannot be judged while aps_core4 has
        no layout, and on the patched schematic the lag bench by hand gives
-       0.03 to 1.10 uV at the five corners, so it escapes as expected and is
-       listed as ``aps:faults:reset_length_lag``. The pixel_swing entry comes
-       with the pixel bench (``own:fault:reset_length_swing``). The accuracy
+       0.23 to 0.60 uV at the five corners, so it escapes as expected and is
+       listed as ``aps:faults:reset_length_lag``. The second entry,
+       ``reset_length_swing`` against spec:pixel_swing, is caught by
+       ``signoff run`` (0.855 V at ss and -40 C on the patched schematic). The accuracy
        rerun runs in ``make test`` (``aropixelsizer lagaccuracy`` at the five
        corners) and agreed within 0.12 to 0.49 uV. It did fail at first, by
        up to 688 uV: at reltol 1e-7 the operating point did not converge with
@@ -134,8 +148,11 @@ The nine findings of the first review are listed below.
      - medium
      - gs2 = gm2 + gmbs2 + gds2 in the column conductance and both division
        factors.
-     - Not built yet (order of work, step 4). Kept open by
-       ``aps:spec:readout_hand_terms``.
+     - The readout bench's term errors (2.1 to 7.1% at the five corners, the
+       access term the largest) with gs2 = gm2 + gmbs2 + gds2, and the unit
+       cases ``readout-terms-hand`` (gmbs = 0.24 gm against hand values) and
+       ``readout-terms-body`` (leaving gmbs out moves the follower term by
+       30%) in tests/readout.test.
    * - 8
      - The scheme comparison depends on the start.
      - A standard reset from a dark start leaves part of the earlier noise, so
@@ -182,13 +199,16 @@ run for each and the outcome.
    * - 1
      - The storage capacitor budget covers slewing only, so an unsettled signal
        sample that depends on the previous frame passes every row.
-     - None yet: aps_sample and aps_column are not built.
-     - not built yet
-     - Rule for the readout sizing: the bias current and the storage
-       capacitance are sized for slewing plus settling, and an own check at
-       every corner compares OUTS after a dark-to-floor step, and after the
-       reverse step, with a sample window ten times longer. Kept open by
-       ``own:method:sample_settling`` (order of work, step 4).
+     - ``aropixelsizer settling`` on the schematic of aps_core4: row 1 read
+       onto OUTS1, then row 0 at the other level, OUTS1 compared at the end
+       of the 1 us window and after 10 us, both steps, at every corner.
+     - found
+     - The check runs in ``make test`` (``make settling``) and fails past
+       50 uV. It found the first candidate sizes short: with M4 at 48/2 and
+       1 pF the dark-to-floor step left 69 uV at ff and 85 C. The column
+       sizing (``aropixelsizer size``) therefore weighs settling with the
+       other three conditions and picked 0.85 pF at 2 uA, which leaves at
+       most 1.07 uV.
    * - 2
      - M1 at L = 0.5 um has no valid kit noise at -40 C in the overdriven reset,
        and lengthening it breaks the swing.
@@ -244,8 +264,8 @@ bench.
      - MB is ten devices of M4's size fed 20 uA through IBN, and the clamp
        holds every column at VSS during the flash.
      - The lag bench runs both patterns (every column the same way, and
-       columns 0, 2 and 3 against column 1) at the five corners, 0.003 to
-       0.536 uV (``signoff run``). The tile study
+       columns 0, 2 and 3 against column 1) at the five corners, 0.020 to
+       0.371 uV (``signoff run``). The tile study
        (bench/study/lag_tile.tcl, 16 columns of 16 rows) gave 0.522 uV at ff
        and 85 C with all sixteen columns switching, 0.057 uV with four and
        0.317 uV with one, and at most 0.440 uV at ss and -40 C and at tt.
@@ -280,8 +300,10 @@ bench.
      - The reset level is taken at the SHR sample, and the pixel is resized
        to 1.08 V at ss and -40 C. The lag bench already takes PD at the end
        of the SHR sample (7 us).
-     - The pixel bench at ss and -40 C (order of work, step 4). Kept open by
-       ``aps:spec:pixel_swing``.
+     - The pixel bench takes the reset level at the end of the SHR sample
+       (1.0845 V of swing at ss and -40 C, ``signoff run``), and the reset
+       length fault ``reset_length_swing`` is caught by it. The row stays open
+       as ``aps:spec:pixel_swing`` until aps_core4 is laid out.
    * - 14
      - The noise of the bias reference is left out and is common to all
        columns.
@@ -291,6 +313,7 @@ bench.
      - MB's contribution is printed beside the readout row, and the ten-device
        MB cuts it. The stop on a negative or non-finite density applies to
        M2, M3, M4 and MB.
-     - The readout bench report at the five corners (order of work, step 4).
-       Kept open by ``aps:spec:readout_noise`` and
-       ``aps:spec:readout_hand_terms``.
+     - The readout bench prints MB's contribution (the ten MB devices
+       summed) and the total with MB beside the row at the five corners,
+       for example 24.7 uV and 131.6 uV against 129.3 uV for the row at ss
+       and 85 C (``signoff run``, readout bench).

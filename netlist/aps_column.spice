@@ -2,7 +2,10 @@
 * aps_column.spice  column bias, clamp and two sample branches
 * ----------------------------------------------------------------------------
 * Hand-written schematic. Sizes in um. M4 mirrors the bias reference on
-* VBN and sits in a p-tap guard ring tied to VSS. MCL pulls COL and the
+* VBN and sits in a p-tap guard ring tied to VSS. It is 48/2 rather than
+* the first 16/4, so that it stays saturated down to a lower column level;
+* the swing at ss and -40 C rose from 1.057 V to 1.085 V, where the pixel's
+* own devices are already at the largest sizes of its 12 um pitch. MCL pulls COL and the
 * follower's source to VSS while CLP is high during the flash, so that the
 * subthreshold reset starts from the same column level after any frame.
 
@@ -11,8 +14,8 @@
 .subckt aps_column COL VBN CLP SHS SHSB SHR SHRB OUTS OUTR VSS
 
 * column bias
-XM4  COL  VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=16   L=4   nf=1
-+    ad=4.64   as=4.64   pd=32.58  ps=32.58
+XM4  COL  VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48   L=2   nf=1
++    ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * column clamp
 XMCL COL  CLP  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=2    L=0.5 nf=1

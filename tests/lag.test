@@ -136,7 +136,7 @@ test lag-accuracy-sense {a rerun below the bench by 5.01 uV disagrees too} -body
 # ---- deck by hand ----------------------------------------------------------------------------------
 
 test lag-deck-settings {the tight deck changes the options and every transient} -body {
-    set context [dict create header {{* kit}} vdd 3.3]
+    set context [dict create header {{* kit}} vdd 3.3 netlist core.spice]
     set text [lag::deck $context {reltol 1e-7 step 2.5e-9 bitline 1e-13 clamp 0}]
     list [regexp -all -line {^\.options reltol=1e-7 vntol=1e-9 method=gear$} $text] \
         [regexp -all -line {^tran 2\.5e-09 7u 0 2\.5e-09$} $text] \

@@ -125,11 +125,10 @@ proc lag::replace_line {lines old new} {
 }
 
 # The bench deck for a run by hand. SETTINGS may hold reltol, step (s),
-# bitline (F added on every column), clamp (0 holds CLP low) and trace
-# (a file stem: each frame's nets are written to STEM_N.txt).
+# ibn (A into IBN), bitline (F added on every column), clamp (0 holds CLP
+# low) and trace (a file stem: each frame's nets are written to STEM_N.txt).
 proc lag::deck {context settings} {
     variable bench
-    variable core
     variable options_line
     variable tran_line
     variable trace_nets
@@ -151,6 +150,12 @@ proc lag::deck {context settings} {
             set index [lsearch -exact $lines $tran_line]
             set lines [lreplace $lines $index $index $new_tran]
         }
+    }
+
+    # bias current into IBN
+    if {[dict exists $settings ibn]} {
+        set lines [lag::replace_line $lines "Ibn   vdd   ibn  20u" \
+            [format "Ibn   vdd   ibn  %g" [dict get $settings ibn]]]
     }
 
     # clamp held off
@@ -178,7 +183,7 @@ proc lag::deck {context settings} {
 
     # circuit and added bitline
     set added [list {*}[dict get $context header] \
-        ".param vdd = [dict get $context vdd]" ".include $core"]
+        ".param vdd = [dict get $context vdd]" ".include [dict get $context netlist]"]
     if {[dict exists $settings bitline]} {
         foreach column {0 1 2 3} {
             lappend added "Cbitline$column xcore.col$column 0 [dict get $settings bitline]"

@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------------
+# pixel.test  gain, floor and swing from the pixel bench
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import -force tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {spice ngspice setup devices eq9 resetnoise lag schemes pixel} {
+    source $root/tool/$part.tcl
+}
+set cases $root/tests/cases
+source $root/tests/tool.tcl
+
+# The cases hold a follower of gain 0.8 above PD = 1.0 V and 0.4 below, and
+# a reset level of 2.4 V: by hand the gain is 0.8, the 90% point lies at
+# 1.03 V between the sweep's midpoints 0.95 and 1.05 V, and the swing 1.37 V.
+
+# ---- figures -------------------------------------------------------------------------
+
+test pixel-figures-hand {gain, floor and swing of the synthetic follower} -body {
+    set result [pixel::from_files $cases/pixel_log_good.txt $cases/pixel_transfer_good.txt]
+    lmap name {reset_level gain floor swing} {format %.4f [dict get $result $name]}
+} -result {2.4000 0.8000 1.0300 1.3700}
+
+# Gain 1.0 between 2.0 and 2.2 V and 0.5 above: 100 mV below a level of
+# 2.2 V lies in the first, 100 mV below 2.4 V in the second
+test pixel-gain-point {the gain is taken 100 mV below the reset level} -body {
+    set transfer [dict create pd {0.0 1.0 2.0 2.2 2.4 2.6} col {0.0 0.4 1.2 1.4 1.5 1.6}]
+    list [format %.4f [dict get [pixel::figures 2.2 $transfer] gain]] \
+        [format %.4f [dict get [pixel::figures 2.4 $transfer] gain]]
+} -result {1.0000 0.5000}
+
+test pixel-swing-past-limit {a level 0.9999 V above the floor prints a swing below 1.0 V} -body {
+    set result [pixel::figures 2.0299 [dict create \
+        pd  [lmap i [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30} 0 end] {expr {$i * 0.1}}] \
+        col [lmap i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30} {
+            set v [expr {$i * 0.1}]
+            expr {$v >= 1.0 ? 0.8 * ($v - 1.0) + 0.4 : 0.4 * $v}
+        }]]]
+    set printed [format %.5f [dict get $result swing]]
+    list $printed [expr {$printed < 1.0}]
+} -result {0.99990 1}
+
+# ---- bench output --------------------------------------------------------------------------
+
+test pixel-log-missing {a log without the reset level fails} -body {
+    pixel::from_files $cases/pixel_log_missing.txt $cases/pixel_transfer_good.txt
+} -returnCodes error -result {pixel: the bench printed level_at_shr 0 times, not once}
+
+test pixel-log-twice {a reset level printed twice fails} -body {
+    pixel::from_files $cases/pixel_log_twice.txt $cases/pixel_transfer_good.txt
+} -returnCodes error -result {pixel: the bench printed level_at_shr 2 times, not once}
+
+test pixel-log-garbled {a garbled reset level fails} -body {
+    pixel::from_files $cases/pixel_log_garbled.txt $cases/pixel_transfer_good.txt
+} -returnCodes error -result {pixel: level_at_shr is not a number: 2.4.0e+00}
+
+test pixel-log-no-file {a missing log fails} -body {
+    pixel::from_files $cases/pixel_log_none.txt $cases/pixel_transfer_good.txt
+} -returnCodes error -match glob -result {pixel: bench log */pixel_log_none.txt is missing}
+
+test pixel-transfer-open {a sweep where PD does not follow its source fails} -body {
+    pixel::from_files $cases/pixel_log_good.txt $cases/pixel_transfer_open.txt
+} -returnCodes error -match glob -result {pixel: PD is 1.21* V with 1.2* V forced; the precharge switch is not closed}
+
+test pixel-transfer-short {a sweep row with a value missing fails} -body {
+    pixel::from_files $cases/pixel_log_good.txt $cases/pixel_transfer_short.txt
+} -returnCodes error -match glob -result {ngspice: table */pixel_transfer_short.txt line 11 has 2 values, not 3}
+
+test pixel-transfer-no-file {a missing sweep fails} -body {
+    pixel::from_files $cases/pixel_log_good.txt $cases/pixel_transfer_none.txt
+} -returnCodes error -match glob -result {ngspice: table */pixel_transfer_none.txt is missing}
+
+test pixel-gain-outside {a gain point outside the sweep fails} -body {
+    pixel::gain_at [dict create pd {0.0 1.0 2.0} col {0.0 0.5 1.0}] 1.9
+} -returnCodes error -result {pixel: 1.9 V lies outside the follower sweep}
+
+# ---- post step of the tool -------------------------------------------------------------------
+
+test pixel-post-figures {the post step prints the four figures} -body {
+    lassign [run_tool pixel --log $cases/pixel_log_good.txt --table $cases/pixel_transfer_good.txt] \
+        status output
+    list $status [dict keys [figures $output]]
+} -result {0 {reset_level gain floor swing}}
+
+test pixel-post-alone {the post step needs both files} -body {
+    lassign [run_tool pixel --log $cases/pixel_log_good.txt] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {aropixelsizer pixel: --log and --table go together and take no other option}}
+
+cleanupTests

@@ -1,0 +1,208 @@
+# ----------------------------------------------------------------------------
+# readout.test  readout noise, hand terms and device finding
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import -force tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {spice ngspice setup devices eq9 readout} {
+    source $root/tool/$part.tcl
+}
+set cases $root/tests/cases
+set fet sky130_fd_pr__nfet_g5v0d10v5
+
+# Contributions at the output, V^2, with the row split 50, 10 and 40% over
+# M2, M3 and M4 and MB beside it
+proc contributions {row mb} {
+    return [dict create \
+        m2 [dict create thermal [expr {$row * 0.4}]  flicker [expr {$row * 0.1}]] \
+        m3 [dict create thermal [expr {$row * 0.1}]  flicker 0.0] \
+        m4 [dict create thermal [expr {$row * 0.35}] flicker [expr {$row * 0.05}]] \
+        mb [dict create thermal $mb flicker 0.0]]
+}
+
+# Hand case of the follower with gmbs = 0.24 gm and g3 = 3 gs2
+set hand {gm2 50e-6 gmbs2 12e-6 gds2 0.0 g3 186e-6 s2 1.86e-24 s3 1.86e-24 s4 1.86e-24 c 1e-12}
+
+# ---- worst term -------------------------------------------------------------------
+
+test readout-worst-access {the access term is picked when its error is greatest, in either order} -body {
+    list [readout::worst {m2 3.0 m3 7.0 m4 1.0}] [readout::worst {m4 1.0 m3 7.0 m2 3.0}]
+} -result {{m3 7.0} {m3 7.0}}
+
+test readout-worst-follower {the follower term is picked when its error is greatest, in either order} -body {
+    list [readout::worst {m2 7.0 m3 3.0 m4 1.0}] [readout::worst {m4 1.0 m3 3.0 m2 7.0}]
+} -result {{m2 7.0} {m2 7.0}}
+
+test readout-worst-none {no term to compare fails} -body {
+    readout::worst {}
+} -returnCodes error -result {readout: no term to compare}
+
+# ---- limits -----------------------------------------------------------------------------
+
+test readout-noise-past-limit {a row of 150.01 uV prints above the 150 uV limit} -body {
+    set figures [readout::noise_figures [contributions [expr {pow(150.01e-6 * 0.8, 2)}] 1e-10] 0.8]
+    set printed [format %.3f [dict get $figures noise_uv]]
+    list $printed [expr {$printed > 150}] [format %.3f [dict get $figures noise_mb_uv]]
+} -result {150.010 1 12.500}
+
+test readout-noise-inside-limit {a row of 149.99 uV prints below the 150 uV limit} -body {
+    set figures [readout::noise_figures [contributions [expr {pow(149.99e-6 * 0.8, 2)}] 0.0] 0.8]
+    set printed [format %.3f [dict get $figures noise_uv]]
+    list $printed [expr {$printed > 150}]
+} -result {149.990 0}
+
+test readout-term-past-limit {a term 25.01% above its .noise value prints above the 25% limit} -body {
+    set printed [format %.3f [readout::error_pct 1.2501e-9 1e-9]]
+    list $printed [expr {$printed > 25}]
+} -result {25.010 1}
+
+test readout-term-past-limit-below {a term 25.01% below its .noise value prints above the limit too} -body {
+    set printed [format %.3f [readout::error_pct 0.7499e-9 1e-9]]
+    list $printed [expr {$printed > 25}]
+} -result {25.010 1}
+
+test readout-term-reference {the error is in percent of the .noise value, the second value} -body {
+    list [format %.2f [readout::error_pct 1.05e-9 1e-9]] [format %.2f [readout::error_pct 1e-9 1.05e-9]]
+} -result {5.00 4.76}
+
+test readout-noise-negative {a negative output noise fails} -body {
+    readout::input_uv -1e-12 0.8
+} -returnCodes error -result {readout: output noise -1e-12 V^2 is negative}
+
+# ---- hand terms ------------------------------------------------------------------------------
+
+# gs2 = 62 uS, G = 62 * 186 / 248 = 46.5 uS, 4GC = 1.86e-16; the division
+# factors are 0.75 and 0.25
+test readout-terms-hand {eqs. (22) to (24) with gmbs = 0.24 gm against hand values} -body {
+    set terms [readout::terms $hand]
+    lmap name {gs2 g t2 t3 t4} {format %.4e [dict get $terms $name]}
+} -result {6.2000e-05 4.6500e-05 5.6250e-09 6.2500e-10 1.0000e-08}
+
+test readout-terms-body {leaving gmbs out moves the follower term by 30%} -body {
+    set with [readout::terms $hand]
+    set without [readout::terms [dict set hand gmbs2 0.0]]
+    format %.3f [readout::error_pct [dict get $without t2] [dict get $with t2]]
+} -result 30.305
+
+test readout-terms-no-density {a density of zero fails} -body {
+    readout::terms [dict set hand s3 0.0]
+} -returnCodes error -result {eq9: s3 is not positive: 0.0}
+
+# ---- devices by connection ---------------------------------------------------------------------
+
+test readout-find-schematic {the schematic's devices and nodes of row 0, column 1} -body {
+    set path [readout::expand $root/netlist/aps_core4.spice [makeFile {} readout_core.spice]]
+    set found [readout::find $path]
+    list [dict get $found pd] [dict get $found col] [dict get $found out] \
+        [llength [dict get $found row_pds]] [llength [dict get $found pds]] \
+        [lmap device [dict get $found m2] {dict get $device instance}] \
+        [dict get [lindex [dict get $found m3] 0] nodes] \
+        [dict get [lindex [dict get $found m4] 0] bsim] \
+        [llength [dict get $found mb]]
+} -result [list xcore.xarr.xp01.pd xcore.col1 outs1 3 16 {xm2a xm2b} \
+    {xcore.xarr.xp01.fol sel0 xcore.col1 vss} m.xcore.xc1.xm4.m$fet 10]
+
+test readout-find-renamed {a column net of another name, a finger and an MB written source first} -body {
+    set found [readout::find $cases/readout_good.spice]
+    list [dict get $found col] [dict get $found row_pds] \
+        [lmap device [dict get $found m2] {dict get $device side}] \
+        [dict get [lindex [dict get $found m2] 1] nodes] \
+        [lmap device [dict get $found mb] {dict get $device bsim}]
+} -result [list xcore.bl1 xcore.xarr.xp00.pd {d s} {xcore.xarr.xp01.fol xcore.xarr.xp01.pd vdd vss} \
+    [list m.xcore.xmb0.m$fet m.xcore.xmb1.m$fet]]
+
+test readout-find-no-m3 {a pixel without an access device on the follower fails} -body {
+    readout::find $cases/readout_no_m3.spice
+} -returnCodes error -match glob -result {readout: no access device M3 (gate on SEL, one diffusion on the follower source fol) in aps_pixel of */readout_no_m3.spice}
+
+test readout-find-no-mb {a core without a diode-connected bias device fails} -body {
+    readout::find $cases/readout_no_mb.spice
+} -returnCodes error -match glob -result {readout: no bias reference MB (gate and drain on IBN) in aps_core4 of */readout_no_mb.spice}
+
+test readout-find-no-cell {a netlist without the column fails} -body {
+    readout::find $cases/devices_none.spice
+} -returnCodes error -match glob -result {devices: */devices_none.spice has no subcircuit aps_array4}
+
+# ---- results --------------------------------------------------------------------------------------
+
+test readout-results-missing {a results file without the gain fails} -body {
+    readout::read_results $cases/readout_results_missing.txt {level target gain total}
+} -returnCodes error -match glob -result {ngspice: */readout_results_missing.txt has no value for gain}
+
+test readout-spectrum-negative {a negative density stops, naming device and corner} -body {
+    readout::read_spectrum $cases/readout_spectrum_negative.txt M3 \
+        m.xcore.xarr.xp01.xm3.m$fet ss_cold
+} -returnCodes error -result {readout: the kit gives M3 (xcore.xarr.xp01.xm3) at corner ss_cold a thermal noise density of -4.92589593098e-17 V^2/Hz at 1122.02 Hz}
+
+test readout-spectrum-nan {a density that is not a number stops, naming device and corner} -body {
+    readout::read_spectrum $cases/readout_spectrum_nan.txt M2 \
+        m.xcore.xarr.xp01.xm2a.m$fet ff_cold
+} -returnCodes error -match glob -result {readout: the noise density of M2 (xcore.xarr.xp01.xm2a) at corner ff_cold cannot be read: *flicker is not finite: nan}
+
+test readout-spectrum-missing-vector {a spectrum without its flicker part stops} -body {
+    readout::read_spectrum $cases/readout_spectrum_no_flicker.txt M4 m.xcore.xc1.xm4.m$fet tt
+} -returnCodes error -match glob -result {readout: the noise density of M4 (xcore.xc1.xm4) at corner tt cannot be read: *has columns 'frequency thermal', not 'frequency thermal flicker'}
+
+test readout-positive {a printed density is usable only when finite and above zero} -body {
+    lmap value {nan -nan inf -1e-25 0.0 6.7e-25} {readout::positive $value}
+} -result {0 0 0 0 0 1}
+
+test readout-unavailable {negative and nan integrals under xcore are named, the kit copies are not} -body {
+    set missing [readout::unavailable [readout::integrals $cases/readout_integrated.txt]]
+    readout::listing $missing
+} -result {xcore.xc1.xss.xms (total -6.30531097537e-11, id -7.61114555482e-11); xcore.xc1.xsr.xmd (id nan)}
+
+test readout-other-parts {the parts of M4 outside its channel noise} -body {
+    set judged [list [dict create role m4 key m4_0 bsim m.xcore.xc1.xm4.m$fet]]
+    format %.4e [readout::other_parts [readout::integrals $cases/readout_integrated.txt] $judged]
+} -result 6.8538e-13
+
+# ---- deck ---------------------------------------------------------------------------------------------
+
+test readout-deck-noise {densities in V^2, no save list, summary points of one, integrals then spectra} -body {
+    set found [readout::find $cases/readout_good.spice]
+    set judged [readout::judged $found]
+    lassign [readout::copies $judged] lines copies out
+    set text [readout::commands $found $judged $copies $out]
+    set noise [lsearch -all -regexp [split $text \n] {^noise }]
+    list [lsearch -regexp [split $text \n] {^set sqrnoise$}] [llength $noise] \
+        [regexp -line {^save } $text] \
+        [regexp -line {^noise v\(outs1\) vpd dec 20 1e3 1e10 1$} $text] \
+        [regexp {print all >> integrated.txt\nsetplot previous\n} $text] \
+        [llength $copies] $out
+} -result {0 2 0 1 1 4 kn3}
+
+test readout-deck-circuit {the readout point is forced through closed resistors, the other rows idle} -body {
+    set path $cases/readout_good.spice
+    set found [readout::find $path]
+    set lines [readout::circuit {header {{* kit}} vdd 3.3} $path $found 20e-6]
+    list [lsearch -inline -glob $lines {Rpd *}] [lsearch -inline -glob $lines {Vsel1 *}] \
+        [lsearch -inline -glob $lines {Vsel0 *}] [lsearch -inline -glob $lines {Icol *}] \
+        [lsearch -inline -glob $lines {Ibn *}]
+} -result {{Rpd  vpd  xcore.xarr.xp01.pd  1e16  noisy=0} {Vsel1  sel1  0  dc 0 pwl(0 3.3  10n 3.3  20n 0)} {Vsel0  sel0  0  3.3} {Icol  0  xcore.bl1  dc 0 ac 0} {Ibn   vdd  ibn  2e-05}}
+
+# ---- command -------------------------------------------------------------------------------------------
+
+test readout-command-option {an unknown option fails before any run} -body {
+    readout::command --bias 2e-6
+} -returnCodes error -result {unknown option --bias; the options are --corner --process --temp --passives --netlist --ibn --plot}
+
+test readout-command-current {a current into IBN that is not positive fails} -body {
+    readout::command --ibn -2e-5
+} -returnCodes error -result {readout: --ibn is a current into IBN in A and must be positive, not -2e-5}
+
+# ---- gain by hand -------------------------------------------------------------------------
+
+# gm2 = 38.2, gmbs2 = 9.29, gds2 = 0.079, gds4 = 0.05 and g3 = 240 uS: by hand
+# 38.2 / (47.569 + 0.05 + 47.569 * 0.05 / 240) = 38.2 / 47.62891 = 0.80203
+test readout-hand-gain {the follower gain by hand, with the drop across M3} -body {
+    format %.5f [readout::hand_gain {gm2 38.2e-6 gmbs2 9.29e-6 gds2 0.079e-6 gds4 0.05e-6 g3 240e-6}]
+} -result 0.80203
+
+test readout-hand-gain-no-access {an access conductance of zero fails} -body {
+    readout::hand_gain {gm2 38.2e-6 gmbs2 9.29e-6 gds2 0.079e-6 gds4 0.05e-6 g3 0.0}
+} -returnCodes error -match glob -result {*g3*}
+
+cleanupTests

@@ -1,0 +1,87 @@
+# ----------------------------------------------------------------------------
+# sizing.test  pick of the column bias current and storage capacitance
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import -force tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {spice ngspice setup devices eq9 resetnoise lag schemes pixel settling readout sizing} {
+    source $root/tool/$part.tcl
+}
+
+# A candidate row from its current (uA), capacitance (pF) and figures
+proc row {current capacitance noise settling lag swing} {
+    set figures [dict create noise $noise settling $settling lag $lag swing $swing]
+    set margins [sizing::margins $figures]
+    return [dict create current [expr {$current * 1e-6}] capacitance [expr {$capacitance * 1e-12}] \
+        figures $figures margins $margins binding [sizing::binding $margins]]
+}
+
+# ---- margins --------------------------------------------------------------------------
+
+test sizing-margins-hand {margins against the limits by hand} -body {
+    set margins [sizing::margins {noise 120e-6 settling 25e-6 lag 5e-6 swing 1.134}]
+    lmap name {noise settling lag swing} {format %.3f [dict get $margins $name]}
+} -result {0.200 0.500 0.900 0.050}
+
+test sizing-past-noise {a noise of 150.01 uV leaves a negative margin} -body {
+    format %.6f [dict get [sizing::margins {noise 150.01e-6 settling 0 lag 0 swing 1.2}] noise]
+} -result -0.000067
+
+test sizing-past-settling {a settling of 50.01 uV leaves a negative margin} -body {
+    format %.4f [dict get [sizing::margins {noise 0 settling 50.01e-6 lag 0 swing 1.2}] settling]
+} -result -0.0002
+
+test sizing-binding-order {the least margin binds, in either order} -body {
+    list [sizing::binding {noise 0.2 settling 0.1}] [sizing::binding {settling 0.1 noise 0.2}] \
+        [sizing::binding {noise 0.1 settling 0.2}] [sizing::binding {settling 0.2 noise 0.1}]
+} -result {{settling 0.1} {settling 0.1} {noise 0.1} {noise 0.1}}
+
+# ---- pick ---------------------------------------------------------------------------------
+
+test sizing-pick-lowest-current {the lowest passing current is picked, in either order} -body {
+    set low  [row 2.0 1.0 120e-6 30e-6 1e-6 1.09]
+    set high [row 2.5 1.0 120e-6 10e-6 1e-6 1.09]
+    list [format %.1f [expr {[dict get [sizing::pick [list $low $high]] current] * 1e6}]] \
+        [format %.1f [expr {[dict get [sizing::pick [list $high $low]] current] * 1e6}]]
+} -result {2.0 2.0}
+
+test sizing-pick-largest-capacitor {at that current the largest passing capacitor is picked} -body {
+    set small [row 2.0 0.85 130e-6 20e-6 1e-6 1.09]
+    set large [row 2.0 1.0  120e-6 30e-6 1e-6 1.09]
+    list [format %.2f [expr {[dict get [sizing::pick [list $small $large]] capacitance] * 1e12}]] \
+        [format %.2f [expr {[dict get [sizing::pick [list $large $small]] capacitance] * 1e12}]]
+} -result {1.00 1.00}
+
+test sizing-pick-skips-failure {a candidate past one limit is never picked} -body {
+    set failing [row 2.0 1.0 120e-6 50.01e-6 1e-6 1.09]
+    set passing [row 2.5 1.0 120e-6 10e-6 1e-6 1.09]
+    format %.1f [expr {[dict get [sizing::pick [list $failing $passing]] current] * 1e6}]
+} -result 2.5
+
+test sizing-pick-none {no passing candidate picks nothing} -body {
+    sizing::pick [list [row 2.0 1.0 120e-6 60e-6 1e-6 1.09]]
+} -result {}
+
+# ---- units --------------------------------------------------------------------------------
+
+# 0.5 pF from 2 fF/um2 and 0.19 fF/um of a 9.5 um wide unit: by hand
+# (0.5e-12 - 2 * 0.19e-15 * 9.5) / (2e-15 * 9.5 + 2 * 0.19e-15) = 25.61 um
+test sizing-unit-hand {the length of a 0.5 pF unit by hand} -body {
+    sizing::unit_length 0.5e-12
+} -result 25.61
+
+test sizing-unit-too-long {a unit beyond the kit's side limit fails} -body {
+    sizing::unit_length 0.7e-12
+} -returnCodes error -match glob -result {sizing: a MiM unit of 0.7 pF needs L = 35.* um, outside 2 to 30.0 um}
+
+test sizing-variant-units {a variant holds the given count of units} -body {
+    set core [sizing::variant [makeDirectory sizing_variant] 3 20.0]
+    set file [open [file join [file dirname $core] aps_sample.spice]]
+    set text [read $file]
+    close $file
+    regexp -all -line {^XC[0-9]  OUT  VSS  sky130_fd_pr__cap_mim_m3_1  W=9.5 L=20.0$} $text
+} -result 3
+
+cleanupTests

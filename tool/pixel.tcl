@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------------
+# pixel.tcl  gain, floor and swing from the pixel bench
+# ----------------------------------------------------------------------------
+# The pixel bench prints the reset level at the end of the SHR sample as
+# level_at_shr and writes the follower transfer, V(COL) against the forced
+# PD, to transfer.txt. The gain is taken 100 mV below the reset level, and
+# the floor and swing as the schemes study takes them (schemes::floor).
+
+namespace eval pixel {
+    variable project [file dirname [file dirname [file normalize [info script]]]]
+    variable bench   [file join $project bench pixel.sp]
+    variable core    [file join $project netlist aps_core4.spice]
+
+    # Gain point below the reset level, V
+    variable gain_offset 0.1
+
+    # Largest difference of PD from the forcing source in the sweep, V
+    variable forcing_tolerance 1e-3
+}
+
+# ---- figures ----------------------------------------------------------------------
+
+# The reset level printed once in TEXT, a bench log
+proc pixel::level {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*level_at_shr\s*=\s*(\S*)\s*$} $line -> value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "pixel: the bench printed level_at_shr [llength $found] times, not once"
+    }
+    return [ngspice::number "pixel: level_at_shr" [lindex $found 0]]
+}
+
+# Incremental gain of a transfer at PD = AT, interpolated between the
+# midpoints of the sweep
+proc pixel::gain_at {transfer at} {
+    lassign [schemes::gains $transfer] points gains
+    if {$at <= [lindex $points 0] || $at >= [lindex $points end]} {
+        error "pixel: $at V lies outside the follower sweep"
+    }
+    return [eq9::interpolate $points $gains $at]
+}
+
+# Figures from the reset level and the transfer: dict of reset_level,
+# gain, floor and swing
+proc pixel::figures {level transfer} {
+    variable gain_offset
+    lassign [schemes::floor $transfer $level] floor
+    return [dict create \
+        reset_level $level \
+        gain        [pixel::gain_at $transfer [expr {$level - $gain_offset}]] \
+        floor       $floor \
+        swing       [expr {$level - $floor}]]
+}
+
+# Figures from a bench log and its transfer table
+proc pixel::from_files {log table} {
+    if {![file exists $log]} {
+        error "pixel: bench log $log is missing"
+    }
+    set file [open $log]
+    set text [read $file]
+    close $file
+    set sweep [ngspice::read_table $table v-sweep {col pd}]
+
+    # PD must follow the forcing source through its closed switch
+    foreach forced [dict get $sweep v-sweep] pd [dict get $sweep pd] {
+        if {abs($pd - $forced) > $pixel::forcing_tolerance} {
+            error "pixel: PD is $pd V with $forced V forced; the precharge switch is not closed"
+        }
+    }
+    return [pixel::figures [pixel::level $text] \
+        [dict create pd [dict get $sweep pd] col [dict get $sweep col]]]
+}
+
+# ---- bench by hand ------------------------------------------------------------------
+
+# The bench deck with the corner's models, VDD and the schematic of
+# aps_core4 at NETLIST, after the title line. IBN, if given, replaces the
+# 20 uA of the bench.
+proc pixel::deck {context netlist {ibn ""}} {
+    variable bench
+    if {![file exists $bench]} {
+        error "pixel: bench $bench is missing"
+    }
+    set file [open $bench]
+    set lines [split [read $file] \n]
+    close $file
+    if {$ibn ne ""} {
+        set index [lsearch -exact $lines "Ibn   vdd   ibn  20u"]
+        if {$index < 0} {
+            error "pixel: the bench has no line 'Ibn   vdd   ibn  20u'"
+        }
+        set lines [lreplace $lines $index $index "Ibn   vdd   ibn  $ibn"]
+    }
+    set added [list {*}[dict get $context header] \
+        ".param vdd = [dict get $context vdd]" ".include $netlist"]
+    return [join [concat [lrange $lines 0 0] $added [lrange $lines 1 end]] \n]
+}
+
+# Run the bench by hand in run folder NAME: the figures, with the folder
+proc pixel::run {context name {ibn ""}} {
+    set folder [ngspice::run $name [pixel::deck $context [dict get $context netlist] $ibn]]
+    set result [pixel::from_files [file join $folder ngspice.log] \
+        [file join $folder transfer.txt]]
+    dict set result folder $folder
+    return $result
+}

@@ -1,0 +1,288 @@
+# ----------------------------------------------------------------------------
+# sizing.tcl  column bias current and storage capacitance picked
+# ----------------------------------------------------------------------------
+# Every candidate is a copy of the schematics with the storage capacitor of
+# aps_sample made of two MiM units of the candidate's size, run at the
+# corner where each condition binds: the readout noise at ss_hot, the
+# sample settling and the lag at ff_hot, and the swing at ss_cold. The pick
+# is the lowest bias current that meets every condition, and at it the
+# largest storage capacitance, for the most noise margin. The benches of
+# the sign-off then hold the pick at every corner.
+
+namespace eval sizing {
+    variable project [file dirname [file dirname [file normalize [info script]]]]
+
+    # Candidates: bias current a column (A) and storage capacitance (F)
+    variable currents    {2.0e-6 2.2e-6 2.5e-6}
+    variable capacitors  {0.75e-12 0.85e-12 1.0e-12 1.1e-12}
+
+    # Stretch search: larger capacitors and the currents that may settle them
+    variable stretch_capacitors {1.5e-12 2.0e-12 2.5e-12 3.0e-12}
+    variable stretch_currents   {2.5e-6 3.0e-6 4.0e-6 5.0e-6 6.0e-6 8.0e-6}
+
+    # Corners where the conditions bind
+    variable corners {
+        noise    ss_hot
+        settling ff_hot
+        lag      ff_hot
+        swing    ss_cold
+    }
+
+    # Limits: the specification's rows, the own settling check and the
+    # schematic's swing target before layout
+    variable limits {
+        noise    150e-6
+        stretch  100e-6
+        settling 50e-6
+        lag      50e-6
+        swing    1.0
+        target   1.08
+    }
+
+    # MiM units: width (um), the kit's largest side (um), two units a
+    # branch, and the drawn pitch of a unit along the column beyond its length
+    variable unit_width  9.5
+    variable unit_limit  30.0
+    variable units       2
+    variable unit_margin 0.4
+
+    # Column mirror ratio, MB to one M4
+    variable mirror 10
+
+    # Flash time and the no-clamp bitline budget's margin
+    variable flash  0.1e-6
+    variable margin 1.5
+}
+
+# ---- variants ---------------------------------------------------------------------
+
+# Length (um) of a MiM unit of the unit width and capacitance TARGET (F),
+# with the typical area and perimeter densities of the kit's model
+proc sizing::unit_length {target} {
+    variable unit_width
+    variable unit_limit
+    set area      2.0e-15
+    set perimeter 0.19e-15
+    set length [expr {($target - 2.0 * $perimeter * $unit_width)
+        / ($area * $unit_width + 2.0 * $perimeter)}]
+    set length [expr {round($length * 100.0) / 100.0}]
+    if {$length < 2.0 || $length > $unit_limit} {
+        error "sizing: a MiM unit of [format %.3g [expr {$target * 1e12}]] pF needs\
+            L = $length um, outside 2 to $unit_limit um"
+    }
+    return $length
+}
+
+# Copy of the schematics in FOLDER with the storage capacitor made of COUNT
+# MiM units of the unit width and LENGTH; returns aps_core4's path
+proc sizing::variant {folder count length} {
+    variable project
+    variable unit_width
+    file mkdir $folder
+    foreach path [glob [file join $project netlist *.spice]] {
+        file copy -force $path $folder
+    }
+    set sample [file join $folder aps_sample.spice]
+    set file [open $sample]
+    set lines [split [read $file] \n]
+    close $file
+    set kept {}
+    set replaced 0
+    foreach line $lines {
+        if {[regexp {^XC[A-Z]\s+OUT\s+VSS\s+sky130_fd_pr__cap_mim_m3_1} $line]} {
+            if {!$replaced} {
+                for {set k 0} {$k < $count} {incr k} {
+                    lappend kept "XC$k  OUT  VSS  sky130_fd_pr__cap_mim_m3_1  W=$unit_width L=$length"
+                }
+                set replaced 1
+            }
+            continue
+        }
+        lappend kept $line
+    }
+    if {!$replaced} {
+        error "sizing: [file join $project netlist aps_sample.spice] has no MiM unit line"
+    }
+    set file [open $sample w]
+    puts -nonewline $file [join $kept \n]
+    close $file
+    return [file join $folder aps_core4.spice]
+}
+
+# Context of CORNER on NETLIST, its runs under the sizing folder
+proc sizing::context {corner netlist name} {
+    set context [setup::context sizing [dict create corner $corner netlist $netlist]]
+    dict set context folder [file join $ngspice::root $name]
+    return $context
+}
+
+# Run BODY with the run folder set to that of CONTEXT
+proc sizing::within {context body} {
+    set saved $ngspice::root
+    set ngspice::root [dict get $context folder]
+    file mkdir $ngspice::root
+    set failed [catch {uplevel 1 $body} result options]
+    set ngspice::root $saved
+    return -options $options $result
+}
+
+# ---- conditions ---------------------------------------------------------------------
+
+# Readout noise at the noise corner, V
+proc sizing::noise {netlist name current} {
+    variable corners
+    variable mirror
+    set context [sizing::context [dict get $corners noise] $netlist $name]
+    sizing::within $context {
+        set result [readout::analyse $context [expr {$current * $mirror}]]
+    }
+    return [expr {[dict get $result figures noise_uv] * 1e-6}]
+}
+
+# Worse settling residual at the settling corner, V
+proc sizing::settling {netlist name current} {
+    variable corners
+    variable mirror
+    set context [sizing::context [dict get $corners settling] $netlist $name]
+    sizing::within $context {
+        set result [settling::analyse $context [expr {$current * $mirror}]]
+    }
+    return [expr {[lindex [dict get $result worse] 1] * 1e-6}]
+}
+
+# Lag with the clamp at the lag corner, V
+proc sizing::lag {netlist name current} {
+    variable corners
+    variable mirror
+    set context [sizing::context [dict get $corners lag] $netlist $name]
+    sizing::within $context {
+        set result [lag::run $context bench [dict create ibn [expr {$current * $mirror}]]]
+    }
+    return [expr {[dict get $result worse] * 1e-6}]
+}
+
+# Swing at the swing corner, V, with the dark column level there
+proc sizing::swing {netlist name current} {
+    variable corners
+    variable mirror
+    set context [sizing::context [dict get $corners swing] $netlist $name]
+    sizing::within $context {
+        set result [pixel::run $context bench [expr {$current * $mirror}]]
+    }
+    return [dict get $result swing]
+}
+
+# Margin of each condition against its limit, as a fraction of the limit
+# left (negative when missed): dict by condition
+proc sizing::margins {figures} {
+    variable limits
+    set margins [dict create]
+    foreach name {noise settling lag} {
+        dict set margins $name [expr {1.0 - [dict get $figures $name] / [dict get $limits $name]}]
+    }
+    dict set margins swing [expr {[dict get $figures swing] / [dict get $limits target] - 1.0}]
+    return $margins
+}
+
+# The condition of least margin and that margin
+proc sizing::binding {margins} {
+    set least {}
+    dict for {name margin} $margins {
+        if {$least eq "" || $margin < [lindex $least 1]} {
+            set least [list $name $margin]
+        }
+    }
+    return $least
+}
+
+# The pick among ROWS (dicts of current, capacitance, margins): the lowest
+# current with every margin at zero or above, and at it the largest
+# capacitance; empty when none passes
+proc sizing::pick {rows} {
+    set best {}
+    foreach row $rows {
+        if {[lindex [sizing::binding [dict get $row margins]] 1] < 0.0} {
+            continue
+        }
+        if {$best eq ""
+            || [dict get $row current] < [dict get $best current]
+            || ([dict get $row current] == [dict get $best current]
+                && [dict get $row capacitance] > [dict get $best capacitance])} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+# ---- search ---------------------------------------------------------------------------
+
+# Every candidate: list of dicts of current, capacitance, length, figures,
+# margins and binding
+proc sizing::candidates {} {
+    variable currents
+    variable capacitors
+    variable units
+    set rows {}
+    set per_current [dict create]
+    foreach capacitance $capacitors {
+        set length [sizing::unit_length [expr {$capacitance / $units}]]
+        set tag [format "c%03.0f" [expr {$capacitance * 1e14}]]
+        set netlist [sizing::variant [file join $ngspice::root $tag netlist] $units $length]
+        foreach current $currents {
+            set name ${tag}_[format "i%03.0f" [expr {$current * 1e8}]]
+            if {![dict exists $per_current $current]} {
+                dict set per_current $current [dict create \
+                    lag   [sizing::lag $netlist ${name}_lag $current] \
+                    swing [sizing::swing $netlist ${name}_swing $current]]
+            }
+            set figures [dict merge [dict get $per_current $current] [dict create \
+                noise    [sizing::noise $netlist ${name}_noise $current] \
+                settling [sizing::settling $netlist ${name}_settling $current]]]
+            set margins [sizing::margins $figures]
+            lappend rows [dict create current $current capacitance $capacitance \
+                length $length figures $figures margins $margins \
+                binding [sizing::binding $margins]]
+        }
+    }
+    return $rows
+}
+
+# What the stretch noise row needs: the smallest capacitance, and at it the
+# lowest current, that settles and meets 100 uV at the noise corner. A
+# higher current settles a larger capacitor but raises the noise, so both
+# are measured at every pair tried. Returns a dict, with the pairs tried.
+proc sizing::stretch {} {
+    variable stretch_capacitors
+    variable stretch_currents
+    variable limits
+    variable unit_margin
+    set tried {}
+    foreach capacitance $stretch_capacitors {
+        set count [expr {int(ceil($capacitance / 0.5e-12 - 1e-9))}]
+        set length [sizing::unit_length [expr {$capacitance / $count}]]
+        set tag [format "s%03.0f" [expr {$capacitance * 1e14}]]
+        set netlist [sizing::variant [file join $ngspice::root $tag netlist] $count $length]
+        foreach current $stretch_currents {
+            set name ${tag}_[format "i%03.0f" [expr {$current * 1e8}]]
+            set settling [sizing::settling $netlist ${name}_settling $current]
+            if {$settling > [dict get $limits settling]} {
+                lappend tried [list $capacitance $current $settling {}]
+                continue
+            }
+            set noise [sizing::noise $netlist ${name}_noise $current]
+            lappend tried [list $capacitance $current $settling $noise]
+            if {$noise <= [dict get $limits stretch]} {
+                return [dict create \
+                    capacitance $capacitance units $count length $length \
+                    current     $current \
+                    noise       $noise \
+                    settling    $settling \
+                    swing       [sizing::swing $netlist ${name}_swing $current] \
+                    height      [expr {2 * $count * ($length + $unit_margin)}] \
+                    tried       $tried]
+            }
+            break
+        }
+    }
+    return [dict create tried $tried]
+}

@@ -32,6 +32,10 @@ commands as benches on the extracted cells.
     tclsh bin/aropixelsizer lagaccuracy --corner tt  # the lag pair against a rerun at reltol 1e-7
     tclsh bin/aropixelsizer schemes --corner tt      # four reset schemes on noise, lag and swing
     tclsh bin/aropixelsizer frames --corner tt --plot frames.png  # V(PD) over two frames
+    tclsh bin/aropixelsizer pixel --corner ss_cold   # the pixel bench: gain, floor and swing
+    tclsh bin/aropixelsizer readout --corner ss_hot  # readout noise of M2 to M4 and eqs. (22) to (24)
+    tclsh bin/aropixelsizer settling --corner ff_hot # sample settling after a full-swing step
+    make sizing                                      # bias current and storage capacitor, about 5 minutes
     make plots                                       # the reset and frame plots of the datasheet
 
 `--corner` takes a corner of the specification, `--netlist` another netlist
@@ -42,7 +46,9 @@ specification is given as `--corner NAME --process P --temp T`, and
 `--passives high` or `low` crosses the resistors and capacitors. `lag` also
 takes `--bitline F` (added on every column), `--clamp off`, `--reltol`,
 `--step` and `--trace STEM`, and under `signoff` it reads the lag bench's log
-with `--log`. The bitline and tile studies of the lag are in `bench/study/`.
+with `--log`; `pixel` reads its bench's log and sweep with `--log` and
+`--table`. `pixel`, `readout` and `settling` take `--ibn A`, the current into
+IBN, and run on the schematic of aps_core4 unless `--netlist` names another. The bitline and tile studies of the lag are in `bench/study/`.
 
 ## Tools
 
@@ -76,7 +82,7 @@ The folders hold one kind of source each, as listed below.
 |---|---|
 | `netlist/` | hand-written SPICE schematics of the cells |
 | `layout/` | Magic Tcl generators, one a cell, and the extraction script |
-| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`, `schemes`, `frames`) |
+| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`, `schemes`, `frames`, `pixel`, `readout`, `settling`, `size`) |
 | `tool/` | Tcl library of the tool and the build report |
 | `bench/` | ngspice decks; `bench/probe/` holds the probes behind the design notes, `bench/study/` the studies run outside CI |
 | `signoff/` | `aps.toml`, the copied specification and `pending` |

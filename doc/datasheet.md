@@ -78,10 +78,10 @@ the schematic of aps_core4, one run each corner. Each run takes about 5 s.
 
 | figure (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| lag, pattern same | | 0.021 | 0.493 | 0.179 | 0.185 | 0.536 |
-| lag, pattern opposite | | 0.205 | 0.089 | 0.262 | 0.003 | 0.074 |
-| lag_uv, the worse | at most 50 | 0.205 | 0.493 | 0.262 | 0.185 | 0.536 |
-| rerun at reltol 1e-7 and half the step, largest change | at most 5 (own check) | 0.124 | 0.491 | 0.227 | 0.143 | 0.461 |
+| lag, pattern same | | 0.045 | 0.149 | 0.371 | 0.290 | 0.039 |
+| lag, pattern opposite | | 0.020 | 0.307 | 0.025 | 0.124 | 0.069 |
+| lag_uv, the worse | at most 50 | 0.045 | 0.307 | 0.371 | 0.290 | 0.069 |
+| rerun at reltol 1e-7 and half the step, largest change | at most 5 (own check) | 0.038 | 0.258 | 0.341 | 0.261 | 0.060 |
 
 The last line was made by `make lag-accuracy`, which runs
 `tclsh bin/aropixelsizer lagaccuracy` at each corner. Every lag here is below
@@ -95,7 +95,9 @@ ff and 85 C and at ss and -40 C, with the clamp and with CLP held low. It was
 made by `tclsh bench/study/lag_bitline.tcl`, which runs
 `tclsh bin/aropixelsizer lag --corner C --bitline F [--clamp off]` on the
 schematic of aps_core4 with the kit's library section and the corner's
-passives. The 0 pF column is the bench as signed off.
+passives. The study was run before the column was sized (M4 at 16/4 and two 0.5 pF MiM
+units a branch), so its 0 pF column is the bench at those sizes. The sized
+column changes the clamped lag by less than 1 uV (the table above).
 
 | lag_uv (uV) at added pF | 0 | 0.1 | 0.2 | 0.3 | 0.5 | 0.7 | 1.0 |
 |---|---|---|---|---|---|---|---|
@@ -115,7 +117,7 @@ the same table.
 ![Lag against added bitline capacitance, bench/study/lag_bitline.tcl](lag_bitline.png)
 
 The widest tile was studied on a 16 x 16 tile (16 columns of 16 rows, one
-VBN, the ten MB devices and 20 uA), with 1, 4 or all 16 columns switching and
+VBN, the ten MB devices and 20 uA, at the first sizes as above), with 1, 4 or all 16 columns switching and
 the others left dark in both frames. The table below was made by
 `tclsh bench/study/lag_tile.tcl`, two transients a deck of 44 to 62 s each.
 
@@ -136,7 +138,7 @@ The plot below shows V(PD) of the measured pixel, COL of its column and VBN
 from 2.9 to 4.5 us at ff and 85 C, for the dark and the bright previous frame
 of the pattern "same". It was made by `tclsh bench/study/lag_trace.tcl`, which
 runs `tclsh bin/aropixelsizer lag --corner ff_hot --trace` on the schematic of
-aps_core4. The clamp holds COL at VSS from 3.0 to 3.1 us after either frame, and it is
+aps_core4 at the first sizes. The clamp holds COL at VSS from 3.0 to 3.1 us after either frame, and it is
 released in the flash's last 10 ns edge, before RSTD rises.
 VBN dips to about 0.73 V when the dark columns are clamped and kicks to about
 0.81 V when the clamp releases, and it has settled by 3.15 us, well before RST
@@ -226,3 +228,153 @@ lands 27.9 mV higher than after a bright frame with the standard reset, and
 0.047 uV higher with the pseudo-flash reset.
 
 ![V(PD) over two frames, standard and pseudo-flash reset](frames_tt.png)
+
+## 5. Pixel and readout
+
+### 5.1 Column sizing
+
+The column's bias current and storage capacitance were picked by
+`tclsh bin/aropixelsizer size` (`make sizing`, whose report is committed as
+the sizing report). Every candidate is a copy of the schematics with the
+storage capacitor of two MiM units of 9.5 um width, run where each condition
+binds: the readout noise at ss_hot, the sample settling and the lag at ff_hot,
+and the swing at ss_cold. The pick is the lowest current that meets every
+condition with the swing at the 1.08 V that the schematic must show before
+layout, and at it the largest capacitor. M4 and each MB device were resized
+from 16/4 to 48/2 first, because the swing at ss_cold was 1.057 V with the
+first sizes, and the pixel's own devices are at the largest sizes of its 12 um
+pitch. The table below gives the candidates.
+
+| I (uA) | Cs (pF) | noise, ss_hot (uV) | settling, ff_hot (uV) | lag, ff_hot (uV) | swing, ss_cold (V) | binding |
+|---|---|---|---|---|---|---|
+| 2.0 | 0.75 | 136.23 | 0.076 | 0.188 | 1.0845 | swing |
+| 2.2 | 0.75 | 137.55 | 0.070 | 0.411 | 1.0797 | swing, missed |
+| 2.5 | 0.75 | 139.42 | 0.064 | 0.087 | 1.0729 | swing, missed |
+| **2.0** | **0.85** | **129.27** | **1.065** | **0.188** | **1.0845** | **swing (picked)** |
+| 2.2 | 0.85 | 130.52 | 0.074 | 0.411 | 1.0797 | swing, missed |
+| 2.5 | 0.85 | 132.28 | 0.057 | 0.087 | 1.0729 | swing, missed |
+| 2.0 | 1.00 | 120.82 | 50.103 | 0.188 | 1.0845 | settling, missed |
+| 2.2 | 1.00 | 121.97 | 5.278 | 0.411 | 1.0797 | swing, missed |
+| 2.5 | 1.00 | 123.60 | 0.187 | 0.087 | 1.0729 | swing, missed |
+| 2.0 | 1.10 | 116.15 | 368.448 | 0.188 | 1.0845 | settling, missed |
+| 2.2 | 1.10 | 117.25 | 48.482 | 0.411 | 1.0797 | swing, missed |
+| 2.5 | 1.10 | 118.81 | 2.313 | 0.087 | 1.0729 | swing, missed |
+
+The pick is 2 uA a column (20 uA into IBN) and 0.85 pF a branch, two MiM
+units of 9.5 x 21.74 um, and the schematics hold it. Without the clamp the
+bitline budget I t_flash > 1.5 C_col V_col would need 1.5 x 196 fF x 1.40 V /
+0.1 us = 4.1 uA for the 16-row bitline and the dark column level at ff_hot of
+the readout review, before the column's own capacitance, so the clamp
+carries the lag at 2 uA.
+
+The 100 uV stretch row of the readout noise was searched the same way with
+larger capacitors, raising the current until the capacitor settles. It needs
+2.5 pF a branch (five units of 0.5 pF) at 6 uA a column, which gives 95.8 uV
+at ss_hot, settles to 3.3 uV at ff_hot and leaves 1.013 V of swing at
+ss_cold. The two branches then take 260 um of MiM stack, against the 192 um of
+a 16-row column, so the row is reported and not taken.
+
+### 5.2 Pixel bench
+
+The pixel bench (`bench/pixel.sp`) reads row 0 of aps_core4 once with the
+row timing and takes the reset level of the pixel in column 1 at the end of
+the SHR sample. It then sweeps that pixel's PD through its precharge switch
+with RST low and the other rows deselected, and the post step
+(`aropixelsizer pixel`) takes the gain 100 mV below the reset level and the
+floor where the gain falls to 90% of its value at the reset level. The table
+below was made by `signoff run signoff/aps.toml`, pixel bench held to the
+schematic of aps_core4.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| gain (V/V) | at least 0.75 | 0.79525 | 0.79046 | 0.78983 | 0.79960 | 0.79549 |
+| swing (V) | at least 1.0 | 1.33947 | 1.08452 | 1.37059 | 1.28230 | 1.58919 |
+| reset level (V) | | 2.37131 | 2.19607 | 2.38001 | 2.34058 | 2.53181 |
+
+The gain was compared at one point with the hand value
+gm2 / (gs2 + gds4 + gs2 gds4 / g3) from the operating point of the readout
+bench, which accounts for the drop across M3: 0.80250 against 0.79525 at tt,
+0.9% apart (`signoff run`, readout bench, `gain_hand`).
+
+### 5.3 Readout noise
+
+The readout bench (`aropixelsizer readout`) holds PD of the pixel in column
+1 at 100 mV below its reset level, closes the signal switch and runs .noise at
+OUTS from 1 kHz to 10 GHz. The row sums the channel thermal and flicker
+contributions of M2 (both fingers), M3 and M4, input-referred by the gain.
+MB's contribution (the ten devices) and the total with MB are printed beside
+the row. The tables below were made by `signoff run signoff/aps.toml`,
+readout bench held to the schematic of aps_core4.
+
+| input-referred noise (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| M2 | | 79.240 | 68.815 | 88.770 | 74.981 | 80.790 |
+| M3 | | 27.577 | 16.213 | 35.310 | 20.344 | 32.655 |
+| M4 | | 74.768 | 62.213 | 87.092 | 69.864 | 78.107 |
+| noise_uv, M2 to M4 | at most 150 | 112.383 | 94.175 | 129.275 | 104.485 | 117.022 |
+| MB, beside the row | | 21.350 | 17.949 | 24.661 | 19.665 | 22.536 |
+| total with MB | | 114.392 | 95.870 | 131.606 | 106.319 | 119.172 |
+
+The hand terms of eqs. (22) to (24) use gs2 = gm2 + gmbs2 + gds2, g3 = gds3
+of the access device in triode, each device's channel noise from a
+single-device .noise at its operating point, and the capacitance that the
+sampled output sees at COL, which holds the closed switch's resistance. Each
+term is compared with the thermal part of that device's contribution.
+
+| term error (%) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| M2, eq. (22) | | 1.372 | 0.963 | 1.775 | 1.058 | 2.118 |
+| M3, eq. (23) | | 4.235 | 6.547 | 2.824 | 7.145 | 1.922 |
+| M4, eq. (24) | | 0.778 | 0.220 | 1.251 | 0.285 | 1.604 |
+| term_error_pct, the largest | at most 25 | 4.235 | 6.547 | 2.824 | 7.145 | 2.118 |
+
+The kit's channel noise differs from the textbook densities, as the table
+below gives at tt (same run). The hand terms use the kit's.
+
+| device | kit density (A^2/Hz) | textbook (A^2/Hz) | textbook form |
+|---|---|---|---|
+| M2, both fingers | 6.715e-25 | 4.232e-25 | 8/3 kT gm |
+| M3 | 2.802e-24 | 3.980e-24 | 4kT g3 |
+| M4 | 5.752e-25 | 4.140e-25 | 8/3 kT gm |
+
+The kit gives the open dummies a slightly negative channel noise at every
+corner and the closed signal switches a negative one at -40 C. The report
+names them, and the row, which never holds them, is not affected.
+
+The conversion gain and the readout noise in electrons are given below, with
+the PD capacitance at the end of reset from the resetnoise bench (section 2)
+and the gain and noise of the tables above.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| conversion gain at PD, q / C (uV/e-) | 5.528 | 4.998 | 4.995 | 6.177 | 6.173 |
+| conversion gain at COL (uV/e-) | 4.396 | 3.950 | 3.945 | 4.939 | 4.911 |
+| readout noise (e- rms) | 20.33 | 18.84 | 25.88 | 16.92 | 18.96 |
+
+The plot below shows each device's noise density, input-referred at PD,
+against frequency at ss_hot, the corner of most readout noise. It was made by
+`tclsh bin/aropixelsizer readout --corner ss_hot --plot
+doc/readout_noise_ss_hot.png` (`make plots`) on the schematic of aps_core4.
+
+![Readout noise density of M2, M3, M4 and MB at ss_hot](readout_noise_ss_hot.png)
+
+### 5.4 Sample settling
+
+After a dark-to-floor step and the reverse, OUTS1 at the end of the 1 us
+sample window must lie within 50 uV of its value after a window ten times
+longer (an own check). `make settling` runs `aropixelsizer settling` at
+every corner on the schematic of aps_core4, with the pixels of column 1 held
+at their levels, so that their dark current does not enter the figure. The
+settling time constant is compared with the hand value C m Vt / I_bias
+(m = 1.64, C from the slew rate of OUTS).
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| settling_uv, the worse step | at most 50 | 0.000 | 0.000 | 0.005 | 0.000 | 1.065 |
+| fitted time constant (ns) | | 30.27 | 26.63 | 31.07 | 23.45 | 38.84 |
+| C m Vt / I_bias (ns) | | 19.28 | 17.00 | 20.40 | 13.26 | 25.57 |
+
+The fitted time constant is 1.5 to 1.8 times the hand value, because at 2 uA
+the 8/1 follower is in moderate inversion and its conductance is below
+I / (m Vt). With the follower's own conductance from the readout bench (G of
+39.8 uS and 1.05 pF at tt), C / G gives 26.4 ns against 30.3 ns fitted.

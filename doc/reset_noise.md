@@ -141,3 +141,10 @@ capacitance and C of the schematic pixel rises from 24.25 fF (below 10 MHz) to
 the reset device) raises the noise that the far part of PD sees above 1 GHz,
 and the two effects nearly cancel. The signed-off figures are those of the
 extracted pixel. The schematic case is kept as a listed miss of the unit tests.
+
+The testbench loads COL with the first-size column mirror (M4 and its
+reference at 16/4, 2 uA). The column was later sized with M4 at 48/2. With the
+mirror changed to 48/2 in a copy of the tool, `tclsh bin/aropixelsizer
+resetnoise --corner tt` on the extracted pixel gave a ratio of 0.82264 against
+0.82265, a reset level 0.17 mV higher and hard_error_pct 0.321 against 0.727,
+so the testbench keeps the first size and its figures stand.
