@@ -107,12 +107,10 @@ proc devices::bsim_path {top device {model ""}} {
     return "m.$top.[dict get $device instance].m$model"
 }
 
-# Copy of a netlist with the length of one device of CELL set to LENGTH (um),
-# continuation lines joined; for sizing attempts on a schematic
-proc devices::with_length {path cell device length out} {
-    if {![string is double -strict $length] || $length <= 0.0} {
-        error "devices: length '$length' is not a positive number"
-    }
+# Copy of a netlist at OUT, headed by the comment NOTE, with the line of one
+# device of CELL replaced by what TRANSFORM (a command prefix) returns for
+# its words; continuation lines are joined
+proc devices::rewrite {path cell device transform note out} {
     set inside ""
     set changed 0
     set lines {}
@@ -124,10 +122,7 @@ proc devices::with_length {path cell device length out} {
         } elseif {$first eq ".ends"} {
             set inside ""
         } elseif {$inside eq $cell && $first eq [dict get $device instance]} {
-            set words [lmap word $words {
-                regsub -nocase {^l=.*$} $word "l=$length"
-            }]
-            set line [join $words]
+            set line [join [{*}$transform $words]]
             incr changed
         }
         lappend lines $line
@@ -136,53 +131,48 @@ proc devices::with_length {path cell device length out} {
         error "devices: [dict get $device instance] of $cell found $changed times in $path"
     }
     set file [open $out w]
-    puts $file "* [file tail $path] with [dict get $device instance] at L = $length um"
+    puts $file "* [file tail $path] with [dict get $device instance] $note"
     puts $file [join $lines \n]
     close $file
     return $out
 }
 
+# Copy of a netlist with the length of one device of CELL set to LENGTH (um);
+# for sizing attempts on a schematic
+proc devices::with_length {path cell device length out} {
+    if {![string is double -strict $length] || $length <= 0.0} {
+        error "devices: length '$length' is not a positive number"
+    }
+    return [devices::rewrite $path $cell $device [list devices::set_length $length] \
+        "at L = $length um" $out]
+}
+
+proc devices::set_length {length words} {
+    return [lmap word $words {regsub -nocase {^l=.*$} $word "l=$length"}]
+}
+
 # Copy of a netlist with one device of CELL made a pfet of MODEL with its
-# body on BULK, continuation lines joined; for the pMOS reset variant. The
-# diffusion on PD becomes the drain, the other the source.
+# body on BULK; for the pMOS reset variant. The diffusion on PD becomes the
+# drain, the other the source.
 proc devices::as_pfet {path cell device model bulk out} {
-    set inside ""
-    set changed 0
-    set lines {}
-    foreach line [spice::lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [lindex $words 1]
-        } elseif {$first eq ".ends"} {
-            set inside ""
-        } elseif {$inside eq $cell && $first eq [dict get $device instance]} {
-            lassign [lrange $words 1 4] drain gate source
-            if {[dict get $device side] eq "s"} {
-                lassign [list $source $drain] drain source
+    return [devices::rewrite $path $cell $device \
+        [list devices::pfet_words [dict get $device side] $model $bulk] \
+        "made a $model, body on $bulk" $out]
+}
+
+proc devices::pfet_words {side model bulk words} {
+    lassign [lrange $words 1 4] drain gate source
+    set settings [lrange $words 6 end]
+    if {$side eq "s"} {
+        lassign [list $source $drain] drain source
+        set pairs {ad as as ad pd ps ps pd nrd nrs nrs nrd}
+        set settings [lmap word $settings {
+            if {[regexp {^([A-Za-z]+)=(.*)$} $word -> key value]
+                && [dict exists $pairs [string tolower $key]]} {
+                set word [dict get $pairs [string tolower $key]]=$value
             }
-            set settings [lrange $words 6 end]
-            if {[dict get $device side] eq "s"} {
-                set pairs {ad as as ad pd ps ps pd nrd nrs nrs nrd}
-                set settings [lmap word $settings {
-                    if {[regexp {^([A-Za-z]+)=(.*)$} $word -> key value]
-                        && [dict exists $pairs [string tolower $key]]} {
-                        set word [dict get $pairs [string tolower $key]]=$value
-                    }
-                    set word
-                }]
-            }
-            set line [join [list [lindex $words 0] $drain $gate $source $bulk $model {*}$settings]]
-            incr changed
-        }
-        lappend lines $line
+            set word
+        }]
     }
-    if {$changed != 1} {
-        error "devices: [dict get $device instance] of $cell found $changed times in $path"
-    }
-    set file [open $out w]
-    puts $file "* [file tail $path] with [dict get $device instance] made a $model, body on $bulk"
-    puts $file [join $lines \n]
-    close $file
-    return $out
+    return [list [lindex $words 0] $drain $gate $source $bulk $model {*}$settings]
 }

@@ -181,15 +181,22 @@ proc lag::deck {context settings} {
         set lines $traced
     }
 
-    # circuit and added bitline
-    set added [list {*}[dict get $context header] \
-        ".param vdd = [dict get $context vdd]" ".include [dict get $context netlist]"]
+    # added bitline
+    set added {}
     if {[dict exists $settings bitline]} {
         foreach column {0 1 2 3} {
             lappend added "Cbitline$column xcore.col$column 0 [dict get $settings bitline]"
         }
     }
-    return [join [concat [lrange $lines 0 0] $added [lrange $lines 1 end]] \n]
+    return [lag::by_hand $lines $context $added]
+}
+
+# Bench LINES for a run by hand: the corner's models, VDD and the context's
+# netlist, then ADDED lines, after the title line
+proc lag::by_hand {lines context {added {}}} {
+    set circuit [list {*}[dict get $context header] \
+        ".param vdd = [dict get $context vdd]" ".include [dict get $context netlist]" {*}$added]
+    return [join [concat [lrange $lines 0 0] $circuit [lrange $lines 1 end]] \n]
 }
 
 # Run the bench by hand in run folder NAME: the figures of lag::figures,

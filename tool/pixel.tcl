@@ -96,9 +96,7 @@ proc pixel::deck {context netlist {ibn ""}} {
         }
         set lines [lreplace $lines $index $index "Ibn   vdd   ibn  $ibn"]
     }
-    set added [list {*}[dict get $context header] \
-        ".param vdd = [dict get $context vdd]" ".include $netlist"]
-    return [join [concat [lrange $lines 0 0] $added [lrange $lines 1 end]] \n]
+    return [lag::by_hand $lines [dict replace $context netlist $netlist]]
 }
 
 # Run the bench by hand in run folder NAME: the figures, with the folder
