@@ -266,9 +266,9 @@ bench.
      - The lag bench runs both patterns (every column the same way, and
        columns 0, 2 and 3 against column 1) at the five corners, 0.020 to
        0.371 uV (``signoff run``). The tile study
-       (bench/study/lag_tile.tcl, 16 columns of 16 rows) gave 0.522 uV at ff
-       and 85 C with all sixteen columns switching, 0.057 uV with four and
-       0.317 uV with one, and at most 0.440 uV at ss and -40 C and at tt.
+       (bench/study/lag_tile.tcl, 16 columns of 16 rows) gave 7.021 uV at ff
+       and 85 C with all sixteen columns switching, 3.248 uV with four and
+       0.626 uV with one, and at most 1.883 uV at ss and -40 C and at tt.
    * - 11
      - The bitline budget was checked at the wrong corner.
      - The dark column level is 0.96 V at ss and -40 C but 1.40 V at ff and
@@ -278,9 +278,9 @@ bench.
      - The clamp removes the dependence on the bias current. The study and
        the bench run at ff and 85 C as well as ss and -40 C.
      - The bitline study (bench/study/lag_bitline.tcl) at ff and 85 C and at
-       ss and -40 C. Without the clamp the lag passes 50 uV above 0.1 pF
-       added at ff and 85 C (364 uV at 0.2 pF) and above 0.2 pF at ss and
-       -40 C (175 uV at 0.3 pF), so the hot fast corner binds, as found.
+       ss and -40 C. Without the clamp the lag passes 50 uV with 0.1 pF
+       added at ff and 85 C (92 uV) and above 0.1 pF at ss and -40 C (72 uV
+       at 0.2 pF), so the hot fast corner binds, as found.
    * - 12
      - With a 0.1 us flash no bias current meets both lag and swing on a
        0.3 pF bitline.
@@ -289,8 +289,8 @@ bench.
      - high
      - The column clamp MCL (2/0.5) pulls COL to VSS while CLP is high during
        the flash, with 2 uA kept for the swing.
-     - The bitline study with the clamp: at most 1.029 uV up to 1 pF added at
-       ff and 85 C and 1.165 uV at ss and -40 C, against 1514 uV and 175 uV
+     - The bitline study with the clamp: at most 2.243 uV up to 1 pF added at
+       ff and 85 C and 1.251 uV at ss and -40 C, against 1877 uV and 245 uV
        without it at 0.3 pF. The clamp holds the row over the whole sweep.
    * - 13
      - The swing gate used the reset level from before RST's feedthrough.

@@ -230,6 +230,8 @@ proc sizing::candidates {} {
         set netlist [sizing::variant [file join $ngspice::root $tag netlist] $units $length]
         foreach current $currents {
             set name ${tag}_[format "i%03.0f" [expr {$current * 1e8}]]
+            # Lag and swing once a current, on the first capacitor's copy;
+            # the storage capacitor moves the swing by less than 0.1 mV
             if {![dict exists $per_current $current]} {
                 dict set per_current $current [dict create \
                     lag   [sizing::lag $netlist ${name}_lag $current] \

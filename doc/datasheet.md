@@ -95,42 +95,45 @@ ff and 85 C and at ss and -40 C, with the clamp and with CLP held low. It was
 made by `tclsh bench/study/lag_bitline.tcl`, which runs
 `tclsh bin/aropixelsizer lag --corner C --bitline F [--clamp off]` on the
 schematic of aps_core4 with the kit's library section and the corner's
-passives. The study was run before the column was sized (M4 at 16/4 and two 0.5 pF MiM
-units a branch), so its 0 pF column is the bench at those sizes. The sized
-column changes the clamped lag by less than 1 uV (the table above).
+passives. The study runs on the column as sized (section 5.1), so its 0 pF column is
+the bench as signed off.
 
 | lag_uv (uV) at added pF | 0 | 0.1 | 0.2 | 0.3 | 0.5 | 0.7 | 1.0 |
 |---|---|---|---|---|---|---|---|
-| ff_hot, clamp | 0.626 | 0.460 | 0.286 | 0.395 | 1.029 | 0.746 | 0.609 |
-| ff_hot, no clamp | 0.800 | 30.835 | 363.982 | 1513.730 | 5881.478 | 11959.342 | 22736.021 |
-| ss_cold, clamp | 0.112 | 0.585 | 1.165 | 0.560 | 0.371 | 0.845 | 0.676 |
-| ss_cold, no clamp | 0.077 | 1.203 | 40.019 | 175.388 | 911.436 | 2152.932 | 4644.219 |
+| ff_hot, clamp | 0.069 | 0.145 | 0.188 | 0.983 | 0.599 | 0.773 | 2.243 |
+| ff_hot, no clamp | 0.625 | 91.958 | 554.538 | 1877.249 | 6459.209 | 12687.325 | 23581.216 |
+| ss_cold, clamp | 0.307 | 1.251 | 0.282 | 0.523 | 0.209 | 0.764 | 0.956 |
+| ss_cold, no clamp | 0.058 | 5.183 | 72.368 | 244.846 | 1059.621 | 2357.043 | 4910.892 |
 
-With the clamp, every bitline up to 1 pF holds the row, so the largest bitline
-that holds 50 uV is above the sweep. Without it, the largest is 0.1 pF at ff
-and 85 C and 0.2 pF at ss and -40 C. The bias current of 2 uA moves about
-0.2 pC in the 0.1 us flash, which pulls a column of 1.2 to 1.4 V down only
-when the bitline is below about 0.15 pF, and that hand figure lies between the
-last passing and the first failing point at ff and 85 C. The plot below shows
+With the clamp, every bitline up to 1 pF holds the row (2.243 uV at most), so
+the largest bitline that holds 50 uV is above the sweep. Without it, no added
+bitline holds the row at ff and 85 C (92 uV at 0.1 pF), and 0.1 pF is the
+largest at ss and -40 C. The bias current of 2 uA moves 0.2 pC in the 0.1 us
+flash, which pulls a dark column of 1.40 V down only when the whole column
+capacitance is below 0.14 pF, about 0.09 pF beyond the column's own, and that
+hand figure lies between the last passing and the first failing point at ff
+and 85 C. The plot below shows
 the same table.
 
 ![Lag against added bitline capacitance, bench/study/lag_bitline.tcl](lag_bitline.png)
 
 The widest tile was studied on a 16 x 16 tile (16 columns of 16 rows, one
-VBN, the ten MB devices and 20 uA, at the first sizes as above), with 1, 4 or all 16 columns switching and
+VBN, the ten MB devices and 20 uA, at the sizes of section 5.1), with 1, 4 or all 16 columns switching and
 the others left dark in both frames. The table below was made by
-`tclsh bench/study/lag_tile.tcl`, two transients a deck of 44 to 62 s each.
+`tclsh bench/study/lag_tile.tcl`, two transients a deck of 40 to 52 s each.
 
 | lag_uv (uV), columns switching | 1 | 4 | 16 |
 |---|---|---|---|
-| ff_hot | 0.317 | 0.057 | 0.522 |
-| ss_cold | 0.440 | 0.090 | 0.153 |
-| tt | 0.107 | 0.125 | 0.296 |
+| ff_hot | 0.626 | 3.248 | 7.021 |
+| ss_cold | 0.312 | 0.061 | 0.525 |
+| tt | 0.376 | 0.781 | 1.883 |
 
 The widest tile studied, 16 columns, holds the row, so the budget that the
-16 x 16 tile needs is met by the clamp and the ten-device MB. Every figure of
-the tile study lies below 1 uV, the accuracy of the bench, so it does not show
-a trend with the number of columns.
+16 x 16 tile needs is met by the clamp and the ten-device MB. At ff and 85 C
+the lag grows with the number of columns switching (0.6, 3.2 and 7.0 uV),
+because every column's fall kicks VBN through the gate-drain capacitance of
+its M4, which the sized M4 of 48/2 makes larger. A tile of 16 columns keeps a
+margin of 7 on the limit, and a wider tile would need its own run.
 
 ### 3.2 Waveforms over the reset
 
@@ -138,11 +141,11 @@ The plot below shows V(PD) of the measured pixel, COL of its column and VBN
 from 2.9 to 4.5 us at ff and 85 C, for the dark and the bright previous frame
 of the pattern "same". It was made by `tclsh bench/study/lag_trace.tcl`, which
 runs `tclsh bin/aropixelsizer lag --corner ff_hot --trace` on the schematic of
-aps_core4 at the first sizes. The clamp holds COL at VSS from 3.0 to 3.1 us after either frame, and it is
+aps_core4. The clamp holds COL at VSS from 3.0 to 3.1 us after either frame, and it is
 released in the flash's last 10 ns edge, before RSTD rises.
-VBN dips to about 0.73 V when the dark columns are clamped and kicks to about
-0.81 V when the clamp releases, and it has settled by 3.15 us, well before RST
-falls at 4 us.
+VBN, at 0.651 V, dips to about 0.605 V when the dark columns are clamped and
+kicks to about 0.684 V when the columns rise again after the flash, and it has
+settled by 3.15 us, well before RST falls at 4 us.
 
 ![V(PD), COL and VBN over the reset at ff and 85 C](lag_reset_ff_hot.png)
 
@@ -208,9 +211,9 @@ The noise against the RST high level of the flash scheme (2.6, 2.9 and 3.3 V at
 tt) is recorded in the reset noise note, Section 3. A lower level raises m and
 the ratio (0.840 at 2.6 V) and costs 0.55 V of swing, so RST stays at 3.3 V.
 
-In the same sign-off run, at tt, the schemes bench took 9.86 s of wall time,
-7.23 s of it in 6 ngspice runs (one a scheme, the kit noise table and the
-follower sweep).
+In the sign-off run of `.ci/run` on a clean clone under `taskset -c 0,1`, at
+tt, the schemes bench took 8.34 s of wall time, 5.95 s of it in 6 ngspice runs
+(one a scheme, the kit noise table and the follower sweep).
 
 ### 4.1 Frame waveforms
 
