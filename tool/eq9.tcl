@@ -92,6 +92,23 @@ proc eq9::shot_psd {id vds gds temp} {
     return [expr {2.0 * $q * abs($id) / tanh($x)}]
 }
 
+# The entry of greatest value in VALUES (name -> number) as {name value};
+# NONE is the error for an empty dict, WHAT names a value in the error for
+# one that is not finite
+proc eq9::greatest {values none what} {
+    if {[dict size $values] == 0} {
+        error $none
+    }
+    set greatest {}
+    dict for {name value} $values {
+        eq9::finite "$what $name" $value
+        if {$greatest eq "" || $value > [lindex $greatest 1]} {
+            set greatest [list $name $value]
+        }
+    }
+    return $greatest
+}
+
 # ---- eq. (9) ---------------------------------------------------------------------------------
 
 # Eq. (9) over a trajectory: C dv/dt = -g v + i_n with i_n of one-sided PSD S.

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # frames.tcl  photodiode waveforms over two frames, both resets
 # ----------------------------------------------------------------------------
-# Needs spice, ngspice, setup, devices, resetnoise, plot and lag. Each reset
+# Needs spice, ngspice, setup, devices, eq9, resetnoise, plot and lag. Each
 # scheme is one ngspice run of four copies of the resetnoise testbench, one
 # for each frame-to-frame illumination. PD is precharged to the bright
 # level before the first reset. The photocurrent flows during integration
@@ -417,10 +417,6 @@ proc frames::plot {runs png title source vdd} {
 
 # ---- command ---------------------------------------------------------------------------
 
-# One figure line, as the tool prints it
-proc frames::figure {name value {form %.6g}} {
-    puts [format "%-18s = $form" $name $value]
-}
 
 # aropixelsizer frames --corner C [--plot PNG] [--netlist PATH]
 proc frames::command {args} {
@@ -449,18 +445,18 @@ proc frames::command {args} {
     foreach scheme $schemes {
         foreach condition $conditions {
             set name [frames::case_name $scheme $condition]
-            frames::figure r2_$name [dict get $levels r2_$name] %.9f
+            setup::figure r2_$name [dict get $levels r2_$name] %.9f
         }
     }
     set lags [frames::lags $levels]
     foreach scheme $schemes {
-        frames::figure lag_${scheme}_uv [dict get $lags $scheme] %.3f
+        setup::figure lag_${scheme}_uv [dict get $lags $scheme] %.3f
     }
     foreach scheme $schemes {
-        frames::figure r1_$scheme [dict get $levels r1_[frames::case_name $scheme dark_dark]] %.9f
+        setup::figure r1_$scheme [dict get $levels r1_[frames::case_name $scheme dark_dark]] %.9f
     }
-    frames::figure photocurrent_na [expr {$current * 1e9}] %.4f
-    frames::figure bright_end_v \
+    setup::figure photocurrent_na [expr {$current * 1e9}] %.4f
+    setup::figure bright_end_v \
         [dict get $levels end_[frames::case_name standard bright_dark]] %.4f
 
     set netlist [file join {*}[lrange [file split [dict get $context netlist]] end-1 end]]

@@ -65,16 +65,7 @@ proc lag::magnitude_uv {dark bright} {
 
 # The pattern of greatest lag in LAGS (pattern -> uV), as {pattern uV}
 proc lag::worse {lags} {
-    if {[dict size $lags] == 0} {
-        error "lag: no pattern to compare"
-    }
-    set worst {}
-    dict for {pattern value} $lags {
-        if {$worst eq "" || $value > [lindex $worst 1]} {
-            set worst [list $pattern $value]
-        }
-    }
-    return $worst
+    return [eq9::greatest $lags "lag: no pattern to compare" "lag of pattern"]
 }
 
 # Lag of each pattern and the worse, from the levels: a dict of

@@ -733,17 +733,7 @@ proc readout::error_pct {term noise} {
 
 # The greatest of ERRORS (name -> value), as {name value}
 proc readout::worst {errors} {
-    if {[dict size $errors] == 0} {
-        error "readout: no term to compare"
-    }
-    set worst {}
-    dict for {name value} $errors {
-        eq9::finite "error of $name" $value
-        if {$worst eq "" || $value > [lindex $worst 1]} {
-            set worst [list $name $value]
-        }
-    }
-    return $worst
+    return [eq9::greatest $errors "readout: no term to compare" "error of"]
 }
 
 # Output-referred V^2 as input-referred uV through GAIN
@@ -1003,11 +993,6 @@ proc readout::plot {spectra png title} {
 
 # ---- command ------------------------------------------------------------------------
 
-# One figure line, as the tool prints it
-proc readout::figure {name value {form %.6g}} {
-    eq9::finite $name $value
-    puts [format "%-18s = $form" $name $value]
-}
 
 # Missing densities as text: device (part value, ...); ...
 proc readout::listing {missing} {
@@ -1055,42 +1040,42 @@ proc readout::command {args} {
     }
 
     # Judged figures
-    readout::figure noise_uv       [dict get $figures noise_uv] %.3f
-    readout::figure term_error_pct [lindex [dict get $result worst] 1] %.3f
+    setup::figure noise_uv       [dict get $figures noise_uv] %.3f
+    setup::figure term_error_pct [lindex [dict get $result worst] 1] %.3f
 
     # Beside them
     foreach name {noise_m2_uv noise_m3_uv noise_m4_uv noise_mb_uv noise_total_mb_uv} {
-        readout::figure $name [dict get $figures $name] %.3f
+        setup::figure $name [dict get $figures $name] %.3f
     }
-    readout::figure onoise_total_uv [readout::input_uv [dict get $values total] $gain] %.3f
-    readout::figure gain [dict get $values gain] %.5f
+    setup::figure onoise_total_uv [readout::input_uv [dict get $values total] $gain] %.3f
+    setup::figure gain [dict get $values gain] %.5f
     foreach role {m2 m3 m4} {
-        readout::figure term_error_${role}_pct [dict get $errors $role] %.3f
+        setup::figure term_error_${role}_pct [dict get $errors $role] %.3f
     }
     foreach role {m2 m3 m4} {
-        readout::figure s_$role [dict get $result densities $role] %.4e
-        readout::figure s_${role}_textbook [dict get $result textbook $role] %.4e
+        setup::figure s_$role [dict get $result densities $role] %.4e
+        setup::figure s_${role}_textbook [dict get $result textbook $role] %.4e
     }
     foreach role {m2 m3 m4} term {t2 t3 t4} {
-        readout::figure term_${role}_v2 [dict get $result terms $term] %.4e
-        readout::figure noise_${role}_thermal_v2 \
+        setup::figure term_${role}_v2 [dict get $result terms $term] %.4e
+        setup::figure noise_${role}_thermal_v2 \
             [dict get $result contributions $role thermal] %.4e
     }
     set hand [dict get $result hand]
     set gain_hand [readout::hand_gain $hand]
-    readout::figure gain_hand [expr {$gain_hand}] %.5f
-    readout::figure gain_hand_error_pct [readout::error_pct $gain_hand $gain] %.3f
-    readout::figure gm2_us   [expr {[dict get $hand gm2] * 1e6}] %.4f
-    readout::figure gmbs2_us [expr {[dict get $hand gmbs2] * 1e6}] %.4f
-    readout::figure gds2_us  [expr {[dict get $hand gds2] * 1e6}] %.4f
-    readout::figure g3_us    [expr {[dict get $hand g3] * 1e6}] %.4f
-    readout::figure g_us     [expr {[dict get $result terms g] * 1e6}] %.4f
-    readout::figure g_col_us [expr {[dict get $values g_col] * 1e6}] %.4f
-    readout::figure c_col_ff [expr {[dict get $values c_out] * 1e15}] %.2f
-    readout::figure c_col_node_ff [expr {[dict get $values c_col] * 1e15}] %.2f
-    readout::figure reset_level_v [dict get $values level] %.5f
-    readout::figure readout_pd_v  [dict get $values v_pd] %.5f
-    readout::figure col_v         [dict get $values v_col] %.5f
+    setup::figure gain_hand [expr {$gain_hand}] %.5f
+    setup::figure gain_hand_error_pct [readout::error_pct $gain_hand $gain] %.3f
+    setup::figure gm2_us   [expr {[dict get $hand gm2] * 1e6}] %.4f
+    setup::figure gmbs2_us [expr {[dict get $hand gmbs2] * 1e6}] %.4f
+    setup::figure gds2_us  [expr {[dict get $hand gds2] * 1e6}] %.4f
+    setup::figure g3_us    [expr {[dict get $hand g3] * 1e6}] %.4f
+    setup::figure g_us     [expr {[dict get $result terms g] * 1e6}] %.4f
+    setup::figure g_col_us [expr {[dict get $values g_col] * 1e6}] %.4f
+    setup::figure c_col_ff [expr {[dict get $values c_out] * 1e15}] %.2f
+    setup::figure c_col_node_ff [expr {[dict get $values c_col] * 1e15}] %.2f
+    setup::figure reset_level_v [dict get $values level] %.5f
+    setup::figure readout_pd_v  [dict get $values v_pd] %.5f
+    setup::figure col_v         [dict get $values v_col] %.5f
 
     # Notes
     set found [dict get $result found]

@@ -322,17 +322,7 @@ proc settling::step_levels {table {column outs}} {
 
 # The step of greatest residual in RESIDUALS (step -> uV), as {step uV}
 proc settling::worse {residuals} {
-    if {[dict size $residuals] == 0} {
-        error "settling: no step to compare"
-    }
-    set worst {}
-    dict for {step value} $residuals {
-        eq9::finite "settling residual of $step" $value
-        if {$worst eq "" || $value > [lindex $worst 1]} {
-            set worst [list $step $value]
-        }
-    }
-    return $worst
+    return [eq9::greatest $residuals "settling: no step to compare" "settling residual of"]
 }
 
 # Steps of RESIDUALS (step -> uV) past the limit, each as {step uV}
@@ -523,10 +513,6 @@ proc settling::analyse {context ibn} {
 
 # ---- command ------------------------------------------------------------------------------
 
-proc settling::figure {name value {form %.6g}} {
-    eq9::finite $name $value
-    puts [format "%-26s = $form" $name $value]
-}
 
 # aropixelsizer settling --corner C [--ibn A] [--netlist PATH]
 proc settling::command {args} {
@@ -552,25 +538,25 @@ proc settling::command {args} {
 
     # Judged figure and its steps
     set residuals [dict get $result residuals]
-    settling::figure settling_dark_to_floor_uv [dict get $residuals dark_to_floor] %.3f
-    settling::figure settling_floor_to_dark_uv [dict get $residuals floor_to_dark] %.3f
-    settling::figure settling_uv [lindex [dict get $result worse] 1] %.3f
+    setup::figure settling_dark_to_floor_uv [dict get $residuals dark_to_floor] %.3f 26
+    setup::figure settling_floor_to_dark_uv [dict get $residuals floor_to_dark] %.3f 26
+    setup::figure settling_uv [lindex [dict get $result worse] 1] %.3f 26
 
     # Beside it
     set tau [dict get $result tau]
-    settling::figure tau_fit_ns  [expr {[dict get $tau tau_fit] * 1e9}] %.3f
-    settling::figure tau_hand_ns [expr {[dict get $tau tau_hand] * 1e9}] %.3f
-    settling::figure tau_ratio   [dict get $tau ratio] %.4f
-    settling::figure c_slew_pf   [expr {[dict get $tau capacitance] * 1e12}] %.4f
+    setup::figure tau_fit_ns  [expr {[dict get $tau tau_fit] * 1e9}] %.3f 26
+    setup::figure tau_hand_ns [expr {[dict get $tau tau_hand] * 1e9}] %.3f 26
+    setup::figure tau_ratio   [dict get $tau ratio] %.4f 26
+    setup::figure c_slew_pf   [expr {[dict get $tau capacitance] * 1e12}] %.4f 26
     foreach step {dark_to_floor floor_to_dark} {
-        settling::figure floating_${step}_uv [dict get $result floating_$step difference_uv] %.3f
+        setup::figure floating_${step}_uv [dict get $result floating_$step difference_uv] %.3f 26
     }
     set levels [dict get $result levels]
-    settling::figure dark_v      [dict get $levels dark] %.6f
-    settling::figure floor_v     [dict get $levels floor] %.6f
+    setup::figure dark_v      [dict get $levels dark] %.6f 26
+    setup::figure floor_v     [dict get $levels floor] %.6f 26
     foreach step {dark_to_floor floor_to_dark} {
-        settling::figure outs_${step}_1us_v  [dict get $result $step short] %.9f
-        settling::figure outs_${step}_10us_v [dict get $result $step long] %.9f
+        setup::figure outs_${step}_1us_v  [dict get $result $step short] %.9f 26
+        setup::figure outs_${step}_10us_v [dict get $result $step long] %.9f 26
     }
 
     set netlist [file join {*}[lrange [file split [dict get $context netlist]] end-1 end]]

@@ -108,6 +108,13 @@ proc setup::passives {library corner} {
         parameters_cap_nom parameters_cap_$parameters] $library]
 }
 
+# One judged or reported figure as the tool prints it, "name = number",
+# the name padded to WIDTH; a figure that is not finite is an error
+proc setup::figure {name value {form %.6g} {width 18}} {
+    eq9::finite $name $value
+    puts [format "%-${width}s = $form" $name $value]
+}
+
 # A number given by NAME, or an error naming it
 proc setup::number {name value} {
     if {![string is double -strict $value]} {
