@@ -1,10 +1,6 @@
 # ----------------------------------------------------------------------------
 # all.tcl  runs every tcltest suite under tests/
 # ----------------------------------------------------------------------------
-# Usage: tclsh tests/all.tcl [tcltest options, such as -file NAME.test]
-# Ends with the line "N passed, N failed". A failure named in tests/misses is
-# a listed miss: it is counted and printed, and does not fail the run. A
-# skipped test counts as failed, because nothing here may be skipped.
 
 package require tcltest 2
 
@@ -12,19 +8,52 @@ set here [file dirname [file normalize [info script]]]
 
 # ---- counting -----------------------------------------------------------------
 
-set passed  {}
-set failed  {}
+set passed   {}
+set failed   {}
+set stopped  {}
 
-# Each test is counted by the change in tcltest's own counters
+# Return code of the body of the test that runs now; empty until it has run
+set body_code {}
+
+proc watched {body} {
+    set code [catch {uplevel 1 $body} result options]
+    set ::body_code $code
+    return -options [dict replace $options -level 0] $result
+}
+
+# Return codes that a test expects, as numbers
+proc expected_codes {options} {
+    set codes {ok return}
+    if {[dict exists $options -returnCodes]} {
+        set codes [dict get $options -returnCodes]
+    }
+    return [lmap code $codes {
+        expr {[dict exists {ok 0 error 1 return 2 break 3 continue 4} $code]
+            ? [dict get {ok 0 error 1 return 2 break 3 continue 4} $code] : $code}
+    }]
+}
+
+# Each test is counted by the change in tcltest's own counters. A failed
+# test whose body ended with a code it did not expect, or never ran, stopped
+# with an error rather than failing its assertion.
 rename tcltest::test tcltest::CountedTest
-proc tcltest::test {name args} {
+proc tcltest::test {name description args} {
     set failed_before  $::tcltest::numTests(Failed)
     set skipped_before $::tcltest::numTests(Skipped)
     set passed_before  $::tcltest::numTests(Passed)
-    uplevel 1 [list tcltest::CountedTest $name {*}$args]
+    set options {}
+    if {[llength $args] % 2 == 0 && [dict exists $args -body]} {
+        set options $args
+        dict set args -body [list watched [dict get $args -body]]
+    }
+    set ::body_code {}
+    uplevel 1 [list tcltest::CountedTest $name $description {*}$args]
     if {$::tcltest::numTests(Failed) > $failed_before
         || $::tcltest::numTests(Skipped) > $skipped_before} {
         lappend ::failed $name
+        if {$::body_code eq "" || $::body_code ni [expected_codes $options]} {
+            lappend ::stopped $name
+        }
     } elseif {$::tcltest::numTests(Passed) > $passed_before} {
         lappend ::passed $name
     }
@@ -43,6 +72,10 @@ configure -testdir $here -tmpdir $scratch -verbose e {*}$argv
 set folder [testsDirectory]
 
 # ---- listed misses ----------------------------------------------------------------
+
+# A failure named in tests/misses is counted and printed, and fails the run
+# only when it stopped with an error instead of failing its assertion. A
+# skipped test counts as failed, because nothing here may be skipped.
 
 set misses {}
 set file [open $folder/misses]
@@ -78,8 +111,11 @@ foreach path [lsort [glob -nocomplain -directory $folder *.test]] {
 puts ""
 set unlisted 0
 foreach name $failed {
-    if {$name in $misses} {
+    if {$name in $misses && $name ni $stopped} {
         puts "listed miss: $name"
+    } elseif {$name in $misses} {
+        puts "FAILED: $name (a listed miss that stopped with an error instead of failing its assertion)"
+        incr unlisted
     } else {
         puts "FAILED: $name"
         incr unlisted

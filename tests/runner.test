@@ -19,9 +19,13 @@ test runner-broken-file {a test file that stops with an error fails the run} -bo
     run_folder $cases/runner_broken
 } -result {1 {1 passed, 1 failed}}
 
-test runner-listed-miss {a listed miss is counted and does not fail the run} -body {
+test runner-listed-miss {listed misses that fail their assertions do not fail the run} -body {
     run_folder $cases/runner_miss
-} -result {0 {1 passed, 1 failed}}
+} -result {0 {1 passed, 2 failed}}
+
+test runner-listed-miss-stopped {a listed miss that stops with an error fails the run} -body {
+    run_folder $cases/runner_stopped
+} -result {1 {1 passed, 1 failed}}
 
 test runner-empty {a folder with no test fails the run} -body {
     set folder [makeDirectory runner_empty]

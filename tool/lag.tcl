@@ -212,3 +212,77 @@ proc lag::run {context name settings} {
     dict set result folder $folder
     return $result
 }
+
+# ---- command ---------------------------------------------------------------------
+
+# With --log, the figures of a lag bench log (signoff's post step);
+# otherwise the bench is run by hand at a corner, with its settings changed
+proc lag::command {args} {
+    set start [clock milliseconds]
+    set options [setup::options $args {log corner process temp passives netlist reltol step bitline clamp trace}]
+    if {[dict exists $options log]} {
+        if {[dict size $options] != 1} {
+            error "--log takes no other option"
+        }
+        lag::print_figures [lag::from_log [dict get $options log]]
+        return
+    }
+    if {![dict exists $options netlist]} {
+        dict set options netlist $lag::core
+    }
+    set context [setup::context lag $options]
+    setup::prepare $context
+    set settings [dict create]
+    foreach name {reltol step bitline} {
+        if {[dict exists $options $name]} {
+            dict set settings $name [setup::number --$name [dict get $options $name]]
+        }
+    }
+    if {[dict exists $options clamp]} {
+        set clamp [dict get $options clamp]
+        if {$clamp ni {on off}} {
+            error "--clamp is on or off, not '$clamp'"
+        }
+        dict set settings clamp [expr {$clamp eq "on"}]
+    }
+    if {[dict exists $options trace]} {
+        dict set settings trace [file normalize [dict get $options trace]]
+    }
+    set result [lag::run $context bench $settings]
+    lag::print_figures $result
+    dict for {name value} [dict get $result levels] {
+        setup::figure $name $value %.9f
+    }
+    setup::note "lag bench by hand on [dict get $context netlist], corner [dict get $context corner]\
+        at [dict get $context temp] C with the kit's library section, [dict get $result folder]"
+    common::speed $start
+}
+proc lag::print_figures {result} {
+    setup::figure lag_same_uv     [dict get $result same] %.3f
+    setup::figure lag_opposite_uv [dict get $result opposite] %.3f
+    setup::figure lag_uv          [dict get $result worse] %.3f
+}
+# The lag pair at the bench's settings and again at reltol 1e-7 with half
+# the step; fails when they differ by more than the limit
+proc lag::accuracy_command {args} {
+    set start [clock milliseconds]
+    set options [setup::options $args {corner process temp passives}]
+    dict set options netlist $lag::core
+    set context [setup::context lagaccuracy $options]
+    setup::prepare $context
+    set bench [lag::run $context bench {}]
+    set tight [lag::run $context tight {reltol 1e-7 step 2.5e-9}]
+    lassign [lag::agreement $bench $tight] difference agrees
+    foreach pattern {same opposite} {
+        setup::figure lag_${pattern}_uv       [dict get $bench $pattern] %.3f
+        setup::figure lag_${pattern}_tight_uv [dict get $tight $pattern] %.3f
+    }
+    setup::figure accuracy_uv [expr {$difference * 1e6}] %.3f
+    setup::note "tight rerun at reltol 1e-7 and a 2.5 ns step, corner [dict get $context corner]\
+        at [dict get $context temp] C"
+    common::speed $start
+    if {!$agrees} {
+        error [format "the lag pair moved %.3f uV in the tight rerun, more than %.0f uV" \
+            [expr {$difference * 1e6}] [expr {$lag::accuracy_limit * 1e6}]]
+    }
+}

@@ -152,6 +152,19 @@ proc ngspice::run {name text} {
     return $folder
 }
 
+# Log text of a run FOLDER, with an error naming WHAT when a transient ramp
+# stood in for the operating point. ngspice falls back to the ramp when
+# Newton's method fails, and the ramp leaves the floating follower sources
+# of the idle rows elsewhere, which moves every level that follows.
+proc ngspice::operating_point {folder what} {
+    set text [common::read_file [file join $folder ngspice.log] "ngspice: log"]
+    if {[string first "Transient op started" $text] >= 0} {
+        error "$what: the operating point did not converge and ngspice fell back to a\
+            transient ramp, which starts the idle rows elsewhere; see $folder/ngspice.log"
+    }
+    return $text
+}
+
 # ---- results ---------------------------------------------------------------------
 
 # A decimal number written by ngspice, as a real; WHAT names it in the error

@@ -107,3 +107,40 @@ proc pixel::run {context name {ibn ""}} {
     dict set result folder $folder
     return $result
 }
+
+# ---- command ---------------------------------------------------------------------
+
+# With --log and --table, the figures of a pixel bench run (signoff's post
+# step); otherwise the bench is run by hand at a corner
+proc pixel::command {args} {
+    set start [clock milliseconds]
+    set options [setup::options $args {log table corner process temp passives netlist ibn}]
+    if {[dict exists $options log] || [dict exists $options table]} {
+        if {[dict size $options] != 2 || ![dict exists $options log]
+            || ![dict exists $options table]} {
+            error "--log and --table go together and take no other option"
+        }
+        pixel::print_figures [pixel::from_files [dict get $options log] [dict get $options table]]
+        return
+    }
+    if {![dict exists $options netlist]} {
+        dict set options netlist $pixel::core
+    }
+    set context [setup::context pixel $options]
+    setup::prepare $context
+    set ibn ""
+    if {[dict exists $options ibn]} {
+        set ibn [setup::number --ibn [dict get $options ibn]]
+    }
+    set result [pixel::run $context bench $ibn]
+    pixel::print_figures $result
+    setup::note "pixel bench by hand on [dict get $context netlist], corner [dict get $context corner]\
+        at [dict get $context temp] C with the kit's library section, [dict get $result folder]"
+    common::speed $start
+}
+proc pixel::print_figures {result} {
+    setup::figure reset_level [dict get $result reset_level] %.6f
+    setup::figure gain        [dict get $result gain] %.5f
+    setup::figure floor       [dict get $result floor] %.5f
+    setup::figure swing       [dict get $result swing] %.5f
+}

@@ -142,23 +142,13 @@ proc plot::script {path points png title source} {
 
 # ---- figure --------------------------------------------------------------------------
 
-# The script is left next to the PNG, as NAME.gp, to redraw the figure by hand
-proc plot::reset_trace {trace png title {source "aropixelsizer resetnoise --plot"}} {
+# Run gnuplot on SCRIPT, which writes PNG; a failed run can leave a
+# part-drawn PNG, which is removed
+proc plot::draw {script png} {
     variable gnuplot
-    set points [plot::read_trace $trace]
-    set text [plot::script $trace $points $png $title $source]
-
-    set script [file rootname $png].gp
-    set file [open $script w]
-    fconfigure $file -encoding utf-8
-    puts -nonewline $file $text
-    close $file
-
     if {[auto_execok $gnuplot] eq ""} {
         error "plot: gnuplot executable '$gnuplot' is not found"
     }
-
-    # A failed run can leave a part-drawn PNG, which is removed
     file delete $png
     if {[catch {exec $gnuplot $script 2>@1} message]} {
         file delete $png
@@ -168,4 +158,18 @@ proc plot::reset_trace {trace png title {source "aropixelsizer resetnoise --plot
         error "plot: gnuplot left no PNG at $png"
     }
     return $png
+}
+
+# The script is left next to the PNG, as NAME.gp, to redraw the figure by hand
+proc plot::reset_trace {trace png title {source "aropixelsizer resetnoise --plot"}} {
+    set points [plot::read_trace $trace]
+    set text [plot::script $trace $points $png $title $source]
+
+    set script [file rootname $png].gp
+    set file [open $script w]
+    fconfigure $file -encoding utf-8
+    puts -nonewline $file $text
+    close $file
+
+    return [plot::draw $script $png]
 }

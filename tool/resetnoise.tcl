@@ -568,3 +568,67 @@ proc resetnoise::write_trace {path trace} {
     }
     close $file
 }
+
+proc resetnoise::command {args} {
+    set start [clock milliseconds]
+    set options [setup::options $args {corner process temp netlist trace plot reset-length}]
+    set context [setup::context resetnoise $options]
+    setup::prepare $context
+
+    # A sizing attempt runs on a copy with the reset device's length changed
+    set described [common::relative [dict get $context netlist]]
+    if {[dict exists $options reset-length]} {
+        set netlist [dict get $context netlist]
+        set device [devices::reset_device $netlist]
+        set length [dict get $options reset-length]
+        dict set context netlist [devices::with_length $netlist aps_pixel $device \
+            $length [file join $ngspice::root attempt.spice]]
+        set described "a copy of $described with the reset device $length um long"
+    }
+    set result [resetnoise::analyse $context]
+
+    # Judged figures: the shot ratio and eq. (13) from both starts
+    foreach which {dark bright} {
+        setup::figure ratio      [dict get $result $which ratio] %.5f
+    }
+    foreach which {dark bright} {
+        setup::figure ratio_eq13 [dict get $result $which ratio_eq13] %.5f
+    }
+    setup::figure hard_error_pct [dict get $result overdriven error_pct] %.3f
+
+    # Beside them, never in their place
+    set dark [dict get $result dark]
+    setup::figure m              [dict get $dark m] %.4f
+    setup::figure ratio_kit      [dict get $dark ratio_kit] %.5f
+    setup::figure c_ff           [expr {[dict get $dark capacitance] * 1e15}] %.3f
+    setup::figure reset_level_v  [dict get $dark level] %.5f
+    setup::figure lag_start_uv   [expr {abs([dict get $dark level] - [dict get $result bright level]) * 1e6}] %.3f
+    setup::figure t1_ns          [expr {[dict get $dark t1] * 1e9}] %.3f
+    setup::figure tth_ns         [expr {[dict get $dark tth] * 1e9}] %.4f
+    setup::figure w0             [dict get $dark w0] %.3g
+    setup::figure w_flash        [dict get $dark w_flash] %.3g
+    set hard [dict get $result overdriven]
+    setup::figure hard_ratio_eq9   [dict get $hard eq9] %.5f
+    setup::figure hard_ratio_noise [dict get $hard noise] %.5f
+    setup::figure hard_c_ff        [expr {[dict get $hard capacitance] * 1e15}] %.3f
+    setup::note "reset device [dict get $result device instance] of $described,\
+        corner [dict get $context corner] at [dict get $context temp] C"
+    setup::note "m is the slope factor of the kit's weak-inversion source conductance Id / (m Vt);\
+        eq. (9) with the shot source gives about m/2"
+
+    if {[dict exists $options trace]} {
+        resetnoise::write_trace [dict get $options trace] [dict get $dark trace]
+    }
+    if {[dict exists $options plot]} {
+        # The gnuplot script stays in the run folder beside the trace
+        set trace [file join $ngspice::root trace.txt]
+        set png   [file join $ngspice::root trace.png]
+        resetnoise::write_trace $trace [dict get $dark trace]
+        plot::reset_trace $trace $png \
+            "Pseudo-flash reset of [file join {*}[lrange [file split [dict get $context netlist]] end-1 end]],\
+            [dict get $context corner] at [format %g [dict get $context temp]] C, dark start" \
+            "aropixelsizer resetnoise --corner [dict get $context corner] --plot"
+        file copy -force $png [dict get $options plot]
+    }
+    common::speed $start
+}

@@ -407,3 +407,50 @@ proc schemes::analyse {context rst_high} {
         [dict get $result flash ratio] [dict get $result standard ratio]]
     return $result
 }
+
+# ---- command ---------------------------------------------------------------------
+
+# Standard, overdriven, pMOS and pseudo-flash resets of the pixel compared
+proc schemes::command {args} {
+    set start [clock milliseconds]
+    set options [setup::options $args {corner process temp passives netlist rst-high}]
+    set context [setup::context schemes $options]
+    setup::prepare $context
+    set rst_high [dict get $context vdd]
+    if {[dict exists $options rst-high]} {
+        set rst_high [setup::number --rst-high [dict get $options rst-high]]
+    }
+    set result [schemes::analyse $context $rst_high]
+
+    # Judged figure
+    setup::figure flash_change_pct [dict get $result flash_change_pct] %.3f
+
+    # Beside it, scheme by scheme
+    foreach scheme $schemes::names {
+        set row [dict get $result $scheme]
+        setup::figure ratio_$scheme     [dict get $row ratio] %.5f
+        setup::figure ratio_kit_$scheme [dict get $row ratio_kit] %.5f
+        setup::figure m_$scheme         [dict get $row m] %.4f
+        setup::figure w0_$scheme        [dict get $row w0] %.4g
+        setup::figure lag_${scheme}_uv  [dict get $row lag_uv] %.3f
+        setup::figure level_${scheme}_v [dict get $row level] %.5f
+        setup::figure swing_${scheme}_v [dict get $row swing] %.5f
+        setup::figure c_${scheme}_ff    [expr {[dict get $row capacitance] * 1e15}] %.3f
+    }
+    setup::note "scheme       ratio    kit      m        lag_uv      level_v  swing_v"
+    foreach scheme $schemes::names {
+        set row [dict get $result $scheme]
+        setup::note [format "%-11s %8.5f %8.5f %8.4f %11.3f %8.5f %8.5f" $scheme \
+            [dict get $row ratio] [dict get $row ratio_kit] [dict get $row m] \
+            [dict get $row lag_uv] [dict get $row level] [dict get $row swing]]
+    }
+    setup::note "ratios are eq. (9) at the frame-to-frame fixed point over kT/C, from the dark start;\
+        the flash scheme's RST is high at [format %g $rst_high] V; m of a reset that ends in\
+        the linear region (overdriven, pmos) is not a subthreshold slope"
+    setup::note "swing is the reset level less the follower floor, the lowest PD with 90% of the\
+        gain at the reset level; under the flash reset level the floor is\
+        [format %.5f [dict get $result flash floor]] V and that gain [format %.4f [dict get $result flash gain]]"
+    setup::note "pixel [dict get $context netlist], corner [dict get $context corner]\
+        at [dict get $context temp] C"
+    common::speed $start
+}

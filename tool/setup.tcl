@@ -115,6 +115,17 @@ proc setup::figure {name value {form %.6g} {width 18}} {
     puts [format "%-${width}s = $form" $name $value]
 }
 
+# A note of the tool's output, after "#"
+proc setup::note {text} {
+    puts "# $text"
+}
+
+# Run folders of the tool's runs under the context's folder
+proc setup::prepare {context} {
+    set ngspice::root [dict get $context folder]
+    file mkdir $ngspice::root
+}
+
 # A number given by NAME, or an error naming it
 proc setup::number {name value} {
     if {![string is double -strict $value]} {

@@ -288,3 +288,57 @@ proc sizing::stretch {} {
     }
     return [dict create tried $tried]
 }
+
+# ---- command ---------------------------------------------------------------------
+
+# Bias current and storage capacitance picked against noise, settling,
+# lag and swing at the corners where each binds, and what the stretch
+# noise row would need
+proc sizing::command {args} {
+    set start [clock milliseconds]
+    setup::options $args {}
+    set ngspice::root [file join $sizing::project build runs size_[pid]]
+    file mkdir $ngspice::root
+    set rows [sizing::candidates]
+
+    setup::note "candidates: noise at [dict get $sizing::corners noise], settling and lag at\
+        [dict get $sizing::corners settling], swing at [dict get $sizing::corners swing];\
+        margin is the fraction of the limit left (swing against the 1.08 V target)"
+    setup::note "  I_uA  Cs_pF  unit_um  noise_uV  settling_uV  lag_uV  swing_V  binding   margin"
+    foreach row $rows {
+        set figures [dict get $row figures]
+        lassign [dict get $row binding] name margin
+        setup::note [format "%6.2f %6.2f %8.2f %9.2f %12.3f %7.3f %8.4f  %-9s %7.3f" \
+            [expr {[dict get $row current] * 1e6}] [expr {[dict get $row capacitance] * 1e12}] \
+            [dict get $row length] [expr {[dict get $figures noise] * 1e6}] \
+            [expr {[dict get $figures settling] * 1e6}] [expr {[dict get $figures lag] * 1e6}] \
+            [dict get $figures swing] $name $margin]
+    }
+    set pick [sizing::pick $rows]
+    if {$pick eq ""} {
+        error "no candidate meets every condition"
+    }
+    setup::figure pick_current_ua     [expr {[dict get $pick current] * 1e6}] %.2f
+    setup::figure pick_capacitance_pf [expr {[dict get $pick capacitance] * 1e12}] %.3f
+    setup::figure pick_unit_length_um [dict get $pick length] %.2f
+
+    set stretch [sizing::stretch]
+    foreach tried [dict get $stretch tried] {
+        lassign $tried capacitance current settling noise
+        set noise [expr {$noise eq "" ? "not run, unsettled" : [format "%.2f uV" [expr {$noise * 1e6}]]}]
+        setup::note [format "stretch: %.2f pF at %.2f uA settles to %.3f uV, noise %s" \
+            [expr {$capacitance * 1e12}] [expr {$current * 1e6}] [expr {$settling * 1e6}] $noise]
+    }
+    if {[dict exists $stretch current]} {
+        setup::figure stretch_capacitance_pf [expr {[dict get $stretch capacitance] * 1e12}] %.3f
+        setup::figure stretch_units          [dict get $stretch units] %.0f
+        setup::figure stretch_current_ua     [expr {[dict get $stretch current] * 1e6}] %.2f
+        setup::figure stretch_noise_uv       [expr {[dict get $stretch noise] * 1e6}] %.2f
+        setup::figure stretch_settling_uv    [expr {[dict get $stretch settling] * 1e6}] %.3f
+        setup::figure stretch_swing_v        [dict get $stretch swing] %.4f
+        setup::figure stretch_height_um      [dict get $stretch height] %.1f
+    } else {
+        setup::note "stretch: no capacitance tried meets 100 uV"
+    }
+    common::speed $start
+}

@@ -365,3 +365,28 @@ proc tranref::analyse {context} {
         level      [dict get $shot level] \
         mean       [tranref::mean $values]]
 }
+
+proc tranref::command {args} {
+    set start [clock milliseconds]
+    set options [setup::options $args {corner process temp netlist}]
+    set context [setup::context tranref $options]
+    setup::prepare $context
+    set result [tranref::analyse $context]
+
+    # Judged figure
+    setup::figure error_pct  [dict get $result error_pct] %.3f
+
+    # Beside it
+    setup::figure ratio_tran [dict get $result ratio_tran] %.5f
+    setup::figure ratio_eq9  [dict get $result ratio_eq9] %.5f
+    setup::figure m          [dict get $result m] %.4f
+    setup::figure samples    [dict get $result samples] %.0f
+    setup::figure floor_pct  [dict get $result floor_pct] %.4f
+    setup::note "transient noise of $tranref::copies resets a seed, seeds 1 to $tranref::seeds,\
+        unit samples held for [format %g [expr {$tranref::sample * 1e9}]] ns,\
+        corner [dict get $context corner] at [dict get $context temp] C"
+    setup::note "floor_pct: seed $tranref::floor_seed again at $tranref::floor_options with half the step"
+    setup::note [format "mean of the endpoints %+.2f uV from the noiseless level, W(0) of eq. (9) %.3g" \
+        [expr {([dict get $result mean] - [dict get $result level]) * 1e6}] [dict get $result w0]]
+    common::speed $start
+}
