@@ -17,6 +17,11 @@ lag bench: reset level after a dark and after a bright previous frame
 * flash ends.
 .options reltol=1e-6 vntol=1e-9 method=gear
 
+* ---- row timing --------------------------------------------------------------
+.include row_timing.sp
+.csparam t_step = {t_step}
+.csparam t_stop = {t_stop}
+
 * ---- previous frame ------------------------------------------------------------
 .param start0 = 0.5
 .param start1 = 0.5
@@ -29,25 +34,30 @@ Vvss  vss   0  0
 Ibn   vdd   ibn  20u
 
 * ---- row clocks ----------------------------------------------------------------------
-* Row 0 is read. Edges are 10 ns. SEL is high from 0, SHS samples from 2 to
-* 3 us, RST rises at 3 us with RSTD low and CLP high for the 0.1 us flash,
-* RST falls at 4 us, SHR samples from 6 to 7 us. CLP falls in the flash's
-* last edge, so that COL is free before RSTD rises and the subthreshold
-* reset starts from the same state as in the reset-noise testbench.
+* Row 0 is read. CLP falls in the flash's last edge, so that COL is free
+* before RSTD rises and the subthreshold reset starts from the same state
+* as in the reset-noise testbench.
 Vsel0  sel0  0  {vdd}
-Vrst0  rst0  0  pwl(0 0  3u 0  3.01u {vdd}  4u {vdd}  4.01u 0)
-Vrstd0 rstd0 0  pwl(0 {vdd}  3u {vdd}  3.01u 0  3.1u 0  3.11u {vdd})
-Vclp   clp   0  pwl(0 0  3u 0  3.01u {vdd}  3.09u {vdd}  3.1u 0)
-Vshs   shs   0  pwl(0 0  2u 0  2.01u {vdd}  2.99u {vdd}  3u 0)
-Vshsb  shsb  0  pwl(0 {vdd}  2u {vdd}  2.01u 0  2.99u 0  3u {vdd})
-Vshr   shr   0  pwl(0 0  6u 0  6.01u {vdd}  6.99u {vdd}  7u 0)
-Vshrb  shrb  0  pwl(0 {vdd}  6u {vdd}  6.01u 0  6.99u 0  7u {vdd})
+Vrst0  rst0  0  pwl(0 0  {t_flash} 0  {t_flash + t_edge} {vdd}
++                   {t_rst_fall} {vdd}  {t_rst_fall + t_edge} 0)
+Vrstd0 rstd0 0  pwl(0 {vdd}  {t_flash} {vdd}  {t_flash + t_edge} 0
++                   {t_flash_end} 0  {t_flash_end + t_edge} {vdd})
+Vclp   clp   0  pwl(0 0  {t_flash} 0  {t_flash + t_edge} {vdd}
++                   {t_clamp_fall} {vdd}  {t_clamp_fall + t_edge} 0)
+Vshs   shs   0  pwl(0 0  {t_shs} 0  {t_shs + t_edge} {vdd}
++                   {t_shs_fall} {vdd}  {t_shs_fall + t_edge} 0)
+Vshsb  shsb  0  pwl(0 {vdd}  {t_shs} {vdd}  {t_shs + t_edge} 0
++                   {t_shs_fall} 0  {t_shs_fall + t_edge} {vdd})
+Vshr   shr   0  pwl(0 0  {t_shr} 0  {t_shr + t_edge} {vdd}
++                   {t_shr_fall} {vdd}  {t_shr_fall + t_edge} 0)
+Vshrb  shrb  0  pwl(0 {vdd}  {t_shr} {vdd}  {t_shr + t_edge} 0
++                   {t_shr_fall} 0  {t_shr_fall + t_edge} {vdd})
 
 * idle rows, selected until 20 ns so that the operating point finds their
 * follower sources at the column level instead of leaving them to leakage
-Vsel1  sel1  0  pwl(0 {vdd}  10n {vdd}  20n 0)
-Vsel2  sel2  0  pwl(0 {vdd}  10n {vdd}  20n 0)
-Vsel3  sel3  0  pwl(0 {vdd}  10n {vdd}  20n 0)
+Vsel1  sel1  0  pwl(0 {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
+Vsel2  sel2  0  pwl(0 {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
+Vsel3  sel3  0  pwl(0 {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
 Vrst1  rst1  0  0
 Vrst2  rst2  0  0
 Vrst3  rst3  0  0
@@ -65,7 +75,7 @@ Xcore vdd vss ibn clp rst0 rst1 rst2 rst3 rstd0 rstd1 rstd2 rstd3
 * opens at 20 ns, with the idle rows' select. A switch and not .ic, so that
 * the start holds however ngspice finds the operating point and reaches
 * every piece of an extracted net. Open, a switch leaks 0.24 fA.
-Vpre   pre     0  pwl(0 1  10n 1  20n 0)
+Vpre   pre     0  pwl(0 1  {t_release} 1  {t_release + t_edge} 0)
 Vstart0 start0 0  {start0}
 Vstart1 start1 0  {start1}
 Vstart2 start2 0  {start2}
@@ -110,7 +120,7 @@ set numdgt      = 12
 * time; meas rounds to seven digits, too coarse for the lag.
 
 * every column bright
-tran 5n 7u 0 5n
+tran $&t_step $&t_stop 0 $&t_step
 let level = v(xcore.xarr.xp01.pd)[length(time) - 1]
 let same_bright = level
 print same_bright
@@ -122,7 +132,7 @@ alterparam start1 = $dark
 alterparam start2 = $dark
 alterparam start3 = $dark
 reset
-tran 5n 7u 0 5n
+tran $&t_step $&t_stop 0 $&t_step
 let level = v(xcore.xarr.xp01.pd)[length(time) - 1]
 let same_dark = level
 print same_dark
@@ -130,7 +140,7 @@ print same_dark
 * column 1 bright, the others dark
 alterparam start1 = 0.5
 reset
-tran 5n 7u 0 5n
+tran $&t_step $&t_stop 0 $&t_step
 let level = v(xcore.xarr.xp01.pd)[length(time) - 1]
 let opposite_bright = level
 print opposite_bright
@@ -141,7 +151,7 @@ alterparam start1 = $dark
 alterparam start2 = 0.5
 alterparam start3 = 0.5
 reset
-tran 5n 7u 0 5n
+tran $&t_step $&t_stop 0 $&t_step
 let level = v(xcore.xarr.xp01.pd)[length(time) - 1]
 let opposite_dark = level
 print opposite_dark

@@ -12,30 +12,39 @@ pixel bench: reset level, follower gain, floor and swing
 * ---- options -----------------------------------------------------------------
 .options reltol=1e-6 vntol=1e-9 method=gear
 
+* ---- row timing --------------------------------------------------------------
+.include row_timing.sp
+.csparam t_step = {t_step}
+.csparam t_stop = {t_stop}
+
 * ---- supplies and bias -----------------------------------------------------------
 Vvdd  vdd   0  {vdd}
 Vvss  vss   0  0
 Ibn   vdd   ibn  20u
 
 * ---- row clocks ----------------------------------------------------------------------
-* The lag bench's row timing: SEL is high from 0, SHS samples from 2 to
-* 3 us, RST rises at 3 us with RSTD low and CLP high for the 0.1 us flash
-* (CLP falls in its last edge), RST falls at 4 us, SHR samples from 6 to
-* 7 us. Edges are 10 ns.
+* Row 0 is read with the lag bench's clocks.
 Vsel0  sel0  0  {vdd}
-Vrst0  rst0  0  pwl(0 0  3u 0  3.01u {vdd}  4u {vdd}  4.01u 0)
-Vrstd0 rstd0 0  pwl(0 {vdd}  3u {vdd}  3.01u 0  3.1u 0  3.11u {vdd})
-Vclp   clp   0  pwl(0 0  3u 0  3.01u {vdd}  3.09u {vdd}  3.1u 0)
-Vshs   shs   0  pwl(0 0  2u 0  2.01u {vdd}  2.99u {vdd}  3u 0)
-Vshsb  shsb  0  pwl(0 {vdd}  2u {vdd}  2.01u 0  2.99u 0  3u {vdd})
-Vshr   shr   0  pwl(0 0  6u 0  6.01u {vdd}  6.99u {vdd}  7u 0)
-Vshrb  shrb  0  pwl(0 {vdd}  6u {vdd}  6.01u 0  6.99u 0  7u {vdd})
+Vrst0  rst0  0  pwl(0 0  {t_flash} 0  {t_flash + t_edge} {vdd}
++                   {t_rst_fall} {vdd}  {t_rst_fall + t_edge} 0)
+Vrstd0 rstd0 0  pwl(0 {vdd}  {t_flash} {vdd}  {t_flash + t_edge} 0
++                   {t_flash_end} 0  {t_flash_end + t_edge} {vdd})
+Vclp   clp   0  pwl(0 0  {t_flash} 0  {t_flash + t_edge} {vdd}
++                   {t_clamp_fall} {vdd}  {t_clamp_fall + t_edge} 0)
+Vshs   shs   0  pwl(0 0  {t_shs} 0  {t_shs + t_edge} {vdd}
++                   {t_shs_fall} {vdd}  {t_shs_fall + t_edge} 0)
+Vshsb  shsb  0  pwl(0 {vdd}  {t_shs} {vdd}  {t_shs + t_edge} 0
++                   {t_shs_fall} 0  {t_shs_fall + t_edge} {vdd})
+Vshr   shr   0  pwl(0 0  {t_shr} 0  {t_shr + t_edge} {vdd}
++                   {t_shr_fall} {vdd}  {t_shr_fall + t_edge} 0)
+Vshrb  shrb  0  pwl(0 {vdd}  {t_shr} {vdd}  {t_shr + t_edge} 0
++                   {t_shr_fall} 0  {t_shr_fall + t_edge} {vdd})
 
 * idle rows, selected until 20 ns so that the transient's operating point
 * finds their follower sources at the column level; deselected in the sweep
-Vsel1  sel1  0  dc 0 pwl(0 {vdd}  10n {vdd}  20n 0)
-Vsel2  sel2  0  dc 0 pwl(0 {vdd}  10n {vdd}  20n 0)
-Vsel3  sel3  0  dc 0 pwl(0 {vdd}  10n {vdd}  20n 0)
+Vsel1  sel1  0  dc 0 pwl(0 {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
+Vsel2  sel2  0  dc 0 pwl(0 {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
+Vsel3  sel3  0  dc 0 pwl(0 {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
 Vrst1  rst1  0  0
 Vrst2  rst2  0  0
 Vrst3  rst3  0  0
@@ -52,7 +61,7 @@ Xcore vdd vss ibn clp rst0 rst1 rst2 rst3 rstd0 rstd1 rstd2 rstd3
 * Held through switches until 20 ns (0.5 V for the measured pixel, a dark
 * level for the others), and through the whole sweep, where the switch
 * control sits at its DC value. Open, a switch leaks 0.24 fA.
-Vpre    pre    0  dc 1 pwl(0 1  10n 1  20n 0)
+Vpre    pre    0  dc 1 pwl(0 1  {t_release} 1  {t_release + t_edge} 0)
 Vforce  force  0  dc 0.5
 Vdark   dark   0  dc 2.3
 .model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16
@@ -98,7 +107,7 @@ let pd = v(xcore.xarr.xp01.pd)
 wrdata transfer.txt col pd
 
 * reset level, the last point, which ngspice puts exactly at the stop time
-tran 5n 7u 0 5n
+tran $&t_step $&t_stop 0 $&t_step
 let level_at_shr = v(xcore.xarr.xp01.pd)[length(time) - 1]
 print level_at_shr
 .endc

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spice ngspice setup devices eq9 resetnoise plot lag frames} {
+foreach part {common spice ngspice setup devices eq9 resetnoise plot lag frames} {
     source $root/tool/$part.tcl
 }
 
@@ -88,18 +88,6 @@ test frames-deck-copies {a scheme's deck holds four pixels, each lit, and the fl
 } -result {4 4 4 1 1}
 
 # ---- traces and levels --------------------------------------------------------------------
-
-test frames-value-between {a level between two points is interpolated} -body {
-    format %.6f [frames::value_at {0.0 1e-6 2e-6} {2.0 2.4 2.2} 1.5e-6]
-} -result 2.300000
-
-test frames-value-on-point {a level on a point is that point} -body {
-    format %.6f [frames::value_at {0.0 1e-6 2e-6} {2.0 2.4 2.2} 1e-6]
-} -result 2.400000
-
-test frames-value-outside {a time past the trace fails} -body {
-    frames::value_at {0.0 1e-6 2e-6} {2.0 2.4 2.2} 3e-6
-} -returnCodes error -result {frames: time 3e-6 s is outside the trace}
 
 test frames-levels-ramp {the levels of a ramp fall at the reset ends} -body {
     set levels [frames::levels {time {0.0 50e-6} flash_dark_dark {0.0 50.0}}]

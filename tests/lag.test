@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spice ngspice setup lag} {
+foreach part {common spice ngspice setup eq9 lag} {
     source $root/tool/$part.tcl
 }
 set cases $root/tests/cases
@@ -139,8 +139,8 @@ test lag-deck-settings {the tight deck changes the options and every transient} 
     set context [dict create header {{* kit}} vdd 3.3 netlist core.spice]
     set text [lag::deck $context {reltol 1e-7 step 2.5e-9 bitline 1e-13 clamp 0}]
     list [regexp -all -line {^\.options reltol=1e-7 vntol=1e-9 method=gear$} $text] \
-        [regexp -all -line {^tran 2\.5e-09 7u 0 2\.5e-09$} $text] \
-        [regexp -all -line {^tran 5n} $text] \
+        [regexp -all -line {^tran 2\.5e-09 7e-06 0 2\.5e-09$} $text] \
+        [regexp -all -line {^tran \$&t_step} $text] \
         [regexp -all -line {^Cbitline[0-3] xcore\.col[0-3] 0 1e-13$} $text] \
         [regexp -all -line {^Vclp   clp   0  0$} $text]
 } -result {1 4 0 4 1}

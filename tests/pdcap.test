@@ -100,17 +100,18 @@ test pdcap-diode-term {the hand term of the extracted photodiode} -body {
 
 # ---- comparison ---------------------------------------------------------------------------
 
-# 21.9 against 20 is 9.5 % one way and 8.7 % the other; 22.4 is 12 % and 10.7 %
-test pdcap-error-value {the difference is taken against the simulated value} -body {
-    format %.2f [pdcap::error_pct 20e-15 21.9e-15]
-} -result 9.50
+# The simulated value is the reference: 22.001 against 20 is 10.005 % of
+# the simulated 20, and 20 against 22.001 only 9.095 % of the simulated 22.001
+test pdcap-agree-reference {the difference is taken against the simulated value} -body {
+    list [pdcap::agree 20e-15 22.001e-15] [pdcap::agree 22.001e-15 20e-15]
+} -result {0 1}
 
-test pdcap-agree-inside {just inside the limit passes, in both orders} -body {
-    list [pdcap::agree 20e-15 21.9e-15] [pdcap::agree 21.9e-15 20e-15]
+test pdcap-agree-inside {just inside the limit passes, the hand value above and below} -body {
+    list [pdcap::agree 20e-15 21.999e-15] [pdcap::agree 20e-15 18.001e-15]
 } -result {1 1}
 
-test pdcap-agree-outside {just past the limit fails, in both orders} -body {
-    list [pdcap::agree 20e-15 22.4e-15] [pdcap::agree 22.4e-15 20e-15]
+test pdcap-agree-outside {just past the limit fails, the hand value above and below} -body {
+    list [pdcap::agree 20e-15 22.001e-15] [pdcap::agree 20e-15 17.999e-15]
 } -result {0 0}
 
 # ---- full measurement --------------------------------------------------------------------

@@ -46,8 +46,15 @@ proc common::relative {path} {
 # Magnitude of the difference of VALUE from REFERENCE, in percent of
 # REFERENCE, which must be positive
 proc common::error_pct {value reference} {
-    eq9::positive reference $reference
-    eq9::finite value $value
+    foreach {name number} [list value $value reference $reference] {
+        if {![string is double -strict $number] || [catch {expr {abs($number) < Inf}} finite]
+            || !$finite} {
+            error "$name '$number' is not a finite number"
+        }
+    }
+    if {!($reference > 0.0)} {
+        error "reference $reference is not positive"
+    }
     return [expr {abs($value - $reference) / double($reference) * 100.0}]
 }
 
@@ -88,10 +95,13 @@ proc common::value_at {times values t what} {
         error "$what: time [format %.6g $t] s lies outside the trace,\
             [format %.6g [lindex $times 0]] to [format %.6g [lindex $times end]] s"
     }
-    if {$t >= [lindex $times end]} {
+    set i [lsearch -bisect -real $times $t]
+    if {$i >= [llength $times] - 1} {
         return [lindex $values end]
     }
-    return [eq9::interpolate $times $values $t]
+    lassign [lrange $times $i $i+1] t0 t1
+    lassign [lrange $values $i $i+1] v0 v1
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / double($t1 - $t0)}]
 }
 
 # ---- row timing ---------------------------------------------------------------------

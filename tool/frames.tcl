@@ -9,13 +9,9 @@
 
 namespace eval frames {
 
-    # Timing in seconds; reset k starts at start + k * (reset + integration)
+    # Timing beyond the reset of the resetnoise testbench, s; reset k
+    # starts at start + k * (reset + integration)
     variable timing {
-        open          50e-9
-        start        100e-9
-        edge           1e-9
-        flash        100e-9
-        reset          1e-6
         integration   20e-6
         tail         100e-9
         step           5e-9
@@ -50,6 +46,13 @@ namespace eval frames {
 
 # ---- hand values ----------------------------------------------------------------
 
+# Timing of the frames: the reset timing of the resetnoise testbench and
+# the frames' own, s
+proc frames::times {} {
+    variable timing
+    return [dict merge $resetnoise::timing $timing]
+}
+
 # Photocurrent that takes PD from the reset level to the bright level over
 # the integration at a constant capacitance, A
 proc frames::photocurrent {capacitance reset_level bright_level integration} {
@@ -64,15 +67,14 @@ proc frames::photocurrent {capacitance reset_level bright_level integration} {
 
 # Start of reset K, s
 proc frames::reset_start {k} {
-    variable timing
+    set timing [frames::times]
     return [expr {[dict get $timing start]
         + $k * ([dict get $timing reset] + [dict get $timing integration])}]
 }
 
 # End of reset K, where its level is taken, s
 proc frames::reset_end {k} {
-    variable timing
-    return [expr {[frames::reset_start $k] + [dict get $timing reset]}]
+    return [expr {[frames::reset_start $k] + [dict get [frames::times] reset]}]
 }
 
 # ---- testbench -------------------------------------------------------------------
@@ -83,9 +85,9 @@ proc frames::case_name {scheme condition} {
 
 # Supplies, reset drive and precharge shared by the copies of one scheme
 proc frames::drive {context scheme} {
-    variable timing
     variable resets
     variable bright_level
+    set timing [frames::times]
     dict with timing {}
     set vdd [dict get $context vdd]
 
@@ -103,7 +105,7 @@ proc frames::drive {context scheme} {
             set rstd_line "Vrstd  rstd  0  $vdd"
         }
         flash {
-            set rstd_line "Vrstd  rstd  0  dc $vdd [resetnoise::pwl $rstd]"
+            set rstd_line "Vrstd  rstd  0  dc $vdd [common::pwl $rstd]"
         }
         default {
             error "frames: unknown scheme $scheme"
@@ -113,16 +115,16 @@ proc frames::drive {context scheme} {
         "Vvdd  vdd  0  $vdd" \
         "Vvss  vss  0  0" \
         "Vsel  sel  0  $vdd" \
-        "Vrst  rst  0  dc 0 [resetnoise::pwl $rst]" \
+        "Vrst  rst  0  dc 0 [common::pwl $rst]" \
         $rstd_line \
         "Vpre  pre  0  [format %.12g $bright_level]" \
-        "Vctl  ctl  0  dc 0 [resetnoise::pwl [list 0 1 $open 1 [expr {$open + $edge}] 0]]" \
+        "Vctl  ctl  0  dc 0 [common::pwl [list 0 1 $open 1 [expr {$open + $edge}] 0]]" \
         ".model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16"]
 }
 
 # PWL points of the photocurrent of CONDITION (first_second), A
 proc frames::light {condition current} {
-    variable timing
+    set timing [frames::times]
     dict with timing {}
     set levels [split $condition _]
     if {[llength $levels] != 2 || [lindex $levels 0] ni {dark bright}
@@ -153,7 +155,7 @@ proc frames::circuit {context scheme current} {
         lappend lines \
             "X$name  [join $nets]  $resetnoise::cell" \
             {*}[resetnoise::copy x$name col_$name _$name] \
-            "Iph_$name  x$name.pd  vss  dc 0 [resetnoise::pwl [frames::light $condition $current]]"
+            "Iph_$name  x$name.pd  vss  dc 0 [common::pwl [frames::light $condition $current]]"
     }
     lappend lines {*}[frames::drive $context $scheme] ".options $resetnoise::options"
     return [join $lines \n]
@@ -162,9 +164,9 @@ proc frames::circuit {context scheme current} {
 # Control lines: the transient and the PD trace of every case on the step,
 # which falls on every PWL corner
 proc frames::commands {scheme} {
-    variable timing
     variable conditions
     variable resets
+    set timing [frames::times]
     dict with timing {}
     set stop [expr {[frames::reset_end [expr {$resets - 1}]] + $tail}]
     set saved {}
@@ -203,9 +205,8 @@ proc frames::traces {path cases} {
     if {![file exists $path]} {
         error "frames: cases [join $cases {, }] have no trace, $path is missing"
     }
-    set file [open $path]
-    set header [regexp -all -inline {\S+} [gets $file]]
-    close $file
+    set text [common::read_file $path "frames: trace table"]
+    set header [regexp -all -inline {\S+} [lindex [split $text \n] 0]]
     foreach name $cases {
         if {$name ni $header} {
             error "frames: case $name has no trace in $path"
@@ -216,22 +217,6 @@ proc frames::traces {path cases} {
 
 # ---- analysis ------------------------------------------------------------------------
 
-# Value of a trace at time T by linear interpolation
-proc frames::value_at {times values t} {
-    set i [lsearch -bisect -real $times $t]
-    if {$i < 0 || $t > [lindex $times end]} {
-        error "frames: time $t s is outside the trace"
-    }
-    if {$i == [llength $times] - 1} {
-        return [lindex $values end]
-    }
-    set t0 [lindex $times $i]
-    set t1 [lindex $times [expr {$i + 1}]]
-    set v0 [lindex $values $i]
-    set v1 [lindex $values [expr {$i + 1}]]
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-}
-
 # Levels of every case of a trace table: r1_CASE and r2_CASE at the end of
 # the first two resets, end_CASE at the end of the first integration
 proc frames::levels {traces} {
@@ -241,9 +226,9 @@ proc frames::levels {traces} {
         if {$name eq "time"} {
             continue
         }
-        dict set levels r1_$name  [frames::value_at $times $values [frames::reset_end 0]]
-        dict set levels r2_$name  [frames::value_at $times $values [frames::reset_end 1]]
-        dict set levels end_$name [frames::value_at $times $values [frames::reset_start 1]]
+        dict set levels r1_$name  [common::value_at $times $values [frames::reset_end 0] frames]
+        dict set levels r2_$name  [common::value_at $times $values [frames::reset_end 1] frames]
+        dict set levels end_$name [common::value_at $times $values [frames::reset_start 1] frames]
     }
     return $levels
 }
@@ -401,18 +386,7 @@ proc frames::plot {runs png title source vdd} {
     fconfigure $file -encoding utf-8
     puts -nonewline $file [frames::script $runs $png $title $source $vdd]
     close $file
-    if {[auto_execok $plot::gnuplot] eq ""} {
-        error "frames: gnuplot executable '$plot::gnuplot' is not found"
-    }
-    file delete $png
-    if {[catch {exec $plot::gnuplot $script 2>@1} message]} {
-        file delete $png
-        error "frames: gnuplot failed on $script: $message"
-    }
-    if {![file exists $png] || [file size $png] == 0} {
-        error "frames: gnuplot left no PNG at $png"
-    }
-    return $png
+    return [plot::draw $script $png]
 }
 
 # ---- command ---------------------------------------------------------------------------
@@ -429,8 +403,7 @@ proc frames::command {args} {
     set begin [clock milliseconds]
     set options [setup::options $args {corner process temp passives netlist plot}]
     set context [setup::context frames $options]
-    set ngspice::root [dict get $context folder]
-    file mkdir $ngspice::root
+    setup::prepare $context
 
     set current [frames::photocurrent $capacitance $reset_level $bright_level \
         [dict get $timing integration]]
@@ -459,7 +432,7 @@ proc frames::command {args} {
     setup::figure bright_end_v \
         [dict get $levels end_[frames::case_name standard bright_dark]] %.4f
 
-    set netlist [file join {*}[lrange [file split [dict get $context netlist]] end-1 end]]
+    set netlist [common::relative [dict get $context netlist]]
     set corner [dict get $context corner]
     set temp [format %g [dict get $context temp]]
     puts "# $netlist, corner $corner at $temp C, levels where RST starts to fall,\
@@ -475,6 +448,5 @@ proc frames::command {args} {
             in bright frames"] "$run --plot" [dict get $context vdd]
         file copy -force $png [dict get $options plot]
     }
-    puts [format "# speed: %.2f s of wall time, %.2f s in %d ngspice runs" \
-        [expr {([clock milliseconds] - $begin) / 1000.0}] $ngspice::seconds $ngspice::count]
+    common::speed $begin
 }

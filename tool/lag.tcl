@@ -21,7 +21,7 @@ namespace eval lag {
 
     # Accuracy settings of the bench, as written in the deck
     variable options_line {.options reltol=1e-6 vntol=1e-9 method=gear}
-    variable tran_line    {tran 5n 7u 0 5n}
+    variable tran_line    {tran $&t_step $&t_stop 0 $&t_step}
 
     # Agreement of the tight rerun, V
     variable accuracy_limit 5e-6
@@ -83,13 +83,7 @@ proc lag::figures {levels} {
 
 # Figures from the bench log at PATH
 proc lag::from_log {path} {
-    if {![file exists $path]} {
-        error "lag: bench log $path is missing"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return [lag::figures [lag::levels $text]]
+    return [lag::figures [lag::levels [common::read_file $path "lag: bench log"]]]
 }
 
 # Whether a rerun's lag agrees with the bench's within the limit: the
@@ -123,20 +117,17 @@ proc lag::deck {context settings} {
     variable options_line
     variable tran_line
     variable trace_nets
-    if {![file exists $bench]} {
-        error "lag: bench $bench is missing"
-    }
-    set file [open $bench]
-    set lines [split [read $file] \n]
-    close $file
+    set lines [split [common::read_file $bench "lag: bench"] \n]
 
     # accuracy
     if {[dict exists $settings reltol] || [dict exists $settings step]} {
+        set timing [common::row_timing]
         set reltol [expr {[dict exists $settings reltol] ? [dict get $settings reltol] : 1e-6}]
-        set step   [expr {[dict exists $settings step] ? [dict get $settings step] : 5e-9}]
+        set step   [expr {[dict exists $settings step] ? [dict get $settings step]
+            : [dict get $timing t_step]}]
         set lines [lag::replace_line $lines $options_line \
             ".options reltol=$reltol vntol=1e-9 method=gear"]
-        set new_tran [format "tran %g 7u 0 %g" $step $step]
+        set new_tran [format "tran %g %g 0 %g" $step [dict get $timing t_stop] $step]
         while {[lsearch -exact $lines $tran_line] >= 0} {
             set index [lsearch -exact $lines $tran_line]
             set lines [lreplace $lines $index $index $new_tran]
@@ -183,10 +174,19 @@ proc lag::deck {context settings} {
 }
 
 # Bench LINES for a run by hand: the corner's models, VDD and the context's
-# netlist, then ADDED lines, after the title line
+# netlist, then ADDED lines, after the title line. The run folder lies
+# elsewhere, so an include of the bench folder is made absolute.
 proc lag::by_hand {lines context {added {}}} {
+    variable bench
     set circuit [list {*}[dict get $context header] \
         ".param vdd = [dict get $context vdd]" ".include [dict get $context netlist]" {*}$added]
+    set lines [lmap line $lines {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> path]
+            && [file pathtype $path] eq "relative"} {
+            set line ".include [file join [file dirname $bench] $path]"
+        }
+        set line
+    }]
     return [join [concat [lrange $lines 0 0] $circuit [lrange $lines 1 end]] \n]
 }
 
@@ -194,18 +194,7 @@ proc lag::by_hand {lines context {added {}}} {
 # with the levels beside them under "levels"
 proc lag::run {context name settings} {
     set folder [ngspice::run $name [lag::deck $context $settings]]
-    set file [open [file join $folder ngspice.log]]
-    set text [read $file]
-    close $file
-
-    # A transient ramp stands in for the operating point when Newton's
-    # method fails; it leaves the floating follower sources of the idle rows
-    # unsettled, and the reset level moves with them
-    if {[string first "Transient op started" $text] >= 0} {
-        error "lag: run $name: the operating point did not converge and ngspice\
-            fell back to a transient ramp, which starts the idle rows elsewhere;\
-            see $folder/ngspice.log"
-    }
+    set text [ngspice::operating_point $folder "lag: run $name"]
     set levels [lag::levels $text]
     set result [lag::figures $levels]
     dict set result levels $levels
@@ -270,15 +259,17 @@ proc lag::accuracy_command {args} {
     dict set options netlist $lag::core
     set context [setup::context lagaccuracy $options]
     setup::prepare $context
+    set step [expr {[dict get [common::row_timing] t_step] / 2.0}]
     set bench [lag::run $context bench {}]
-    set tight [lag::run $context tight {reltol 1e-7 step 2.5e-9}]
+    set tight [lag::run $context tight [dict create reltol 1e-7 step $step]]
     lassign [lag::agreement $bench $tight] difference agrees
     foreach pattern {same opposite} {
         setup::figure lag_${pattern}_uv       [dict get $bench $pattern] %.3f
         setup::figure lag_${pattern}_tight_uv [dict get $tight $pattern] %.3f
     }
     setup::figure accuracy_uv [expr {$difference * 1e6}] %.3f
-    setup::note "tight rerun at reltol 1e-7 and a 2.5 ns step, corner [dict get $context corner]\
+    setup::note "tight rerun at reltol 1e-7 and a [format %g [expr {$step * 1e9}]] ns step,\
+        corner [dict get $context corner]\
         at [dict get $context temp] C"
     common::speed $start
     if {!$agrees} {

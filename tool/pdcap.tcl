@@ -8,8 +8,9 @@
 # hand calculation uses.
 
 set tool_folder [file dirname [file normalize [info script]]]
-source [file join $tool_folder spice.tcl]
-source [file join $tool_folder ngspice.tcl]
+foreach part {common spice ngspice devices} {
+    source [file join $tool_folder $part.tcl]
+}
 
 namespace eval pdcap {
     variable corner      tt
@@ -18,19 +19,20 @@ namespace eval pdcap {
     variable limit_pct   10.0
     variable flat_pct    1.0
 
-    # Reset condition, in volts (pd is held by the testbench)
+    # Reset condition by net, in volts (pd is held by the testbench); nets
+    # are compared in lower case
     variable bias {
         pd    2.4
-        VDD   3.3
-        VSS   0.0
-        RST   0.0
-        RSTD  3.3
-        SEL   3.3
+        vdd   3.3
+        vss   0.0
+        rst   0.0
+        rstd  3.3
+        sel   3.3
     }
     variable column_current 2e-6
 
     # Nets that move with the follower output
-    variable follower_nets {fol COL}
+    variable follower_nets {fol col}
 
     # Device models of the pixel
     variable diode_model sky130_fd_pr__diode_pw2nd_05v5
@@ -256,12 +258,6 @@ proc pdcap::fet_card {params w l} {
 
 # ---- extracted pixel ---------------------------------------------------------------
 
-# Net of an extracted node: pd__label0xt3 -> pd
-proc pdcap::net_of {node} {
-    regsub {__.*$} $node {} net
-    return $net
-}
-
 # Devices and wiring of the photodiode net in the extracted pixel
 proc pdcap::pixel {path} {
     variable diode_model
@@ -281,8 +277,8 @@ proc pdcap::pixel {path} {
         # Coupling from pd to one other net
         if {[string match c* $first]} {
             lassign $nets one two value
-            set net_one [pdcap::net_of $one]
-            set net_two [pdcap::net_of $two]
+            set net_one [devices::net_of $one]
+            set net_two [devices::net_of $two]
             if {($net_one eq "pd") == ($net_two eq "pd")} {
                 continue
             }
@@ -299,7 +295,7 @@ proc pdcap::pixel {path} {
             continue
         }
         set model [lindex $nets end]
-        set nets  [lmap node [lrange $nets 0 end-1] {pdcap::net_of $node}]
+        set nets  [lmap node [lrange $nets 0 end-1] {devices::net_of $node}]
 
         # Photodiode, cathode on pd
         if {$model eq $diode_model && [lindex $nets 1] eq "pd"} {
@@ -454,13 +450,13 @@ proc pdcap::circuit {extracted pixel} {
     foreach port [dict get $pixel ports] {
         set node [string tolower $port]
         lappend ports $node
-        if {$port eq "COL"} {
+        if {$node eq "col"} {
             continue
         }
-        if {![dict exists $bias $port]} {
+        if {![dict exists $bias $node]} {
             error "pdcap: port $port of $cell has no bias"
         }
-        lappend supplies [format "V%-5s %-5s 0  %s" $node $node [dict get $bias $port]]
+        lappend supplies [format "V%-5s %-5s 0  %s" $node $node [dict get $bias $node]]
     }
     if {"col" ni $ports} {
         error "pdcap: $cell has no port COL"
@@ -528,21 +524,13 @@ proc pdcap::measure {extracted pixel} {
 
 # ---- comparison ---------------------------------------------------------------------
 
-# Difference of the hand value from the simulated one, in percent
-proc pdcap::error_pct {simulated hand} {
-    if {$simulated <= 0.0} {
-        error "pdcap: simulated capacitance $simulated is not positive"
-    }
-    return [expr {abs($hand - $simulated) / $simulated * 100.0}]
-}
-
 # True when the hand value is within LIMIT percent of the simulated one
 proc pdcap::agree {simulated hand {limit {}}} {
     variable limit_pct
     if {$limit eq ""} {
         set limit $limit_pct
     }
-    return [expr {[pdcap::error_pct $simulated $hand] <= $limit}]
+    return [expr {[common::error_pct $hand $simulated] <= $limit}]
 }
 
 # ---- main ---------------------------------------------------------------------------
@@ -567,7 +555,7 @@ proc pdcap::main {argv} {
         set hand [expr {$hand + $value}]
     }
     set simulated [dict get $sim cap_mid]
-    set error [pdcap::error_pct $simulated $hand]
+    set error [common::error_pct $hand $simulated]
 
     set low  [expr {[dict get $sim cap_low] * 1e15}]
     set high [expr {[dict get $sim cap_high] * 1e15}]

@@ -58,12 +58,7 @@ proc pixel::figures {level transfer} {
 
 # Figures from a bench log and its transfer table
 proc pixel::from_files {log table} {
-    if {![file exists $log]} {
-        error "pixel: bench log $log is missing"
-    }
-    set file [open $log]
-    set text [read $file]
-    close $file
+    set text [common::read_file $log "pixel: bench log"]
     set sweep [ngspice::read_table $table v-sweep {col pd}]
 
     # PD must follow the forcing source through its closed switch
@@ -83,12 +78,7 @@ proc pixel::from_files {log table} {
 # 20 uA of the bench.
 proc pixel::deck {context netlist {ibn ""}} {
     variable bench
-    if {![file exists $bench]} {
-        error "pixel: bench $bench is missing"
-    }
-    set file [open $bench]
-    set lines [split [read $file] \n]
-    close $file
+    set lines [split [common::read_file $bench "pixel: bench"] \n]
     if {$ibn ne ""} {
         set index [lsearch -exact $lines "Ibn   vdd   ibn  20u"]
         if {$index < 0} {

@@ -68,11 +68,6 @@ namespace eval resetnoise {
 
 # ---- testbench -------------------------------------------------------------------
 
-# PWL text from a flat list of time and value pairs
-proc resetnoise::pwl {points} {
-    return "pwl([join [lmap value $points {format %.6g $value}]])"
-}
-
 # Ports of the pixel cell, checked to be the six of the cell table
 proc resetnoise::ports {context} {
     variable cell
@@ -101,7 +96,7 @@ proc resetnoise::drive {context scheme precharge} {
     switch -- $scheme {
         flash {
             set high $vdd
-            set rstd "Vrstd rstd 0 dc $vdd [resetnoise::pwl [list \
+            set rstd "Vrstd rstd 0 dc $vdd [common::pwl [list \
                 0 $vdd $start $vdd [expr {$start + $edge}] 0 \
                 [expr {$start + $flash}] 0 [expr {$start + $flash + $edge}] $vdd]]"
         }
@@ -117,11 +112,11 @@ proc resetnoise::drive {context scheme precharge} {
         "Vvdd  vdd  0  $vdd" \
         "Vvss  vss  0  0" \
         "Vsel  sel  0  $vdd" \
-        "Vrst  rst  0  dc $high [resetnoise::pwl [list 0 0 $start 0 [expr {$start + $edge}] \
+        "Vrst  rst  0  dc $high [common::pwl [list 0 0 $start 0 [expr {$start + $edge}] \
             $high $stop $high [expr {$stop + $edge}] 0]]" \
         $rstd \
         "Vpre  pre  0  [format %.12g $precharge]" \
-        "Vctl  ctl  0  dc 0 [resetnoise::pwl [list 0 1 $open 1 [expr {$open + $edge}] 0]]" \
+        "Vctl  ctl  0  dc 0 [common::pwl [list 0 1 $open 1 [expr {$open + $edge}] 0]]" \
         ".model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16"]
 }
 

@@ -98,7 +98,7 @@ proc schemes::drive {context scheme rst_high precharge} {
     set vdd  [dict get $context vdd]
     set stop [expr {$start + $reset}]
     lassign [schemes::levels $context $scheme $rst_high] active idle flashes
-    set rst [resetnoise::pwl [list 0 $idle $start $idle [expr {$start + $edge}] $active \
+    set rst [common::pwl [list 0 $idle $start $idle [expr {$start + $edge}] $active \
         $stop $active [expr {$stop + $edge}] $idle]]
     set lines [list \
         "Vvdd  vdd  0  $vdd" \
@@ -106,17 +106,17 @@ proc schemes::drive {context scheme rst_high precharge} {
         "Vsel  sel  0  $vdd" \
         "Vrst  rst  0  dc $active $rst" \
         "Vpre  pre  0  [format %.12g $precharge]" \
-        "Vctl  ctl  0  dc 0 [resetnoise::pwl [list 0 1 $open 1 [expr {$open + $edge}] 0]]" \
+        "Vctl  ctl  0  dc 0 [common::pwl [list 0 1 $open 1 [expr {$open + $edge}] 0]]" \
         ".model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16"]
     if {$flashes} {
         # CLP falls in the flash's last edge, so COL is free before RSTD
         # rises. Released with RSTD, COL stopped on a time step too small at
         # ff and -40 C, and with a 10 ns release the ratio rose to 0.948
         # there, because the subthreshold reset began with COL still held.
-        set clamp [resetnoise::pwl [list 0 0 $start 0 [expr {$start + $edge}] $vdd \
+        set clamp [common::pwl [list 0 0 $start 0 [expr {$start + $edge}] $vdd \
             [expr {$start + $flash - $edge}] $vdd [expr {$start + $flash}] 0]]
         lappend lines \
-            "Vrstd rstd 0  dc $vdd [resetnoise::pwl [list 0 $vdd $start $vdd \
+            "Vrstd rstd 0  dc $vdd [common::pwl [list 0 $vdd $start $vdd \
                 [expr {$start + $edge}] 0 [expr {$start + $flash}] 0 \
                 [expr {$start + $flash + $edge}] $vdd]]" \
             "Vclp  clp  0  dc 0 $clamp" \
