@@ -18,7 +18,7 @@ EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 
 .PHONY: all layouts netlists report extracted pdcap plots sizing attempts test unit lag-accuracy settling signoff lock clean
 
-# ---- build ------------------------------------------------------------------
+# ---- build -----------------------------------------------------------------
 
 all: report pdcap
 
@@ -88,7 +88,7 @@ attempts:
 	    mv $$record.part $$record; \
 	done
 
-# ---- test -------------------------------------------------------------------
+# ---- test ------------------------------------------------------------------
 
 test: unit lag-accuracy settling signoff
 
@@ -123,7 +123,7 @@ signoff: all
 	@start=$$(date +%s); signoff run signoff/aps.toml; status=$$?; \
 	echo "time signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# ---- developer ------------------------------------------------------------------
+# ---- developer -------------------------------------------------------------
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -2,38 +2,31 @@ lag bench: reset level after a dark and after a bright previous frame
 * ----------------------------------------------------------------------------
 * lag.sp  reset lag of the pseudo-flash reset on aps_core4
 * ----------------------------------------------------------------------------
-* One row read with the timing of the operation table: select, signal
-* sample, flash with the clamp, subthreshold reset, settle, reset sample.
-* The previous frame is the start of PD in every pixel, held until 20 ns:
-* bright leaves PD at 0.5 V, dark at the reset level of the first run. The
-* measured pixel is row 0, column 1. Pattern "same" switches every column
-* the same way, pattern "opposite" switches columns 0, 2 and 3 against
-* column 1. The deck prints the four reset levels at the SHR sample, and
-* tool/lag.tcl turns them into lag_uv.
 
-* ---- options -----------------------------------------------------------------
+* ---- options ---------------------------------------------------------------
 * The lag limit is below the default accuracy of ngspice. Gear's rule,
 * because the trapezoidal rule stops on a time step too small where the
 * flash ends.
 .options reltol=1e-6 vntol=1e-9 method=gear
 
-* ---- row timing --------------------------------------------------------------
+* ---- row timing ------------------------------------------------------------
 .include row_timing.sp
 .csparam t_step = {t_step}
 .csparam t_stop = {t_stop}
 
-* ---- previous frame ------------------------------------------------------------
+* ---- previous frame --------------------------------------------------------
+* start of PD in each column: 0.5 V bright, the first run's level dark
 .param start0 = 0.5
 .param start1 = 0.5
 .param start2 = 0.5
 .param start3 = 0.5
 
-* ---- supplies and bias -----------------------------------------------------------
+* ---- supplies and bias -----------------------------------------------------
 Vvdd  vdd   0  {vdd}
 Vvss  vss   0  0
 Ibn   vdd   ibn  20u
 
-* ---- row clocks ----------------------------------------------------------------------
+* ---- row clocks ------------------------------------------------------------
 * Row 0 is read. CLP falls in the flash's last edge, so that COL is free
 * before RSTD rises and the subthreshold reset starts from the same state
 * as in the reset-noise testbench.
@@ -65,12 +58,12 @@ Vrstd1 rstd1 0  {vdd}
 Vrstd2 rstd2 0  {vdd}
 Vrstd3 rstd3 0  {vdd}
 
-* ---- central block ---------------------------------------------------------------------
+* ---- central block ---------------------------------------------------------
 Xcore vdd vss ibn clp rst0 rst1 rst2 rst3 rstd0 rstd1 rstd2 rstd3
 +     sel0 sel1 sel2 sel3 shs shsb shr shrb
 +     outs0 outs1 outs2 outs3 outr0 outr1 outr2 outr3 aps_core4
 
-* ---- previous frame on every photodiode -------------------------------------------------
+* ---- previous frame on every photodiode ------------------------------------
 * Each photodiode is held at its column's start level through a switch that
 * opens at 20 ns, with the idle rows' select. A switch and not .ic, so that
 * the start holds however ngspice finds the operating point and reaches
@@ -111,13 +104,16 @@ Spreoutr1 outr1 0 pre 0 precharge
 Spreoutr2 outr2 0 pre 0 precharge
 Spreoutr3 outr3 0 pre 0 precharge
 
-* ---- four frames -----------------------------------------------------------------------
+* ---- four frames -----------------------------------------------------------
 .control
 set num_threads = 1
 set numdgt      = 12
 
 * The level is the last point, which ngspice puts exactly at the stop
 * time; meas rounds to seven digits, too coarse for the lag.
+
+* Pixel of row 0, column 1 measured. Pattern "same" switches every
+* column the same way, "opposite" columns 0, 2 and 3 against column 1.
 
 * every column bright
 tran $&t_step $&t_stop 0 $&t_step

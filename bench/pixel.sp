@@ -2,27 +2,21 @@ pixel bench: reset level, follower gain, floor and swing
 * ----------------------------------------------------------------------------
 * pixel.sp  reset level and follower transfer of aps_core4
 * ----------------------------------------------------------------------------
-* Row 0 is read once with the row timing and the pseudo-flash reset, and the
-* reset level of the pixel in column 1 is taken at the end of the SHR
-* sample. Its follower transfer, V(COL1) against its PD forced through the
-* precharge switch, is then swept with RST low and the idle rows
-* deselected. The deck prints the level and writes the sweep to
-* transfer.txt; tool/pixel.tcl turns them into gain, floor and swing.
 
-* ---- options -----------------------------------------------------------------
+* ---- options ---------------------------------------------------------------
 .options reltol=1e-6 vntol=1e-9 method=gear
 
-* ---- row timing --------------------------------------------------------------
+* ---- row timing ------------------------------------------------------------
 .include row_timing.sp
 .csparam t_step = {t_step}
 .csparam t_stop = {t_stop}
 
-* ---- supplies and bias -----------------------------------------------------------
+* ---- supplies and bias -----------------------------------------------------
 Vvdd  vdd   0  {vdd}
 Vvss  vss   0  0
 Ibn   vdd   ibn  20u
 
-* ---- row clocks ----------------------------------------------------------------------
+* ---- row clocks ------------------------------------------------------------
 * Row 0 is read with the lag bench's clocks.
 Vsel0  sel0  0  {vdd}
 Vrst0  rst0  0  pwl(0 0  {t_flash} 0  {t_flash + t_edge} {vdd}
@@ -52,12 +46,12 @@ Vrstd1 rstd1 0  {vdd}
 Vrstd2 rstd2 0  {vdd}
 Vrstd3 rstd3 0  {vdd}
 
-* ---- central block ---------------------------------------------------------------------
+* ---- central block ---------------------------------------------------------
 Xcore vdd vss ibn clp rst0 rst1 rst2 rst3 rstd0 rstd1 rstd2 rstd3
 +     sel0 sel1 sel2 sel3 shs shsb shr shrb
 +     outs0 outs1 outs2 outs3 outr0 outr1 outr2 outr3 aps_core4
 
-* ---- photodiodes -------------------------------------------------------------------------
+* ---- photodiodes -----------------------------------------------------------
 * Held through switches until 20 ns (0.5 V for the measured pixel, a dark
 * level for the others), and through the whole sweep, where the switch
 * control sits at its DC value. Open, a switch leaks 0.24 fA.
@@ -92,12 +86,14 @@ Spreoutr1 outr1 0 pre 0 precharge
 Spreoutr2 outr2 0 pre 0 precharge
 Spreoutr3 outr3 0 pre 0 precharge
 
-* ---- reset and sweep ---------------------------------------------------------------------
+* ---- reset and sweep -------------------------------------------------------
 .control
 set num_threads   = 1
 set numdgt        = 12
 set wr_singlescale
 set wr_vecnames
+
+* Pixel of row 0, column 1 measured.
 
 * follower transfer in 5 mV steps, above VDD for the feedthrough of RST;
 * first, because a sweep after the transient found the switches open

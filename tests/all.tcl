@@ -6,7 +6,7 @@ package require tcltest 2
 
 set here [file dirname [file normalize [info script]]]
 
-# ---- counting -----------------------------------------------------------------
+# ---- counting --------------------------------------------------------------
 
 set passed   {}
 set failed   {}
@@ -63,7 +63,7 @@ namespace eval tcltest {
 }
 namespace import tcltest::*
 
-# ---- run ---------------------------------------------------------------------------
+# ---- run -------------------------------------------------------------------
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     aropixelsizer_tests_[pid]]
@@ -71,7 +71,7 @@ file mkdir $scratch
 configure -testdir $here -tmpdir $scratch -verbose e {*}$argv
 set folder [testsDirectory]
 
-# ---- listed misses ----------------------------------------------------------------
+# ---- listed misses ---------------------------------------------------------
 
 # A failure named in tests/misses is counted and printed, and fails the run
 # only when it stopped with an error instead of failing its assertion. A

@@ -11,7 +11,7 @@ foreach part {common ngspice} {
 }
 set cases $root/tests/cases
 
-# ---- files -------------------------------------------------------------------------
+# ---- files -----------------------------------------------------------------
 
 test common-read-missing {a missing file fails, named by what it is} -body {
     common::read_file $cases/no_such_file.txt "lag: bench log"
@@ -25,7 +25,7 @@ test common-relative-outside {a path outside the project is kept} -body {
     common::relative /tmp/aps_pixel.spice
 } -result /tmp/aps_pixel.spice
 
-# ---- numbers ---------------------------------------------------------------------------
+# ---- numbers ---------------------------------------------------------------
 
 test common-error-reference {the error is in percent of the reference, the second value} -body {
     list [format %.3f [common::error_pct 1.05 1.0]] [format %.3f [common::error_pct 1.0 1.05]]
@@ -51,7 +51,7 @@ test common-si-garbled {a number with a stray character fails} -body {
     common::si "row timing: t_shr_fall" 6,99u
 } -returnCodes error -result {row timing: t_shr_fall is not a number: '6,99u'}
 
-# ---- waveforms -------------------------------------------------------------------------
+# ---- waveforms -------------------------------------------------------------
 
 test common-pwl {PWL text keeps nine digits} -body {
     common::pwl {0 0 3.01e-6 3.3 1.0000000001e-6 1}
@@ -81,7 +81,7 @@ test common-value-unequal {unequal lists fail} -body {
     common::value_at {0.0 1e-6} {2.0} 0.5e-6 frames
 } -returnCodes error -result {frames: a trace needs equal lists of times and values}
 
-# ---- row timing ----------------------------------------------------------------------------
+# ---- row timing ------------------------------------------------------------
 
 test common-timing-good {every time of a good file, in seconds} -body {
     set timing [common::row_timing $cases/row_timing_good.sp]

@@ -10,7 +10,7 @@ source $root/tool/pdcap.tcl
 set cases $root/tests/cases
 set extracted $root/build/extracted/aps_pixel.spice
 
-# ---- results reader -----------------------------------------------------------------
+# ---- results reader --------------------------------------------------------
 
 test pdcap-read-good {a clean results file gives its values} -body {
     ngspice::read_values $cases/pdcap_results.txt {cap_mid v_pd}
@@ -40,7 +40,7 @@ test pdcap-read-complex {a complex value fails} -body {
     ngspice::read_values $cases/pdcap_complex.txt {cap_mid}
 } -returnCodes error -match glob -result {*value of cap_mid is not a number:*}
 
-# ---- runner -------------------------------------------------------------------------
+# ---- runner ----------------------------------------------------------------
 
 set divider {
     V1 a 0 1
@@ -67,7 +67,7 @@ test pdcap-run-exit-code {a non-zero exit of the simulator fails the run} -setup
     set ngspice::binary $saved
 } -returnCodes error -match glob -result {*run pdcap_test_exit failed*}
 
-# ---- kit expressions ------------------------------------------------------------------
+# ---- kit expressions -------------------------------------------------------
 
 test pdcap-evaluate {names nest and spread functions give their mean} -body {
     pdcap::evaluate {a 2 b {{a*3}}} {{b + 1.5e-1*gauss(1,0.2,1)}}
@@ -82,7 +82,7 @@ test pdcap-diode-card {the tt card of the photodiode reads as printed} -body {
     lmap name {cj mj pb cjsw mjsw php} {format %.5g [dict get $card $name]}
 } -result {1.35e-15 0.44 0.729 3.6001e-17 0.0009 0.2}
 
-# ---- diode formula ----------------------------------------------------------------------
+# ---- diode formula ---------------------------------------------------------
 
 # 25 um^2 at 1.35 fF/um^2 is 33.75 fF; 1 + 2.4/0.729 = 4.29218, and
 # 4.29218^0.44 = exp(0.44 * 1.456795) = 1.898378, so 33.75 / 1.898378 = 17.7785 fF
@@ -98,7 +98,7 @@ test pdcap-diode-term {the hand term of the extracted photodiode} -body {
     format %.4f [expr {[dict get $terms diode_area] * 1e15}]
 } -result 17.7785
 
-# ---- comparison ---------------------------------------------------------------------------
+# ---- comparison ------------------------------------------------------------
 
 # The simulated value is the reference: 22.001 against 20 is 10.005 % of
 # the simulated 20, and 20 against 22.001 only 9.095 % of the simulated 22.001
@@ -114,7 +114,7 @@ test pdcap-agree-outside {just past the limit fails, the hand value above and be
     list [pdcap::agree 20e-15 22.001e-15] [pdcap::agree 20e-15 17.999e-15]
 } -result {0 0}
 
-# ---- full measurement --------------------------------------------------------------------
+# ---- full measurement ------------------------------------------------------
 
 test pdcap-extracted {the extracted pixel is measured and agrees with the hand value} -body {
     if {![file exists $extracted]} {

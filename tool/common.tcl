@@ -17,7 +17,7 @@ namespace eval common {
     variable suffixes {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
-# ---- files ----------------------------------------------------------------------
+# ---- files -----------------------------------------------------------------
 
 # Whole text of the file at PATH; WHAT names it in the error
 proc common::read_file {path what} {
@@ -41,7 +41,7 @@ proc common::relative {path} {
     return $path
 }
 
-# ---- numbers ---------------------------------------------------------------------
+# ---- numbers ---------------------------------------------------------------
 
 # Magnitude of the difference of VALUE from REFERENCE, in percent of
 # REFERENCE, which must be positive
@@ -78,7 +78,7 @@ proc common::si {what text} {
     return [expr {double($value) * $scale}]
 }
 
-# ---- waveforms ---------------------------------------------------------------------
+# ---- waveforms -------------------------------------------------------------
 
 # PWL text from a flat list of time and value pairs
 proc common::pwl {points} {
@@ -104,7 +104,7 @@ proc common::value_at {times values t what} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / double($t1 - $t0)}]
 }
 
-# ---- row timing ---------------------------------------------------------------------
+# ---- row timing ------------------------------------------------------------
 
 # Row timing: name -> seconds. Every line that is not blank or a comment
 # must be ".param name = number", each name once, and every name of the
@@ -139,7 +139,7 @@ proc common::row_timing {{path ""}} {
     return $timing
 }
 
-# ---- output -------------------------------------------------------------------------
+# ---- output ----------------------------------------------------------------
 
 # The speed note of a command started at START (clock milliseconds)
 proc common::speed {start} {

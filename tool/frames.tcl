@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
 # frames.tcl  photodiode waveforms over two frames, both resets
 # ----------------------------------------------------------------------------
-# Needs spice, ngspice, setup, devices, eq9, resetnoise, plot and lag. Each
-# scheme is one ngspice run of four copies of the resetnoise testbench, one
-# for each frame-to-frame illumination. PD is precharged to the bright
-# level before the first reset. The photocurrent flows during integration
-# only, so that the second-frame light never reaches the second reset.
 
 namespace eval frames {
 
@@ -44,7 +39,7 @@ namespace eval frames {
     }
 }
 
-# ---- hand values ----------------------------------------------------------------
+# ---- hand values -----------------------------------------------------------
 
 # Timing of the frames: the reset timing of the resetnoise testbench and
 # the frames' own, s
@@ -77,7 +72,7 @@ proc frames::reset_end {k} {
     return [expr {[frames::reset_start $k] + [dict get [frames::times] reset]}]
 }
 
-# ---- testbench -------------------------------------------------------------------
+# ---- testbench -------------------------------------------------------------
 
 proc frames::case_name {scheme condition} {
     return ${scheme}_$condition
@@ -122,7 +117,9 @@ proc frames::drive {context scheme} {
         ".model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16"]
 }
 
-# PWL points of the photocurrent of CONDITION (first_second), A
+# PWL points of the photocurrent of CONDITION (first_second), A. The light
+# falls in the integrations only, so that the second frame's light never
+# reaches the second reset.
 proc frames::light {condition current} {
     set timing [frames::times]
     dict with timing {}
@@ -186,7 +183,7 @@ proc frames::commands {scheme} {
         "wrdata frames.txt [join $names]"] \n]
 }
 
-# ---- runs ------------------------------------------------------------------------
+# ---- runs ------------------------------------------------------------------
 
 # Run one scheme: its trace table, time and one column a case
 proc frames::run {context scheme current} {
@@ -215,7 +212,7 @@ proc frames::traces {path cases} {
     return [ngspice::read_table $path time $cases]
 }
 
-# ---- analysis ------------------------------------------------------------------------
+# ---- analysis --------------------------------------------------------------
 
 # Levels of every case of a trace table: r1_CASE and r2_CASE at the end of
 # the first two resets, end_CASE at the end of the first integration
@@ -251,7 +248,7 @@ proc frames::lags {levels} {
     return $result
 }
 
-# ---- figure ----------------------------------------------------------------------------
+# ---- figure ----------------------------------------------------------------
 
 # Text as a gnuplot single-quoted string
 proc frames::quote {text} {
@@ -389,7 +386,7 @@ proc frames::plot {runs png title source vdd} {
     return [plot::draw $script $png]
 }
 
-# ---- command ---------------------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 
 # aropixelsizer frames --corner C [--plot PNG] [--netlist PATH]

@@ -1,12 +1,6 @@
 # ----------------------------------------------------------------------------
 # lag.tcl  reset lag from the lag bench's reset levels
 # ----------------------------------------------------------------------------
-# The lag bench prints four reset levels at the SHR sample: a dark and a
-# bright previous frame in the pattern where every column switches the
-# same way, and in the pattern where the other columns switch against the
-# measured one. The same deck is run here by hand, with its accuracy
-# settings, bitline load or clamp changed for the accuracy check and the
-# bitline study.
 
 namespace eval lag {
     variable project [file dirname [file dirname [file normalize [info script]]]]
@@ -30,7 +24,7 @@ namespace eval lag {
     variable trace_nets {v(xcore.xarr.xp01.pd) v(xcore.col1) v(ibn) v(clp)}
 }
 
-# ---- levels -----------------------------------------------------------------------
+# ---- levels ----------------------------------------------------------------
 
 # The four reset levels printed in TEXT, a bench log: name -> volts. Each
 # must be printed exactly once as "name = number".
@@ -98,7 +92,7 @@ proc lag::agreement {bench rerun} {
     return [list $largest [expr {$largest <= $accuracy_limit}]]
 }
 
-# ---- deck by hand ------------------------------------------------------------------
+# ---- deck by hand ----------------------------------------------------------
 
 # Replace the one line equal to OLD in LINES by NEW, or fail
 proc lag::replace_line {lines old new} {
@@ -202,7 +196,7 @@ proc lag::run {context name settings} {
     return $result
 }
 
-# ---- command ---------------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 # With --log, the figures of a lag bench log (signoff's post step);
 # otherwise the bench is run by hand at a corner, with its settings changed

@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # ngspice.tcl  batch ngspice runs and strict reading of results
 # ----------------------------------------------------------------------------
-# A run lives in its own folder, build/runs/NAME, holding deck.sp, .spiceinit,
-# ngspice.log and results.txt. The deck prints every result as a scalar with
-# "print NAME >> results.txt"; ngspice::read_values reads that file back.
 
 namespace eval ngspice {
     variable root   [file join [file dirname [file dirname [file normalize [info script]]]] \
@@ -36,7 +33,7 @@ namespace eval ngspice {
     }
 }
 
-# ---- decks ---------------------------------------------------------------------
+# ---- decks -----------------------------------------------------------------
 
 # Folder of the kit's combined ngspice models
 proc ngspice::kit_folder {} {
@@ -103,9 +100,11 @@ proc ngspice::print_results {names} {
     return [join $lines \n]
 }
 
-# ---- runs ---------------------------------------------------------------------
+# ---- runs ------------------------------------------------------------------
 
-# Write the deck into a fresh run folder, run ngspice there, return the folder
+# Write the deck into a fresh run folder build/runs/NAME, run ngspice there
+# and return the folder, which then holds deck.sp, .spiceinit, ngspice.log
+# and what the deck wrote
 proc ngspice::run {name text} {
     variable root
     variable binary
@@ -165,7 +164,7 @@ proc ngspice::operating_point {folder what} {
     return $text
 }
 
-# ---- results ---------------------------------------------------------------------
+# ---- results ---------------------------------------------------------------
 
 # A decimal number written by ngspice, as a real; WHAT names it in the error
 proc ngspice::number {what value} {

@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
 # pdcap.tcl  photodiode node capacitance, simulated and by hand
 # ----------------------------------------------------------------------------
-# Usage: tclsh tool/pdcap.tcl EXTRACTED_NETLIST
-# Run from the project folder after "signoff extract signoff/aps.toml aps_pixel".
-# Kit cards are read from $PDK_ROOT/$PDK/libs.tech/combined (default
-# /opt/pdk/sky130A). The follower gain is the only simulated number that the
-# hand calculation uses.
 
 set tool_folder [file dirname [file normalize [info script]]]
 foreach part {common spice ngspice devices} {
@@ -44,7 +39,7 @@ namespace eval pdcap {
     variable card_cache
 }
 
-# ---- kit cards -------------------------------------------------------------------
+# ---- kit cards -------------------------------------------------------------
 
 # Statements of a kit file, with ";" comments dropped
 proc pdcap::statements {path} {
@@ -256,7 +251,7 @@ proc pdcap::fet_card {params w l} {
     return $values
 }
 
-# ---- extracted pixel ---------------------------------------------------------------
+# ---- extracted pixel -------------------------------------------------------
 
 # Devices and wiring of the photodiode net in the extracted pixel
 proc pdcap::pixel {path} {
@@ -336,7 +331,7 @@ proc pdcap::pixel {path} {
     return $pixel
 }
 
-# ---- hand calculation ------------------------------------------------------------------
+# ---- hand calculation ------------------------------------------------------
 
 # Reverse-biased junction capacitance
 proc pdcap::junction {c0 reverse pb m} {
@@ -352,7 +347,8 @@ proc pdcap::overlap {co cl kappa v} {
     return [expr {$co + $cl * (1.0 - $slope * (1.0 - 1.0 / sqrt(1.0 - 4.0 * $vov / $kappa)))}]
 }
 
-# Hand terms of the pd capacitance in farads, ordered; GAIN is the follower gain
+# Hand terms of the pd capacitance in farads, ordered; GAIN is the follower
+# gain, the only simulated number that the hand calculation uses
 proc pdcap::hand_terms {pixel gain} {
     variable corner
     variable bias
@@ -433,7 +429,7 @@ proc pdcap::hand_terms {pixel gain} {
     return $terms
 }
 
-# ---- measurement -------------------------------------------------------------------
+# ---- measurement -----------------------------------------------------------
 
 # Testbench circuit of the reset condition around the extracted pixel
 proc pdcap::circuit {extracted pixel} {
@@ -522,7 +518,7 @@ proc pdcap::measure {extracted pixel} {
     return $values
 }
 
-# ---- comparison ---------------------------------------------------------------------
+# ---- comparison ------------------------------------------------------------
 
 # True when the hand value is within LIMIT percent of the simulated one
 proc pdcap::agree {simulated hand {limit {}}} {
@@ -533,7 +529,7 @@ proc pdcap::agree {simulated hand {limit {}}} {
     return [expr {[common::error_pct $hand $simulated] <= $limit}]
 }
 
-# ---- main ---------------------------------------------------------------------------
+# ---- main ------------------------------------------------------------------
 
 proc pdcap::main {argv} {
     variable limit_pct

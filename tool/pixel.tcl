@@ -1,10 +1,6 @@
 # ----------------------------------------------------------------------------
 # pixel.tcl  gain, floor and swing from the pixel bench
 # ----------------------------------------------------------------------------
-# The pixel bench prints the reset level at the end of the SHR sample as
-# level_at_shr and writes the follower transfer, V(COL) against the forced
-# PD, to transfer.txt. The gain is taken 100 mV below the reset level, and
-# the floor and swing as the schemes study takes them (schemes::floor).
 
 namespace eval pixel {
     variable project [file dirname [file dirname [file normalize [info script]]]]
@@ -18,7 +14,7 @@ namespace eval pixel {
     variable forcing_tolerance 1e-3
 }
 
-# ---- figures ----------------------------------------------------------------------
+# ---- figures ---------------------------------------------------------------
 
 # The reset level printed once in TEXT, a bench log
 proc pixel::level {text} {
@@ -71,7 +67,7 @@ proc pixel::from_files {log table} {
         [dict create pd [dict get $sweep pd] col [dict get $sweep col]]]
 }
 
-# ---- bench by hand ------------------------------------------------------------------
+# ---- bench by hand ---------------------------------------------------------
 
 # The bench deck with the corner's models, VDD and the schematic of
 # aps_core4 at NETLIST, after the title line. IBN, if given, replaces the
@@ -98,7 +94,7 @@ proc pixel::run {context name {ibn ""}} {
     return $result
 }
 
-# ---- command ---------------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 # With --log and --table, the figures of a pixel bench run (signoff's post
 # step); otherwise the bench is run by hand at a corner

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # plot.tcl  PNG figure of one reset trace by gnuplot
 # ----------------------------------------------------------------------------
-# Needs ngspice.tcl for its number reader.
 
 namespace eval plot {
     variable gnuplot gnuplot
@@ -16,7 +15,7 @@ namespace eval plot {
     variable decades 10
 }
 
-# ---- trace ---------------------------------------------------------------------------
+# ---- trace -----------------------------------------------------------------
 
 # Points of a trace file as lists: time (ns), pd (V), integrand (V^2/s)
 # Blank lines and "#" comment lines are allowed, every other line must hold
@@ -59,7 +58,7 @@ proc plot::read_trace {path} {
     return [dict create time $time pd $pd integrand $integrand]
 }
 
-# ---- script --------------------------------------------------------------------------
+# ---- script ----------------------------------------------------------------
 
 # Text as a gnuplot single-quoted string
 proc plot::quote {text} {
@@ -140,7 +139,7 @@ proc plot::script {path points png title source} {
     return [join $lines \n]\n
 }
 
-# ---- figure --------------------------------------------------------------------------
+# ---- figure ----------------------------------------------------------------
 
 # Run gnuplot on SCRIPT, which writes PNG; a failed run can leave a
 # part-drawn PNG, which is removed

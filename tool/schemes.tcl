@@ -1,20 +1,11 @@
 # ----------------------------------------------------------------------------
 # schemes.tcl  four reset schemes compared on noise, lag and swing
 # ----------------------------------------------------------------------------
-# Every scheme resets the same pixel in the testbench of the reset-noise
-# engine (SEL high, COL loaded by a 16/4 mirror of 2 uA, PD precharged
-# through a switch that opens before the reset) and differs only in its
-# reset device and drive:
-#   standard    RSTD on VDD, RST high at VDD for 1 us
-#   overdriven  RSTD on VDD, RST high at 5.0 V for 1 us
-#   pmos        the reset device made a pfet with its body on VDD, gate low
-#               for 1 us; simulated only, never laid out
-#   flash       the pseudo-flash reset with the column clamp on CLP
-# The noise ratio is eq. (9) at the frame-to-frame fixed point from the dark
-# start, and the lag is the lag bench's: the magnitude of the difference of
-# the dark and bright reset levels at the end of the SHR sample.
 
 namespace eval schemes {
+    # Schemes: standard (RSTD on VDD, RST at VDD), overdriven (RST at
+    # 5.0 V), pmos (a pfet reset with its body on VDD, simulated only and
+    # never laid out) and flash (the pseudo-flash reset with the clamp)
     variable names {standard overdriven pmos flash}
 
     # Schemes whose reset device ends in the linear region; their C is the
@@ -38,7 +29,7 @@ namespace eval schemes {
     variable sweep_above    0.5
 }
 
-# ---- variants ---------------------------------------------------------------------
+# ---- variants --------------------------------------------------------------
 
 # The reset device of each scheme as {netlist device model}. The pMOS
 # variant is written into FOLDER from the pixel's own netlist.
@@ -76,7 +67,7 @@ proc schemes::supply_port {netlist} {
     error "schemes: $resetnoise::cell of $netlist has no VDD port"
 }
 
-# ---- testbench ---------------------------------------------------------------------
+# ---- testbench -------------------------------------------------------------
 
 # Levels of RST during and outside the reset, and whether RSTD flashes low
 proc schemes::levels {context scheme rst_high} {
@@ -223,7 +214,7 @@ proc schemes::floor_run {context} {
     return [dict create pd [dict get $table v-sweep] col [dict get $table col]]
 }
 
-# ---- analysis ---------------------------------------------------------------------
+# ---- analysis --------------------------------------------------------------
 
 # Incremental gain at each midpoint of a transfer: lists of pd and gain
 proc schemes::gains {transfer} {
@@ -408,7 +399,7 @@ proc schemes::analyse {context rst_high} {
     return $result
 }
 
-# ---- command ---------------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 # Standard, overdriven, pMOS and pseudo-flash resets of the pixel compared
 proc schemes::command {args} {

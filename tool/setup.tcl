@@ -1,10 +1,6 @@
 # ----------------------------------------------------------------------------
 # setup.tcl  corner, kit header and netlist of one tool run
 # ----------------------------------------------------------------------------
-# Under `signoff`, the corner, header, netlist and working folder come from
-# the SIGNOFF_* variables of a command bench. Run by hand, the corner is one
-# of the specification's and the kit's own library section stands in for
-# signoff's header, with the corner's passives in place of its typical ones.
 
 namespace eval setup {
     variable project [file dirname [file dirname [file normalize [info script]]]]
@@ -21,10 +17,12 @@ namespace eval setup {
     variable vdd 3.3
 }
 
-# ---- context ---------------------------------------------------------------------
+# ---- context ---------------------------------------------------------------
 
 # Context of a run: corner, process, temp, vdd, header (deck lines), netlist,
-# folder (root of the run folders) and signoff (1 under signoff)
+# folder (root of the run folders) and signoff (1 under signoff). Run by
+# hand, the kit's own library section stands in for signoff's header, with
+# the corner's passives in place of its typical ones.
 proc setup::context {command options} {
     variable project
     variable corners
@@ -134,7 +132,7 @@ proc setup::number {name value} {
     return [expr {double($value)}]
 }
 
-# ---- options -----------------------------------------------------------------------
+# ---- options ---------------------------------------------------------------
 
 # Options "--name value" of ARGS against the names in ALLOWED: name -> value
 proc setup::options {args allowed} {

@@ -44,7 +44,7 @@ namespace eval tranref {
     variable carried_limit 1e-3
 }
 
-# ---- testbench ---------------------------------------------------------------
+# ---- testbench -------------------------------------------------------------
 
 # Noise current into NODE of one-sided PSD v(SCALE)^2. The unit source
 # holds a normal sample of variance 1 / (2 SAMPLE) for SAMPLE seconds from
@@ -196,7 +196,7 @@ proc tranref::read_session {folder count seeds} {
         scale_end [dict get [ngspice::read_values [file join $folder scale.txt] scale_end] scale_end]]
 }
 
-# ---- runs ------------------------------------------------------------------------
+# ---- runs ------------------------------------------------------------------
 
 # The copies at every seed, then the floor rerun, in one session. The
 # replayed PSD at the end of reset must match the trajectory's, so that a
@@ -224,7 +224,7 @@ proc tranref::reference_run {context trajectory level} {
     return $result
 }
 
-# ---- statistics ------------------------------------------------------------------
+# ---- statistics ------------------------------------------------------------
 
 proc tranref::mean {values} {
     if {[llength $values] == 0} {
@@ -273,7 +273,7 @@ proc tranref::error_pct {variance v2} {
     return [resetnoise::error_pct $variance $v2]
 }
 
-# ---- checks ------------------------------------------------------------------------
+# ---- checks ----------------------------------------------------------------
 
 # An error unless the replayed square root of the PSD at the end of reset,
 # REPLAYED, matches the trajectory's, EXPECTED
@@ -321,7 +321,7 @@ proc tranref::check_distinct {endpoints} {
     }
 }
 
-# ---- command ----------------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 # Transient reference at the context's corner against eq. (9) on the dark
 # start: dict of variance, v2, ktc, ratio_tran, ratio_eq9, m, error_pct,
