@@ -26,7 +26,7 @@ test buildreport-missing-netlist {a missing layout netlist fails} -body {
 
 test buildreport-no-cell {a report of no cell fails} -body {
     report $cases/buildreport_missing {}
-} -result {1 {buildreport: no cell named}}
+} -result {1 {buildreport: no cell named; usage: tclsh tool/buildreport.tcl CELL ...}}
 
 test buildreport-no-subcircuit {a netlist without the cell's subcircuit fails} -body {
     report $cases/buildreport_garbled_subckt aps_pixel

@@ -6,6 +6,7 @@ package require tcltest 2
 namespace import -force tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tool/common.tcl
 source $root/tool/spice.tcl
 source $root/tool/devices.tcl
 set cases     $root/tests/cases

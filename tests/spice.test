@@ -6,6 +6,7 @@ package require tcltest 2
 namespace import -force tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tool/common.tcl
 source $root/tool/spice.tcl
 set cases $root/tests/cases
 
@@ -23,7 +24,7 @@ test spice-counts-nested {devices under two levels of instances are multiplied} 
 
 test spice-missing-file {a missing netlist fails} -body {
     spice::device_counts $cases/no_such_netlist.spice top
-} -returnCodes error -match glob -result {couldn't open*}
+} -returnCodes error -match glob -result {netlist */no_such_netlist.spice is missing}
 
 test spice-missing-subcircuit {a subcircuit that is not there fails} -body {
     spice::device_counts $cases/spice_counts.spice nocell

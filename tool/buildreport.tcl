@@ -1,11 +1,10 @@
 # ----------------------------------------------------------------------------
 # buildreport.tcl  short report of the built cells
 # ----------------------------------------------------------------------------
-# Usage: tclsh tool/buildreport.tcl CELL ...
-# Reads $APS_BUILD/ext/CELL.bbox and CELL.spice (default build/ext), written
-# by layout/extract.tcl.
 
-source [file join [file dirname [info script]] spice.tcl]
+foreach part {common spice} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
 
 proc fail {message} {
     puts stderr "buildreport: $message"
@@ -13,8 +12,10 @@ proc fail {message} {
 }
 
 if {$argc == 0} {
-    fail "no cell named"
+    fail "no cell named; usage: tclsh tool/buildreport.tcl CELL ..."
 }
+
+# Bounding box and netlist of each cell, written by layout/extract.tcl
 
 set build build
 if {[info exists env(APS_BUILD)] && $env(APS_BUILD) ne ""} {
@@ -30,9 +31,7 @@ foreach cell $argv {
             fail "$path is missing"
         }
     }
-    set file [open $bbox_file]
-    set bbox [string trim [read $file]]
-    close $file
+    set bbox [string trim [common::read_file $bbox_file "bounding box"]]
     set numbers [lmap value $bbox {string is double -strict $value}]
     if {[llength $bbox] != 4 || 0 in $numbers} {
         fail "$bbox_file does not hold four numbers"

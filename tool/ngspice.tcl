@@ -48,12 +48,7 @@ proc ngspice::kit_folder {} {
 proc ngspice::kit_library {corner} {
     set folder [ngspice::kit_folder]
     set path [file join $folder sky130.lib.spice]
-    if {![file exists $path]} {
-        error "ngspice: kit library $path is missing"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [common::read_file $path "ngspice: kit library"]
     set inside 0
     set lines {}
     foreach line [split $text \n] {
@@ -140,9 +135,7 @@ proc ngspice::run {name text} {
     }
 
     # Control-block errors and aborted analyses leave the exit code at zero
-    set file [open [file join $folder ngspice.log]]
-    set log [read $file]
-    close $file
+    set log [common::read_file [file join $folder ngspice.log] "ngspice: log"]
     foreach line [split $log \n] {
         if {[regexp {Error|aborted|Timestep too small|doAnalyses:} $line]} {
             error "ngspice: run $name reported '[string trim $line]', see $folder/ngspice.log"
@@ -184,12 +177,7 @@ proc ngspice::number {what value} {
 # Values of NAMES from a file of "name = number" lines: name -> value
 # Blank lines and "*" comment lines are allowed, every other line must parse.
 proc ngspice::read_values {path names} {
-    if {![file exists $path]} {
-        error "ngspice: results file $path is missing"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [common::read_file $path "ngspice: results file"]
 
     set values [dict create]
     set index 0
@@ -220,12 +208,7 @@ proc ngspice::read_values {path names} {
 # scale, every row must hold one finite number a column, and the scale must
 # rise.
 proc ngspice::read_table {path scale names} {
-    if {![file exists $path]} {
-        error "ngspice: table $path is missing"
-    }
-    set file [open $path]
-    set lines [split [read $file] \n]
-    close $file
+    set lines [split [common::read_file $path "ngspice: table"] \n]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {$header ne [concat $scale $names]} {
         error "ngspice: table $path has columns '$header', not '[concat $scale $names]'"

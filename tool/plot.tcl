@@ -21,12 +21,7 @@ namespace eval plot {
 # Blank lines and "#" comment lines are allowed, every other line must hold
 # four finite numbers, with time increasing.
 proc plot::read_trace {path} {
-    if {![file exists $path]} {
-        error "plot: trace $path is missing"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [common::read_file $path "plot: trace"]
 
     set time {}
     set pd {}

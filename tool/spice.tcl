@@ -6,9 +6,7 @@ namespace eval spice {}
 
 # Lines of a netlist with continuations joined and comments dropped
 proc spice::lines {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [common::read_file $path netlist]
     set lines {}
     foreach raw [split $text \n] {
         set line [string trim $raw]

@@ -7,7 +7,9 @@
 # writes build/study/lag_bitline.txt and doc/lag_bitline.png.
 
 set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $project tool ngspice.tcl]
+foreach part {common ngspice} {
+    source [file join $project tool $part.tcl]
+}
 
 set tool    [file join $project bin aropixelsizer]
 set table   [file join $project build study lag_bitline.txt]

@@ -9,7 +9,7 @@
 # pixel is row 0, column 1.
 
 set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach part {spice ngspice setup} {
+foreach part {common spice ngspice setup} {
     source [file join $project tool $part.tcl]
 }
 
@@ -49,6 +49,7 @@ proc deck {context count dark} {
     lappend lines ".param vdd = [dict get $context vdd]"
     lappend lines ".include $array" ".include $column"
     lappend lines ".options reltol=1e-6 vntol=1e-9 method=gear"
+    lappend lines ".include $common::row_timing_file"
 
     # previous frame
     for {set c 0} {$c < 16} {incr c} {
@@ -118,8 +119,11 @@ proc deck {context count dark} {
 
     # Two frames, each level printed before the reset drops its plot. The
     # level is the last point, which ngspice puts exactly at the stop time.
+    set timing [common::row_timing]
+    set tran [format "tran %g %g 0 %g" [dict get $timing t_step] [dict get $timing t_stop] \
+        [dict get $timing t_step]]
     lappend lines ".control" "set num_threads = 1" "set numdgt = 12"
-    lappend lines "tran 5n 7u 0 5n" \
+    lappend lines $tran \
         "let level_bright = v($measured)\[length(time) - 1\]" \
         "print level_bright >> results.txt"
     if {$dark eq ""} {
@@ -130,7 +134,7 @@ proc deck {context count dark} {
     foreach c $switching {
         lappend lines "alterparam start$c = \$dark"
     }
-    lappend lines "reset" "tran 5n 7u 0 5n" \
+    lappend lines "reset" $tran \
         "let level_dark = v($measured)\[length(time) - 1\]" \
         "print level_dark >> results.txt" ".endc" ".end"
     return [join $lines \n]\n

@@ -7,7 +7,9 @@
 # and 2 (dark) of the same pattern into doc/lag_reset_ff_hot.png.
 
 set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $project tool ngspice.tcl]
+foreach part {common ngspice} {
+    source [file join $project tool $part.tcl]
+}
 
 set stem    [file join $project build study trace]
 set script  [file join $project build study lag_trace.gp]
