@@ -49,7 +49,7 @@ proc subthreshold_ratio {tau stop slope} {
     return [expr {$slope / 2.0 * (1.0 - pow($tau / ($tau + $stop), 2))}]
 }
 
-# ---- constant coefficients -----------------------------------------------------------
+# ---- constant coefficients -------------------------------------------------
 
 # g = 22.5 nS on 30 fF over 1 us gives 2 g tr / C = 1.5, so the answer is
 # kT/C (1 - exp(-1.5)) = 0.7769 kT/C
@@ -73,7 +73,7 @@ test eq9-constant-fine {the same on 1000 steps} -body {
         [expr {[relative [dict get $noise w0] [expr {exp(-1.5)}]] < 1e-9}]
 } -result {1 1}
 
-# ---- subthreshold trajectories -----------------------------------------------------------
+# ---- subthreshold trajectories ---------------------------------------------
 
 test eq9-subthreshold-m1 {shot noise of a subthreshold reset with m = 1 gives 0.50 kT/C} -body {
     lassign [subthreshold 1e-9 1e-6 1.0 400] times g psd
@@ -87,7 +87,7 @@ test eq9-subthreshold-m164 {the same with m = 1.64 gives 0.82 kT/C} -body {
     list [format %.2f $ratio] [expr {[relative $ratio [subthreshold_ratio 1e-9 1e-6 1.64]] < 0.01}]
 } -result {0.82 1}
 
-# ---- carried term ---------------------------------------------------------------------------
+# ---- carried term ----------------------------------------------------------
 
 # A dark start continues the previous reset, so its time constant is the
 # bright one plus tr: 1 ns bright, 1.001 us dark, and W(0) = (1.001 / 2.001)^2
@@ -106,7 +106,7 @@ test eq9-fixed-point-none {W(0) of one leaves no fixed point} -body {
     eq9::fixed_point 1e-9 1.0
 } -returnCodes error -match glob -result {*W(0) = 1.0 leaves no fixed point}
 
-# ---- shot source ------------------------------------------------------------------------------
+# ---- shot source -----------------------------------------------------------
 
 set kt [expr {$eq9::k * [eq9::kelvin $temp]}]
 
@@ -131,7 +131,7 @@ test eq9-shot-negative {negative Id, Vds and gds give the magnitudes} -body {
         [expr {[eq9::shot_psd -1e-15 -1e-6 -1e-9 $temp] == [eq9::shot_psd 1e-15 1e-6 1e-9 $temp]}]
 } -result {1 1}
 
-# ---- eq. (13) ----------------------------------------------------------------------------------
+# ---- eq. (13) --------------------------------------------------------------
 
 # kT = 1.380649e-23 * 300.15 = 4.144018e-21 J, over 30 fF 1.381339e-7 V^2,
 # halved 6.906697e-8; tth / (tr - t1 + tth) = 300 / 1100 = 0.272727, squared
@@ -145,7 +145,7 @@ test eq9-closed-form-late {t1 at or after the end of reset fails} -body {
     eq9::closed_form 30e-15 27 1000e-9 300e-9 1000e-9
 } -returnCodes error -match glob -result {*is not before the end of reset*}
 
-# ---- capacitance -------------------------------------------------------------------------------
+# ---- capacitance -----------------------------------------------------------
 
 # 3 nA into 30 fF over 0 to 100 ns in 10 ns steps
 set ramp_times   [linear_grid 100e-9 10]
@@ -165,7 +165,7 @@ test eq9-capacitance-flat {a voltage that does not change fails} -body {
     eq9::capacitance $ramp_times $ramp_current [lrepeat 11 0.5] 15e-9 85e-9
 } -returnCodes error -match glob -result {*voltage does not change*}
 
-# ---- crossings and tables ----------------------------------------------------------------------
+# ---- crossings and tables --------------------------------------------------
 
 test eq9-crossing {the falling crossing is interpolated} -body {
     lassign [eq9::falling_crossing {0.0 1e-9 2e-9 3e-9} {0.3 0.1 -0.3 -0.5} 0.0] time index
@@ -186,7 +186,7 @@ test eq9-log-interpolate-outside {a point outside the table fails} -body {
     eq9::log_interpolate {0.0 1.0 2.0} {1.0 2.0 4.0} 2.5
 } -returnCodes error -match glob -result {*2.5 lies outside the table*}
 
-# ---- spectra -------------------------------------------------------------------------------------
+# ---- spectra ---------------------------------------------------------------
 
 test eq9-spectrum-lorentzian {a one-pole density integrates to S0 fc pi/2} -body {
     set frequencies {}
@@ -204,7 +204,7 @@ test eq9-spectrum-zero {a density of zero fails} -body {
     eq9::integrate_spectrum {1e3 1e4 1e5} {1e-20 0.0 1e-22}
 } -returnCodes error -match glob -result {*density at 1e4 Hz is not positive*}
 
-# ---- bad trajectories ------------------------------------------------------------------------------
+# ---- bad trajectories ------------------------------------------------------
 
 set times {0.0 1e-9 2e-9}
 set g     {1e-8 1e-8 1e-8}
@@ -235,7 +235,7 @@ test eq9-off-device {a g of -1e-30 is taken as zero} -body {
         eq [eq9::integrate $times {0.0 0.0 0.0} $psd $capacitance]}
 } -result 1
 
-# ---- whole-number inputs -------------------------------------------------------------
+# ---- whole-number inputs ---------------------------------------------------
 
 # Tcl divides whole numbers as integers, so each proc must take them as reals
 test eq9-whole-numbers {whole-number inputs give the same results as reals} -body {

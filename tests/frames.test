@@ -23,7 +23,7 @@ proc second_levels {dark bright {bright_second_dark ""} {bright_second_bright ""
     return $levels
 }
 
-# ---- photocurrent ------------------------------------------------------------------
+# ---- photocurrent ----------------------------------------------------------
 
 test frames-photocurrent-hand {the bright photocurrent is C (Vreset - Vbright) / Tint} -body {
     set current [frames::photocurrent 29e-15 2.4 0.5 20e-6]
@@ -39,7 +39,7 @@ test frames-photocurrent-swing {a bright level above the reset level fails} -bod
     frames::photocurrent 29e-15 0.5 2.4 20e-6
 } -returnCodes error -result {frames: swing -1.9 is not positive}
 
-# ---- lag ------------------------------------------------------------------------------
+# ---- lag -------------------------------------------------------------------
 
 test frames-lag-dark-higher {the lag is a magnitude with the dark-first level above} -body {
     set lags [frames::lags [second_levels 2.421671 2.393778]]
@@ -60,7 +60,7 @@ test frames-lag-missing {a missing second reset level fails} -body {
     frames::lags [dict remove [second_levels 2.4 2.4] r2_flash_bright_dark]
 } -returnCodes error -match glob -result {*r2_flash_bright_dark*}
 
-# ---- timing and drive -------------------------------------------------------------------
+# ---- timing and drive ------------------------------------------------------
 
 test frames-reset-times {the second reset ends one reset and one integration after the first} -body {
     list [format %.4g [frames::reset_end 0]] [format %.4g [frames::reset_end 1]] \
@@ -87,7 +87,7 @@ test frames-deck-copies {a scheme's deck holds four pixels, each lit, and the fl
         [regexp -all -line {^Vrstd  rstd  0  3\.3$} $standard]
 } -result {4 4 4 1 1}
 
-# ---- traces and levels --------------------------------------------------------------------
+# ---- traces and levels -----------------------------------------------------
 
 test frames-value-between {a level between two points is interpolated} -body {
     format %.6f [frames::value_at {0.0 1e-6 2e-6} {2.0 2.4 2.2} 1.5e-6]

@@ -18,7 +18,7 @@ proc levels {same_dark same_bright opposite_dark opposite_bright} {
         opposite_dark $opposite_dark opposite_bright $opposite_bright]
 }
 
-# ---- magnitude ----------------------------------------------------------------------
+# ---- magnitude -------------------------------------------------------------
 
 test lag-magnitude-dark-higher {the lag is a magnitude with the dark level above} -body {
     format %.3f [lag::magnitude_uv 2.400012 2.400000]
@@ -28,7 +28,7 @@ test lag-magnitude-bright-higher {the lag is a magnitude with the bright level a
     format %.3f [lag::magnitude_uv 2.400000 2.400012]
 } -result 12.000
 
-# ---- limit ------------------------------------------------------------------------------
+# ---- limit -----------------------------------------------------------------
 
 # The printed figure must keep the 0.01 uV past the 50 uV limit, so that the
 # row fails, and stay below it just inside
@@ -44,7 +44,7 @@ test lag-inside-limit {levels 49.99 uV apart print a lag below 50 uV} -body {
     list $printed [expr {$printed > 50}]
 } -result {49.990 0}
 
-# ---- worse pattern --------------------------------------------------------------------------
+# ---- worse pattern ---------------------------------------------------------
 
 test lag-worse-same {the same pattern is picked when its lag is greater} -body {
     set result [lag::figures [levels 2.400030 2.400000 2.400000 2.400010]]
@@ -67,7 +67,7 @@ test lag-worse-none {no pattern to compare fails} -body {
     lag::worse {}
 } -returnCodes error -result {lag: no pattern to compare}
 
-# ---- bench log --------------------------------------------------------------------------------
+# ---- bench log -------------------------------------------------------------
 
 test lag-log-good {the figures of a bench log} -body {
     set result [lag::from_log $cases/lag_log_good.txt]
@@ -99,7 +99,7 @@ test lag-log-no-file {a missing log fails} -body {
     lag::from_log $cases/lag_log_none.txt
 } -returnCodes error -match glob -result {lag: bench log */lag_log_none.txt is missing}
 
-# ---- post step of the tool -----------------------------------------------------------------------
+# ---- post step of the tool -------------------------------------------------
 
 test lag-post-figures {the post step prints the three lag figures} -body {
     lassign [run_tool lag --log $cases/lag_log_good.txt] status output
@@ -116,7 +116,7 @@ test lag-post-other-option {the post step takes no other option} -body {
     list $status [lindex [split $output \n] 0]
 } -result {1 {aropixelsizer lag: --log takes no other option}}
 
-# ---- accuracy rerun ------------------------------------------------------------------------------
+# ---- accuracy rerun --------------------------------------------------------
 
 test lag-accuracy-past {a rerun 5.01 uV away disagrees} -body {
     lassign [lag::agreement {same 10.0 opposite 2.0} {same 15.01 opposite 2.0}] difference agrees
@@ -133,7 +133,7 @@ test lag-accuracy-sense {a rerun below the bench by 5.01 uV disagrees too} -body
     list [format %.2f [expr {$difference * 1e6}]] $agrees
 } -result {5.01 0}
 
-# ---- deck by hand ----------------------------------------------------------------------------------
+# ---- deck by hand ----------------------------------------------------------
 
 test lag-deck-settings {the tight deck changes the options and every transient} -body {
     set context [dict create header {{* kit}} vdd 3.3 netlist core.spice]

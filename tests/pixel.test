@@ -16,7 +16,7 @@ source $root/tests/tool.tcl
 # a reset level of 2.4 V: by hand the gain is 0.8, the 90% point lies at
 # 1.03 V between the sweep's midpoints 0.95 and 1.05 V, and the swing 1.37 V.
 
-# ---- figures -------------------------------------------------------------------------
+# ---- figures ---------------------------------------------------------------
 
 test pixel-figures-hand {gain, floor and swing of the synthetic follower} -body {
     set result [pixel::from_files $cases/pixel_log_good.txt $cases/pixel_transfer_good.txt]
@@ -42,7 +42,7 @@ test pixel-swing-past-limit {a level 0.9999 V above the floor prints a swing bel
     list $printed [expr {$printed < 1.0}]
 } -result {0.99990 1}
 
-# ---- bench output --------------------------------------------------------------------------
+# ---- bench output ----------------------------------------------------------
 
 test pixel-log-missing {a log without the reset level fails} -body {
     pixel::from_files $cases/pixel_log_missing.txt $cases/pixel_transfer_good.txt
@@ -76,7 +76,7 @@ test pixel-gain-outside {a gain point outside the sweep fails} -body {
     pixel::gain_at [dict create pd {0.0 1.0 2.0} col {0.0 0.5 1.0}] 1.9
 } -returnCodes error -result {pixel: 1.9 V lies outside the follower sweep}
 
-# ---- post step of the tool -------------------------------------------------------------------
+# ---- post step of the tool -------------------------------------------------
 
 test pixel-post-figures {the post step prints the four figures} -body {
     lassign [run_tool pixel --log $cases/pixel_log_good.txt --table $cases/pixel_transfer_good.txt] \

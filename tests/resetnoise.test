@@ -12,7 +12,7 @@ foreach part {spice ngspice setup devices eq9 resetnoise} {
 set cases $root/tests/cases
 source $root/tests/tool.tcl
 
-# ---- table reader -----------------------------------------------------------------
+# ---- table reader ----------------------------------------------------------
 
 # Table files carry no banner, because the reader takes the first line as
 # the header of vector names
@@ -44,7 +44,7 @@ test resetnoise-table-scale {a scale that does not rise fails} -body {
     ngspice::read_table $cases/resetnoise_table_scale.txt time {pd id}
 } -returnCodes error -match glob -result {*line 4: time does not rise*}
 
-# ---- error figure ------------------------------------------------------------------
+# ---- error figure ----------------------------------------------------------
 
 # The second argument is the reference: 1.05 against 1 is 5 %, 1 against
 # 1.05 is 4.76 %
@@ -58,7 +58,7 @@ test resetnoise-error-past-limit {5.01 % reads above the 5 % limit} -body {
     list [format %.3f $percent] [expr {$percent > 5.0}]
 } -result {5.010 1}
 
-# ---- command ------------------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 
 test resetnoise-command-tt {the command at tt prints figures in their expected ranges} -body {
@@ -93,7 +93,7 @@ test resetnoise-command-no-corner {a corner that is not known fails the command}
     list [expr {$status != 0}] [string match {*corner nokit is not one of*} $output]
 } -result {1 1}
 
-# ---- kit noise table ---------------------------------------------------------------------
+# ---- kit noise table -------------------------------------------------------
 
 # With drain and source at 0 V and the gate at 3.3 V, the end of the flash,
 # the kit gives the reset device a negative channel noise at ss and -40 C
@@ -105,7 +105,7 @@ test resetnoise-kit-negative {a negative density of the kit stops the table, nam
     resetnoise::kit_run $context [devices::reset_device $netlist] {{3.3 {0.0}}}
 } -returnCodes error -match glob -result {*reset device xm1 a channel noise of -* at corner ss_cold*}
 
-# ---- second simulations ---------------------------------------------------------------
+# ---- second simulations ----------------------------------------------------
 
 # C from the charge of the transient against C from the .ac admittance of PD
 # at the same bias: RST and RSTD high, PD held at the dark reset level

@@ -13,7 +13,7 @@ set cases $root/tests/cases
 source $root/tests/tool.tcl
 set schematic $root/netlist/aps_pixel.spice
 
-# ---- fixed point -----------------------------------------------------------------------
+# ---- fixed point -----------------------------------------------------------
 
 # A standard reset from a dark start: 0.6148 of kT/C made new, 0.25 of the
 # earlier noise left; by hand 0.6148 / 0.75 = 0.81973
@@ -21,7 +21,7 @@ test schemes-fixed-point-hand {the frame-to-frame fixed point against a hand val
     format %.5f [eq9::fixed_point 0.6148 0.25]
 } -result 0.81973
 
-# ---- flash_change_pct ---------------------------------------------------------------------
+# ---- flash_change_pct ------------------------------------------------------
 
 test schemes-change-flash-higher {the change is a magnitude with the flash ratio above} -body {
     format %.3f [schemes::change_pct 0.861 0.82]
@@ -44,7 +44,7 @@ test schemes-change-no-standard {a standard ratio of zero fails} -body {
     schemes::change_pct 0.8 0.0
 } -returnCodes error -match glob -result {*reference*}
 
-# ---- follower floor --------------------------------------------------------------------------
+# ---- follower floor --------------------------------------------------------
 
 # Transfer of a follower of gain 0.8 above 1.0 V that falls to 0.4 below;
 # the gain at the midpoints crosses 0.72 between the points 0.95 and 1.05
@@ -87,7 +87,7 @@ test schemes-floor-sweep-falls {a sweep that does not rise fails} -body {
     schemes::floor [dict create pd {0.0 2.0 1.0 3.0} col {0.0 1.0 0.5 2.0}] 1.5
 } -returnCodes error -result {schemes: the follower sweep does not rise at point 2}
 
-# ---- variants ----------------------------------------------------------------------------------
+# ---- variants --------------------------------------------------------------
 
 test schemes-variant-missing {an unknown scheme stops with its name} -body {
     schemes::variant [dict create netlist $schematic] nosuch [makeDirectory variants]
@@ -106,7 +106,7 @@ test schemes-variant-nmos {the other schemes keep the pixel as it is} -body {
     list [expr {$netlist eq $schematic}] $model [dict get $device instance]
 } -result {1 sky130_fd_pr__nfet_g5v0d10v5 xm1}
 
-# ---- failed run -------------------------------------------------------------------------------------
+# ---- failed run ------------------------------------------------------------
 
 test schemes-run-fails {a run that fails stops the tool with the scheme named} -body {
     set context [setup::context schemes [dict create corner tt netlist $schematic]]
@@ -118,7 +118,7 @@ test schemes-run-fails {a run that fails stops the tool with the scheme named} -
     string range $message 0 46
 } -result {schemes: the standard scheme's run failed: ngsp}
 
-# ---- against hand values, on the schematic at tt ------------------------------------------------------
+# ---- against hand values, on the schematic at tt ---------------------------
 
 # A reset that ends in the linear region leaves kT/C with the 4kT gds source,
 # so eq. (9) must give 1; a standard reset after a dark frame goes on

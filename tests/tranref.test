@@ -12,7 +12,7 @@ foreach part {spice ngspice setup devices eq9 resetnoise tranref} {
 set cases $root/tests/cases
 source $root/tests/tool.tcl
 
-# ---- unit source against kT/C ------------------------------------------------------
+# ---- unit source against kT/C ----------------------------------------------
 
 # Resistor and capacitor copies, each with a noise current sqrt(4kT/R) from
 # tranref::noise_source. Tau is 100 ns and kT/C is (64 uV)^2; a sample of
@@ -90,7 +90,7 @@ test tranref-seeds-differ {every seed draws samples of its own} -body {
     set same
 } -result 0
 
-# ---- noise source -------------------------------------------------------------------
+# ---- noise source ----------------------------------------------------------
 
 # 1 / sqrt(2 * 5 ns) = 10000
 test tranref-noise-lines {the unit source has a variance of 1 / 2NT and the B-source scales it} -body {
@@ -126,7 +126,7 @@ test tranref-scale-end {a replayed PSD that ends off the trajectory's fails} -bo
         [string match {*ends at 2.0970e-14 A/rtHz, not 2.0992e-14 A/rtHz} $message]
 } -result {0 1 1}
 
-# ---- endpoint files ------------------------------------------------------------------
+# ---- endpoint files --------------------------------------------------------
 
 test tranref-read-good {a clean endpoint file gives its values in copy order} -body {
     tranref::read_endpoints $cases/tranref_endpoints_good.txt 3
@@ -152,7 +152,7 @@ test tranref-read-nan {a nan endpoint fails} -body {
     tranref::read_endpoints $cases/tranref_endpoints_nan.txt 3
 } -returnCodes error -match glob -result {*value of end2 is not finite: nan}
 
-# ---- statistics and figures ------------------------------------------------------------
+# ---- statistics and figures ------------------------------------------------
 
 test tranref-variance {the sample variance divides by n - 1} -body {
     format %.6f [tranref::variance {1 2 3 4}]
@@ -198,7 +198,7 @@ test tranref-error-past-limit {20.01% reads above the 20% limit, from either sid
     list [format %.3f $above] [expr {$above > 20.0}] [format %.3f $below] [expr {$below > 20.0}]
 } -result {20.010 1 20.010 1}
 
-# ---- command ---------------------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 test tranref-command-no-netlist {a netlist that does not exist fails the command} -body {
     lassign [run_tool tranref --corner tt --netlist $cases/tranref_no_such.spice] status output

@@ -18,7 +18,7 @@ namespace eval eq9 {
     variable g_floor 1e-24
 }
 
-# ---- constants -------------------------------------------------------------------
+# ---- constants -------------------------------------------------------------
 
 proc eq9::kelvin {temp} {
     return [expr {$temp + 273.15}]
@@ -37,7 +37,7 @@ proc eq9::ktc {capacitance temp} {
     return [expr {$k * [eq9::kelvin $temp] / $capacitance}]
 }
 
-# ---- checks ---------------------------------------------------------------------------
+# ---- checks ----------------------------------------------------------------
 
 proc eq9::finite {name value} {
     if {![string is double -strict $value] || $value != $value
@@ -76,7 +76,7 @@ proc eq9::grid {times args} {
     }
 }
 
-# ---- noise sources ----------------------------------------------------------------------
+# ---- noise sources ---------------------------------------------------------
 
 # Shot PSD 2 q Id coth(q Vds / 2kT) of the reset channel, 4kT gds as Vds
 # falls to zero; magnitudes, so the sense of Id and Vds does not matter
@@ -109,7 +109,7 @@ proc eq9::greatest {values none what} {
     return $greatest
 }
 
-# ---- eq. (9) ---------------------------------------------------------------------------------
+# ---- eq. (9) ---------------------------------------------------------------
 
 # Eq. (9) over a trajectory: C dv/dt = -g v + i_n with i_n of one-sided PSD S.
 # Over each step g and S are held at the mean of its ends and the step is
@@ -182,7 +182,7 @@ proc eq9::carried {before new w0} {
     return [expr {$before * $w0 + $new}]
 }
 
-# ---- quantities from the transient ------------------------------------------------------------
+# ---- quantities from the transient -----------------------------------------
 
 # Capacitance as charge over voltage change between times FROM and TO,
 # the charge integrated by the trapezoid rule
@@ -271,7 +271,7 @@ proc eq9::log_interpolate {xs ys x} {
     return [expr {exp([eq9::interpolate $xs $logs $x])}]
 }
 
-# ---- eq. (13) -----------------------------------------------------------------------------------
+# ---- eq. (13) --------------------------------------------------------------
 
 # Thermal time: the time to charge C by Vt at the current Ith
 proc eq9::thermal_time {capacitance temp current} {
@@ -289,7 +289,7 @@ proc eq9::closed_form {capacitance temp t1 tth tr} {
     return [expr {[eq9::ktc $capacitance $temp] / 2.0 * (1.0 - $fraction * $fraction)}]
 }
 
-# ---- spectra ------------------------------------------------------------------------------------
+# ---- spectra ---------------------------------------------------------------
 
 # Integral of a positive density over a rising frequency grid, each step a
 # power law through its ends, as ngspice integrates its own noise totals

@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
 # resetnoise.tcl  reset noise of the pixel by eqs. (9) and (13)
 # ----------------------------------------------------------------------------
-# The pixel is reset in a testbench of its own: SEL high, COL loaded by a
-# 16/4 mirror of 2 uA, and PD precharged through a switch that opens before
-# the reset. Three ngspice runs a corner: the pseudo-flash transients, the
-# overdriven reset with its .ac and .noise, and the kit's channel noise of
-# one reset device over the bias points that the transients visit.
 
 namespace eval resetnoise {
 
@@ -66,7 +61,7 @@ namespace eval resetnoise {
     }
 }
 
-# ---- testbench -------------------------------------------------------------------
+# ---- testbench -------------------------------------------------------------
 
 # PWL text from a flat list of time and value pairs
 proc resetnoise::pwl {points} {
@@ -184,7 +179,7 @@ proc resetnoise::transient_commands {device table} {
         "wrdata $table [join [resetnoise::vector_names]]"] \n]
 }
 
-# ---- runs -------------------------------------------------------------------------
+# ---- runs ------------------------------------------------------------------
 
 # Pseudo-flash resets from a bright start and from the reset level it
 # reaches (the dark start): dict of bright and dark trajectories
@@ -323,7 +318,7 @@ proc resetnoise::kit_run {context device groups} {
     return $result
 }
 
-# ---- analysis --------------------------------------------------------------------
+# ---- analysis --------------------------------------------------------------
 
 # Points of a trajectory from time FROM to its end: dict of lists
 proc resetnoise::window {trajectory from} {
@@ -509,7 +504,7 @@ proc resetnoise::error_pct {value reference} {
     return [expr {abs($value - $reference) / double($reference) * 100.0}]
 }
 
-# ---- command ------------------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 # Whole analysis at the context's corner: dict of flash results by start,
 # the overdriven comparison, and the run count and times
