@@ -90,46 +90,69 @@ test eq9-subthreshold-m164 {the same with m = 1.64 gives 0.82 kT/C} -body {
 # ---- carried term ----------------------------------------------------------
 
 # A dark start continues the previous reset, so its time constant is the
-# bright one plus tr: 1 ns bright, 1.001 us dark, and W(0) = (1.001 / 2.001)^2
-test eq9-carried-fixed-point {the dark start's fixed point matches the bright start, its new part does not} -body {
-    lassign [subthreshold 1e-9 1e-6 1.64 400] times g psd
-    set bright [dict get [eq9::integrate $times $g $psd $capacitance] new]
+# bright one plus tr, 1.001 us. By hand W(0) = (1.001 / 2.001)^2 = 0.25025,
+# the new part is 0.82 (1 - 0.25025) = 0.61480 of kT/C and the fixed point
+# 0.61480 / 0.74975 = 0.82 of kT/C, the bright start's m/2
+test eq9-carried-fixed-point {the dark start's new part, W(0) and fixed point against hand values} -body {
     lassign [subthreshold 1.001e-6 1e-6 1.64 400] times g psd
     set dark [eq9::integrate $times $g $psd $capacitance]
     set fixed [eq9::fixed_point [dict get $dark new] [dict get $dark w0]]
-    list [expr {[relative $fixed $bright] < 0.02}] \
-        [expr {[relative [dict get $dark new] $bright] < 0.02}] \
-        [format %.3f [dict get $dark w0]]
-} -result {1 0 0.250}
+    list [format %.4f [expr {[dict get $dark new] / $ktc}]] [format %.4f [dict get $dark w0]] \
+        [format %.4f [expr {$fixed / $ktc}]]
+} -result {0.6148 0.2502 0.8200}
 
 test eq9-fixed-point-none {W(0) of one leaves no fixed point} -body {
     eq9::fixed_point 1e-9 1.0
 } -returnCodes error -match glob -result {*W(0) = 1.0 leaves no fixed point}
 
+# 1e-9 / (1 - 0.999) = 1e-6
+test eq9-fixed-point-inside {W(0) just below one leaves a fixed point} -body {
+    format %.6e [eq9::fixed_point 1e-9 0.999]
+} -result 1.000000e-06
+
+test eq9-fixed-point-negative {a W(0) below zero fails} -body {
+    eq9::fixed_point 1e-9 -1e-3
+} -returnCodes error -match glob -result {*W(0) = -1e-3 leaves no fixed point}
+
 # ---- shot source -----------------------------------------------------------
 
-set kt [expr {$eq9::k * [eq9::kelvin $temp]}]
+# At 27 C kT = 4.144018e-21 J and 2kT/q = 51.730 mV, so the switch at
+# x = q Vds / 2kT = 0.01 lies at Vds = 517.30 uV. Each point below has an Id
+# at which the two forms differ: 4kT gds for 1 nS is 1.65761e-29 A^2/Hz.
 
+# 2 q Id = 3.20435e-28 at 1 nA; 4kT gds would be 1.66e-32
 test eq9-shot-subthreshold {2 q Id at a large Vds} -body {
-    expr {[relative [eq9::shot_psd 1e-9 1.0 1e-12 $temp] [expr {2.0 * $eq9::q * 1e-9}]] < 1e-12}
-} -result 1
+    format %.5e [eq9::shot_psd 1e-9 1.0 1e-12 $temp]
+} -result 3.20435e-28
 
+# x = 1.93e-5; 2 q Id coth(x) would be 1.65761e-27
 test eq9-shot-zero-vds {4kT gds as Vds goes to zero} -body {
-    expr {[relative [eq9::shot_psd 1e-15 1e-6 1e-9 $temp] [expr {4.0 * $kt * 1e-9}]] < 1e-12}
-} -result 1
+    format %.5e [eq9::shot_psd 1e-13 1e-6 1e-9 $temp]
+} -result 1.65761e-29
 
-# Just above the switch point, with Id = gds Vds, 2 q Id coth(x) is
-# 4kT gds x coth(x), within x^2 / 3 of 4kT gds
-test eq9-shot-continuous {2 q Id coth meets 4kT gds at the switch point} -body {
-    set vds [expr {1.1 * $eq9::small_x * 2.0 * $kt / $eq9::q}]
-    expr {[relative [eq9::shot_psd [expr {1e-9 * $vds}] $vds 1e-9 $temp] \
-        [expr {4.0 * $kt * 1e-9}]] < 1e-4}
-} -result 1
+# At 516.79 uV, x = 0.009990, 2 q Id coth(x) would be 1.60381e-27
+test eq9-shot-switch-below {just below the switch the PSD is 4kT gds} -body {
+    format %.5e [eq9::shot_psd 5e-11 5.1679e-4 1e-9 $temp]
+} -result 1.65761e-29
+
+# At 517.83 uV, x = 0.010010 and coth(x) = 99.9006, so 2 q Id coth(x) =
+# 1.602177e-29 * 99.9006 = 1.60059e-27; 4kT gds would be 1.65761e-29
+test eq9-shot-switch-above {just above the switch the PSD is 2 q Id coth} -body {
+    format %.5e [eq9::shot_psd 5e-11 5.1783e-4 1e-9 $temp]
+} -result 1.60059e-27
+
+# With Id = gds Vds, 2 q Id coth(x) is 4kT gds x coth(x), 1 + x^2/3 =
+# 1.0000334 times 4kT gds just above the switch and exactly 4kT gds below
+test eq9-shot-continuous {the two forms meet at the switch point} -body {
+    set below [eq9::shot_psd [expr {1e-9 * 5.1679e-4}] 5.1679e-4 1e-9 $temp]
+    set above [eq9::shot_psd [expr {1e-9 * 5.1783e-4}] 5.1783e-4 1e-9 $temp]
+    list [format %.6e $below] [format %.6e $above] [expr {[relative $above $below] < 1e-4}]
+} -result {1.657607e-29 1.657663e-29 1}
 
 test eq9-shot-negative {negative Id, Vds and gds give the magnitudes} -body {
-    list [expr {[eq9::shot_psd -1e-9 -1.0 -1e-12 $temp] == [eq9::shot_psd 1e-9 1.0 1e-12 $temp]}] \
-        [expr {[eq9::shot_psd -1e-15 -1e-6 -1e-9 $temp] == [eq9::shot_psd 1e-15 1e-6 1e-9 $temp]}]
-} -result {1 1}
+    list [format %.5e [eq9::shot_psd -1e-9 -1.0 -1e-12 $temp]] \
+        [format %.5e [eq9::shot_psd -1e-13 -1e-6 -1e-9 $temp]]
+} -result {3.20435e-28 1.65761e-29}
 
 # ---- eq. (13) --------------------------------------------------------------
 
@@ -144,6 +167,12 @@ test eq9-closed-form {eq. (13) at t1 200 ns, tth 300 ns, tr 1 us against the han
 test eq9-closed-form-late {t1 at or after the end of reset fails} -body {
     eq9::closed_form 30e-15 27 1000e-9 300e-9 1000e-9
 } -returnCodes error -match glob -result {*is not before the end of reset*}
+
+# 300 / 301 = 0.996678, squared 0.993367, so 6.906697e-8 * 0.006633 =
+# 4.58154e-10 V^2
+test eq9-closed-form-just-before {t1 1 ns before the end of reset against the hand value} -body {
+    format %.5e [eq9::closed_form 30e-15 27 999e-9 300e-9 1000e-9]
+} -result 4.58154e-10
 
 # ---- capacitance -----------------------------------------------------------
 
@@ -200,6 +229,11 @@ test eq9-spectrum-lorentzian {a one-pole density integrates to S0 fc pi/2} -body
         [expr {1e-20 * 1e6 * acos(-1.0) / 2.0}]] < 1e-3}
 } -result 1
 
+# A 1/f density from 1 to 10 Hz integrates to ln 10
+test eq9-spectrum-inverse {a density falling as 1/f integrates to its logarithm} -body {
+    format %.6f [eq9::integrate_spectrum {1.0 10.0} {1.0 0.1}]
+} -result 2.302585
+
 test eq9-spectrum-zero {a density of zero fails} -body {
     eq9::integrate_spectrum {1e3 1e4 1e5} {1e-20 0.0 1e-22}
 } -returnCodes error -match glob -result {*density at 1e4 Hz is not positive*}
@@ -226,14 +260,32 @@ test eq9-bad-nan {a nan fails} -body {
     eq9::integrate $times $g {1e-24 nan 1e-24} $capacitance
 } -returnCodes error -match glob -result {*S at point 1 is not a finite number: nan}
 
-test eq9-bad-negative-g {a g below -g_floor fails} -body {
-    eq9::integrate $times {1e-8 -1e-23 1e-8} $psd $capacitance
-} -returnCodes error -match glob -result {*g at point 1 is negative: -1e-23}
+# The integrator takes a g down to -1e-24 S as an off device
+test eq9-bad-negative-g {a g just past -1e-24 S fails} -body {
+    eq9::integrate $times {1e-8 -1.001e-24 1e-8} $psd $capacitance
+} -returnCodes error -match glob -result {*g at point 1 is negative: -1.001e-24}
 
-test eq9-off-device {a g of -1e-30 is taken as zero} -body {
-    expr {[eq9::integrate $times {-1e-30 -1e-30 -1e-30} $psd $capacitance]
-        eq [eq9::integrate $times {0.0 0.0 0.0} $psd $capacitance]}
-} -result 1
+# With g = 0, W stays 1 and the noise is S tr / 2C^2 = 1e-36 * 1 / 2e-36 =
+# 0.5 V^2. Kept negative, this g would make W(0) = exp(2 * 0.999e-24 / 1e-18)
+# = 1.000001998 and the noise 0.500000250 V^2.
+test eq9-off-device {a g just inside -1e-24 S is taken as zero} -body {
+    set noise [eq9::integrate {0.0 0.5 1.0} [lrepeat 3 -0.999e-24] [lrepeat 3 1e-36] 1e-18]
+    list [format %.9f [dict get $noise new]] [format %.9f [dict get $noise w0]]
+} -result {0.500000000 1.000000000}
+
+# ---- greatest entry --------------------------------------------------------
+
+test eq9-greatest-orders {the greatest entry does not depend on the order} -body {
+    list [eq9::greatest {low 1.0 high 2.0} none value] [eq9::greatest {high 2.0 low 1.0} none value]
+} -result {{high 2.0} {high 2.0}}
+
+test eq9-greatest-empty {no entry fails with the caller's error} -body {
+    eq9::greatest {} "nothing to compare" value
+} -returnCodes error -result {nothing to compare}
+
+test eq9-greatest-nan {an entry that is not finite fails, naming it} -body {
+    eq9::greatest {low 1.0 high nan} none value
+} -returnCodes error -result {eq9: value high is not a finite number: nan}
 
 # ---- whole-number inputs ---------------------------------------------------
 

@@ -12,7 +12,7 @@ namespace eval eq9 {
     # Below this q Vds / 2kT the shot PSD is taken as 4kT gds
     variable small_x 1e-2
 
-    # A conductance of either sign below this (S) is a device that is off,
+    # A negative conductance down to -g_floor (S) is a device that is off,
     # and is taken as zero; kit models of an off device return values
     # such as -2.7e-40 S
     variable g_floor 1e-24
