@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spice ngspice setup lag} {
+foreach part {spice ngspice setup eq9 lag} {
     source $root/tool/$part.tcl
 }
 set cases $root/tests/cases
@@ -28,21 +28,18 @@ test lag-magnitude-bright-higher {the lag is a magnitude with the bright level a
     format %.3f [lag::magnitude_uv 2.400000 2.400012]
 } -result 12.000
 
-# ---- limit -----------------------------------------------------------------
+# ---- resolution ------------------------------------------------------------
 
-# The printed figure must keep the 0.01 uV past the 50 uV limit, so that the
-# row fails, and stay below it just inside
-test lag-past-limit {levels 50.01 uV apart print a lag above 50 uV} -body {
-    set result [lag::figures [levels 2.40005001 2.4 2.4 2.4]]
-    set printed [format %.3f [dict get $result worse]]
-    list $printed [expr {$printed > 50}]
-} -result {50.010 1}
-
-test lag-inside-limit {levels 49.99 uV apart print a lag below 50 uV} -body {
-    set result [lag::figures [levels 2.4 2.4 2.4 2.40004999]]
-    set printed [format %.3f [dict get $result worse]]
-    list $printed [expr {$printed > 50}]
-} -result {49.990 0}
+# Levels 50.01 uV apart at 2.4 V, the dark level above in the same pattern
+# and the bright level above in the opposite one, keep their last 0.01 uV
+test lag-figures-resolution {the lag of levels near 2.4 V keeps 0.01 uV, from either side} -body {
+    set first  [lag::figures [levels 2.40005001 2.4 2.4 2.4]]
+    set second [lag::figures [levels 2.4 2.4 2.4 2.40004999]]
+    list [format "%.3f %.3f %.3f" [dict get $first same] [dict get $first opposite] \
+            [dict get $first worse]] \
+        [format "%.3f %.3f %.3f" [dict get $second same] [dict get $second opposite] \
+            [dict get $second worse]]
+} -result {{50.010 0.000 50.010} {0.000 49.990 49.990}}
 
 # ---- worse pattern ---------------------------------------------------------
 
@@ -118,20 +115,50 @@ test lag-post-other-option {the post step takes no other option} -body {
 
 # ---- accuracy rerun --------------------------------------------------------
 
-test lag-accuracy-past {a rerun 5.01 uV away disagrees} -body {
-    lassign [lag::agreement {same 10.0 opposite 2.0} {same 15.01 opposite 2.0}] difference agrees
-    list [format %.2f [expr {$difference * 1e6}]] $agrees
+# The rerun agrees when the larger move of the two patterns is at most 5 uV.
+# Both patterns move in each case, by unequal amounts, so that the pattern
+# that decides is seen in either place.
+
+# Agreement of a rerun that moves SAME and OPPOSITE from lags of 10 and
+# 2 uV: the difference in uV and the verdict
+proc moved {same opposite} {
+    lassign [lag::agreement {same 10.0 opposite 2.0} \
+        [list same [expr {10.0 + $same}] opposite [expr {2.0 + $opposite}]]] difference agrees
+    return [list [format %.2f [expr {$difference * 1e6}]] $agrees]
+}
+
+test lag-accuracy-past-same {a rerun whose same pattern moves 5.01 uV and the other 3 uV disagrees} -body {
+    moved 5.01 3.0
 } -result {5.01 0}
 
-test lag-accuracy-inside {a rerun 4.99 uV away agrees} -body {
-    lassign [lag::agreement {same 10.0 opposite 2.0} {same 10.0 opposite 6.99}] difference agrees
-    list [format %.2f [expr {$difference * 1e6}]] $agrees
+test lag-accuracy-past-opposite {a rerun whose opposite pattern moves 5.01 uV and the other 3 uV disagrees} -body {
+    moved 3.0 5.01
+} -result {5.01 0}
+
+test lag-accuracy-inside-same {a rerun whose same pattern moves 4.99 uV and the other 3 uV agrees} -body {
+    moved 4.99 3.0
 } -result {4.99 1}
 
-test lag-accuracy-sense {a rerun below the bench by 5.01 uV disagrees too} -body {
-    lassign [lag::agreement {same 15.01 opposite 2.0} {same 10.0 opposite 2.0}] difference agrees
-    list [format %.2f [expr {$difference * 1e6}]] $agrees
-} -result {5.01 0}
+test lag-accuracy-inside-opposite {a rerun whose opposite pattern moves 4.99 uV and the other 3 uV agrees} -body {
+    moved 3.0 4.99
+} -result {4.99 1}
+
+# 3 and 4 uV would sum past the limit
+test lag-accuracy-larger-decides {two moves each inside the limit agree, the larger printed} -body {
+    list [moved 3.0 4.0] [moved 4.0 3.0]
+} -result {{4.00 1} {4.00 1}}
+
+test lag-accuracy-sense {moves below the bench count as their magnitude} -body {
+    list [moved -5.01 -3.0] [moved 3.0 -4.99]
+} -result {{5.01 0} {4.99 1}}
+
+test lag-accuracy-missing {a rerun without a pattern fails} -body {
+    lag::agreement {same 10.0 opposite 2.0} {same 10.0}
+} -returnCodes error -match glob -result {*opposite*}
+
+test lag-accuracy-garbled {a rerun lag that is not a number fails} -body {
+    lag::agreement {same 10.0 opposite 2.0} {same 10.0 opposite 2.0x}
+} -returnCodes error -match glob -result {*non-numeric*}
 
 # ---- deck by hand ----------------------------------------------------------
 
