@@ -31,16 +31,14 @@ test pixel-gain-point {the gain is taken 100 mV below the reset level} -body {
         [format %.4f [dict get [pixel::figures 2.4 $transfer] gain]]
 } -result {1.0000 0.5000}
 
-test pixel-swing-past-limit {a level 0.9999 V above the floor prints a swing below 1.0 V} -body {
-    set result [pixel::figures 2.0299 [dict create \
-        pd  [lmap i [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30} 0 end] {expr {$i * 0.1}}] \
-        col [lmap i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30} {
-            set v [expr {$i * 0.1}]
-            expr {$v >= 1.0 ? 0.8 * ($v - 1.0) + 0.4 : 0.4 * $v}
-        }]]]
-    set printed [format %.5f [dict get $result swing]]
-    list $printed [expr {$printed < 1.0}]
-} -result {0.99990 1}
+# The floor of the synthetic follower stays at 1.03 V, so a reset level of
+# 2.0299 V leaves 0.9999 V of swing
+test pixel-swing-level {the swing is the reset level less the floor} -body {
+    set transfer [ngspice::read_table $cases/pixel_transfer_good.txt v-sweep {col pd}]
+    set result [pixel::figures 2.0299 [dict create pd [dict get $transfer pd] \
+        col [dict get $transfer col]]]
+    list [format %.5f [dict get $result floor]] [format %.5f [dict get $result swing]]
+} -result {1.03000 0.99990}
 
 # ---- bench output ----------------------------------------------------------
 
@@ -63,6 +61,20 @@ test pixel-log-no-file {a missing log fails} -body {
 test pixel-transfer-open {a sweep where PD does not follow its source fails} -body {
     pixel::from_files $cases/pixel_log_good.txt $cases/pixel_transfer_open.txt
 } -returnCodes error -match glob -result {pixel: PD is 1.21* V with 1.2* V forced; the precharge switch is not closed}
+
+# The sweep takes PD up to 1 mV from its forcing source
+test pixel-transfer-inside {PD 0.999 mV above and below its source passes} -body {
+    set result [pixel::from_files $cases/pixel_log_good.txt $cases/pixel_transfer_inside.txt]
+    lmap name {reset_level gain floor swing} {format %.4f [dict get $result $name]}
+} -result {2.4000 0.8000 1.0300 1.3700}
+
+test pixel-transfer-above {PD 1.001 mV above its source fails} -body {
+    pixel::from_files $cases/pixel_log_good.txt $cases/pixel_transfer_above.txt
+} -returnCodes error -match glob -result {pixel: PD is 1.201001* V with 1.2* V forced;*}
+
+test pixel-transfer-below {PD 1.001 mV below its source fails} -body {
+    pixel::from_files $cases/pixel_log_good.txt $cases/pixel_transfer_below.txt
+} -returnCodes error -match glob -result {pixel: PD is 1.198999* V with 1.2* V forced;*}
 
 test pixel-transfer-short {a sweep row with a value missing fails} -body {
     pixel::from_files $cases/pixel_log_good.txt $cases/pixel_transfer_short.txt
