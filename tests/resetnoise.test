@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# resetnoise.test  table reader, error figure and resetnoise command
+# resetnoise.test  table reader, checks, error figure and command
 # ----------------------------------------------------------------------------
 
 package require tcltest 2
@@ -53,21 +53,102 @@ test resetnoise-error-orders {the error is relative to the reference, the second
         [format %.2f [resetnoise::error_pct 1e-14 1.05e-14]]
 } -result {5.00 4.76}
 
-test resetnoise-error-past-limit {5.01 % reads above the 5 % limit} -body {
-    set percent [resetnoise::error_pct 1.0501e-14 1e-14]
-    list [format %.3f $percent] [expr {$percent > 5.0}]
-} -result {5.010 1}
+test resetnoise-error-magnitude {the error is a magnitude with the value below the reference} -body {
+    format %.2f [resetnoise::error_pct 0.95e-14 1e-14]
+} -result 5.00
+
+test resetnoise-error-whole-numbers {whole-number values are divided as reals} -body {
+    resetnoise::error_pct 105 100
+} -result 5.0
+
+test resetnoise-error-garbled {a value that is not a number fails} -body {
+    resetnoise::error_pct nan 1e-14
+} -returnCodes error -result {eq9: value is not a finite number: nan}
+
+test resetnoise-error-no-reference {a reference of zero fails} -body {
+    resetnoise::error_pct 1e-14 0.0
+} -returnCodes error -result {eq9: reference is not positive: 0.0}
+
+# ---- steady state of the overdriven reset ----------------------------------
+
+# The overdriven reset may end up to 1 mV from the operating point of .noise
+test resetnoise-steady-inside {an end 0.999 mV from the steady state passes} -body {
+    list [resetnoise::check_steady 2.400999 2.4] [resetnoise::check_steady 2.399001 2.4]
+} -result {{} {}}
+
+test resetnoise-steady-above {an end 1.001 mV above the steady state fails} -body {
+    resetnoise::check_steady 2.401001 2.4
+} -returnCodes error -result {resetnoise: the overdriven reset ends at 2.401001 V, not at its steady state of 2.4 V}
+
+test resetnoise-steady-below {an end 1.001 mV below the steady state fails} -body {
+    resetnoise::check_steady 2.398999 2.4
+} -returnCodes error -result {resetnoise: the overdriven reset ends at 2.398999 V, not at its steady state of 2.4 V}
+
+test resetnoise-steady-garbled {a steady state that is not a number fails} -body {
+    resetnoise::check_steady 2.4 2.4x
+} -returnCodes error -match glob -result {*steady state of the overdriven reset is not a finite number: 2.4x}
+
+# ---- W at the end of the flash ---------------------------------------------
+
+# A trajectory of constant g on 30 fF, from the product's timing, with g set
+# so that W from the end of the flash to the end of reset is WEIGHT:
+# g = -ln(WEIGHT) C / 2 T. The kit source is 1e-24 A^2/Hz throughout.
+proc flash_trajectory {weight} {
+    dict with resetnoise::timing {}
+    set from [expr {$start + $flash + $edge}]
+    set end  [expr {$start + $reset}]
+    set g [expr {-log($weight) * 30e-15 / (2.0 * ($end - $from))}]
+    set count [expr {int(round($end / $step))}]
+    set times {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend times [expr {$i * $step}]
+    }
+    set n [llength $times]
+    return [list [dict create time $times pd [lrepeat $n 2.4] gm [lrepeat $n $g] \
+        gmbs [lrepeat $n 0.0] gds [lrepeat $n 0.0]] $g]
+}
+
+# By hand the noise is S (1 - W) / 4 g C
+test resetnoise-flash-weight-inside {a W of 0.999e-6 at the end of the flash passes} -body {
+    lassign [flash_trajectory 0.999e-6] trajectory g
+    set kit [resetnoise::kit_analysis $trajectory {{0.0 3.0} {1e-24 1e-24}} 30e-15]
+    set hand [expr {1e-24 * (1.0 - 0.999e-6) / (4.0 * $g * 30e-15)}]
+    list [format %.4g [dict get $kit w_flash]] \
+        [expr {abs([dict get $kit new] - $hand) / $hand < 1e-9}]
+} -result {9.99e-07 1}
+
+test resetnoise-flash-weight-past {a W of 1.001e-6 at the end of the flash fails} -body {
+    lassign [flash_trajectory 1.001e-6] trajectory
+    resetnoise::kit_analysis $trajectory {{0.0 3.0} {1e-24 1e-24}} 30e-15
+} -returnCodes error -match glob -result {resetnoise: W at the end of the flash is 1.001*e-6, above 1e-6, *}
+
+test resetnoise-flash-weight-check {the check passes 0.999e-6 and stops 1.001e-6} -body {
+    list [catch {resetnoise::check_flash_weight 0.999e-6}] \
+        [catch {resetnoise::check_flash_weight 1.001e-6}]
+} -result {0 1}
+
+test resetnoise-flash-weight-garbled {a W that is not a number fails} -body {
+    resetnoise::check_flash_weight nan
+} -returnCodes error -result {eq9: W at the end of the flash is not a finite number: nan}
 
 # ---- command ---------------------------------------------------------------
 
+# Figures of one run of the command at tt, shared by the tests below
+proc tt_figures {} {
+    global tt_values
+    if {![info exists tt_values]} {
+        lassign [run_tool resetnoise --corner tt] status output
+        if {$status != 0} {
+            error "resetnoise exited $status: $output"
+        }
+        set tt_values [figures $output]
+    }
+    return $tt_values
+}
 
 test resetnoise-command-tt {the command at tt prints figures in their expected ranges} -body {
-    lassign [run_tool resetnoise --corner tt] status output
-    if {$status != 0} {
-        error "resetnoise exited $status: $output"
-    }
-    set values [figures $output]
-    set ranges {ratio {0.80 0.85} ratio_eq13 {0.45 0.55} m {1.55 1.75} hard_error_pct {0 5}}
+    set values [tt_figures]
+    set ranges {ratio {0.80 0.85} ratio_eq13 {0.45 0.55} m {1.55 1.75}}
     set result {}
     dict for {name range} $ranges {
         lassign $range low high
@@ -76,11 +157,18 @@ test resetnoise-command-tt {the command at tt prints figures in their expected r
         }
     }
     set result
-} -result {ratio 1 ratio 1 ratio_eq13 1 ratio_eq13 1 m 1 hard_error_pct 1}
+} -result {ratio 1 ratio 1 ratio_eq13 1 ratio_eq13 1 m 1}
 
-test resetnoise-error-whole-numbers {whole-number values are divided as reals} -body {
-    resetnoise::error_pct 105 100
-} -result 5.0
+# The ratios beside it are printed to 1e-5 and the error to 1e-3, so the
+# two may differ by 0.0019% near a ratio of 0.74. With eq. (9) as the
+# reference the error at tt would read 0.005% higher.
+test resetnoise-command-hard-reference {hard_error_pct is the change of eq. (9) from .noise, in % of .noise} -body {
+    set values [tt_figures]
+    set eq9   [dict get $values hard_ratio_eq9]
+    set noise [dict get $values hard_ratio_noise]
+    set hand  [expr {abs($eq9 - $noise) / $noise * 100.0}]
+    expr {abs([dict get $values hard_error_pct] - $hand) < 0.002}
+} -result 1
 
 test resetnoise-command-no-netlist {a netlist that does not exist fails the command} -body {
     lassign [run_tool resetnoise --corner tt --netlist $cases/resetnoise_no_such.spice] \

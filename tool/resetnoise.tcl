@@ -402,22 +402,29 @@ proc resetnoise::shot_analysis {context trajectory} {
                         integrand [dict get $noise integrand] weight [dict get $noise weights]]]
 }
 
+# An error unless W at the end of the flash is small enough for the kit
+# source to start there
+proc resetnoise::check_flash_weight {weight} {
+    variable flash_weight
+    eq9::finite "W at the end of the flash" $weight
+    if {$weight > $flash_weight} {
+        error "resetnoise: W at the end of the flash is $weight,\
+            above $flash_weight, so the kit source cannot start there"
+    }
+}
+
 # Eq. (9) with the kit source KIT {points densities} from the end of the
 # flash, where the drain is high again and the table applies: dict of new
 # and w_flash (W at that point, which bounds the part left out)
 proc resetnoise::kit_analysis {trajectory kit capacitance} {
     variable timing
-    variable flash_weight
     dict with timing {}
     lassign $kit points densities
     set window [resetnoise::window $trajectory [expr {$start + $flash + $edge}]]
     set source [lmap v [dict get $window pd] {eq9::log_interpolate $points $densities $v}]
     set noise [eq9::integrate [dict get $window time] [resetnoise::conductance $window] \
         $source $capacitance]
-    if {[dict get $noise w0] > $flash_weight} {
-        error "resetnoise: W at the end of the flash is [dict get $noise w0],\
-            above $flash_weight, so the kit source cannot start there"
-    }
+    resetnoise::check_flash_weight [dict get $noise w0]
     return [dict create new [dict get $noise new] w_flash [dict get $noise w0]]
 }
 
@@ -460,11 +467,22 @@ proc resetnoise::analyse_flash {context device trajectory kit} {
         ith        [dict get $closed ith]]]
 }
 
+# An error unless the overdriven reset ends at the steady state that
+# .noise takes
+proc resetnoise::check_steady {level steady} {
+    variable steady_tolerance
+    eq9::finite "end of the overdriven reset" $level
+    eq9::finite "steady state of the overdriven reset" $steady
+    if {abs($level - $steady) > $steady_tolerance} {
+        error "resetnoise: the overdriven reset ends at $level V, not at its\
+            steady state of $steady V"
+    }
+}
+
 # Eq. (9) with the kit source on the overdriven reset against the
 # integrated .noise of its reset channel at the steady state
 proc resetnoise::analyse_overdriven {context device run kit} {
     variable timing
-    variable steady_tolerance
     dict with timing {}
     set temp [dict get $context temp]
     set capacitance [dict get $run values c_ac]
@@ -475,11 +493,7 @@ proc resetnoise::analyse_overdriven {context device run kit} {
 
     # The transient must end at the operating point that .noise takes
     set level [lindex [dict get $window pd] end]
-    set steady [dict get $run values pd_op]
-    if {abs($level - $steady) > $steady_tolerance} {
-        error "resetnoise: the overdriven reset ends at $level V, not at its\
-            steady state of $steady V"
-    }
+    resetnoise::check_steady $level [dict get $run values pd_op]
     lassign $kit points densities
     set source [lmap v [dict get $window pd] {eq9::log_interpolate $points $densities $v}]
     set predicted [dict get [eq9::integrate $times $g $source $capacitance] new]
