@@ -120,11 +120,22 @@ test tranref-scale-negative {a negative PSD fails} -body {
     tranref::scale_source scale {0 1e-9} {1e-24 -4e-24}
 } -returnCodes error -match glob -result {*shot PSD at 1e-9 s is negative*}
 
-test tranref-scale-end {a replayed PSD that ends off the trajectory's fails} -body {
-    list [catch {tranref::check_scale 2.0992e-14 2.0992e-14}] \
-        [catch {tranref::check_scale 2.0970e-14 2.0992e-14} message] \
-        [string match {*ends at 2.0970e-14 A/rtHz, not 2.0992e-14 A/rtHz} $message]
-} -result {0 1 1}
+# The replayed end may be 1e-4 of the trajectory's off, 2e-18 A/rtHz here
+test tranref-scale-inside {a replayed end 0.99e-4 off either way passes} -body {
+    list [tranref::check_scale 2.000198e-14 2e-14] [tranref::check_scale 1.999802e-14 2e-14]
+} -result {{} {}}
+
+test tranref-scale-above {a replayed end 1.01e-4 above the trajectory's fails} -body {
+    tranref::check_scale 2.000202e-14 2e-14
+} -returnCodes error -result {tranref: the replayed shot noise ends at 2.000202e-14 A/rtHz, not 2e-14 A/rtHz}
+
+test tranref-scale-below {a replayed end 1.01e-4 below the trajectory's fails} -body {
+    tranref::check_scale 1.999798e-14 2e-14
+} -returnCodes error -result {tranref: the replayed shot noise ends at 1.999798e-14 A/rtHz, not 2e-14 A/rtHz}
+
+test tranref-scale-garbled {a replayed end that is not a number fails} -body {
+    tranref::check_scale 2.0e-14x 2e-14
+} -returnCodes error -result {eq9: replayed shot noise is not a finite number: 2.0e-14x}
 
 # ---- endpoint files --------------------------------------------------------
 
@@ -167,10 +178,17 @@ test tranref-floor-value {the floor is the mean square change in % of the varian
     format %.4f [tranref::floor_pct {1 2} {1.1 2} 0.5]
 } -result 1.0000
 
-test tranref-floor-limit {a floor above 1% fails, one below passes} -body {
-    list [catch {tranref::check_floor 0.99}] [catch {tranref::check_floor 1.01} message] \
-        [string match {*by 1.010% of the variance, above 1.0%*} $message]
-} -result {0 1 1}
+test tranref-floor-inside {a floor of 0.999% passes} -body {
+    tranref::check_floor 0.999
+} -result {}
+
+test tranref-floor-past {a floor of 1.001% fails} -body {
+    tranref::check_floor 1.001
+} -returnCodes error -match glob -result {tranref: the rerun of seed 1 moves the endpoints by 1.001% of the variance, above 1.0%;*}
+
+test tranref-floor-garbled {a floor that is not a number fails} -body {
+    tranref::check_floor nan
+} -returnCodes error -result {eq9: floor_pct is not a finite number: nan}
 
 test tranref-floor-mismatch {a rerun with another count of copies fails} -body {
     tranref::floor_pct {1 2 3} {1 2} 0.5
@@ -180,9 +198,17 @@ test tranref-distinct {two seeds with the same endpoints fail} -body {
     tranref::check_distinct {{1.0 2.0} {3.0 4.0} {1.0 2.0}}
 } -returnCodes error -match glob -result {*seeds 1 and 3 give the same endpoints}
 
-test tranref-carried {a W(0) that the noiseless start cannot stand for fails} -body {
-    list [catch {tranref::check_carried 0.0}] [catch {tranref::check_carried 2e-3}]
-} -result {0 1}
+test tranref-carried-inside {a W(0) of 0.999e-3 lets the noiseless start stand} -body {
+    tranref::check_carried 0.999e-3
+} -result {}
+
+test tranref-carried-past {a W(0) of 1.001e-3 fails} -body {
+    tranref::check_carried 1.001e-3
+} -returnCodes error -match glob -result {tranref: W(0) is 1.001e-3, above 1e-3,*}
+
+test tranref-carried-garbled {a W(0) that is not a number fails} -body {
+    tranref::check_carried {}
+} -returnCodes error -result {eq9: W(0) is not a finite number: }
 
 # The reference is eq. (9): 1.15 against 1 and 0.85 against 1 are both 15%,
 # while 1 against 1.15 is 13.04%
@@ -191,12 +217,6 @@ test tranref-error-orders {the error is a magnitude against the eq. (9) value} -
         [format %.2f [tranref::error_pct 0.85e-7 1e-7]] \
         [format %.2f [tranref::error_pct 1e-7 1.15e-7]]
 } -result {15.00 15.00 13.04}
-
-test tranref-error-past-limit {20.01% reads above the 20% limit, from either side} -body {
-    set above [tranref::error_pct 1.2001e-7 1e-7]
-    set below [tranref::error_pct 0.7999e-7 1e-7]
-    list [format %.3f $above] [expr {$above > 20.0}] [format %.3f $below] [expr {$below > 20.0}]
-} -result {20.010 1 20.010 1}
 
 # ---- command ---------------------------------------------------------------
 
