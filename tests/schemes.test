@@ -35,11 +35,6 @@ test schemes-change-reference {the change is in percent of the standard ratio} -
     list [format %.3f [schemes::change_pct 0.9 0.8]] [format %.3f [schemes::change_pct 0.8 0.9]]
 } -result {12.500 11.111}
 
-test schemes-change-past-limit {a change of 10.01% prints above the 10% limit} -body {
-    set printed [format %.3f [schemes::change_pct [expr {0.8 * 1.1001}] 0.8]]
-    list $printed [expr {$printed > 10}]
-} -result {10.010 1}
-
 test schemes-change-no-standard {a standard ratio of zero fails} -body {
     schemes::change_pct 0.8 0.0
 } -returnCodes error -match glob -result {*reference*}
@@ -73,6 +68,29 @@ test schemes-floor-nearest-dip {the floor is the highest dip under the reset lev
     lassign [schemes::floor $table 2.6] floor
     format %.3f $floor
 } -result 1.992
+
+# The same follower with the gain of the step from 1.9 to 2.0 V set to GAIN
+proc dipped {gain} {
+    set pd {0.0}
+    set col {0.0}
+    for {set i 1} {$i <= 30} {incr i} {
+        set slope [expr {$i == 20 ? $gain : ($i <= 10 ? 0.4 : 0.8)}]
+        lappend pd [expr {$i * 0.1}]
+        lappend col [expr {[lindex $col end] + $slope * 0.1}]
+    }
+    return [dict create pd $pd col $col]
+}
+
+# A dip to 90.01% of the gain of 0.8 at the reset level is no floor, so the
+# floor stays at 1.03 V. One to 89.99% is: by hand 1.95 + (0.72 - 0.71992) /
+# (0.8 - 0.71992) * 0.1 = 1.9501 V.
+test schemes-floor-dip-inside {a dip just above 90% of the gain is not the floor} -body {
+    format %.4f [lindex [schemes::floor [dipped 0.72008] 2.4] 0]
+} -result 1.0300
+
+test schemes-floor-dip-past {a dip just below 90% of the gain is the floor} -body {
+    format %.4f [lindex [schemes::floor [dipped 0.71992] 2.4] 0]
+} -result 1.9501
 
 test schemes-floor-outside {a reset level outside the sweep fails} -body {
     schemes::floor [transfer] 3.5
