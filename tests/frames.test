@@ -25,10 +25,10 @@ proc second_levels {dark bright {bright_second_dark ""} {bright_second_bright ""
 
 # ---- photocurrent ----------------------------------------------------------
 
+# 29 fF * 1.9 V / 20 us = 2.755 nA
 test frames-photocurrent-hand {the bright photocurrent is C (Vreset - Vbright) / Tint} -body {
-    set current [frames::photocurrent 29e-15 2.4 0.5 20e-6]
-    list [format %.4e $current] [format %.4e [expr {29e-15 * 1.9 / 20e-6}]]
-} -result {2.7550e-09 2.7550e-09}
+    format %.4e [frames::photocurrent 29e-15 2.4 0.5 20e-6]
+} -result 2.7550e-09
 
 test frames-photocurrent-tool {the tool's own values give 2.755 nA} -body {
     format %.4f [expr {[frames::photocurrent $frames::capacitance $frames::reset_level \
@@ -51,10 +51,11 @@ test frames-lag-bright-higher {the lag is a magnitude with the bright-first leve
     format "%.3f %.3f" [dict get $lags standard] [dict get $lags flash]
 } -result {27893.000 27893.000}
 
-test frames-lag-worse {the lag is the greater over the second-frame conditions} -body {
-    set lags [frames::lags [second_levels 2.400000 2.400010 2.400000 2.400030]]
-    format %.3f [dict get $lags standard]
-} -result 30.000
+test frames-lag-worse {the lag is the greater over the second-frame conditions, in either} -body {
+    set bright_second [frames::lags [second_levels 2.400000 2.400010 2.400000 2.400030]]
+    set dark_second   [frames::lags [second_levels 2.400000 2.400030 2.400000 2.400010]]
+    list [format %.3f [dict get $bright_second standard]] [format %.3f [dict get $dark_second flash]]
+} -result {30.000 30.000}
 
 test frames-lag-missing {a missing second reset level fails} -body {
     frames::lags [dict remove [second_levels 2.4 2.4] r2_flash_bright_dark]
