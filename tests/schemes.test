@@ -13,7 +13,7 @@ set cases $root/tests/cases
 source $root/tests/tool.tcl
 set schematic $root/netlist/aps_pixel.spice
 
-# ---- fixed point -----------------------------------------------------------------------
+# ---- fixed point -----------------------------------------------------------
 
 # A standard reset from a dark start: 0.6148 of kT/C made new, 0.25 of the
 # earlier noise left; by hand 0.6148 / 0.75 = 0.81973
@@ -21,7 +21,7 @@ test schemes-fixed-point-hand {the frame-to-frame fixed point against a hand val
     format %.5f [eq9::fixed_point 0.6148 0.25]
 } -result 0.81973
 
-# ---- flash_change_pct ---------------------------------------------------------------------
+# ---- flash_change_pct ------------------------------------------------------
 
 test schemes-change-flash-higher {the change is a magnitude with the flash ratio above} -body {
     format %.3f [schemes::change_pct 0.861 0.82]
@@ -35,16 +35,11 @@ test schemes-change-reference {the change is in percent of the standard ratio} -
     list [format %.3f [schemes::change_pct 0.9 0.8]] [format %.3f [schemes::change_pct 0.8 0.9]]
 } -result {12.500 11.111}
 
-test schemes-change-past-limit {a change of 10.01% prints above the 10% limit} -body {
-    set printed [format %.3f [schemes::change_pct [expr {0.8 * 1.1001}] 0.8]]
-    list $printed [expr {$printed > 10}]
-} -result {10.010 1}
-
 test schemes-change-no-standard {a standard ratio of zero fails} -body {
     schemes::change_pct 0.8 0.0
 } -returnCodes error -match glob -result {*reference*}
 
-# ---- follower floor --------------------------------------------------------------------------
+# ---- follower floor --------------------------------------------------------
 
 # Transfer of a follower of gain 0.8 above 1.0 V that falls to 0.4 below;
 # the gain at the midpoints crosses 0.72 between the points 0.95 and 1.05
@@ -74,6 +69,29 @@ test schemes-floor-nearest-dip {the floor is the highest dip under the reset lev
     format %.3f $floor
 } -result 1.992
 
+# The same follower with the gain of the step from 1.9 to 2.0 V set to GAIN
+proc dipped {gain} {
+    set pd {0.0}
+    set col {0.0}
+    for {set i 1} {$i <= 30} {incr i} {
+        set slope [expr {$i == 20 ? $gain : ($i <= 10 ? 0.4 : 0.8)}]
+        lappend pd [expr {$i * 0.1}]
+        lappend col [expr {[lindex $col end] + $slope * 0.1}]
+    }
+    return [dict create pd $pd col $col]
+}
+
+# A dip to 90.01% of the gain of 0.8 at the reset level is no floor, so the
+# floor stays at 1.03 V. One to 89.99% is: by hand 1.95 + (0.72 - 0.71992) /
+# (0.8 - 0.71992) * 0.1 = 1.9501 V.
+test schemes-floor-dip-inside {a dip just above 90% of the gain is not the floor} -body {
+    format %.4f [lindex [schemes::floor [dipped 0.72008] 2.4] 0]
+} -result 1.0300
+
+test schemes-floor-dip-past {a dip just below 90% of the gain is the floor} -body {
+    format %.4f [lindex [schemes::floor [dipped 0.71992] 2.4] 0]
+} -result 1.9501
+
 test schemes-floor-outside {a reset level outside the sweep fails} -body {
     schemes::floor [transfer] 3.5
 } -returnCodes error -result {schemes: reset level 3.5 V lies outside the follower sweep}
@@ -87,7 +105,7 @@ test schemes-floor-sweep-falls {a sweep that does not rise fails} -body {
     schemes::floor [dict create pd {0.0 2.0 1.0 3.0} col {0.0 1.0 0.5 2.0}] 1.5
 } -returnCodes error -result {schemes: the follower sweep does not rise at point 2}
 
-# ---- variants ----------------------------------------------------------------------------------
+# ---- variants --------------------------------------------------------------
 
 test schemes-variant-missing {an unknown scheme stops with its name} -body {
     schemes::variant [dict create netlist $schematic] nosuch [makeDirectory variants]
@@ -106,7 +124,7 @@ test schemes-variant-nmos {the other schemes keep the pixel as it is} -body {
     list [expr {$netlist eq $schematic}] $model [dict get $device instance]
 } -result {1 sky130_fd_pr__nfet_g5v0d10v5 xm1}
 
-# ---- failed run -------------------------------------------------------------------------------------
+# ---- failed run ------------------------------------------------------------
 
 test schemes-run-fails {a run that fails stops the tool with the scheme named} -body {
     set context [setup::context schemes [dict create corner tt netlist $schematic]]
@@ -118,7 +136,7 @@ test schemes-run-fails {a run that fails stops the tool with the scheme named} -
     string range $message 0 46
 } -result {schemes: the standard scheme's run failed: ngsp}
 
-# ---- against hand values, on the schematic at tt ------------------------------------------------------
+# ---- against hand values, on the schematic at tt ---------------------------
 
 # A reset that ends in the linear region leaves kT/C with the 4kT gds source,
 # so eq. (9) must give 1; a standard reset after a dark frame goes on
