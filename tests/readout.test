@@ -6,7 +6,10 @@ package require tcltest 2
 namespace import -force tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spice ngspice setup devices eq9 readout} {
+foreach part {
+    common spice ngspice setup devices eq9 plot
+    readout readout_find readout_deck readout_results readout_plot
+} {
     source $root/tool/$part.tcl
 }
 set cases $root/tests/cases

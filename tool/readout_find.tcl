@@ -1,0 +1,262 @@
+# ----------------------------------------------------------------------------
+# readout_find.tcl  devices and nodes of the readout found by connection
+# ----------------------------------------------------------------------------
+
+# ---- netlist -----------------------------------------------------------------
+
+# Copy of a netlist at OUT with every .include written in place, so that
+# every cell below the core can be found by connection
+proc readout::expand {path out} {
+    set file [open $out w]
+    puts $file "* [file tail $path] with its includes in place"
+    puts -nonewline $file [readout::inline $path 0]
+    close $file
+    return $out
+}
+
+proc readout::inline {path depth} {
+    if {$depth > 8} {
+        error "readout: includes nest deeper than 8 at $path"
+    }
+    if {![file exists $path]} {
+        error "readout: netlist $path is missing"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set result ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] in {.include .inc}} {
+            set included [string trim [lindex $words 1] {"'}]
+            set included [file join [file dirname $path] $included]
+            append result [readout::inline $included [expr {$depth + 1}]]
+        } else {
+            append result $line \n
+        }
+    }
+    return $result
+}
+
+# Instances of subcircuit MODEL inside CELL, each a dict of instance and
+# connections (port of MODEL -> net as written, both lower case)
+proc readout::instances {path cell model} {
+    set ports [lmap port [devices::ports $path $model] {string tolower $port}]
+    set found {}
+    foreach element [spice::elements $path] {
+        set nets [dict get $element nets]
+        if {[dict get $element cell] ne $cell || [dict get $element element] eq ".subckt"
+            || [lindex $nets end] ne $model} {
+            continue
+        }
+        set nets [lrange $nets 0 end-1]
+        if {[llength $nets] != [llength $ports]} {
+            error "readout: [dict get $element element] in $cell has [llength $nets]\
+                nets, $model has [llength $ports] ports"
+        }
+        set connections [dict create]
+        foreach port $ports net $nets {
+            dict set connections $port [string tolower $net]
+        }
+        lappend found [dict create instance [dict get $element element] \
+            connections $connections]
+    }
+    return $found
+}
+
+# Instances of FOUND whose connection PORT is on NET
+proc readout::on_net {found port net} {
+    set net [devices::net_of $net]
+    set result {}
+    foreach instance $found {
+        if {[devices::net_of [dict get $instance connections $port]] eq $net} {
+            lappend result $instance
+        }
+    }
+    return $result
+}
+
+# The one element of LIST, or an error naming WHAT
+proc readout::only {list what} {
+    if {[llength $list] == 0} {
+        error "readout: no $what"
+    }
+    if {[llength $list] > 1} {
+        error "readout: more than one $what:\
+            [join [lmap item $list {dict get $item instance}] {, }]"
+    }
+    return [lindex $list 0]
+}
+
+# Node of NET seen from the innermost of SCOPES: a port is followed out to
+# the net of the enclosing scope. Each scope is a dict of prefix, ports
+# and connections (port -> net of the enclosing scope), innermost first.
+proc readout::node {scopes net} {
+    set net [string tolower $net]
+    foreach scope $scopes {
+        if {$net ni [dict get $scope ports]} {
+            return [dict get $scope prefix].$net
+        }
+        set net [dict get $scope connections $net]
+    }
+    return $net
+}
+
+# Scope of an instance of MODEL under PREFIX
+proc readout::scope {path prefix model connections} {
+    return [dict create prefix $prefix \
+        ports [lmap port [devices::ports $path $model] {string tolower $port}] \
+        connections $connections]
+}
+
+# Devices of FOUND (from devices::fets_between in CELL) with the paths of
+# their BSIM4 devices under PREFIX and the nodes of drain, gate, source and
+# body, as written in the netlist
+proc readout::placed {path cell found prefix scopes} {
+    set elements [dict create]
+    foreach element [spice::elements $path] {
+        if {[dict get $element cell] eq $cell} {
+            dict set elements [dict get $element element] [dict get $element nets]
+        }
+    }
+    return [lmap device $found {
+        set nets [lrange [dict get $elements [dict get $device instance]] 0 3]
+        dict set device bsim [devices::bsim_path $prefix $device]
+        dict set device nodes [lmap net $nets {readout::node $scopes $net}]
+        set device
+    }]
+}
+
+# Devices and nodes of the measured column, found by connection in PATH:
+# a dict of pd (node of the measured photodiode), row_pds (the other
+# photodiodes of its row), pds (every photodiode), col (node of the
+# column), out (node of the sampled output), and m2, m3, m4, mb (lists of
+# devices of devices::fets_between, each with bsim, the path of its BSIM4
+# device, and nodes, those of its drain, gate, source and body)
+proc readout::find {path} {
+    variable cells
+    variable row
+    variable output
+    dict with cells {}
+    set fet $devices::fet_model
+    foreach cell [list $pixel $array $column $core] {
+        devices::ports $path $cell
+    }
+    set out [string tolower $output]
+
+    # Column and array of the core
+    set place "in $core of $path"
+    set columns [readout::instances $path $core $column]
+    set measured [readout::only [readout::on_net $columns outs $out] \
+        "$column with OUTS on $output $place"]
+    set col_net [dict get $measured connections col]
+    set arrays [readout::instances $path $core $array]
+    set grid [readout::only $arrays "$array $place"]
+
+    # Array ports on the measured row and column
+    set sel_port ""
+    set col_port ""
+    dict for {port net} [dict get $grid connections] {
+        if {[devices::net_of $net] eq [string tolower $row]} {
+            set sel_port $port
+        }
+        if {[devices::net_of $net] eq [devices::net_of $col_net]} {
+            set col_port $port
+        }
+    }
+    if {$sel_port eq "" || $col_port eq ""} {
+        error "readout: $array [dict get $grid instance] $place is not on both\
+            $row and the column net $col_net"
+    }
+
+    # Pixels of the row, and the measured one
+    set pixels [readout::instances $path $array $pixel]
+    set row_pixels [readout::on_net $pixels sel $sel_port]
+    set chosen [readout::only [readout::on_net $row_pixels col $col_port] \
+        "$pixel on $sel_port and $col_port in $array of $path"]
+
+    # Scopes from the top, where Xcore puts each port on its own name
+    set core_ports [lmap port [devices::ports $path $core] {string tolower $port}]
+    set identity [dict create]
+    foreach port $core_ports {
+        dict set identity $port $port
+    }
+    set core_scope [readout::scope $path xcore $core $identity]
+    set array_prefix xcore.[dict get $grid instance]
+    set array_scope [readout::scope $path $array_prefix $array [dict get $grid connections]]
+    set column_scope [readout::scope $path xcore.[dict get $measured instance] $column \
+        [dict get $measured connections]]
+    set pixel_scopes {}
+    foreach item $pixels {
+        dict set pixel_scopes [dict get $item instance] [list [readout::scope $path \
+            $array_prefix.[dict get $item instance] $pixel [dict get $item connections]] \
+            $array_scope $core_scope]
+    }
+    set scopes [dict get $pixel_scopes [dict get $chosen instance]]
+    set result [dict create \
+        pd      [readout::node $scopes PD] \
+        row_pds [lmap item $row_pixels {
+                    if {[dict get $item instance] eq [dict get $chosen instance]} continue
+                    readout::node [dict get $pixel_scopes [dict get $item instance]] PD
+                }] \
+        pds     [lmap item $pixels {
+                    readout::node [dict get $pixel_scopes [dict get $item instance]] PD
+                }] \
+        col     [readout::node [list $core_scope] $col_net] \
+        out     $out]
+
+    # M2: every finger with its gate on PD and a diffusion on VDD
+    set m2 [devices::fets_between $path $pixel $fet PD VDD]
+    if {[llength $m2] == 0} {
+        error "readout: no follower M2 (gate on PD, one diffusion on VDD) in $pixel of $path"
+    }
+    set sources [lsort -unique [lmap device $m2 {
+        dict get $device [expr {[dict get $device side] eq "d" ? "source" : "drain"}]
+    }]]
+    if {[llength $sources] != 1} {
+        error "readout: the fingers of M2 in $pixel of $path have their sources on\
+            [join $sources {, }], not on one net"
+    }
+    set follower [lindex $sources 0]
+
+    # M3: gate on SEL, a diffusion on the follower's source
+    set m3 [devices::fets_between $path $pixel $fet SEL $follower]
+    if {[llength $m3] == 0} {
+        error "readout: no access device M3 (gate on SEL, one diffusion on the\
+            follower source $follower) in $pixel of $path"
+    }
+
+    # M4: gate on VBN, drain on COL, source on VSS
+    set m4 {}
+    foreach device [devices::fets_between $path $column $fet VBN COL] {
+        set other [dict get $device [expr {[dict get $device side] eq "d" ? "source" : "drain"}]]
+        if {$other eq "vss"} {
+            lappend m4 $device
+        }
+    }
+    if {[llength $m4] == 0} {
+        error "readout: no column bias M4 (gate on VBN, drain on COL, source on VSS)\
+            in $column of $path"
+    }
+
+    # MB: diode-connected on IBN
+    set mb [devices::fets_between $path $core $fet IBN IBN]
+    if {[llength $mb] == 0} {
+        error "readout: no bias reference MB (gate and drain on IBN) in $core of $path"
+    }
+
+    set top [dict get [lindex $scopes 0] prefix]
+    dict set result m2 [readout::placed $path $pixel $m2 $top $scopes]
+    dict set result m3 [readout::placed $path $pixel $m3 $top $scopes]
+    dict set result m4 [readout::placed $path $column $m4 \
+        [dict get $column_scope prefix] [list $column_scope $core_scope]]
+    dict set result mb [readout::placed $path $core $mb xcore [list $core_scope]]
+    return $result
+}
+
+# Name of a device in notes: m.xcore.xc1.xm4.msky130_fd_pr__nfet_g5v0d10v5 -> xcore.xc1.xm4
+proc readout::short {bsim} {
+    regsub {^[a-z]\.} $bsim {} name
+    regsub {\.[a-z]sky130_[a-z0-9_]+$} $name {} name
+    return $name
+}

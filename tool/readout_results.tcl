@@ -1,0 +1,114 @@
+# ----------------------------------------------------------------------------
+# readout_results.tcl  reading of the readout noise run's results
+# ----------------------------------------------------------------------------
+
+# ---- results -----------------------------------------------------------------------
+
+# Scalars of a results file
+proc readout::read_results {path names} {
+    return [ngspice::read_values $path $names]
+}
+
+# Spectrum of one judged device: frequency, thermal and flicker lists.
+# Every density must be finite and positive, or the analysis stops naming
+# the device and the corner.
+proc readout::read_spectrum {path name bsim corner} {
+    set what "$name ([readout::short $bsim]) at corner $corner"
+    if {[catch {ngspice::read_table $path frequency {thermal flicker}} table]} {
+        error "readout: the noise density of $what cannot be read: $table"
+    }
+    foreach part {thermal flicker} {
+        foreach f [dict get $table frequency] value [dict get $table $part] {
+            if {!($value > 0.0)} {
+                error "readout: the kit gives $what a $part noise density of\
+                    $value V^2/Hz at [format %g $f] Hz"
+            }
+        }
+    }
+    return $table
+}
+
+# Lines "name = value" of a file printed by ngspice: name -> value as
+# printed, which may be nan; other lines are passed over
+proc readout::printed {path} {
+    if {![file exists $path]} {
+        error "readout: printed values $path are missing"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# Whether a printed VALUE is a finite number above zero
+proc readout::positive {value} {
+    if {[catch {ngspice::number value $value} number]} {
+        return 0
+    }
+    return [expr {$number > 0.0}]
+}
+
+# Integrated output noise printed by ngspice at PATH: name -> value as
+# printed, for every onoise_total line, the prefix taken off
+proc readout::integrals {path} {
+    set values [dict create]
+    dict for {name value} [readout::printed $path] {
+        if {[string match onoise_total.* $name]} {
+            dict set values [string range $name [string length onoise_total.] end] $value
+        }
+    }
+    return $values
+}
+
+# Devices under xcore whose integrated noise, or a part of it, is not a
+# number or is negative, from INTEGRALS: a dict of device -> list of
+# {part value}, part "total" for the device's own line
+proc readout::unavailable {integrals} {
+    set result [dict create]
+    dict for {name value} $integrals {
+        if {[string first .xcore. .$name] < 0} {
+            continue
+        }
+        if {![catch {ngspice::number value $value} number] && $number >= 0.0} {
+            continue
+        }
+
+        # A part's name is its device's name and one more word
+        set device $name
+        set part total
+        set parent [join [lrange [split $name .] 0 end-1] .]
+        if {[dict exists $integrals $parent]} {
+            set device $parent
+            set part [lindex [split $name .] end]
+        }
+        dict lappend result $device [list $part $value]
+    }
+    return $result
+}
+
+# Integrated output noise of M2, M3 and M4 outside their channel thermal
+# and flicker parts (the kit's diffusion and body resistances), V^2
+proc readout::other_parts {integrals judged} {
+    set sum 0.0
+    foreach entry $judged {
+        if {[dict get $entry role] eq "mb"} {
+            continue
+        }
+        set bsim [dict get $entry bsim]
+        foreach name [list $bsim $bsim.id $bsim.1overf] {
+            if {![dict exists $integrals $name]} {
+                error "readout: the integrated noise has no line for $name"
+            }
+            eq9::finite $name [dict get $integrals $name]
+        }
+        set sum [expr {$sum + [dict get $integrals $bsim] - [dict get $integrals $bsim.id]
+            - [dict get $integrals $bsim.1overf]}]
+    }
+    return $sum
+}
