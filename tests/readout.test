@@ -184,7 +184,7 @@ test readout-deck-circuit {the readout point is forced through closed resistors,
     list [lsearch -inline -glob $lines {Rpd *}] [lsearch -inline -glob $lines {Vsel1 *}] \
         [lsearch -inline -glob $lines {Vsel0 *}] [lsearch -inline -glob $lines {Icol *}] \
         [lsearch -inline -glob $lines {Ibn *}]
-} -result {{Rpd  vpd  xcore.xarr.xp01.pd  1e16  noisy=0} {Vsel1  sel1  0  dc 0 pwl(0 3.3  10n 3.3  20n 0)} {Vsel0  sel0  0  3.3} {Icol  0  xcore.bl1  dc 0 ac 0} {Ibn   vdd  ibn  2e-05}}
+} -result {{Rpd  vpd  xcore.xarr.xp01.pd  1e16  noisy=0} {Vsel1  sel1  0  dc 0 pwl(0 3.3 1e-08 3.3 2e-08 0)} {Vsel0  sel0  0  3.3} {Icol  0  xcore.bl1  dc 0 ac 0} {Ibn   vdd  ibn  2e-05}}
 
 # ---- command -------------------------------------------------------------------------------------------
 

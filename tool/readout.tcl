@@ -19,27 +19,8 @@ namespace eval readout {
     variable row     SEL0
     variable output  OUTS1
 
-    # Row timing of the lag bench: port -> value at the readout point (H is
-    # the supply) and the PWL points of the transient, if any. Row ports
-    # are named without their row.
-    variable clocks {
-        sel   {H  {}}
-        rst   {0  {0 0  3u 0  3.01u H  4u H  4.01u 0}}
-        rstd  {H  {0 H  3u H  3.01u 0  3.1u 0  3.11u H}}
-        clp   {0  {0 0  3u 0  3.01u H  3.09u H  3.1u 0}}
-        shs   {H  {0 0  2u 0  2.01u H  2.99u H  3u 0}}
-        shsb  {0  {0 H  2u H  2.01u 0  2.99u 0  3u H}}
-        shr   {0  {0 0  6u 0  6.01u H  6.99u H  7u 0}}
-        shrb  {H  {0 H  6u H  6.01u 0  6.99u 0  7u H}}
-    }
-    variable idle {
-        sel   {0  {0 H  10n H  20n 0}}
-        rst   {0  {}}
-        rstd  {H  {}}
-    }
-    variable precharge   {0 1  10n 1  20n 0}
-    variable tran_line   {tran 5n 7u 0 5n}
-    variable options     {.options reltol=1e-6 vntol=1e-9 method=gear}
+    # Simulator options
+    variable options {.options reltol=1e-6 vntol=1e-9 method=gear}
 
     # Previous frame on every photodiode, and the readout point below the
     # reset level, V

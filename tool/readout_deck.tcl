@@ -2,6 +2,43 @@
 # readout_deck.tcl  deck of the readout noise run
 # ----------------------------------------------------------------------------
 
+# ---- row timing ------------------------------------------------------------
+
+# Step of a clock from FROM to TO at time AT: PWL points
+proc readout::step {from to at edge} {
+    return [list 0 $from  $at $from  [expr {$at + $edge}] $to]
+}
+
+# Pulse of a clock from FROM to TO at RISE and back at FALL: PWL points
+proc readout::pulse {from to rise fall edge} {
+    return [list {*}[readout::step $from $to $rise $edge] \
+        $fall $to  [expr {$fall + $edge}] $from]
+}
+
+# Row timing of the lag bench: clocks and idle (port -> value at the
+# readout point and PWL points, H the supply), precharge and tran. Row
+# ports are named without their row.
+proc readout::timing {} {
+    set timing [common::row_timing]
+    dict with timing {}
+    return [dict create \
+        clocks [dict create \
+            sel   [list H {}] \
+            rst   [list 0 [readout::pulse 0 H $t_flash $t_rst_fall   $t_edge]] \
+            rstd  [list H [readout::pulse H 0 $t_flash $t_flash_end  $t_edge]] \
+            clp   [list 0 [readout::pulse 0 H $t_flash $t_clamp_fall $t_edge]] \
+            shs   [list H [readout::pulse 0 H $t_shs   $t_shs_fall   $t_edge]] \
+            shsb  [list 0 [readout::pulse H 0 $t_shs   $t_shs_fall   $t_edge]] \
+            shr   [list 0 [readout::pulse 0 H $t_shr   $t_shr_fall   $t_edge]] \
+            shrb  [list H [readout::pulse H 0 $t_shr   $t_shr_fall   $t_edge]]] \
+        idle [dict create \
+            sel   [list 0 [readout::step H 0 $t_release $t_edge]] \
+            rst   [list 0 {}] \
+            rstd  [list H {}]] \
+        precharge [readout::step 1 0 $t_release $t_edge] \
+        tran      [format "tran %.9g %.9g 0 %.9g" $t_step $t_stop $t_step]]
+}
+
 # ---- deck -------------------------------------------------------------------------
 
 # Judged devices as a flat list of dicts: role, key (role_index), device
@@ -31,16 +68,14 @@ proc readout::entry {judged key} {
 
 # Supplies, row clocks, precharge and the forced readout point
 proc readout::circuit {context netlist found ibn} {
-    variable clocks
-    variable idle
     variable row
-    variable precharge
     variable start
     variable options
     variable open_resistance
     variable cells
     set vdd [dict get $context vdd]
-    set high [list H $vdd]
+    set timing [readout::timing]
+    set clocks [dict get $timing clocks]
     set ports [devices::ports $netlist [dict get $cells core]]
     set nets [lmap port $ports {string tolower $port}]
 
@@ -54,28 +89,31 @@ proc readout::circuit {context netlist found ibn} {
         "Vvss  vss  0  0" \
         "Ibn   vdd  ibn  [format %.6g $ibn]"]
 
-    # Row clocks. The other rows are selected until 20 ns, so that the
-    # operating point finds their follower sources at the column level.
+    # Row clocks. The other rows are selected until their release, so that
+    # the operating point finds their follower sources at the column level.
     regexp {[0-9]+$} $row measured
     foreach net $nets {
         if {[regexp {^(sel|rst|rstd)([0-9]+)$} $net -> kind index]} {
-            set clock [dict get [expr {$index == $measured ? $clocks : $idle}] $kind]
+            set clock [dict get $timing [expr {$index == $measured ? "clocks" : "idle"}] $kind]
         } elseif {[dict exists $clocks $net]} {
             set clock [dict get $clocks $net]
         } else {
             continue
         }
-        lassign [string map $high $clock] dc points
+        lassign [lmap value $clock {
+            lmap point $value {expr {$point eq "H" ? $vdd : $point}}
+        }] dc points
         if {$points eq ""} {
             lappend lines "V$net  $net  0  $dc"
         } else {
-            lappend lines "V$net  $net  0  dc $dc pwl($points)"
+            lappend lines "V$net  $net  0  dc $dc [common::pwl $points]"
         }
     }
 
     # Previous frame on every photodiode and empty storage capacitors,
-    # through switches that open at 20 ns and stay open at the readout point
-    lappend lines "Vpre  pre  0  dc 0 pwl($precharge)" \
+    # through switches that open at the release and stay open at the
+    # readout point
+    lappend lines "Vpre  pre  0  dc 0 [common::pwl [dict get $timing precharge]]" \
         "Vstart  start  0  $start" \
         ".model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16"
     set index 0
@@ -140,7 +178,6 @@ proc readout::copies {judged} {
 # point's .op, .ac and .noise, the column admittance, and the kit's
 # channel noise of each copy at its device's operating point
 proc readout::commands {found judged copies kit_out} {
-    variable tran_line
     variable below
     variable closed_resistance
     variable gain_frequency
@@ -156,7 +193,7 @@ proc readout::commands {found judged copies kit_out} {
     set lines [list "set sqrnoise"]
 
     # Reset level at the SHR sample, and the readout point below it
-    lappend lines $tran_line \
+    lappend lines [dict get [readout::timing] tran] \
         "let level = v($pd)\[length(time) - 1\]" \
         "let target = level - $below" \
         [ngspice::print_results {level target}] \
