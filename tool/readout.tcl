@@ -81,8 +81,6 @@ proc readout::terms {values} {
         t4  [expr {$s4 / $denominator}]]
 }
 
-# Magnitude of the difference of a term from the .noise value, in percent
-# of the .noise value
 # Gain from PD to COL by hand: the follower's gm2 against its source
 # conductance gs2 loaded by gds4 through the access conductance g3,
 # gm2 / (gs2 + gds4 + gs2 gds4 / g3)
@@ -93,10 +91,15 @@ proc readout::hand_gain {hand} {
     return [expr {$gm2 / ($gs2 + $gds4 + $gs2 * $gds4 / $g3)}]
 }
 
-proc readout::error_pct {term noise} {
-    eq9::positive noise $noise
-    eq9::finite term $term
-    return [expr {abs($term - $noise) / double($noise) * 100.0}]
+# Error of each hand term against its .noise thermal part, in percent of
+# the .noise part: role -> percent
+proc readout::term_errors {terms contributions} {
+    set errors [dict create]
+    foreach role {m2 m3 m4} term {t2 t3 t4} {
+        dict set errors $role [common::error_pct [dict get $terms $term] \
+            [dict get $contributions $role thermal]]
+    }
+    return $errors
 }
 
 # The greatest of ERRORS (name -> value), as {name value}
@@ -144,11 +147,33 @@ proc readout::summed {values judged role name} {
     return $sum
 }
 
+# Kit channel noise of the copy KEY from the printed values KIT, A^2/Hz
+proc readout::kit_density {kit values key name corner} {
+    if {![dict exists $kit s_$key]} {
+        error "readout: the kit printed no channel noise for $name at corner $corner"
+    }
+    set s [dict get $kit s_$key]
+    if {![readout::positive $s]} {
+        error "readout: the kit gives $name a channel noise of $s A^2/Hz at corner\
+            $corner (Vgs [dict get $values ${key}_vg] V, Vds [dict get $values ${key}_vd] V,\
+            Vbs [dict get $values ${key}_vb] V)"
+    }
+    return $s
+}
+
+# Drain current of a kit copy against its device's
+proc readout::check_copy {name copy_id id corner} {
+    variable copy_tolerance
+    if {abs($copy_id - $id) > $copy_tolerance * abs($id)} {
+        error "readout: the kit copy of $name carries $copy_id A, its device $id A,\
+            at corner $corner"
+    }
+}
+
 # Whole analysis at the context's corner: one ngspice run
 proc readout::analyse {context ibn} {
     variable roles
     variable parameters
-    variable copy_tolerance
     set corner [dict get $context corner]
     set netlist [readout::expand [dict get $context netlist] \
         [file join $ngspice::root netlist.spice]]
@@ -161,15 +186,7 @@ proc readout::analyse {context ibn} {
         $circuit [readout::commands $found $judged $copies $kit_out]]
     set folder [ngspice::run readout $deck]
 
-    # A transient ramp stands in for the operating point when Newton's
-    # method fails, and starts the idle rows elsewhere, as in lag::run
-    set file [open [file join $folder ngspice.log]]
-    set log [read $file]
-    close $file
-    if {[string first "Transient op started" $log] >= 0} {
-        error "readout: the operating point of the reset transient did not converge at\
-            corner $corner; see $folder/ngspice.log"
-    }
+    ngspice::operating_point $folder "readout: the reset transient at corner $corner"
 
     # Scalars
     set names {level target v_col v_pd gain total g_col c_col g_out c_out}
@@ -210,21 +227,9 @@ proc readout::analyse {context ibn} {
         set entry [readout::entry $judged $key]
         set role [dict get $entry role]
         set name "[dict get $roles $role] ([readout::short [dict get $entry bsim]])"
-        if {![dict exists $kit s_$key]} {
-            error "readout: the kit printed no channel noise for $name at corner $corner"
-        }
-        set s [dict get $kit s_$key]
-        if {![readout::positive $s]} {
-            error "readout: the kit gives $name a channel noise of $s A^2/Hz at corner\
-                $corner (Vgs [dict get $values ${key}_vg] V, Vds [dict get $values ${key}_vd] V,\
-                Vbs [dict get $values ${key}_vb] V)"
-        }
-        set id [dict get $values ${key}_id]
-        set copy_id [dict get $values copy_id_$key]
-        if {abs($copy_id - $id) > $copy_tolerance * abs($id)} {
-            error "readout: the kit copy of $name carries $copy_id A, its device $id A,\
-                at corner $corner"
-        }
+        set s [readout::kit_density $kit $values $key $name $corner]
+        readout::check_copy $name [dict get $values copy_id_$key] [dict get $values ${key}_id] \
+            $corner
         dict set densities $role [expr {[dict get $densities $role] + $s}]
     }
 
@@ -241,11 +246,7 @@ proc readout::analyse {context ibn} {
         s4    [dict get $densities m4] \
         c     [dict get $values c_out]]
     set terms [readout::terms $hand]
-    set errors [dict create]
-    foreach role {m2 m3 m4} term {t2 t3 t4} {
-        dict set errors $role [readout::error_pct [dict get $terms $term] \
-            [dict get $contributions $role thermal]]
-    }
+    set errors [readout::term_errors $terms $contributions]
 
     # Textbook densities
     set kt [expr {$eq9::k * [eq9::kelvin [dict get $context temp]]}]
@@ -322,8 +323,7 @@ proc readout::command {args} {
         }
     }
     set context [setup::context readout $options]
-    set ngspice::root [dict get $context folder]
-    file mkdir $ngspice::root
+    setup::prepare $context
     set result [readout::analyse $context $current]
     set values [dict get $result values]
     set figures [dict get $result figures]
@@ -365,7 +365,7 @@ proc readout::command {args} {
     set hand [dict get $result hand]
     set gain_hand [readout::hand_gain $hand]
     setup::figure gain_hand [expr {$gain_hand}] %.5f
-    setup::figure gain_hand_error_pct [readout::error_pct $gain_hand $gain] %.3f
+    setup::figure gain_hand_error_pct [common::error_pct $gain_hand $gain] %.3f
     setup::figure gm2_us   [expr {[dict get $hand gm2] * 1e6}] %.4f
     setup::figure gmbs2_us [expr {[dict get $hand gmbs2] * 1e6}] %.4f
     setup::figure gds2_us  [expr {[dict get $hand gds2] * 1e6}] %.4f
@@ -405,6 +405,5 @@ proc readout::command {args} {
         puts "# parts of judged devices not available, not in the figures:\
             [readout::listing [dict get $result judged_parts]]"
     }
-    puts [format "# speed: %.2f s of wall time, %.2f s in %d ngspice runs" \
-        [expr {([clock milliseconds] - $begin) / 1000.0}] $ngspice::seconds $ngspice::count]
+    common::speed $begin
 }

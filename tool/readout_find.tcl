@@ -7,9 +7,10 @@
 # Copy of a netlist at OUT with every .include written in place, so that
 # every cell below the core can be found by connection
 proc readout::expand {path out} {
+    set text [readout::inline $path 0]
     set file [open $out w]
     puts $file "* [file tail $path] with its includes in place"
-    puts -nonewline $file [readout::inline $path 0]
+    puts -nonewline $file $text
     close $file
     return $out
 }
@@ -18,14 +19,8 @@ proc readout::inline {path depth} {
     if {$depth > 8} {
         error "readout: includes nest deeper than 8 at $path"
     }
-    if {![file exists $path]} {
-        error "readout: netlist $path is missing"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
     set result ""
-    foreach line [split $text \n] {
+    foreach line [split [common::read_file $path "readout: netlist"] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] in {.include .inc}} {
             set included [string trim [lindex $words 1] {"'}]

@@ -56,15 +56,5 @@ proc readout::plot {spectra png title} {
         "     $data using 1:4 with lines lw 2 title 'M4', \\" \
         "     $data using 1:5 with lines lw 2 title 'MB, ten devices'"] \n]
     close $file
-    if {[auto_execok $plot::gnuplot] eq ""} {
-        error "readout: gnuplot executable '$plot::gnuplot' is not found"
-    }
-    file delete $png
-    if {[catch {exec $plot::gnuplot $stem.gp 2>@1} message]} {
-        file delete $png
-        error "readout: gnuplot failed on $stem.gp: $message"
-    }
-    if {![file exists $png] || [file size $png] == 0} {
-        error "readout: gnuplot left no PNG at $png"
-    }
+    return [plot::draw $stem.gp $png]
 }

@@ -31,14 +31,8 @@ proc readout::read_spectrum {path name bsim corner} {
 # Lines "name = value" of a file printed by ngspice: name -> value as
 # printed, which may be nan; other lines are passed over
 proc readout::printed {path} {
-    if {![file exists $path]} {
-        error "readout: printed values $path are missing"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
     set values [dict create]
-    foreach line [split $text \n] {
+    foreach line [split [common::read_file $path "readout: printed values"] \n] {
         if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
             dict set values $name $value
         }
