@@ -12,23 +12,17 @@ foreach part {
 } {
     source $root/tool/$part.tcl
 }
+source $root/tests/tool.tcl
 set cases $root/tests/cases
 set fet sky130_fd_pr__nfet_g5v0d10v5
-
-# Contributions at the output, V^2, with the row split 50, 10 and 40% over
-# M2, M3 and M4 and MB beside it
-proc contributions {row mb} {
-    return [dict create \
-        m2 [dict create thermal [expr {$row * 0.4}]  flicker [expr {$row * 0.1}]] \
-        m3 [dict create thermal [expr {$row * 0.1}]  flicker 0.0] \
-        m4 [dict create thermal [expr {$row * 0.35}] flicker [expr {$row * 0.05}]] \
-        mb [dict create thermal $mb flicker 0.0]]
-}
 
 # Hand case of the follower with gmbs = 0.24 gm and g3 = 3 gs2
 set hand {gm2 50e-6 gmbs2 12e-6 gds2 0.0 g3 186e-6 s2 1.86e-24 s3 1.86e-24 s4 1.86e-24 c 1e-12}
 
-# ---- worst term -------------------------------------------------------------------
+# Operating point of the copy of M3
+set m3_values {m3_0_vg 1.21 m3_0_vd 0.05 m3_0_vb -1.13}
+
+# ---- worst term ------------------------------------------------------------
 
 test readout-worst-access {the access term is picked when its error is greatest, in either order} -body {
     list [readout::worst {m2 3.0 m3 7.0 m4 1.0}] [readout::worst {m4 1.0 m3 7.0 m2 3.0}]
@@ -42,39 +36,38 @@ test readout-worst-none {no term to compare fails} -body {
     readout::worst {}
 } -returnCodes error -result {readout: no term to compare}
 
-# ---- limits -----------------------------------------------------------------------------
+# ---- term errors and figures -----------------------------------------------
 
-test readout-noise-past-limit {a row of 150.01 uV prints above the 150 uV limit} -body {
-    set figures [readout::noise_figures [contributions [expr {pow(150.01e-6 * 0.8, 2)}] 1e-10] 0.8]
-    set printed [format %.3f [dict get $figures noise_uv]]
-    list $printed [expr {$printed > 150}] [format %.3f [dict get $figures noise_mb_uv]]
-} -result {150.010 1 12.500}
+test readout-term-reference {each term's error is in percent of its .noise part} -body {
+    set errors [readout::term_errors {t2 1.05e-9 t3 1e-9 t4 2e-9} \
+        {m2 {thermal 1e-9} m3 {thermal 1.05e-9} m4 {thermal 2e-9}}]
+    lmap role {m2 m3 m4} {format %.2f [dict get $errors $role]}
+} -result {5.00 4.76 0.00}
 
-test readout-noise-inside-limit {a row of 149.99 uV prints below the 150 uV limit} -body {
-    set figures [readout::noise_figures [contributions [expr {pow(149.99e-6 * 0.8, 2)}] 0.0] 0.8]
-    set printed [format %.3f [dict get $figures noise_uv]]
-    list $printed [expr {$printed > 150}]
-} -result {149.990 0}
+test readout-term-no-noise {a .noise part of zero fails} -body {
+    readout::term_errors {t2 1e-9 t3 1e-9 t4 1e-9} \
+        {m2 {thermal 1e-9} m3 {thermal 0.0} m4 {thermal 1e-9}}
+} -returnCodes error -result {eq9: reference is not positive: 0.0}
 
-test readout-term-past-limit {a term 25.01% above its .noise value prints above the 25% limit} -body {
-    set printed [format %.3f [readout::error_pct 1.2501e-9 1e-9]]
-    list $printed [expr {$printed > 25}]
-} -result {25.010 1}
-
-test readout-term-past-limit-below {a term 25.01% below its .noise value prints above the limit too} -body {
-    set printed [format %.3f [readout::error_pct 0.7499e-9 1e-9]]
-    list $printed [expr {$printed > 25}]
-} -result {25.010 1}
-
-test readout-term-reference {the error is in percent of the .noise value, the second value} -body {
-    list [format %.2f [readout::error_pct 1.05e-9 1e-9]] [format %.2f [readout::error_pct 1e-9 1.05e-9]]
-} -result {5.00 4.76}
+# 100 uV over M2, M3 and M4 and 12.5 uV of MB, at the output through 0.8
+test readout-noise-figures {the row sums M2, M3 and M4, with MB beside it} -body {
+    set row [expr {pow(100e-6 * 0.8, 2)}]
+    set contributions [dict create \
+        m2 [dict create thermal [expr {$row * 0.4}]  flicker [expr {$row * 0.1}]] \
+        m3 [dict create thermal [expr {$row * 0.1}]  flicker 0.0] \
+        m4 [dict create thermal [expr {$row * 0.35}] flicker [expr {$row * 0.05}]] \
+        mb [dict create thermal [expr {pow(12.5e-6 * 0.8, 2)}] flicker 0.0]]
+    set figures [readout::noise_figures $contributions 0.8]
+    lmap name {noise_uv noise_m3_uv noise_mb_uv noise_total_mb_uv} {
+        format %.3f [dict get $figures $name]
+    }
+} -result {100.000 31.623 12.500 100.778}
 
 test readout-noise-negative {a negative output noise fails} -body {
     readout::input_uv -1e-12 0.8
 } -returnCodes error -result {readout: output noise -1e-12 V^2 is negative}
 
-# ---- hand terms ------------------------------------------------------------------------------
+# ---- hand terms ------------------------------------------------------------
 
 # gs2 = 62 uS, G = 62 * 186 / 248 = 46.5 uS, 4GC = 1.86e-16; the division
 # factors are 0.75 and 0.25
@@ -86,14 +79,60 @@ test readout-terms-hand {eqs. (22) to (24) with gmbs = 0.24 gm against hand valu
 test readout-terms-body {leaving gmbs out moves the follower term by 30%} -body {
     set with [readout::terms $hand]
     set without [readout::terms [dict set hand gmbs2 0.0]]
-    format %.3f [readout::error_pct [dict get $without t2] [dict get $with t2]]
+    format %.3f [common::error_pct [dict get $without t2] [dict get $with t2]]
 } -result 30.305
 
 test readout-terms-no-density {a density of zero fails} -body {
     readout::terms [dict set hand s3 0.0]
 } -returnCodes error -result {eq9: s3 is not positive: 0.0}
 
-# ---- devices by connection ---------------------------------------------------------------------
+# ---- gain by hand ----------------------------------------------------------
+
+# gm2 = 38.2, gmbs2 = 9.29, gds2 = 0.079, gds4 = 0.05 and g3 = 240 uS: by hand
+# 38.2 / (47.569 + 0.05 + 47.569 * 0.05 / 240) = 38.2 / 47.62891 = 0.80203
+test readout-hand-gain {the follower gain by hand, with the drop across M3} -body {
+    format %.5f [readout::hand_gain {gm2 38.2e-6 gmbs2 9.29e-6 gds2 0.079e-6 gds4 0.05e-6 g3 240e-6}]
+} -result 0.80203
+
+test readout-hand-gain-no-access {an access conductance of zero fails} -body {
+    readout::hand_gain {gm2 38.2e-6 gmbs2 9.29e-6 gds2 0.079e-6 gds4 0.05e-6 g3 0.0}
+} -returnCodes error -match glob -result {*g3*}
+
+# ---- kit copies ------------------------------------------------------------
+
+test readout-copy-past-above {a copy carrying 1.001% above its device's current fails} -body {
+    readout::check_copy M4 10.1001e-6 10e-6 tt
+} -returnCodes error -result {readout: the kit copy of M4 carries 10.1001e-6 A, its device 10e-6 A, at corner tt}
+
+test readout-copy-past-below {a copy carrying 1.001% below its device's current fails} -body {
+    readout::check_copy M4 9.8999e-6 10e-6 tt
+} -returnCodes error -result {readout: the kit copy of M4 carries 9.8999e-6 A, its device 10e-6 A, at corner tt}
+
+test readout-copy-inside {copies 0.999% above and below their device's current pass} -body {
+    list [readout::check_copy M4 10.0999e-6 10e-6 tt] [readout::check_copy M4 9.9001e-6 10e-6 tt]
+} -result {{} {}}
+
+test readout-copy-negative-past {a negative current 1.001% past its device's fails} -body {
+    readout::check_copy M3 -10.1001e-6 -10e-6 ss_hot
+} -returnCodes error -result {readout: the kit copy of M3 carries -10.1001e-6 A, its device -10e-6 A, at corner ss_hot}
+
+test readout-copy-negative-inside {negative currents 0.999% either side of their device's pass} -body {
+    list [readout::check_copy M3 -10.0999e-6 -10e-6 tt] [readout::check_copy M3 -9.9001e-6 -10e-6 tt]
+} -result {{} {}}
+
+test readout-kit-density {a printed channel noise above zero is the copy's density} -body {
+    readout::kit_density {s_m3_0 2.8017e-24} $m3_values m3_0 M3 tt
+} -result 2.8017e-24
+
+test readout-kit-density-zero {a channel noise of zero fails, naming the operating point} -body {
+    readout::kit_density {s_m3_0 0.00000000000e+00} $m3_values m3_0 M3 tt
+} -returnCodes error -result {readout: the kit gives M3 a channel noise of 0.00000000000e+00 A^2/Hz at corner tt (Vgs 1.21 V, Vds 0.05 V, Vbs -1.13 V)}
+
+test readout-kit-density-missing {a copy without a printed channel noise fails} -body {
+    readout::kit_density {s_m2_0 6.7e-25} $m3_values m3_0 M3 tt
+} -returnCodes error -result {readout: the kit printed no channel noise for M3 at corner tt}
+
+# ---- devices by connection -------------------------------------------------
 
 test readout-find-schematic {the schematic's devices and nodes of row 0, column 1} -body {
     set path [readout::expand $root/netlist/aps_core4.spice [makeFile {} readout_core.spice]]
@@ -116,9 +155,25 @@ test readout-find-renamed {a column net of another name, a finger and an MB writ
 } -result [list xcore.bl1 xcore.xarr.xp00.pd {d s} {xcore.xarr.xp01.fol xcore.xarr.xp01.pd vdd vss} \
     [list m.xcore.xmb0.m$fet m.xcore.xmb1.m$fet]]
 
+test readout-expand-missing {a netlist whose include is absent fails} -body {
+    readout::expand $cases/readout_absent_include.spice [makeFile {} readout_absent.spice]
+} -returnCodes error -match glob -result {readout: netlist */tests/cases/readout_absent_cells.spice is missing}
+
+test readout-find-two-columns {two columns with OUTS on OUTS1 fail} -body {
+    readout::find $cases/readout_two_columns.spice
+} -returnCodes error -match glob -result {readout: more than one aps_column with OUTS on OUTS1 in aps_core4 of */readout_two_columns.spice: xc0, xc1}
+
+test readout-find-no-m2 {a pixel without a follower on VDD fails} -body {
+    readout::find $cases/readout_no_m2.spice
+} -returnCodes error -match glob -result {readout: no follower M2 (gate on PD, one diffusion on VDD) in aps_pixel of */readout_no_m2.spice}
+
 test readout-find-no-m3 {a pixel without an access device on the follower fails} -body {
     readout::find $cases/readout_no_m3.spice
 } -returnCodes error -match glob -result {readout: no access device M3 (gate on SEL, one diffusion on the follower source fol) in aps_pixel of */readout_no_m3.spice}
+
+test readout-find-no-m4 {a column whose bias device misses VSS fails} -body {
+    readout::find $cases/readout_no_m4.spice
+} -returnCodes error -match glob -result {readout: no column bias M4 (gate on VBN, drain on COL, source on VSS) in aps_column of */readout_no_m4.spice}
 
 test readout-find-no-mb {a core without a diode-connected bias device fails} -body {
     readout::find $cases/readout_no_mb.spice
@@ -128,7 +183,7 @@ test readout-find-no-cell {a netlist without the column fails} -body {
     readout::find $cases/devices_none.spice
 } -returnCodes error -match glob -result {devices: */devices_none.spice has no subcircuit aps_array4}
 
-# ---- results --------------------------------------------------------------------------------------
+# ---- results ---------------------------------------------------------------
 
 test readout-results-missing {a results file without the gain fails} -body {
     readout::read_results $cases/readout_results_missing.txt {level target gain total}
@@ -138,6 +193,11 @@ test readout-spectrum-negative {a negative density stops, naming device and corn
     readout::read_spectrum $cases/readout_spectrum_negative.txt M3 \
         m.xcore.xarr.xp01.xm3.m$fet ss_cold
 } -returnCodes error -result {readout: the kit gives M3 (xcore.xarr.xp01.xm3) at corner ss_cold a thermal noise density of -4.92589593098e-17 V^2/Hz at 1122.02 Hz}
+
+test readout-spectrum-zero {a density of zero stops, naming device and corner} -body {
+    readout::read_spectrum $cases/readout_spectrum_zero.txt M2 \
+        m.xcore.xarr.xp01.xm2a.m$fet tt
+} -returnCodes error -result {readout: the kit gives M2 (xcore.xarr.xp01.xm2a) at corner tt a thermal noise density of 0.0 V^2/Hz at 1122.02 Hz}
 
 test readout-spectrum-nan {a density that is not a number stops, naming device and corner} -body {
     readout::read_spectrum $cases/readout_spectrum_nan.txt M2 \
@@ -162,7 +222,7 @@ test readout-other-parts {the parts of M4 outside its channel noise} -body {
     format %.4e [readout::other_parts [readout::integrals $cases/readout_integrated.txt] $judged]
 } -result 6.8538e-13
 
-# ---- deck ---------------------------------------------------------------------------------------------
+# ---- deck ------------------------------------------------------------------
 
 test readout-deck-noise {densities in V^2, no save list, summary points of one, integrals then spectra} -body {
     set found [readout::find $cases/readout_good.spice]
@@ -186,7 +246,13 @@ test readout-deck-circuit {the readout point is forced through closed resistors,
         [lsearch -inline -glob $lines {Ibn *}]
 } -result {{Rpd  vpd  xcore.xarr.xp01.pd  1e16  noisy=0} {Vsel1  sel1  0  dc 0 pwl(0 3.3 1e-08 3.3 2e-08 0)} {Vsel0  sel0  0  3.3} {Icol  0  xcore.bl1  dc 0 ac 0} {Ibn   vdd  ibn  2e-05}}
 
-# ---- command -------------------------------------------------------------------------------------------
+# The level is read at the last point of the transient, in the SHR sample
+test readout-timing-shr {the reset sample ends at the transient's stop} -body {
+    set timing [readout::timing]
+    list [format %.9g [lindex [dict get $timing clocks shr] 1 end-1]] [dict get $timing tran]
+} -result {7e-06 {tran 5e-09 7e-06 0 5e-09}}
+
+# ---- command ---------------------------------------------------------------
 
 test readout-command-option {an unknown option fails before any run} -body {
     readout::command --bias 2e-6
@@ -196,16 +262,9 @@ test readout-command-current {a current into IBN that is not positive fails} -bo
     readout::command --ibn -2e-5
 } -returnCodes error -result {readout: --ibn is a current into IBN in A and must be positive, not -2e-5}
 
-# ---- gain by hand -------------------------------------------------------------------------
-
-# gm2 = 38.2, gmbs2 = 9.29, gds2 = 0.079, gds4 = 0.05 and g3 = 240 uS: by hand
-# 38.2 / (47.569 + 0.05 + 47.569 * 0.05 / 240) = 38.2 / 47.62891 = 0.80203
-test readout-hand-gain {the follower gain by hand, with the drop across M3} -body {
-    format %.5f [readout::hand_gain {gm2 38.2e-6 gmbs2 9.29e-6 gds2 0.079e-6 gds4 0.05e-6 g3 240e-6}]
-} -result 0.80203
-
-test readout-hand-gain-no-access {an access conductance of zero fails} -body {
-    readout::hand_gain {gm2 38.2e-6 gmbs2 9.29e-6 gds2 0.079e-6 gds4 0.05e-6 g3 0.0}
-} -returnCodes error -match glob -result {*g3*}
+test readout-tool-no-current {aropixelsizer readout --ibn 0 fails} -body {
+    lassign [run_tool readout --ibn 0] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {aropixelsizer readout: readout: --ibn is a current into IBN in A and must be positive, not 0}}
 
 cleanupTests
