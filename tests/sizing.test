@@ -21,7 +21,7 @@ proc row {current capacitance noise settling lag swing} {
         figures $figures margins $margins binding [sizing::binding $margins]]
 }
 
-# ---- margins --------------------------------------------------------------------------
+# ---- margins ---------------------------------------------------------------
 
 test sizing-margins-hand {margins against the limits by hand} -body {
     set margins [sizing::margins {noise 120e-6 settling 25e-6 lag 5e-6 swing 1.134}]
@@ -41,7 +41,7 @@ test sizing-binding-order {the least margin binds, in either order} -body {
         [sizing::binding {noise 0.1 settling 0.2}] [sizing::binding {settling 0.2 noise 0.1}]
 } -result {{settling 0.1} {settling 0.1} {noise 0.1} {noise 0.1}}
 
-# ---- pick ---------------------------------------------------------------------------------
+# ---- pick ------------------------------------------------------------------
 
 test sizing-pick-lowest-current {the lowest passing current is picked, in either order} -body {
     set low  [row 2.0 1.0 120e-6 30e-6 1e-6 1.09]
@@ -67,7 +67,7 @@ test sizing-pick-none {no passing candidate picks nothing} -body {
     sizing::pick [list [row 2.0 1.0 120e-6 60e-6 1e-6 1.09]]
 } -result {}
 
-# ---- units --------------------------------------------------------------------------------
+# ---- units -----------------------------------------------------------------
 
 # 0.5 pF from 2 fF/um2 and 0.19 fF/um of a 9.5 um wide unit: by hand
 # (0.5e-12 - 2 * 0.19e-15 * 9.5) / (2e-15 * 9.5 + 2 * 0.19e-15) = 25.61 um

@@ -2,14 +2,13 @@
 # readout.tcl  readout noise of the column and its hand terms
 # ----------------------------------------------------------------------------
 # Eqs. (22) to (24) of *Analysis of Temporal Noise in CMOS Photodiode Active
-# Pixel Sensor*, in the notation of the architecture, Section 5.3. Needs
-# spice, ngspice, setup, devices and eq9. Every PSD is one-sided.
+# Pixel Sensor*. Every PSD is one-sided.
 
 namespace eval readout {
     variable project [file dirname [file dirname [file normalize [info script]]]]
     variable core    [file join $project netlist aps_core4.spice]
 
-    # Cells and the nets of the measured pixel (row 0, column 1)
+    # Cells and nets of the measured pixel (row 0, column 1)
     variable cells {
         pixel   aps_pixel
         array   aps_array4
@@ -22,32 +21,30 @@ namespace eval readout {
     # Simulator options
     variable options {.options reltol=1e-6 vntol=1e-9 method=gear}
 
-    # Previous frame on every photodiode, and the readout point below the
-    # reset level, V
+    # Previous frame and readout point, V
     variable start 0.5
     variable below 0.1
 
     # Bias current into IBN, A
     variable ibn 20e-6
 
-    # Forcing resistor of the readout point, open in the transient, ohm
+    # Forcing resistors of PD, ohm
     variable open_resistance   1e16
     variable closed_resistance 1.0
 
-    # Frequencies: the gain, the column capacitance, the .noise band
-    # (points a decade) and the kit's channel noise
+    # Frequencies, Hz, and points a decade
     variable gain_frequency  1e3
     variable c_frequency     1e4
     variable noise_band      {1e3 1e10 20}
     variable kit_frequency   1e6
 
-    # Kit copies must reproduce the drain current of their device
+    # Drain current match of kit copies
     variable copy_tolerance 0.01
 
-    # Operating-point parameters read of every judged device
+    # Operating point of judged devices
     variable parameters {gm gmbs gds id}
 
-    # Judged devices: role -> name in messages
+    # Role names in messages
     variable roles {
         m2  M2
         m3  M3
@@ -56,11 +53,9 @@ namespace eval readout {
     }
 }
 
-# ---- analysis -----------------------------------------------------------------------
+# ---- analysis --------------------------------------------------------------
 
-# Hand terms of eqs. (22) to (24), bitline-referred V^2, from a dict of
-# gm2 gmbs2 gds2 (the fingers summed), g3, the densities s2 s3 s4 (A^2/Hz)
-# and the column capacitance c: dict of gs2, g, t2, t3, t4
+# Hand terms of eqs. (22) to (24), V^2 at COL
 proc readout::terms {values} {
     dict with values {}
     foreach name {gm2 g3 s2 s3 s4 c} {
@@ -81,9 +76,7 @@ proc readout::terms {values} {
         t4  [expr {$s4 / $denominator}]]
 }
 
-# Gain from PD to COL by hand: the follower's gm2 against its source
-# conductance gs2 loaded by gds4 through the access conductance g3,
-# gm2 / (gs2 + gds4 + gs2 gds4 / g3)
+# Gain from PD to COL by hand, gm2 / (gs2 + gds4 + gs2 gds4 / g3)
 proc readout::hand_gain {hand} {
     dict with hand {}
     set gs2 [expr {$gm2 + $gmbs2 + $gds2}]
@@ -91,8 +84,7 @@ proc readout::hand_gain {hand} {
     return [expr {$gm2 / ($gs2 + $gds4 + $gs2 * $gds4 / $g3)}]
 }
 
-# Error of each hand term against its .noise thermal part, in percent of
-# the .noise part: role -> percent
+# Hand terms against the .noise thermal parts
 proc readout::term_errors {terms contributions} {
     set errors [dict create]
     foreach role {m2 m3 m4} term {t2 t3 t4} {
@@ -102,12 +94,12 @@ proc readout::term_errors {terms contributions} {
     return $errors
 }
 
-# The greatest of ERRORS (name -> value), as {name value}
+# Greatest term error
 proc readout::worst {errors} {
     return [eq9::greatest $errors "readout: no term to compare" "error of"]
 }
 
-# Output-referred V^2 as input-referred uV through GAIN
+# Output V^2 as input uV
 proc readout::input_uv {v2 gain} {
     eq9::finite "output noise" $v2
     if {$v2 < 0.0} {
@@ -117,8 +109,7 @@ proc readout::input_uv {v2 gain} {
     return [expr {sqrt($v2) / $gain * 1e6}]
 }
 
-# Noise figures from the integrated contributions (role -> dict of thermal
-# and flicker, V^2 at the output) and the gain
+# Noise figures of the roles
 proc readout::noise_figures {contributions gain} {
     set totals [dict create]
     foreach role {m2 m3 m4 mb} {
@@ -136,7 +127,7 @@ proc readout::noise_figures {contributions gain} {
         noise_total_mb_uv [readout::input_uv [expr {$row + $mb}] $gain]]
 }
 
-# Sum over the devices of ROLE of the values NAME in VALUES (key_name)
+# Sum over the devices of a role
 proc readout::summed {values judged role name} {
     set sum 0.0
     foreach entry $judged {
@@ -147,7 +138,7 @@ proc readout::summed {values judged role name} {
     return $sum
 }
 
-# Kit channel noise of the copy KEY from the printed values KIT, A^2/Hz
+# Kit channel noise of a copy
 proc readout::kit_density {kit values key name corner} {
     if {![dict exists $kit s_$key]} {
         error "readout: the kit printed no channel noise for $name at corner $corner"
@@ -161,7 +152,7 @@ proc readout::kit_density {kit values key name corner} {
     return $s
 }
 
-# Drain current of a kit copy against its device's
+# Copy current against its device
 proc readout::check_copy {name copy_id id corner} {
     variable copy_tolerance
     if {abs($copy_id - $id) > $copy_tolerance * abs($id)} {
@@ -170,7 +161,7 @@ proc readout::check_copy {name copy_id id corner} {
     }
 }
 
-# Whole analysis at the context's corner: one ngspice run
+# Analysis at one corner
 proc readout::analyse {context ibn} {
     variable roles
     variable parameters
@@ -181,11 +172,11 @@ proc readout::analyse {context ibn} {
     set judged [readout::judged $found]
     lassign [readout::copies $judged] copy_lines copies kit_out
 
+    # Deck and run
     set circuit [join [concat [readout::circuit $context $netlist $found $ibn] $copy_lines] \n]
     set deck [ngspice::deck "readout noise of row 0, column 1, at 100 mV below the reset level" \
         $circuit [readout::commands $found $judged $copies $kit_out]]
     set folder [ngspice::run readout $deck]
-
     ngspice::operating_point $folder "readout: the reset transient at corner $corner"
 
     # Scalars
@@ -204,7 +195,7 @@ proc readout::analyse {context ibn} {
     }
     set kit [readout::printed [file join $folder kit.txt]]
 
-    # Spectra of the judged devices, integrated over the band
+    # Spectra integrated over the band
     set contributions [dict create]
     foreach role {m2 m3 m4 mb} {
         dict set contributions $role [dict create thermal 0.0 flicker 0.0]
@@ -220,7 +211,7 @@ proc readout::analyse {context ibn} {
         }
     }
 
-    # Kit densities at each copy's operating point
+    # Kit densities of the copies
     set densities [dict create m2 0.0 m3 0.0 m4 0.0]
     foreach pair $copies {
         set key [lindex $pair 0]
@@ -255,7 +246,7 @@ proc readout::analyse {context ibn} {
         m3 [expr {4.0 * $kt * [dict get $hand g3]}] \
         m4 [expr {8.0 / 3.0 * $kt * [readout::summed $values $judged m4 gm]}]]
 
-    # Devices under xcore whose density is not available
+    # Densities not available
     set integrals [readout::integrals [file join $folder integrated.txt]]
     set missing [readout::unavailable $integrals]
     set judged_paths [lmap entry $judged {dict get $entry bsim}]
@@ -293,10 +284,9 @@ proc readout::analyse {context ibn} {
         folder        $folder]
 }
 
-# ---- command ------------------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
-
-# Missing densities as text: device (part value, ...); ...
+# Missing densities as text
 proc readout::listing {missing} {
     set items {}
     dict for {device parts} $missing {
@@ -305,11 +295,13 @@ proc readout::listing {missing} {
     return [join $items {; }]
 }
 
-# aropixelsizer readout [--corner C] [--netlist PATH] [--ibn A]
+# aropixelsizer readout
 proc readout::command {args} {
     variable core
     variable ibn
     set begin [clock milliseconds]
+
+    # Options
     set options [setup::options $args {corner process temp passives netlist ibn plot}]
     if {![dict exists $options netlist]} {
         dict set options netlist $core
@@ -322,6 +314,8 @@ proc readout::command {args} {
                 not [dict get $options ibn]"
         }
     }
+
+    # Run
     set context [setup::context readout $options]
     setup::prepare $context
     set result [readout::analyse $context $current]
@@ -329,6 +323,8 @@ proc readout::command {args} {
     set figures [dict get $result figures]
     set errors [dict get $result errors]
     set gain [dict get $values gain]
+
+    # Plot
     if {[dict exists $options plot]} {
         set png [file normalize [dict get $options plot]]
         set spectra [readout::role_spectra [dict get $result folder] [dict get $result judged] \
@@ -383,26 +379,26 @@ proc readout::command {args} {
     set counts [lmap role {m2 m3 m4 mb} {
         string cat [string toupper $role] " " [llength [dict get $found $role]]
     }]
-    puts "# aropixelsizer readout --corner [dict get $context corner]: readout of\
+    setup::note "aropixelsizer readout --corner [dict get $context corner]: readout of\
         [dict get $found pd] at [dict get $context temp] C on [dict get $context netlist],\
         [format %g [expr {$current * 1e6}]] uA into IBN; devices: [join $counts {, }]"
-    puts "# noise integrated from [format %g [lindex $readout::noise_band 0]] Hz to\
+    setup::note "noise integrated from [format %g [lindex $readout::noise_band 0]] Hz to\
         [format %g [lindex $readout::noise_band 1]] Hz at OUTS, channel thermal and flicker\
         parts, input-referred by the gain at [format %g $readout::gain_frequency] Hz;\
         noise_uv sums M2, M3 and M4"
-    puts "# g3 is gds of M3 in triode; C is Im(I/V(OUTS))/w for a test current into COL at\
+    setup::note "g3 is gds of M3 in triode; C is Im(I/V(OUTS))/w for a test current into COL at\
         [format %g $readout::c_frequency] Hz, which holds the sample switch's series\
         resistance; c_col_node_ff is Im(Y)/w at COL itself"
     set row [expr {pow([dict get $figures noise_uv] * $gain * 1e-6, 2)}]
-    puts [format "# the diffusion and body resistances of M2, M3 and M4 add %.3g V^2 at OUTS\
+    setup::note [format "the diffusion and body resistances of M2, M3 and M4 add %.3g V^2 at OUTS\
         (%.2f%% of the row's), left out of noise_uv" [dict get $result other_parts] \
         [expr {[dict get $result other_parts] / $row * 100.0}]]
     if {[dict size [dict get $result others]] > 0} {
-        puts "# density not available (nan or negative), not judged:\
+        setup::note "density not available (nan or negative), not judged:\
             [readout::listing [dict get $result others]]"
     }
     if {[dict size [dict get $result judged_parts]] > 0} {
-        puts "# parts of judged devices not available, not in the figures:\
+        setup::note "parts of judged devices not available, not in the figures:\
             [readout::listing [dict get $result judged_parts]]"
     }
     common::speed $begin

@@ -4,20 +4,19 @@
 
 # ---- row timing ------------------------------------------------------------
 
-# Step of a clock from FROM to TO at time AT: PWL points
+# Step of a clock
 proc readout::step {from to at edge} {
     return [list 0 $from  $at $from  [expr {$at + $edge}] $to]
 }
 
-# Pulse of a clock from FROM to TO at RISE and back at FALL: PWL points
+# Pulse of a clock
 proc readout::pulse {from to rise fall edge} {
     return [list {*}[readout::step $from $to $rise $edge] \
         $fall $to  [expr {$fall + $edge}] $from]
 }
 
-# Row timing of the lag bench: clocks and idle (port -> value at the
-# readout point and PWL points, H the supply), precharge and tran. Row
-# ports are named without their row.
+# Row clocks of the lag bench. Each clock holds its value at the readout
+# point and its PWL points, H standing for the supply.
 proc readout::timing {} {
     set timing [common::row_timing]
     dict with timing {}
@@ -39,10 +38,9 @@ proc readout::timing {} {
         tran      [format "tran %.9g %.9g 0 %.9g" $t_step $t_stop $t_step]]
 }
 
-# ---- deck -------------------------------------------------------------------------
+# ---- deck ------------------------------------------------------------------
 
-# Judged devices as a flat list of dicts: role, key (role_index), device
-# and bsim; the kit copies are made of the first three roles
+# Judged devices by role and key
 proc readout::judged {found} {
     set result {}
     foreach role {m2 m3 m4 mb} {
@@ -56,7 +54,7 @@ proc readout::judged {found} {
     return $result
 }
 
-# The entry of JUDGED under KEY
+# Judged device of a key
 proc readout::entry {judged key} {
     foreach entry $judged {
         if {[dict get $entry key] eq $key} {
@@ -66,7 +64,7 @@ proc readout::entry {judged key} {
     error "readout: no judged device $key"
 }
 
-# Supplies, row clocks, precharge and the forced readout point
+# Circuit lines of the run
 proc readout::circuit {context netlist found ibn} {
     variable row
     variable start
@@ -79,11 +77,14 @@ proc readout::circuit {context netlist found ibn} {
     set ports [devices::ports $netlist [dict get $cells core]]
     set nets [lmap port $ports {string tolower $port}]
 
+    # Ports of the core
     foreach port [list vdd vss ibn clp shs shsb shr shrb [string tolower $row]] {
         if {$port ni $nets} {
             error "readout: [dict get $cells core] has no port [string toupper $port]"
         }
     }
+
+    # Supplies and bias
     set lines [list {*}[dict get $context header] ".include $netlist" $options \
         "Vvdd  vdd  0  $vdd" \
         "Vvss  vss  0  0" \
@@ -110,9 +111,7 @@ proc readout::circuit {context netlist found ibn} {
         }
     }
 
-    # Previous frame on every photodiode and empty storage capacitors,
-    # through switches that open at the release and stay open at the
-    # readout point
+    # Previous frame and empty storage
     lappend lines "Vpre  pre  0  dc 0 [common::pwl [dict get $timing precharge]]" \
         "Vstart  start  0  $start" \
         ".model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16"
@@ -144,10 +143,8 @@ proc readout::circuit {context netlist found ibn} {
     return $lines
 }
 
-# One copy of each device of M2, M3 and M4 with its own terminal sources,
-# its channel current through a sense source into a chain of 1-ohm
-# transresistances, as in resetnoise::kit_run: lines, and the copies as a
-# list of {key copy} with copy the path of its BSIM4 device
+# Kit copies of M2, M3 and M4. Each channel current feeds a chain of
+# 1-ohm transresistances, so one .noise run prints every copy's density.
 proc readout::copies {judged} {
     set fet $devices::fet_model
     set lines {}
@@ -174,9 +171,7 @@ proc readout::copies {judged} {
     return [list $lines $copies $previous]
 }
 
-# Control lines of the whole run: the reset transient, the readout
-# point's .op, .ac and .noise, the column admittance, and the kit's
-# channel noise of each copy at its device's operating point
+# Control lines of the run
 proc readout::commands {found judged copies kit_out} {
     variable below
     variable closed_resistance
@@ -192,7 +187,7 @@ proc readout::commands {found judged copies kit_out} {
     # Densities in V^2/Hz, which keeps the sign of a negative one
     set lines [list "set sqrnoise"]
 
-    # Reset level at the SHR sample, and the readout point below it
+    # Reset level and readout point
     lappend lines [dict get [readout::timing] tran] \
         "let level = v($pd)\[length(time) - 1\]" \
         "let target = level - $below" \
@@ -204,7 +199,7 @@ proc readout::commands {found judged copies kit_out} {
         lappend lines "alter rrow$i = $closed_resistance"
     }
 
-    # Operating point of every judged device
+    # Judged operating points
     lappend lines op
     set names {}
     foreach entry $judged {
@@ -255,8 +250,7 @@ proc readout::commands {found judged copies kit_out} {
             "wrdata spectrum_[dict get $entry key].txt thermal flicker"
     }
 
-    # Column admittance, and the transimpedance to the sampled output, with
-    # a test current into COL
+    # Column admittance by test current
     lappend lines "alter vpd acmag = 0" \
         "alter icol acmag = 1" \
         "ac lin 1 $c_frequency $c_frequency" \
@@ -268,8 +262,8 @@ proc readout::commands {found judged copies kit_out} {
         "let c_out = imag(y_out) / (2 * pi * $c_frequency)" \
         [ngspice::print_results {g_col c_col g_out c_out}]
 
-    # Kit copies: channel noise, into a file of its own because the kit
-    # may print a density that is not a number, and drain current
+    # Kit copies. The channel noise goes to a file of its own, because the
+    # kit may print a density that is not a number.
     set names {}
     lappend lines "noise v($kit_out) vkg0 lin 1 $kit_frequency $kit_frequency 1"
     foreach pair $copies {

@@ -2,10 +2,9 @@
 # readout_find.tcl  devices and nodes of the readout found by connection
 # ----------------------------------------------------------------------------
 
-# ---- netlist -----------------------------------------------------------------
+# ---- netlist ---------------------------------------------------------------
 
-# Copy of a netlist at OUT with every .include written in place, so that
-# every cell below the core can be found by connection
+# Netlist with includes in place
 proc readout::expand {path out} {
     set text [readout::inline $path 0]
     set file [open $out w]
@@ -15,6 +14,7 @@ proc readout::expand {path out} {
     return $out
 }
 
+# Netlist text, includes nested
 proc readout::inline {path depth} {
     if {$depth > 8} {
         error "readout: includes nest deeper than 8 at $path"
@@ -33,8 +33,9 @@ proc readout::inline {path depth} {
     return $result
 }
 
-# Instances of subcircuit MODEL inside CELL, each a dict of instance and
-# connections (port of MODEL -> net as written, both lower case)
+# ---- connection ------------------------------------------------------------
+
+# Instances of a subcircuit
 proc readout::instances {path cell model} {
     set ports [lmap port [devices::ports $path $model] {string tolower $port}]
     set found {}
@@ -59,7 +60,7 @@ proc readout::instances {path cell model} {
     return $found
 }
 
-# Instances of FOUND whose connection PORT is on NET
+# Instances with PORT on NET
 proc readout::on_net {found port net} {
     set net [devices::net_of $net]
     set result {}
@@ -71,7 +72,7 @@ proc readout::on_net {found port net} {
     return $result
 }
 
-# The one element of LIST, or an error naming WHAT
+# Only element of a list
 proc readout::only {list what} {
     if {[llength $list] == 0} {
         error "readout: no $what"
@@ -83,9 +84,8 @@ proc readout::only {list what} {
     return [lindex $list 0]
 }
 
-# Node of NET seen from the innermost of SCOPES: a port is followed out to
-# the net of the enclosing scope. Each scope is a dict of prefix, ports
-# and connections (port -> net of the enclosing scope), innermost first.
+# Node of NET in the innermost scope. A port is followed out to the net
+# of the enclosing scope, so SCOPES run innermost first.
 proc readout::node {scopes net} {
     set net [string tolower $net]
     foreach scope $scopes {
@@ -97,16 +97,14 @@ proc readout::node {scopes net} {
     return $net
 }
 
-# Scope of an instance of MODEL under PREFIX
+# Scope of an instance
 proc readout::scope {path prefix model connections} {
     return [dict create prefix $prefix \
         ports [lmap port [devices::ports $path $model] {string tolower $port}] \
         connections $connections]
 }
 
-# Devices of FOUND (from devices::fets_between in CELL) with the paths of
-# their BSIM4 devices under PREFIX and the nodes of drain, gate, source and
-# body, as written in the netlist
+# Devices with paths and nodes
 proc readout::placed {path cell found prefix scopes} {
     set elements [dict create]
     foreach element [spice::elements $path] {
@@ -122,12 +120,9 @@ proc readout::placed {path cell found prefix scopes} {
     }]
 }
 
-# Devices and nodes of the measured column, found by connection in PATH:
-# a dict of pd (node of the measured photodiode), row_pds (the other
-# photodiodes of its row), pds (every photodiode), col (node of the
-# column), out (node of the sampled output), and m2, m3, m4, mb (lists of
-# devices of devices::fets_between, each with bsim, the path of its BSIM4
-# device, and nodes, those of its drain, gate, source and body)
+# ---- devices ---------------------------------------------------------------
+
+# Devices of the measured column
 proc readout::find {path} {
     variable cells
     variable row
@@ -139,7 +134,7 @@ proc readout::find {path} {
     }
     set out [string tolower $output]
 
-    # Column and array of the core
+    # Column and array
     set place "in $core of $path"
     set columns [readout::instances $path $core $column]
     set measured [readout::only [readout::on_net $columns outs $out] \
@@ -148,7 +143,7 @@ proc readout::find {path} {
     set arrays [readout::instances $path $core $array]
     set grid [readout::only $arrays "$array $place"]
 
-    # Array ports on the measured row and column
+    # Array ports of row and column
     set sel_port ""
     set col_port ""
     dict for {port net} [dict get $grid connections] {
@@ -164,13 +159,13 @@ proc readout::find {path} {
             $row and the column net $col_net"
     }
 
-    # Pixels of the row, and the measured one
+    # Pixels of the row
     set pixels [readout::instances $path $array $pixel]
     set row_pixels [readout::on_net $pixels sel $sel_port]
     set chosen [readout::only [readout::on_net $row_pixels col $col_port] \
         "$pixel on $sel_port and $col_port in $array of $path"]
 
-    # Scopes from the top, where Xcore puts each port on its own name
+    # Scopes from the top. Xcore puts each port on a net of its own name.
     set core_ports [lmap port [devices::ports $path $core] {string tolower $port}]
     set identity [dict create]
     foreach port $core_ports {
@@ -187,6 +182,8 @@ proc readout::find {path} {
             $array_prefix.[dict get $item instance] $pixel [dict get $item connections]] \
             $array_scope $core_scope]
     }
+
+    # Nodes of the measured pixel
     set scopes [dict get $pixel_scopes [dict get $chosen instance]]
     set result [dict create \
         pd      [readout::node $scopes PD] \
@@ -200,7 +197,7 @@ proc readout::find {path} {
         col     [readout::node [list $core_scope] $col_net] \
         out     $out]
 
-    # M2: every finger with its gate on PD and a diffusion on VDD
+    # Follower M2 fingers
     set m2 [devices::fets_between $path $pixel $fet PD VDD]
     if {[llength $m2] == 0} {
         error "readout: no follower M2 (gate on PD, one diffusion on VDD) in $pixel of $path"
@@ -214,14 +211,14 @@ proc readout::find {path} {
     }
     set follower [lindex $sources 0]
 
-    # M3: gate on SEL, a diffusion on the follower's source
+    # Access device M3
     set m3 [devices::fets_between $path $pixel $fet SEL $follower]
     if {[llength $m3] == 0} {
         error "readout: no access device M3 (gate on SEL, one diffusion on the\
             follower source $follower) in $pixel of $path"
     }
 
-    # M4: gate on VBN, drain on COL, source on VSS
+    # Column bias M4
     set m4 {}
     foreach device [devices::fets_between $path $column $fet VBN COL] {
         set other [dict get $device [expr {[dict get $device side] eq "d" ? "source" : "drain"}]]
@@ -234,12 +231,13 @@ proc readout::find {path} {
             in $column of $path"
     }
 
-    # MB: diode-connected on IBN
+    # Bias reference MB
     set mb [devices::fets_between $path $core $fet IBN IBN]
     if {[llength $mb] == 0} {
         error "readout: no bias reference MB (gate and drain on IBN) in $core of $path"
     }
 
+    # Paths and nodes
     set top [dict get [lindex $scopes 0] prefix]
     dict set result m2 [readout::placed $path $pixel $m2 $top $scopes]
     dict set result m3 [readout::placed $path $pixel $m3 $top $scopes]
@@ -249,7 +247,7 @@ proc readout::find {path} {
     return $result
 }
 
-# Name of a device in notes: m.xcore.xc1.xm4.msky130_fd_pr__nfet_g5v0d10v5 -> xcore.xc1.xm4
+# Device name in notes (xcore.xc1.xm4)
 proc readout::short {bsim} {
     regsub {^[a-z]\.} $bsim {} name
     regsub {\.[a-z]sky130_[a-z0-9_]+$} $name {} name

@@ -2,10 +2,9 @@
 # readout_plot.tcl  plot of the readout noise densities
 # ----------------------------------------------------------------------------
 
-# ---- plot ----------------------------------------------------------------------------
+# ---- plot ------------------------------------------------------------------
 
-# Input-referred density of each judged role against frequency, from the
-# spectra of a run FOLDER: dict of frequency and m2, m3, m4, mb (V/sqrt(Hz))
+# Input densities of the roles, V/sqrt(Hz)
 proc readout::role_spectra {folder judged gain corner} {
     set result [dict create]
     foreach entry $judged {
@@ -27,9 +26,11 @@ proc readout::role_spectra {folder judged gain corner} {
     return $result
 }
 
-# PNG of the densities, its gnuplot script and data beside it
+# PNG with its script and data
 proc readout::plot {spectra png title} {
     set stem [file rootname $png]
+
+    # Data
     set file [open $stem.txt w]
     puts $file "# frequency_hz m2 m3 m4 mb (nV/sqrt(Hz) at PD)"
     foreach f [dict get $spectra frequency] m2 [dict get $spectra m2] m3 [dict get $spectra m3] \
@@ -38,6 +39,8 @@ proc readout::plot {spectra png title} {
             [expr {$m2 * 1e9}] [expr {$m3 * 1e9}] [expr {$m4 * 1e9}] [expr {$mb * 1e9}]]
     }
     close $file
+
+    # Script
     set data [plot::quote $stem.txt]
     set file [open $stem.gp w]
     puts $file [join [list \

@@ -2,16 +2,14 @@
 # readout_results.tcl  reading of the readout noise run's results
 # ----------------------------------------------------------------------------
 
-# ---- results -----------------------------------------------------------------------
+# ---- results ---------------------------------------------------------------
 
 # Scalars of a results file
 proc readout::read_results {path names} {
     return [ngspice::read_values $path $names]
 }
 
-# Spectrum of one judged device: frequency, thermal and flicker lists.
-# Every density must be finite and positive, or the analysis stops naming
-# the device and the corner.
+# Spectrum of one judged device
 proc readout::read_spectrum {path name bsim corner} {
     set what "$name ([readout::short $bsim]) at corner $corner"
     if {[catch {ngspice::read_table $path frequency {thermal flicker}} table]} {
@@ -28,8 +26,7 @@ proc readout::read_spectrum {path name bsim corner} {
     return $table
 }
 
-# Lines "name = value" of a file printed by ngspice: name -> value as
-# printed, which may be nan; other lines are passed over
+# Printed values, nan kept. Lines of another form are passed over.
 proc readout::printed {path} {
     set values [dict create]
     foreach line [split [common::read_file $path "readout: printed values"] \n] {
@@ -40,7 +37,7 @@ proc readout::printed {path} {
     return $values
 }
 
-# Whether a printed VALUE is a finite number above zero
+# Finite and above zero
 proc readout::positive {value} {
     if {[catch {ngspice::number value $value} number]} {
         return 0
@@ -48,8 +45,7 @@ proc readout::positive {value} {
     return [expr {$number > 0.0}]
 }
 
-# Integrated output noise printed by ngspice at PATH: name -> value as
-# printed, for every onoise_total line, the prefix taken off
+# Integrated output noise by device
 proc readout::integrals {path} {
     set values [dict create]
     dict for {name value} [readout::printed $path] {
@@ -60,9 +56,7 @@ proc readout::integrals {path} {
     return $values
 }
 
-# Devices under xcore whose integrated noise, or a part of it, is not a
-# number or is negative, from INTEGRALS: a dict of device -> list of
-# {part value}, part "total" for the device's own line
+# Devices with unavailable integrals
 proc readout::unavailable {integrals} {
     set result [dict create]
     dict for {name value} $integrals {
@@ -86,8 +80,7 @@ proc readout::unavailable {integrals} {
     return $result
 }
 
-# Integrated output noise of M2, M3 and M4 outside their channel thermal
-# and flicker parts (the kit's diffusion and body resistances), V^2
+# Noise outside the channel parts
 proc readout::other_parts {integrals judged} {
     set sum 0.0
     foreach entry $judged {
