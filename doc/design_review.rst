@@ -9,17 +9,25 @@ Design review of the plan
 1 Scope
 =======
 
-The plan of aropixelsizer was reviewed three times. The first review, before
+The plan of aropixelsizer was reviewed four times. The first review, before
 any design work, worked nine findings with short ngspice probes of the sky130
 models. The second review read the plan and the specification and found three
 cases, for which the shortest simulation that would show each was run here
 where the part exists. The third review worked the readout and the column with
 schematic probes before the column was designed, and its five findings are
-numbered 10 to 14 after those of the first. This table keeps each finding with
-its failing case, its severity, the fix made or the reason for none, and the
-test or run that covers it. Where the covering part is not built yet, the row
-names its step in the order of work of the architecture (Section 8) and the row
-of ``signoff/pending`` that keeps it open.
+numbered 10 to 14 after those of the first. The fourth review worked the
+layouts of the column cells, the matching and the CI budget with Magic and
+ngspice probes before the column cells were laid out, and its three findings
+are numbered 15 to 17. The findings, failing cases and fixes of the first,
+third and fourth reviews are those of *Design review of the architecture*
+(the first table, "Readout and column review" and "Layout, matching and CI
+review"), which records them as made by reviewers of the plan.
+
+This table keeps each finding with its failing case, its severity, the fix
+made or the reason for none, and the test or run that covers it. Where the
+covering part is not built yet, the row names its step in the order of work of
+the architecture (Section 8) and the row of ``signoff/pending`` that keeps it
+open.
 
 2 First review
 ==============
@@ -317,3 +325,80 @@ bench.
        summed) and the total with MB beside the row at the five corners,
        for example 24.7 uV and 131.6 uV against 129.3 uV for the row at ss
        and 85 C (``signoff run``, readout bench).
+
+5 Layout, matching and CI review
+================================
+
+The three findings of the layout, matching and CI review are listed below. The
+failing cases are the reviewer's probes as *Design review of the
+architecture* ("Layout, matching and CI review") gives them. None of the
+covering parts is built yet, so each row names its step in the order of work
+of the architecture (Section 8) and the rows of ``signoff/pending`` that keep
+it open. The CI budget is kept open by ``own:method:ci_budget``, a row that
+``signoff/pending`` does not hold yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 6 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 15
+     - The cds row and its dummy fault do not fit the CI budget on the
+       central block.
+     - A cds-length transient of 7.2 us on aps_core4 with the extracted array
+       took 34.9 s at reltol 1e-4 in the review's probe, so 200 samples would
+       cost 116 core-minutes and the dummy fault as much again, against 120
+       core-minutes for the whole run on 2 cores. About 5 to 6 s of each run
+       was model parsing through ``.lib`` of the combined library, which the
+       project's runs avoid, so the simulation itself took about 29 s a
+       sample on the central block and about 4 s on the column.
+     - high
+     - The cds bench holds the extracted aps_column with COL driven, over the
+       two sample windows only. The CI budget of the architecture (Section 6)
+       is rebuilt from measured run times (102 core-minutes), and
+       ``taskset -c 0,1 .ci/run`` is measured at the end of step 5 and of
+       step 6, where it must finish within 55 minutes.
+     - Not built yet. The extracted aps_column that the cds bench holds comes
+       with the layouts of aps_sample and aps_column in step 5 of the order
+       of work, and the 2-core run with each step's time printed is measured
+       at the end of step 5 and again at the end of step 6, after the cds
+       bench. Kept open by ``own:cell:aps_sample``, ``own:cell:aps_column``,
+       ``aps:spec:cds_offset`` and ``own:method:ci_budget``.
+   * - 16
+     - MiM units at the 12 um pitch fail Magic's full DRC.
+     - The kit's generator draws a unit of 9.5 x 21.74 um as 11.36 x
+       22.14 um, with its met3 plate 0.2 um past the cap on one side and
+       1.66 um on the other. Side by side at 12 um in either orientation, or
+       one above the other with separate plates, Magic reports capm.11 (MiM
+       closer than 1.34 um to unrelated met3). The KLayout deck reports
+       nothing.
+     - medium
+     - Every bottom plate is on VSS, and the plates are drawn as one met3
+       plate across the full width of the column, joined by abutment (no
+       error in the review's probe). The MiM spacing fault must then cut the
+       cap-to-cap gap below 0.84 um (capm.2a) to fail.
+     - Not built yet. Magic's full DRC of aps_sample, aps_column and
+       aps_core4 and the MiM spacing fault come with the layouts of
+       aps_sample and aps_column in step 5 of the order of work. Kept open by
+       ``own:cell:aps_sample``, ``own:cell:aps_column`` and
+       ``own:fault:mim_spacing``.
+   * - 17
+     - The kit has no beta mismatch for nfet_g5v0d10v5.
+     - The kit's mismatch card varies delvto alone, and its mobility and
+       oxide lines are commented out. In the review's probe, 200 copies of an
+       8/1 device in one run gave a current mismatch over gm of 2.99 mV at a
+       gate-source voltage of 1.5 V and 3.28 mV at 3.0 V, and the two
+       threshold estimates correlated at 1.000.
+     - low
+     - A_VT alone is fitted, each gate area from many copies of the device in
+       one run, because every instance draws its own sample. A_beta is
+       printed as not modelled by the kit.
+     - Not built yet. The Pelgrom fit and its unit case with a negative
+       residual variance, which must fail, come with the matching in step 6
+       of the order of work, before the 2-core run at the end of that step.
+       Kept open by ``own:method:pelgrom_fit``.
