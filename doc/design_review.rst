@@ -59,7 +59,8 @@ The nine findings of the first review are listed below.
        ``signoff run`` measures 0.812 to 0.837 with m of 1.62 to 1.67 on the
        extracted pixel at the five corners, with the kit-source ratio printed
        beside it. The three attempts (L of 0.5, 1 and 4 um at tt: 0.822,
-       0.793 and 0.779) are recorded in the reset noise note, Section 3. The
+       0.793 and 0.779, ``make attempts``) are recorded in the reset noise
+       note, Section 3. The
        row stays open as ``aps:spec:reset_noise_ratio``.
    * - 2
      - Fully-on devices get negative or non-finite thermal noise at cold
@@ -70,8 +71,9 @@ The nine findings of the first review are listed below.
      - high
      - M3 is 2/1. The readout row sums the M2, M3 and M4 lines found by
        connection, never the total, and the tool stops on a negative or
-       non-finite density. A probe here (bench/probe/m1_noise_probe.sp, ss and
-       ff at -40 C) found the 2/1 device negative with its source at 0 V
+       non-finite density. A probe here
+       (``bench/probe/run_probes.sh m1_noise_probe.sp P tempc=-40`` with P
+       of ss and ff) found the 2/1 device negative with its source at 0 V
        (ratio -1.36 and -1.75 to 4kT gds) and positive with its source at
        1.0 V (0.52 and 0.45), so the fix holds only because COL sits near 1 V
        in the pixel. The readout bench must take M3 at its real operating
@@ -93,13 +95,15 @@ The nine findings of the first review are listed below.
        VBN gives 0.67 to 0.87 uA there.
      - high
      - Mirrored 2 uA bias, M2 at 8/1, M4 at 16/4. The schematic must show
-       1.08 V at ss and -40 C before layout. The probe of the drawn sizes
-       (bench/probe/swing_reset_probe.sp and swing_floor_probe.sp, ss, -40 C,
-       0.3 pF on COL) gave 1.082 V with the reset level taken at the end of
-       reset, and 1.064 V with the level taken 2 us after RST falls (17.5 mV
-       of clock feedthrough). The second is the level that is sampled, so the
-       1.08 V target is missed by 16 mV and the pixel must be resized with
-       the pixel bench.
+       1.08 V at ss and -40 C before layout. A probe of the drawn sizes at ss
+       and -40 C with 0.3 pF on COL gave 1.082 V of swing with the reset
+       level taken at the end of reset, and 1.066 V with the level taken 2 us
+       after RST falls (17.5 mV of clock feedthrough). The levels were made
+       by ``bench/probe/run_probes.sh swing_reset_probe.sp ss tempc=-40`` and
+       each swing by ``bench/probe/run_probes.sh swing_floor_probe.sp ss
+       tempc=-40 vreset=V`` with V the level. The second level is the one
+       that is sampled, so the 1.08 V target is missed by 14 mV and the pixel
+       must be resized with the pixel bench.
      - The pixel bench of ``signoff run`` at ss and -40 C on the schematic of
        aps_core4 gives 1.0845 V with the reset level taken at the end of the
        SHR sample. The pixel's devices were already at the largest sizes of
@@ -128,15 +132,19 @@ The nine findings of the first review are listed below.
        a rerun at reltol 1e-7 and half the step.
      - The fault ``reset_length_lag`` (tests/faults/reset_length.patch) is
        entered against spec:reset_lag. It cannot be judged while aps_core4 has
-       no layout, and on the patched schematic the lag bench by hand gives
-       0.23 to 0.60 uV at the five corners, so it escapes as expected and is
-       listed as ``aps:faults:reset_length_lag``. The second entry,
+       no layout. On the patched schematic the lag bench by hand gives 0.232
+       to 0.602 uV at the five corners (``tclsh bin/aropixelsizer lag
+       --corner C --netlist N`` with N the aps_core4 of a copy of
+       ``netlist/`` with the patch applied), so the fault escapes as expected
+       and is listed as ``aps:faults:reset_length_lag``. The second entry,
        ``reset_length_swing`` against spec:pixel_swing, is caught by
-       ``signoff run`` (0.855 V at ss and -40 C on the patched schematic). The accuracy
-       rerun runs in ``make test`` (``aropixelsizer lagaccuracy`` at the five
-       corners) and agreed within 0.12 to 0.49 uV. It did fail at first, by
-       up to 688 uV: at reltol 1e-7 the operating point did not converge with
-       the idle rows' follower sources floating, and ngspice's transient-ramp
+       ``signoff run`` (0.855 V at ss and -40 C on the patched schematic).
+       The accuracy rerun runs in ``make test`` (``make lag-accuracy``). On
+       the sized column the bench and the rerun agreed within 0.038 to
+       0.341 uV at the five corners (``tclsh bin/aropixelsizer lagaccuracy
+       --corner C``, the largest at ss_hot). The rerun failed at first,
+       because at reltol 1e-7 the operating point did not converge with the
+       idle rows' follower sources floating, and ngspice's transient-ramp
        fallback started them elsewhere. The bench now selects the idle rows
        until 20 ns, and the tool stops on that fallback.
    * - 6
@@ -167,14 +175,16 @@ The nine findings of the first review are listed below.
        eq. (9) gives 0.641 against 0.821 from a bright start.
      - medium
      - Ratios are taken at the frame-to-frame fixed point v2_new / (1 - W(0)).
-     - The engine test ``eq9-carried-fixed-point`` (tests/eq9.test): on
-       synthetic subthreshold trajectories of a standard reset, the dark
-       start's fixed point equals the bright start within 2% (0.8200 against
-       0.8200), while its new part alone (0.6148) does not. The schemes bench
-       of ``signoff run`` takes every scheme at its fixed point from the dark
-       start (standard 0.819 at tt against 0.823 for the flash reset, a change
-       of 0.42%), and ``schemes-fixed-point-hand`` (tests/schemes.test) checks
-       the fixed point against a hand value.
+     - The engine test ``eq9-carried-fixed-point`` (tests/eq9.test) checks,
+       on synthetic subthreshold trajectories of a standard reset with
+       m = 1.64, that the dark start's fixed point equals the bright start
+       within 2% while its new part alone differs by more than 2%, with
+       W(0) = 0.250. The schemes bench of ``signoff run`` takes every scheme
+       at its fixed point from the dark start (standard 0.819 at tt against
+       0.823 for the flash reset, a change of 0.42%). The unit case
+       ``schemes-fixed-point-hand`` (tests/schemes.test) checks the fixed
+       point of 0.6148 of kT/C made new with W(0) = 0.25 against the hand
+       value 0.81973.
    * - 9
      - Column motion during reset couples into PD as lag.
      - With 0.3 pF on COL and 2 uA, COL still moves at the end of reset and
@@ -220,9 +230,10 @@ run for each and the outcome.
    * - 2
      - M1 at L = 0.5 um has no valid kit noise at -40 C in the overdriven reset,
        and lengthening it breaks the swing.
-     - bench/probe/m1_noise_probe.sp: one nfet_g5v0d10v5 of W = 0.5 um, gate
-       at 5.0 V, drain and source at 3.3 V, L from 0.5 to 1.0 um, tt, ss and
-       ff at -40, 27 and 85 C.
+     - ``bench/probe/run_probes.sh m1_noise_probe.sp P tempc=T`` with P of
+       tt, ss and ff and T of -40, 27 and 85: one nfet_g5v0d10v5 of
+       W = 0.5 um, gate at 5.0 V, drain and source at 3.3 V, L from 0.5 to
+       1.0 um.
      - wrong
      - Every point of the overdriven reset is finite and positive, at 0.65 to
        0.77 of 4kT gds (L = 0.5 um at ss and -40 C: 0.720), so M1 stays at
@@ -232,8 +243,9 @@ run for each and the outcome.
        1.0 um at -40 C (L = 0.5 um, ss, -40 C: -4.53 of 4kT gds). The
        kit-source table of eq. (9) is therefore taken only with the drain
        high, from the end of the flash, where W is below 1e-8 at every
-       corner, and the tool stops on any density of the table that is not
-       positive (reset noise note, Section 1).
+       corner (2.0e-9 to 6.0e-9, ``signoff run``, resetnoise bench), and the
+       tool stops on any density of the table that is not positive (reset
+       noise note, Section 1).
    * - 3
      - Signed lag and error figures pass rows that have only an upper limit.
      - None yet: no bench prints these figures.
@@ -249,8 +261,9 @@ run for each and the outcome.
 
 The five findings of the readout and column review are listed below. The lag
 figures are those of ``signoff run`` (lag bench held to the schematic of
-aps_core4) and of the studies in ``bench/study/``, run by hand on the same
-bench.
+aps_core4) and of the studies in ``bench/study/``, which run the same bench by
+hand. Every lag figure here is of the sized column (M4 and each of the ten MB
+devices at 48/2, 2 uA a column), and each names its run.
 
 .. list-table::
    :header-rows: 1
@@ -273,10 +286,11 @@ bench.
        holds every column at VSS during the flash.
      - The lag bench runs both patterns (every column the same way, and
        columns 0, 2 and 3 against column 1) at the five corners, 0.020 to
-       0.371 uV (``signoff run``). The tile study
-       (bench/study/lag_tile.tcl, 16 columns of 16 rows) gave 7.021 uV at ff
-       and 85 C with all sixteen columns switching, 3.248 uV with four and
-       0.626 uV with one, and at most 1.883 uV at ss and -40 C and at tt.
+       0.371 uV (``signoff run``, lag bench). The tile study
+       (``tclsh bench/study/lag_tile.tcl``, 16 columns of 16 rows) gave
+       7.021 uV at ff and 85 C with all sixteen columns switching, 3.248 uV
+       with four and 0.626 uV with one, and at most 1.883 uV at ss and
+       -40 C and at tt.
    * - 11
      - The bitline budget was checked at the wrong corner.
      - The dark column level is 0.96 V at ss and -40 C but 1.40 V at ff and
@@ -285,10 +299,11 @@ bench.
      - high
      - The clamp removes the dependence on the bias current. The study and
        the bench run at ff and 85 C as well as ss and -40 C.
-     - The bitline study (bench/study/lag_bitline.tcl) at ff and 85 C and at
-       ss and -40 C. Without the clamp the lag passes 50 uV with 0.1 pF
-       added at ff and 85 C (92 uV) and above 0.1 pF at ss and -40 C (72 uV
-       at 0.2 pF), so the hot fast corner binds, as found.
+     - The bitline study at ff and 85 C and at ss and -40 C
+       (``tclsh bench/study/lag_bitline.tcl``). Without the clamp the lag
+       passes 50 uV with 0.1 pF added at ff and 85 C (92 uV) and above
+       0.1 pF at ss and -40 C (72 uV at 0.2 pF), so the hot fast corner
+       binds, as found.
    * - 12
      - With a 0.1 us flash no bias current meets both lag and swing on a
        0.3 pF bitline.
@@ -297,9 +312,10 @@ bench.
      - high
      - The column clamp MCL (2/0.5) pulls COL to VSS while CLP is high during
        the flash, with 2 uA kept for the swing.
-     - The bitline study with the clamp: at most 2.243 uV up to 1 pF added at
-       ff and 85 C and 1.251 uV at ss and -40 C, against 1877 uV and 245 uV
-       without it at 0.3 pF. The clamp holds the row over the whole sweep.
+     - The bitline study (``tclsh bench/study/lag_bitline.tcl``) gives, with
+       the clamp, at most 2.243 uV up to 1 pF added at ff and 85 C and
+       1.251 uV at ss and -40 C, against 1877 uV and 245 uV without it at
+       0.3 pF. The clamp holds the row over the whole sweep.
    * - 13
      - The swing gate used the reset level from before RST's feedthrough.
      - At ss and -40 C PD is 2.2156 V when RST falls and 2.1981 V 2 us later,
