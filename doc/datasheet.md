@@ -7,12 +7,21 @@
 ## 1. Scope
 
 This datasheet gives the figures that have been measured so far, each with the
-run that made it. The pixel and the 4 x 4 array are measured on their
-extracted netlists, and are described in the pixel note. The column cells
-(aps_sample, aps_column and the central block aps_core4) exist as schematics
-only, so the lag is measured on the schematic of aps_core4. The readout and the
-other sections of the specification come with their blocks, and until then
-their rows stand in `signoff/pending`.
+run that made it. The pixel (aps_pixel) and the 4 x 4 array (aps_array4) are
+laid out, and the pixel note describes them. The reset noise (Section 2) and
+the reset schemes with their frame waveforms (Section 4) are measured on the
+extracted pixel.
+
+The sample cell (aps_sample), the column (aps_column) and the central block
+(aps_core4) exist as schematics only. The lag (Section 3) and the pixel gain,
+swing, readout noise and sample settling (Section 5) are therefore measured on
+the schematic of aps_core4, and the column sizing (Section 5.1) on copies of
+the schematics.
+
+The layouts of aps_sample, aps_column and aps_core4 are not built yet, and
+neither are the cds bench with its offset and pedestal figures, the matching
+fit, the Verilog-A pixel with its behaviour bench and the LEF views. Every row
+of the specification that waits for one of them stands in `signoff/pending`.
 
 ## 2. Reset noise
 
@@ -74,7 +83,9 @@ pattern "same" every column switches the same way, and in the pattern
 the worse of the two.
 
 The table below was made by `signoff run signoff/aps.toml`, lag bench held to
-the schematic of aps_core4, one run each corner. Each run takes about 5 s.
+the schematic of aps_core4, one run each corner. The lag bench by hand
+(`tclsh bin/aropixelsizer lag --corner C`) gives the same figures, and it took
+6.3 to 8.0 s of wall time a corner on one core.
 
 | figure (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -83,9 +94,10 @@ the schematic of aps_core4, one run each corner. Each run takes about 5 s.
 | lag_uv, the worse | at most 50 | 0.045 | 0.307 | 0.371 | 0.290 | 0.069 |
 | rerun at reltol 1e-7 and half the step, largest change | at most 5 (own check) | 0.038 | 0.258 | 0.341 | 0.261 | 0.060 |
 
-The last line was made by `make lag-accuracy`, which runs
-`tclsh bin/aropixelsizer lagaccuracy` at each corner. Every lag here is below
-the accuracy of the bench, so the figures show that the row holds with a
+The last line was made by `tclsh bin/aropixelsizer lagaccuracy --corner C` at
+each corner (as `make lag-accuracy` runs it), on the column as sized in
+Section 5.1. Its bench pair repeats the first two lines. Every lag here is
+below the accuracy of the bench, so the figures show that the row holds with a
 margin of about 100, and not how the lag is shared between the patterns.
 
 ### 3.1 Bitline study
@@ -95,8 +107,8 @@ ff and 85 C and at ss and -40 C, with the clamp and with CLP held low. It was
 made by `tclsh bench/study/lag_bitline.tcl`, which runs
 `tclsh bin/aropixelsizer lag --corner C --bitline F [--clamp off]` on the
 schematic of aps_core4 with the kit's library section and the corner's
-passives. The study runs on the column as sized (section 5.1), so its 0 pF column is
-the bench as signed off.
+passives. The study runs on the column as sized (Section 5.1), so its 0 pF
+column is the bench as signed off. It took 3 min 8 s on one core.
 
 | lag_uv (uV) at added pF | 0 | 0.1 | 0.2 | 0.3 | 0.5 | 0.7 | 1.0 |
 |---|---|---|---|---|---|---|---|
@@ -108,19 +120,22 @@ the bench as signed off.
 With the clamp, every bitline up to 1 pF holds the row (2.243 uV at most), so
 the largest bitline that holds 50 uV is above the sweep. Without it, no added
 bitline holds the row at ff and 85 C (92 uV at 0.1 pF), and 0.1 pF is the
-largest at ss and -40 C. The bias current of 2 uA moves 0.2 pC in the 0.1 us
-flash, which pulls a dark column of 1.40 V down only when the whole column
-capacitance is below 0.14 pF, about 0.09 pF beyond the column's own, and that
-hand figure lies between the last passing and the first failing point at ff
-and 85 C. The plot below shows
-the same table.
+largest at ss and -40 C. By hand, the bias current of 2 uA moves 0.2 pC in
+the 0.1 us flash, which pulls a dark column of 1.40 V (the dark column level
+at ff and 85 C in *Design review of the architecture*, "Readout and column
+review") down only when the whole column capacitance is below 0.14 pF. The
+study's crossing without the clamp, between 0 and 0.1 pF added at ff and
+85 C, agrees with this hand figure if the column's own capacitance lies
+between 0.04 and 0.14 pF, which no run has measured. The plot below shows the
+same table.
 
 ![Lag against added bitline capacitance, bench/study/lag_bitline.tcl](lag_bitline.png)
 
 The widest tile was studied on a 16 x 16 tile (16 columns of 16 rows, one
-VBN, the ten MB devices and 20 uA, at the sizes of section 5.1), with 1, 4 or all 16 columns switching and
-the others left dark in both frames. The table below was made by
-`tclsh bench/study/lag_tile.tcl`, two transients a deck of 40 to 52 s each.
+VBN, the ten MB devices and 20 uA, at the sizes of Section 5.1), with 1, 4 or
+all 16 columns switching and the others left dark in both frames. The table
+below was made by `tclsh bench/study/lag_tile.tcl`, two transients a deck of
+40 to 52 s each.
 
 | lag_uv (uV), columns switching | 1 | 4 | 16 |
 |---|---|---|---|
@@ -201,11 +216,13 @@ The overdriven and pMOS resets end in the linear region, where the shot
 source reduces to 4kT gds, so eq. (9) gives exactly kT/C there, which is the
 hand value, and m is no subthreshold slope for them. The standard reset from
 a dark start goes on charging PD in weak inversion for a second 1 us, so its
-lag is close to the hand value m Vt ln 2, 29.3 mV at tt against 29.4 mV
-measured (checked by the test `schemes-hand-values` on the schematic). The
-flash reset erases the previous frame, so its lag is at the simulator's floor,
-and its ratio stays within 0.6% of the standard ratio at every corner, because
-both resets end in the same weak-inversion charging with the same m.
+lag is close to the hand value m Vt ln 2. At tt the hand value from the
+standard reset's m (1.6368) is 29.34 mV against the 29.36 mV of the table
+above (same run). The unit test `schemes-hand-values` checks on the schematic
+pixel at tt that the two agree within 10%. The flash reset erases the previous
+frame, so its lag is at the simulator's floor, and its ratio stays within 0.6%
+of the standard ratio at every corner (flash_change_pct above), because both
+resets end in the same weak-inversion charging with the same m.
 
 The noise against the RST high level of the flash scheme (2.6, 2.9 and 3.3 V at
 tt) is recorded in the reset noise note, Section 3. A lower level raises m and
