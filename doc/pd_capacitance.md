@@ -91,7 +91,7 @@ The hand value is 0.80 fF low, and the intrinsic charge of the follower accounts
 | Vgs − Vth of the finger with its source on fol | | 0.008 V |
 | Photodiode junction | 18.497 fF | 18.497 fF |
 
-Each finger carries 1 uA at 8 mV above threshold, so the follower is in moderate inversion. There the inversion charge is below its strong-inversion value and more of the gate charge is balanced by depletion charge. Cgs is therefore 10 % below 2/3·Cox·W·Lcv and Cgb is 1.8 times the saturation value. The intrinsic part of the follower adds 4.776 fF to pd in simulation and 3.975 fF by hand. Without the gate-to-bulk term the hand total would be 26.54 fF, 7.4 % low.
+In the same run each finger carries 1 uA at 8 mV above threshold, so the follower is in moderate inversion. There the inversion charge is below its strong-inversion value and more of the gate charge is balanced by depletion charge. Cgs is therefore 10 % below 2/3·Cox·W·Lcv and Cgb is 1.8 times the saturation value. From the two tables above, the intrinsic part of the follower adds 4.776 fF to pd in simulation and 3.975 fF by hand. Without the gate-to-bulk term the hand total would be 26.54 fF, 7.4 % low.
 
 ## 6. Reproduction
 

@@ -47,8 +47,8 @@ that contacts and local interconnect do not cover the sensitive area. M2 and M3
 are stacked on the right, clear of the ring by 0.6 um so that the thick-oxide
 marker of the devices stays off the thin-oxide photodiode and tap. M1 sits above
 the photodiode. No metal crosses the photodiode and only its contact pad of
-local interconnect (0.11 um2) covers it, so the drawn fill factor is 25 um2 in
-144 um2, or 17.4%.
+local interconnect (0.11 um2 in the cell that `make` draws) covers it, so the
+drawn fill factor is 25 um2 in 144 um2, or 17.4%.
 
 Every device is drawn by the kit's Magic generators (sky130::*_draw) into a cell
 of its own, placed, and flattened into aps_pixel. aps_array4 places 16 pixels on
@@ -92,10 +92,10 @@ on the photodiode node capacitance.
 ## 4. The 8 um stretch pitch
 
 The stretch rows ask for a pitch of 8 um, 64 um2. It was not drawn, because the
-devices of the plan do not fit in x. The photodiode with its tap ring is
-6.38 um wide, the follower of two 4 um fingers is 2.87 um wide, and the
-thick-oxide devices must stay 0.6 um from the thin-oxide ring, which gives
-9.85 um before any wiring. Without the ring, and at the 0.27 um that the rules
-allow between thin- and thick-oxide diffusion, the photodiode and follower alone
-still need 8.14 um. The pitch stays at 12 um, and both stretch rows are listed
+devices of the plan do not fit in x. In the cell that `make` draws, the
+photodiode with its tap ring is 6.38 um wide and the follower of two 4 um
+fingers is 2.87 um wide. The thick-oxide devices must stay 0.6 um from the
+thin-oxide ring, which gives 9.85 um by hand before any wiring. Without the
+ring, and at the 0.27 um that the rules allow between thin- and thick-oxide
+diffusion, the photodiode and follower alone still need 8.14 um. The pitch stays at 12 um, and both stretch rows are listed
 in `signoff/pending` with that figure.
