@@ -90,9 +90,8 @@ The nine findings of the first review are listed below.
    * - 3
      - Swing falls below 1.0 V at ss and -40 C, and a fixed VBN starves the
        bias.
-     - With 2 uA and the sizes that the review probed first, 0.97 V at ss and
-       -40 C; a fixed
-       VBN gives 0.67 to 0.87 uA there.
+     - With 2 uA and the sizes that the review probed first, the swing is
+       0.97 V at ss and -40 C, and a fixed VBN gives 0.67 to 0.87 uA there.
      - high
      - Mirrored 2 uA bias, M2 at 8/1, M4 at 16/4. The schematic must show
        1.08 V at ss and -40 C before layout. A probe of the drawn sizes at ss
@@ -124,10 +123,10 @@ The nine findings of the first review are listed below.
    * - 5
      - The reset-L fault cannot fail the lag row, and the lag accuracy check
        cannot fail.
-     - The flash empties PD, so dark and bright starts give the same level;
-       two identical runs always agree.
+     - The flash empties PD, so dark and bright starts give the same level,
+       and two identical runs always agree.
      - medium
-     - The lag fault entry stays and its escape is listed; a second entry on
+     - The lag fault entry stays and its escape is listed. A second entry on
        pixel_swing catches the drop of the reset level. Accuracy is checked by
        a rerun at reltol 1e-7 and half the step.
      - The fault ``reset_length_lag`` (tests/faults/reset_length.patch) is
@@ -150,12 +149,12 @@ The nine findings of the first review are listed below.
    * - 6
      - Removing the dummies cannot move the offset sigma, and the dummy was not
        half the switch.
-     - Equal pedestals cancel in CDS; a 0.42 um dummy is 84% of a 0.5 um
+     - Equal pedestals cancel in CDS, and a 0.42 um dummy is 84% of a 0.5 um
        switch.
      - medium
      - Switch at 0.84/0.5. The cds_offset fault stays as a listed escape, and
        an own pedestal check with its own fault entry is added.
-     - Not built yet (order of work, step 5). Kept open by
+     - Not built yet (order of work, step 6, with the matching). Kept open by
        ``own:method:pedestal_check``, ``own:fault:dummy_offset`` and
        ``own:fault:dummy_pedestal``.
    * - 7
@@ -190,8 +189,8 @@ The nine findings of the first review are listed below.
      - With 0.3 pF on COL and 2 uA, COL still moves at the end of reset and
        the lag is 884 uV.
      - high
-     - Budget I_bias t_flash > C_col V_col at ss and -40 C; storage capacitors
-       off during reset; the lag bench runs on the extracted column.
+     - Budget I_bias t_flash > C_col V_col at ss and -40 C, with the storage
+       capacitors off during reset and the lag bench on the extracted column.
      - The clamp MCL replaced the budget (finding 12). The lag bench on the
        schematic of aps_core4 meets the row at the five corners (``signoff
        run``, lag bench held to the schematic) and the bitline study
@@ -230,17 +229,17 @@ run for each and the outcome.
    * - 2
      - M1 at L = 0.5 um has no valid kit noise at -40 C in the overdriven reset,
        and lengthening it breaks the swing.
-     - ``bench/probe/run_probes.sh m1_noise_probe.sp P tempc=T`` with P of
-       tt, ss and ff and T of -40, 27 and 85: one nfet_g5v0d10v5 of
-       W = 0.5 um, gate at 5.0 V, drain and source at 3.3 V, L from 0.5 to
-       1.0 um.
+     - One nfet_g5v0d10v5 of W = 0.5 um with its gate at 5.0 V and drain and
+       source at 3.3 V, L from 0.5 to 1.0 um, run by
+       ``bench/probe/run_probes.sh m1_noise_probe.sp P tempc=T`` with P of
+       tt, ss and ff and T of -40, 27 and 85.
      - wrong
      - Every point of the overdriven reset is finite and positive, at 0.65 to
-       0.77 of 4kT gds (L = 0.5 um at ss and -40 C: 0.720), so M1 stays at
+       0.77 of 4kT gds (0.720 at L = 0.5 um, ss and -40 C), so M1 stays at
        0.5 um and keeps the most swing. The same probe found the density
-       negative at another bias that the engine meets: gate at 3.3 V with
-       drain and source at 0 V, the end of the flash, at every length up to
-       1.0 um at -40 C (L = 0.5 um, ss, -40 C: -4.53 of 4kT gds). The
+       negative at another bias that the engine meets, the end of the flash
+       (gate at 3.3 V with drain and source at 0 V), at every length up to
+       1.0 um at -40 C (-4.53 of 4kT gds at L = 0.5 um, ss and -40 C). The
        kit-source table of eq. (9) is therefore taken only with the drain
        high, from the end of the flash, where W is below 1e-8 at every
        corner (2.0e-9 to 6.0e-9, ``signoff run``, resetnoise bench), and the
@@ -248,9 +247,9 @@ run for each and the outcome.
        noise note, Section 1).
    * - 3
      - Signed lag and error figures pass rows that have only an upper limit.
-     - None yet: no bench prints these figures.
+     - None yet, because no bench prints these figures.
      - not built yet
-     - Rule for every bench: lag_uv and each error or change figure
+     - In every bench, lag_uv and each error or change figure
        (reset_error_pct, gain_error_pct, error_pct, hard_error_pct,
        flash_change_pct, term_error_pct) is printed as a magnitude, and each is
        tested with the two compared values in both orders. Kept open by
