@@ -9,17 +9,25 @@ Design review of the plan
 1 Scope
 =======
 
-The plan of aropixelsizer was reviewed three times. The first review, before
+The plan of aropixelsizer was reviewed four times. The first review, before
 any design work, worked nine findings with short ngspice probes of the sky130
 models. The second review read the plan and the specification and found three
 cases, for which the shortest simulation that would show each was run here
 where the part exists. The third review worked the readout and the column with
 schematic probes before the column was designed, and its five findings are
-numbered 10 to 14 after those of the first. This table keeps each finding with
-its failing case, its severity, the fix made or the reason for none, and the
-test or run that covers it. Where the covering part is not built yet, the row
-names its step in the order of work of the architecture (Section 8) and the row
-of ``signoff/pending`` that keeps it open.
+numbered 10 to 14 after those of the first. The fourth review worked the
+layouts of the column cells, the matching and the CI budget with Magic and
+ngspice probes before the column cells were laid out, and its three findings
+are numbered 15 to 17. The findings, failing cases and fixes of the first,
+third and fourth reviews are those of *Design review of the architecture*
+(the first table, "Readout and column review" and "Layout, matching and CI
+review"), which records them as made by reviewers of the plan.
+
+This table keeps each finding with its failing case, its severity, the fix
+made or the reason for none, and the test or run that covers it. Where the
+covering part is not built yet, the row names its step in the order of work of
+the architecture (Section 8) and the row of ``signoff/pending`` that keeps it
+open.
 
 2 First review
 ==============
@@ -51,7 +59,8 @@ The nine findings of the first review are listed below.
        ``signoff run`` measures 0.812 to 0.837 with m of 1.62 to 1.67 on the
        extracted pixel at the five corners, with the kit-source ratio printed
        beside it. The three attempts (L of 0.5, 1 and 4 um at tt: 0.822,
-       0.793 and 0.779) are recorded in the reset noise note, Section 3. The
+       0.793 and 0.779, ``make attempts``) are recorded in the reset noise
+       note, Section 3. The
        row stays open as ``aps:spec:reset_noise_ratio``.
    * - 2
      - Fully-on devices get negative or non-finite thermal noise at cold
@@ -62,8 +71,9 @@ The nine findings of the first review are listed below.
      - high
      - M3 is 2/1. The readout row sums the M2, M3 and M4 lines found by
        connection, never the total, and the tool stops on a negative or
-       non-finite density. A probe here (bench/probe/m1_noise_probe.sp, ss and
-       ff at -40 C) found the 2/1 device negative with its source at 0 V
+       non-finite density. A probe here
+       (``bench/probe/run_probes.sh m1_noise_probe.sp P tempc=-40`` with P
+       of ss and ff) found the 2/1 device negative with its source at 0 V
        (ratio -1.36 and -1.75 to 4kT gds) and positive with its source at
        1.0 V (0.52 and 0.45), so the fix holds only because COL sits near 1 V
        in the pixel. The readout bench must take M3 at its real operating
@@ -80,18 +90,19 @@ The nine findings of the first review are listed below.
    * - 3
      - Swing falls below 1.0 V at ss and -40 C, and a fixed VBN starves the
        bias.
-     - With 2 uA and the sizes that the review probed first, 0.97 V at ss and
-       -40 C; a fixed
-       VBN gives 0.67 to 0.87 uA there.
+     - With 2 uA and the sizes that the review probed first, the swing is
+       0.97 V at ss and -40 C, and a fixed VBN gives 0.67 to 0.87 uA there.
      - high
      - Mirrored 2 uA bias, M2 at 8/1, M4 at 16/4. The schematic must show
-       1.08 V at ss and -40 C before layout. The probe of the drawn sizes
-       (bench/probe/swing_reset_probe.sp and swing_floor_probe.sp, ss, -40 C,
-       0.3 pF on COL) gave 1.082 V with the reset level taken at the end of
-       reset, and 1.064 V with the level taken 2 us after RST falls (17.5 mV
-       of clock feedthrough). The second is the level that is sampled, so the
-       1.08 V target is missed by 16 mV and the pixel must be resized with
-       the pixel bench.
+       1.08 V at ss and -40 C before layout. A probe of the drawn sizes at ss
+       and -40 C with 0.3 pF on COL gave 1.082 V of swing with the reset
+       level taken at the end of reset, and 1.066 V with the level taken 2 us
+       after RST falls (17.5 mV of clock feedthrough). The levels were made
+       by ``bench/probe/run_probes.sh swing_reset_probe.sp ss tempc=-40`` and
+       each swing by ``bench/probe/run_probes.sh swing_floor_probe.sp ss
+       tempc=-40 vreset=V`` with V the level. The second level is the one
+       that is sampled, so the 1.08 V target is missed by 14 mV and the pixel
+       must be resized with the pixel bench.
      - The pixel bench of ``signoff run`` at ss and -40 C on the schematic of
        aps_core4 gives 1.0845 V with the reset level taken at the end of the
        SHR sample. The pixel's devices were already at the largest sizes of
@@ -112,34 +123,38 @@ The nine findings of the first review are listed below.
    * - 5
      - The reset-L fault cannot fail the lag row, and the lag accuracy check
        cannot fail.
-     - The flash empties PD, so dark and bright starts give the same level;
-       two identical runs always agree.
+     - The flash empties PD, so dark and bright starts give the same level,
+       and two identical runs always agree.
      - medium
-     - The lag fault entry stays and its escape is listed; a second entry on
+     - The lag fault entry stays and its escape is listed. A second entry on
        pixel_swing catches the drop of the reset level. Accuracy is checked by
        a rerun at reltol 1e-7 and half the step.
      - The fault ``reset_length_lag`` (tests/faults/reset_length.patch) is
        entered against spec:reset_lag. It cannot be judged while aps_core4 has
-       no layout, and on the patched schematic the lag bench by hand gives
-       0.23 to 0.60 uV at the five corners, so it escapes as expected and is
-       listed as ``aps:faults:reset_length_lag``. The second entry,
+       no layout. On the patched schematic the lag bench by hand gives 0.232
+       to 0.602 uV at the five corners (``tclsh bin/aropixelsizer lag
+       --corner C --netlist N`` with N the aps_core4 of a copy of
+       ``netlist/`` with the patch applied), so the fault escapes as expected
+       and is listed as ``aps:faults:reset_length_lag``. The second entry,
        ``reset_length_swing`` against spec:pixel_swing, is caught by
-       ``signoff run`` (0.855 V at ss and -40 C on the patched schematic). The accuracy
-       rerun runs in ``make test`` (``aropixelsizer lagaccuracy`` at the five
-       corners) and agreed within 0.12 to 0.49 uV. It did fail at first, by
-       up to 688 uV: at reltol 1e-7 the operating point did not converge with
-       the idle rows' follower sources floating, and ngspice's transient-ramp
+       ``signoff run`` (0.855 V at ss and -40 C on the patched schematic).
+       The accuracy rerun runs in ``make test`` (``make lag-accuracy``). On
+       the sized column the bench and the rerun agreed within 0.038 to
+       0.341 uV at the five corners (``tclsh bin/aropixelsizer lagaccuracy
+       --corner C``, the largest at ss_hot). The rerun failed at first,
+       because at reltol 1e-7 the operating point did not converge with the
+       idle rows' follower sources floating, and ngspice's transient-ramp
        fallback started them elsewhere. The bench now selects the idle rows
        until 20 ns, and the tool stops on that fallback.
    * - 6
      - Removing the dummies cannot move the offset sigma, and the dummy was not
        half the switch.
-     - Equal pedestals cancel in CDS; a 0.42 um dummy is 84% of a 0.5 um
+     - Equal pedestals cancel in CDS, and a 0.42 um dummy is 84% of a 0.5 um
        switch.
      - medium
      - Switch at 0.84/0.5. The cds_offset fault stays as a listed escape, and
        an own pedestal check with its own fault entry is added.
-     - Not built yet (order of work, step 5). Kept open by
+     - Not built yet (order of work, step 6, with the matching). Kept open by
        ``own:method:pedestal_check``, ``own:fault:dummy_offset`` and
        ``own:fault:dummy_pedestal``.
    * - 7
@@ -159,21 +174,23 @@ The nine findings of the first review are listed below.
        eq. (9) gives 0.641 against 0.821 from a bright start.
      - medium
      - Ratios are taken at the frame-to-frame fixed point v2_new / (1 - W(0)).
-     - The engine test ``eq9-carried-fixed-point`` (tests/eq9.test): on
-       synthetic subthreshold trajectories of a standard reset, the dark
-       start's fixed point equals the bright start within 2% (0.8200 against
-       0.8200), while its new part alone (0.6148) does not. The schemes bench
-       of ``signoff run`` takes every scheme at its fixed point from the dark
-       start (standard 0.819 at tt against 0.823 for the flash reset, a change
-       of 0.42%), and ``schemes-fixed-point-hand`` (tests/schemes.test) checks
-       the fixed point against a hand value.
+     - The engine test ``eq9-carried-fixed-point`` (tests/eq9.test) checks,
+       on synthetic subthreshold trajectories of a standard reset with
+       m = 1.64, that the dark start's fixed point equals the bright start
+       within 2% while its new part alone differs by more than 2%, with
+       W(0) = 0.250. The schemes bench of ``signoff run`` takes every scheme
+       at its fixed point from the dark start (standard 0.819 at tt against
+       0.823 for the flash reset, a change of 0.42%). The unit case
+       ``schemes-fixed-point-hand`` (tests/schemes.test) checks the fixed
+       point of 0.6148 of kT/C made new with W(0) = 0.25 against the hand
+       value 0.81973.
    * - 9
      - Column motion during reset couples into PD as lag.
      - With 0.3 pF on COL and 2 uA, COL still moves at the end of reset and
        the lag is 884 uV.
      - high
-     - Budget I_bias t_flash > C_col V_col at ss and -40 C; storage capacitors
-       off during reset; the lag bench runs on the extracted column.
+     - Budget I_bias t_flash > C_col V_col at ss and -40 C, with the storage
+       capacitors off during reset and the lag bench on the extracted column.
      - The clamp MCL replaced the budget (finding 12). The lag bench on the
        schematic of aps_core4 meets the row at the five corners (``signoff
        run``, lag bench held to the schematic) and the bitline study
@@ -212,25 +229,27 @@ run for each and the outcome.
    * - 2
      - M1 at L = 0.5 um has no valid kit noise at -40 C in the overdriven reset,
        and lengthening it breaks the swing.
-     - bench/probe/m1_noise_probe.sp: one nfet_g5v0d10v5 of W = 0.5 um, gate
-       at 5.0 V, drain and source at 3.3 V, L from 0.5 to 1.0 um, tt, ss and
-       ff at -40, 27 and 85 C.
+     - One nfet_g5v0d10v5 of W = 0.5 um with its gate at 5.0 V and drain and
+       source at 3.3 V, L from 0.5 to 1.0 um, run by
+       ``bench/probe/run_probes.sh m1_noise_probe.sp P tempc=T`` with P of
+       tt, ss and ff and T of -40, 27 and 85.
      - wrong
      - Every point of the overdriven reset is finite and positive, at 0.65 to
-       0.77 of 4kT gds (L = 0.5 um at ss and -40 C: 0.720), so M1 stays at
+       0.77 of 4kT gds (0.720 at L = 0.5 um, ss and -40 C), so M1 stays at
        0.5 um and keeps the most swing. The same probe found the density
-       negative at another bias that the engine meets: gate at 3.3 V with
-       drain and source at 0 V, the end of the flash, at every length up to
-       1.0 um at -40 C (L = 0.5 um, ss, -40 C: -4.53 of 4kT gds). The
+       negative at another bias that the engine meets, the end of the flash
+       (gate at 3.3 V with drain and source at 0 V), at every length up to
+       1.0 um at -40 C (-4.53 of 4kT gds at L = 0.5 um, ss and -40 C). The
        kit-source table of eq. (9) is therefore taken only with the drain
        high, from the end of the flash, where W is below 1e-8 at every
-       corner, and the tool stops on any density of the table that is not
-       positive (reset noise note, Section 1).
+       corner (2.0e-9 to 6.0e-9, ``signoff run``, resetnoise bench), and the
+       tool stops on any density of the table that is not positive (reset
+       noise note, Section 1).
    * - 3
      - Signed lag and error figures pass rows that have only an upper limit.
-     - None yet: no bench prints these figures.
+     - None yet, because no bench prints these figures.
      - not built yet
-     - Rule for every bench: lag_uv and each error or change figure
+     - In every bench, lag_uv and each error or change figure
        (reset_error_pct, gain_error_pct, error_pct, hard_error_pct,
        flash_change_pct, term_error_pct) is printed as a magnitude, and each is
        tested with the two compared values in both orders. Kept open by
@@ -241,8 +260,9 @@ run for each and the outcome.
 
 The five findings of the readout and column review are listed below. The lag
 figures are those of ``signoff run`` (lag bench held to the schematic of
-aps_core4) and of the studies in ``bench/study/``, run by hand on the same
-bench.
+aps_core4) and of the studies in ``bench/study/``, which run the same bench by
+hand. Every lag figure here is of the sized column (M4 and each of the ten MB
+devices at 48/2, 2 uA a column), and each names its run.
 
 .. list-table::
    :header-rows: 1
@@ -265,10 +285,11 @@ bench.
        holds every column at VSS during the flash.
      - The lag bench runs both patterns (every column the same way, and
        columns 0, 2 and 3 against column 1) at the five corners, 0.020 to
-       0.371 uV (``signoff run``). The tile study
-       (bench/study/lag_tile.tcl, 16 columns of 16 rows) gave 7.021 uV at ff
-       and 85 C with all sixteen columns switching, 3.248 uV with four and
-       0.626 uV with one, and at most 1.883 uV at ss and -40 C and at tt.
+       0.371 uV (``signoff run``, lag bench). The tile study
+       (``tclsh bench/study/lag_tile.tcl``, 16 columns of 16 rows) gave
+       7.021 uV at ff and 85 C with all sixteen columns switching, 3.248 uV
+       with four and 0.626 uV with one, and at most 1.883 uV at ss and
+       -40 C and at tt.
    * - 11
      - The bitline budget was checked at the wrong corner.
      - The dark column level is 0.96 V at ss and -40 C but 1.40 V at ff and
@@ -277,10 +298,11 @@ bench.
      - high
      - The clamp removes the dependence on the bias current. The study and
        the bench run at ff and 85 C as well as ss and -40 C.
-     - The bitline study (bench/study/lag_bitline.tcl) at ff and 85 C and at
-       ss and -40 C. Without the clamp the lag passes 50 uV with 0.1 pF
-       added at ff and 85 C (92 uV) and above 0.1 pF at ss and -40 C (72 uV
-       at 0.2 pF), so the hot fast corner binds, as found.
+     - The bitline study at ff and 85 C and at ss and -40 C
+       (``tclsh bench/study/lag_bitline.tcl``). Without the clamp the lag
+       passes 50 uV with 0.1 pF added at ff and 85 C (92 uV) and above
+       0.1 pF at ss and -40 C (72 uV at 0.2 pF), so the hot fast corner
+       binds, as found.
    * - 12
      - With a 0.1 us flash no bias current meets both lag and swing on a
        0.3 pF bitline.
@@ -289,9 +311,10 @@ bench.
      - high
      - The column clamp MCL (2/0.5) pulls COL to VSS while CLP is high during
        the flash, with 2 uA kept for the swing.
-     - The bitline study with the clamp: at most 2.243 uV up to 1 pF added at
-       ff and 85 C and 1.251 uV at ss and -40 C, against 1877 uV and 245 uV
-       without it at 0.3 pF. The clamp holds the row over the whole sweep.
+     - The bitline study (``tclsh bench/study/lag_bitline.tcl``) gives, with
+       the clamp, at most 2.243 uV up to 1 pF added at ff and 85 C and
+       1.251 uV at ss and -40 C, against 1877 uV and 245 uV without it at
+       0.3 pF. The clamp holds the row over the whole sweep.
    * - 13
      - The swing gate used the reset level from before RST's feedthrough.
      - At ss and -40 C PD is 2.2156 V when RST falls and 2.1981 V 2 us later,
@@ -317,3 +340,80 @@ bench.
        summed) and the total with MB beside the row at the five corners,
        for example 24.7 uV and 131.6 uV against 129.3 uV for the row at ss
        and 85 C (``signoff run``, readout bench).
+
+5 Layout, matching and CI review
+================================
+
+The three findings of the layout, matching and CI review are listed below. The
+failing cases are the reviewer's probes as *Design review of the
+architecture* ("Layout, matching and CI review") gives them. None of the
+covering parts is built yet, so each row names its step in the order of work
+of the architecture (Section 8) and the rows of ``signoff/pending`` that keep
+it open. The CI budget is kept open by ``own:method:ci_budget``, a row that
+``signoff/pending`` does not hold yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 6 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 15
+     - The cds row and its dummy fault do not fit the CI budget on the
+       central block.
+     - A cds-length transient of 7.2 us on aps_core4 with the extracted array
+       took 34.9 s at reltol 1e-4 in the review's probe, so 200 samples would
+       cost 116 core-minutes and the dummy fault as much again, against 120
+       core-minutes for the whole run on 2 cores. About 5 to 6 s of each run
+       was model parsing through ``.lib`` of the combined library, which the
+       project's runs avoid, so the simulation itself took about 29 s a
+       sample on the central block and about 4 s on the column.
+     - high
+     - The cds bench holds the extracted aps_column with COL driven, over the
+       two sample windows only. The CI budget of the architecture (Section 6)
+       is rebuilt from measured run times (102 core-minutes), and
+       ``taskset -c 0,1 .ci/run`` is measured at the end of step 5 and of
+       step 6, where it must finish within 55 minutes.
+     - Not built yet. The extracted aps_column that the cds bench holds comes
+       with the layouts of aps_sample and aps_column in step 5 of the order
+       of work, and the 2-core run with each step's time printed is measured
+       at the end of step 5 and again at the end of step 6, after the cds
+       bench. Kept open by ``own:cell:aps_sample``, ``own:cell:aps_column``,
+       ``aps:spec:cds_offset`` and ``own:method:ci_budget``.
+   * - 16
+     - MiM units at the 12 um pitch fail Magic's full DRC.
+     - The kit's generator draws a unit of 9.5 x 21.74 um as 11.36 x
+       22.14 um, with its met3 plate 0.2 um past the cap on one side and
+       1.66 um on the other. Side by side at 12 um in either orientation, or
+       one above the other with separate plates, Magic reports capm.11 (MiM
+       closer than 1.34 um to unrelated met3). The KLayout deck reports
+       nothing.
+     - medium
+     - Every bottom plate is on VSS, and the plates are drawn as one met3
+       plate across the full width of the column, joined by abutment (no
+       error in the review's probe). The MiM spacing fault must then cut the
+       cap-to-cap gap below 0.84 um (capm.2a) to fail.
+     - Not built yet. Magic's full DRC of aps_sample, aps_column and
+       aps_core4 and the MiM spacing fault come with the layouts of
+       aps_sample and aps_column in step 5 of the order of work. Kept open by
+       ``own:cell:aps_sample``, ``own:cell:aps_column`` and
+       ``own:fault:mim_spacing``.
+   * - 17
+     - The kit has no beta mismatch for nfet_g5v0d10v5.
+     - The kit's mismatch card varies delvto alone, and its mobility and
+       oxide lines are commented out. In the review's probe, 200 copies of an
+       8/1 device in one run gave a current mismatch over gm of 2.99 mV at a
+       gate-source voltage of 1.5 V and 3.28 mV at 3.0 V, and the two
+       threshold estimates correlated at 1.000.
+     - low
+     - A_VT alone is fitted, each gate area from many copies of the device in
+       one run, because every instance draws its own sample. A_beta is
+       printed as not modelled by the kit.
+     - Not built yet. The Pelgrom fit and its unit case with a negative
+       residual variance, which must fail, come with the matching in step 6
+       of the order of work, before the 2-core run at the end of that step.
+       Kept open by ``own:method:pelgrom_fit``.
