@@ -35,6 +35,10 @@ test common-error-magnitude {a value below the reference gives a positive error}
     format %.3f [common::error_pct 0.95 1.0]
 } -result 5.000
 
+test common-error-whole-numbers {whole-number values are divided as reals} -body {
+    common::error_pct 105 100
+} -result 5.0
+
 test common-error-zero-reference {a reference of zero fails} -body {
     common::error_pct 1.0 0.0
 } -returnCodes error -result {reference 0.0 is not positive}

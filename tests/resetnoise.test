@@ -44,31 +44,6 @@ test resetnoise-table-scale {a scale that does not rise fails} -body {
     ngspice::read_table $cases/resetnoise_table_scale.txt time {pd id}
 } -returnCodes error -match glob -result {*line 4: time does not rise*}
 
-# ---- error figure ----------------------------------------------------------
-
-# The second argument is the reference: 1.05 against 1 is 5 %, 1 against
-# 1.05 is 4.76 %
-test resetnoise-error-orders {the error is relative to the reference, the second value} -body {
-    list [format %.2f [resetnoise::error_pct 1.05e-14 1e-14]] \
-        [format %.2f [resetnoise::error_pct 1e-14 1.05e-14]]
-} -result {5.00 4.76}
-
-test resetnoise-error-magnitude {the error is a magnitude with the value below the reference} -body {
-    format %.2f [resetnoise::error_pct 0.95e-14 1e-14]
-} -result 5.00
-
-test resetnoise-error-whole-numbers {whole-number values are divided as reals} -body {
-    resetnoise::error_pct 105 100
-} -result 5.0
-
-test resetnoise-error-garbled {a value that is not a number fails} -body {
-    resetnoise::error_pct nan 1e-14
-} -returnCodes error -result {eq9: value is not a finite number: nan}
-
-test resetnoise-error-no-reference {a reference of zero fails} -body {
-    resetnoise::error_pct 1e-14 0.0
-} -returnCodes error -result {eq9: reference is not positive: 0.0}
-
 # ---- steady state of the overdriven reset ----------------------------------
 
 # The overdriven reset may end up to 1 mV from the operating point of .noise
@@ -221,7 +196,7 @@ test resetnoise-capacitance-ac {the transient C agrees with the .ac C within 2%}
     set deck [ngspice::deck "C of PD at the end of reset by .ac" \
         [resetnoise::circuit $context $device flash $level] $commands]
     set values [ngspice::simulate resetnoise_test_cap $deck {pd_op c_ac}]
-    set difference [resetnoise::error_pct [dict get $shot capacitance] [dict get $values c_ac]]
+    set difference [common::error_pct [dict get $shot capacitance] [dict get $values c_ac]]
     list [expr {abs([dict get $values pd_op] - $level) < 1e-3}] [expr {$difference <= 2.0}] \
         [format %.2f $difference]
 } -match glob -result {1 1 *}

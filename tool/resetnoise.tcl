@@ -37,9 +37,9 @@ namespace eval resetnoise {
     variable steady_tolerance 1e-3
 
     # Transient tolerances. Where the follower turns on again at the end of
-    # the flash, the trapezoidal rule at abstol 1e-15 A stopped on a time
-    # step of 1e-21 s at ff and -40 C, and at 1e-12 A at ss and ff at 27 C
-    # and tt at -40 C; Gear's rule runs at every corner and crossing.
+    # the flash, the trapezoidal rule stopped on a time step too small at
+    # ff and -40 C with abstol 1e-15 A, and at ss and ff at 27 C and tt at
+    # -40 C with 1e-12 A. Gear's rule runs at every corner and crossing.
     variable options "reltol=1e-6 vntol=1e-9 abstol=1e-12 method=gear"
 
     # Largest W at the end of the flash, where the kit table starts
@@ -503,14 +503,7 @@ proc resetnoise::analyse_overdriven {context device run kit} {
         g_ac        [dict get $run values g_ac] \
         eq9         [expr {$predicted / $ktc}] \
         noise       [expr {$measured / $ktc}] \
-        error_pct   [resetnoise::error_pct $predicted $measured]]
-}
-
-# Magnitude of the difference of VALUE from REFERENCE, in percent of REFERENCE
-proc resetnoise::error_pct {value reference} {
-    eq9::positive reference $reference
-    eq9::finite value $value
-    return [expr {abs($value - $reference) / double($reference) * 100.0}]
+        error_pct   [common::error_pct $predicted $measured]]
 }
 
 # ---- command ---------------------------------------------------------------

@@ -264,7 +264,7 @@ proc schemes::floor {transfer level} {
 # Magnitude of the change of the flash ratio from the standard ratio, in
 # percent of the standard ratio
 proc schemes::change_pct {flash standard} {
-    return [resetnoise::error_pct $flash $standard]
+    return [common::error_pct $flash $standard]
 }
 
 # Part of a trajectory up to time UNTIL

@@ -15,9 +15,10 @@ namespace eval tranref {
 
     # Hold time NT of each unit sample. The noise left at the end of reset
     # is made where C/2g runs from 50 ns to 0.5 us; near the start of the
-    # subthreshold phase, where C/2g is near 1 ns, W is below 1e-6. Eq. (9)
-    # with samples held for 20 ns gives 0.02% less than with white noise on
-    # the tt, ss_cold and ff_hot trajectories. Every sample edge is a
+    # subthreshold phase, where C/2g is near 1 ns, W is below 1e-6. Samples
+    # held for 20 ns lower eq. (9) by 0.02 to 0.04% against white noise on
+    # the tt, ss_cold and ff_hot trajectories (reset noise note, worked from
+    # the traces of resetnoise --trace). Every sample edge is a
     # breakpoint that costs about five time points, so NT also sets the
     # run time.
     variable sample 20e-9
@@ -30,7 +31,7 @@ namespace eval tranref {
 
     # Numerical floor: the seed that is rerun, its tolerance and rule (with
     # half the step) and the limit on the mean square change, in % of the
-    # variance. Gear's rule at reltol 1e-7 stops on a time step of 6e-21 s
+    # variance. Gear's rule at reltol 1e-7 stops on a time step too small
     # where RSTD rises at ss and -40 C, in the single reset of
     # resetnoise::circuit as well, for most choices of the step. The
     # trapezoidal rule runs at all five corners and adds no numerical
@@ -270,7 +271,7 @@ proc tranref::floor_pct {first second variance} {
 # Magnitude of the difference of the transient VARIANCE from the eq. (9)
 # prediction V2, in percent of V2
 proc tranref::error_pct {variance v2} {
-    return [resetnoise::error_pct $variance $v2]
+    return [common::error_pct $variance $v2]
 }
 
 # ---- checks ----------------------------------------------------------------
