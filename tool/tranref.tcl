@@ -17,8 +17,8 @@ namespace eval tranref {
     # is made where C/2g runs from 50 ns to 0.5 us; near the start of the
     # subthreshold phase, where C/2g is near 1 ns, W is below 1e-6. Samples
     # held for 20 ns lower eq. (9) by 0.02 to 0.04% against white noise on
-    # the tt, ss_cold and ff_hot trajectories (reset noise note, worked from
-    # the traces of resetnoise --trace). Every sample edge is a
+    # the tt, ss_cold and ff_hot trajectories (reset noise note, Section 2,
+    # worked from the traces of resetnoise --trace). Every sample edge is a
     # breakpoint that costs about five time points, so NT also sets the
     # run time.
     variable sample 20e-9
