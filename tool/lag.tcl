@@ -240,11 +240,13 @@ proc lag::command {args} {
         at [dict get $context temp] C with the kit's library section, [dict get $result folder]"
     common::speed $start
 }
+
 proc lag::print_figures {result} {
     setup::figure lag_same_uv     [dict get $result same] %.3f
     setup::figure lag_opposite_uv [dict get $result opposite] %.3f
     setup::figure lag_uv          [dict get $result worse] %.3f
 }
+
 # The lag pair at the bench's settings and again at reltol 1e-7 with half
 # the step; fails when they differ by more than the limit
 proc lag::accuracy_command {args} {

@@ -113,6 +113,7 @@ proc pdcap::parameters {corner} {
 proc tcl::mathfunc::gauss {mean args} {
     return $mean
 }
+
 proc tcl::mathfunc::agauss {mean args} {
     return $mean
 }

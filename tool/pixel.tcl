@@ -124,6 +124,7 @@ proc pixel::command {args} {
         at [dict get $context temp] C with the kit's library section, [dict get $result folder]"
     common::speed $start
 }
+
 proc pixel::print_figures {result} {
     setup::figure reset_level [dict get $result reset_level] %.6f
     setup::figure gain        [dict get $result gain] %.5f

@@ -7,7 +7,7 @@
 # writes build/study/lag_bitline.txt and doc/lag_bitline.png.
 
 set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach part {common ngspice} {
+foreach part {common ngspice plot} {
     source [file join $project tool $part.tcl]
 }
 
@@ -147,9 +147,5 @@ lappend lines "unset output"
 set file [open $script w]
 puts $file [join $lines \n]
 close $file
-file delete $png
-exec gnuplot $script 2>@1
-if {![file exists $png] || [file size $png] == 0} {
-    error "lag_bitline: gnuplot left no PNG at $png"
-}
+plot::draw $script $png
 puts "\nwrote $table and $png"

@@ -7,7 +7,7 @@
 # and 2 (dark) of the same pattern into doc/lag_reset_ff_hot.png.
 
 set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach part {common ngspice} {
+foreach part {common ngspice plot} {
     source [file join $project tool $part.tcl]
 }
 
@@ -63,9 +63,5 @@ lappend lines "unset multiplot" "unset output"
 set file [open $script w]
 puts $file [join $lines \n]
 close $file
-file delete $png
-exec gnuplot $script 2>@1
-if {![file exists $png] || [file size $png] == 0} {
-    error "lag_trace: gnuplot left no PNG at $png"
-}
+plot::draw $script $png
 puts "wrote $png"
