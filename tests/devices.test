@@ -19,7 +19,7 @@ proc found {path} {
     return [list [dict get $device instance] [dict get $device side]]
 }
 
-# ---- finding -------------------------------------------------------------------
+# ---- finding ---------------------------------------------------------------
 
 test devices-schematic {the schematic's reset device is xm1 with PD on its source} -body {
     found $schematic
@@ -44,7 +44,7 @@ test devices-missing {a missing netlist fails} -body {
     found $cases/devices_no_such_netlist.spice
 } -returnCodes error -match glob -result {*devices_no_such_netlist.spice is missing}
 
-# ---- settings seen from PD ---------------------------------------------------------
+# ---- settings seen from PD -------------------------------------------------
 
 test devices-from-drain {settings of a reset drain on PD are swapped to its source} -body {
     set settings [devices::settings_from_source [devices::reset_device $cases/devices_drain.spice]]
@@ -56,7 +56,7 @@ test devices-from-source {settings of a reset source on PD are kept} -body {
     expr {[devices::settings_from_source $device] eq [dict get $device settings]}
 } -result 1
 
-# ---- length --------------------------------------------------------------------------
+# ---- length ----------------------------------------------------------------
 
 test devices-length {only the reset device's length changes} -setup {
     set out [file join [temporaryDirectory] devices_length.spice]

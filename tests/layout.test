@@ -26,7 +26,7 @@ proc fresh_build {} {
     return $build
 }
 
-# ---- bad inputs of the pixel ---------------------------------------------------------
+# ---- bad inputs of the pixel -----------------------------------------------
 
 test layout-pixel-negative {a negative size stops the build} -body {
     generate aps_pixel.tcl [fresh_build] {m1_w -0.5}
@@ -60,7 +60,7 @@ test layout-pixel-too-short {a photodiode just short of its range stops the buil
     generate aps_pixel.tcl [fresh_build] {pd_l 4.795}
 } -result {1 {aps layout: parameter pd_l = 4.795 um is outside 4.8 to 5.0 um}}
 
-# ---- bad inputs of the array -----------------------------------------------------------
+# ---- bad inputs of the array -----------------------------------------------
 
 test layout-array-no-pixel {the array without a built pixel stops the build} -body {
     generate aps_array4.tcl [fresh_build] {}
@@ -74,7 +74,7 @@ test layout-array-wrong-kit {the array refuses a kit other than sky130A} -body {
     generate aps_array4.tcl [fresh_build] {} nokit
 } -result {1 {aps layout: kit 'nokit' is not supported: the generators draw for sky130A only}}
 
-# ---- smoke build --------------------------------------------------------------------------
+# ---- smoke build -----------------------------------------------------------
 
 test layout-smoke {both cells build from a clean tree with the expected sizes and device counts} -body {
     set build [fresh_build]

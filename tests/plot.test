@@ -11,7 +11,7 @@ source $root/tool/plot.tcl
 set cases $root/tests/cases
 set figure [file join [temporaryDirectory] plot_test.png]
 
-# ---- figure ---------------------------------------------------------------------------
+# ---- figure ----------------------------------------------------------------
 
 test plot-good {a small trace makes a non-empty PNG} -body {
     set png [plot::reset_trace $cases/plot_trace.txt $figure "plot test, corner tt"]
@@ -20,7 +20,7 @@ test plot-good {a small trace makes a non-empty PNG} -body {
     file delete $figure [file rootname $figure].gp
 } -result {1 1}
 
-# ---- trace reader ---------------------------------------------------------------------
+# ---- trace reader ----------------------------------------------------------
 
 test plot-missing {a missing trace fails} -body {
     plot::reset_trace $cases/plot_no_such_trace.txt $figure "missing"
@@ -51,7 +51,7 @@ test plot-one-point {a trace of one point fails} -setup {
     removeFile plot_one.txt
 } -returnCodes error -match glob -result {*plot_one.txt holds 1 points, fewer than two}
 
-# ---- gnuplot --------------------------------------------------------------------------
+# ---- gnuplot ---------------------------------------------------------------
 
 test plot-no-gnuplot {a gnuplot that is not found fails} -setup {
     set saved $plot::gnuplot

@@ -33,7 +33,7 @@ proc synthetic {start final rate tau} {
     return [dict create time $times outs $values]
 }
 
-# ---- worse step ---------------------------------------------------------------------
+# ---- worse step ------------------------------------------------------------
 
 test settling-worse-reverse {the floor-to-dark step is picked when its residual is larger} -body {
     settling::worse {dark_to_floor 12.5 floor_to_dark 31.0}
@@ -56,7 +56,7 @@ test settling-worse-nan {a residual that is not finite fails} -body {
     settling::worse {dark_to_floor NaN floor_to_dark 12.5}
 } -returnCodes error -result {eq9: settling residual of dark_to_floor is not a finite number: NaN}
 
-# ---- limit ------------------------------------------------------------------------------
+# ---- limit -----------------------------------------------------------------
 
 test settling-past-limit {levels 50.01 uV apart fail, naming the step and the corner} -body {
     set table [dict create time {5.01e-6 6e-6 15e-6} outs {1.19 0.18005001 0.18}]
@@ -75,7 +75,7 @@ test settling-both-past {both steps past the limit are named} -body {
     settling::judge {dark_to_floor 61.0 floor_to_dark 52.5} ss_cold
 } -returnCodes error -result {settling: at corner ss_cold the dark-to-floor step leaves 61.000 uV and the floor-to-dark step leaves 52.500 uV between the 1 us and the 10 us sample, more than 50 uV}
 
-# ---- traces -----------------------------------------------------------------------------
+# ---- traces ----------------------------------------------------------------
 
 test settling-trace-good {the levels of a trace at 6 and 15 us} -body {
     set table [settling::trace $cases/settling_trace_good.txt dark_to_floor]
@@ -101,7 +101,7 @@ test settling-trace-short {a trace that ends before the 10 us reading fails} -bo
     settling::step_levels [settling::trace $cases/settling_trace_short.txt dark_to_floor]
 } -returnCodes error -result {settling: time 1.5e-05 s lies outside the trace, 0 to 8e-06 s}
 
-# ---- time constant ------------------------------------------------------------------------
+# ---- time constant ---------------------------------------------------------
 
 test settling-fit-exponential {the tail fit returns the tau of a synthetic exponential} -body {
     set table [synthetic 1.19 0.18 2e6 23e-9]
@@ -135,7 +135,7 @@ test settling-time-constant {slew, capacitance and both taus of a synthetic step
         [dict get $result ratio]
 } -result {1.0000 23.000 21.209 1.0844}
 
-# ---- testbench ----------------------------------------------------------------------------
+# ---- testbench -------------------------------------------------------------
 
 test settling-deck-steps {the steps deck holds column 1 through the run and reads at 6 and 15 us} -body {
     set context [dict create header {{* kit}} vdd 3.3 netlist /core.spice]

@@ -10,7 +10,7 @@ source $root/tool/common.tcl
 source $root/tool/spice.tcl
 set cases $root/tests/cases
 
-# ---- device counts -----------------------------------------------------------------
+# ---- device counts ---------------------------------------------------------
 
 test spice-counts-flat {devices of one subcircuit, with a continuation line} -body {
     spice::device_counts $cases/spice_counts.spice leaf
@@ -20,7 +20,7 @@ test spice-counts-nested {devices under two levels of instances are multiplied} 
     spice::device_counts $cases/spice_counts.spice top
 } -result {sky130_fd_pr__diode_pw2nd_05v5 3 sky130_fd_pr__nfet_g5v0d10v5 6}
 
-# ---- bad inputs --------------------------------------------------------------------
+# ---- bad inputs ------------------------------------------------------------
 
 test spice-missing-file {a missing netlist fails} -body {
     spice::device_counts $cases/no_such_netlist.spice top

@@ -77,7 +77,7 @@ namespace eval settling {
     variable columns {outs col floating}
 }
 
-# ---- testbench ---------------------------------------------------------------------
+# ---- testbench -------------------------------------------------------------
 
 # PWL text from a flat list of time and value pairs
 proc settling::pwl {points} {
@@ -284,7 +284,7 @@ proc settling::read_long {} {
     return [expr {[dict get $second sample] + $long - $lead_in}]
 }
 
-# ---- traces ---------------------------------------------------------------------------
+# ---- traces ----------------------------------------------------------------
 
 # Trace of one step: time, outs and col, read strictly
 proc settling::trace {path step} {
@@ -318,7 +318,7 @@ proc settling::step_levels {table {column outs}} {
         difference_uv [expr {abs($short - $long) * 1e6}]]
 }
 
-# ---- figures ---------------------------------------------------------------------------
+# ---- figures ---------------------------------------------------------------
 
 # The step of greatest residual in RESIDUALS (step -> uV), as {step uV}
 proc settling::worse {residuals} {
@@ -467,7 +467,7 @@ proc settling::time_constant {table current temp} {
         capacitance $capacitance slew $slew points $points]
 }
 
-# ---- runs -------------------------------------------------------------------------------
+# ---- runs ------------------------------------------------------------------
 
 # Dark level, floor and the follower gain at the dark level
 proc settling::levels {context ibn} {
@@ -511,7 +511,7 @@ proc settling::analyse {context ibn} {
     return $result
 }
 
-# ---- command ------------------------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 
 # aropixelsizer settling --corner C [--ibn A] [--netlist PATH]

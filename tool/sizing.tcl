@@ -54,7 +54,7 @@ namespace eval sizing {
     variable margin 1.5
 }
 
-# ---- variants ---------------------------------------------------------------------
+# ---- variants --------------------------------------------------------------
 
 # Length (um) of a MiM unit of the unit width and capacitance TARGET (F),
 # with the typical area and perimeter densities of the kit's model
@@ -126,7 +126,7 @@ proc sizing::within {context body} {
     return -options $options $result
 }
 
-# ---- conditions ---------------------------------------------------------------------
+# ---- conditions ------------------------------------------------------------
 
 # Readout noise at the noise corner, V
 proc sizing::noise {netlist name current} {
@@ -214,7 +214,7 @@ proc sizing::pick {rows} {
     return $best
 }
 
-# ---- search ---------------------------------------------------------------------------
+# ---- search ----------------------------------------------------------------
 
 # Every candidate: list of dicts of current, capacitance, length, figures,
 # margins and binding
@@ -289,7 +289,7 @@ proc sizing::stretch {} {
     return [dict create tried $tried]
 }
 
-# ---- command ---------------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 # Bias current and storage capacitance picked against noise, settling,
 # lag and swing at the corners where each binds, and what the stretch

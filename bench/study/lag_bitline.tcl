@@ -2,9 +2,6 @@
 # ----------------------------------------------------------------------------
 # lag_bitline.tcl  reset lag against added bitline capacitance
 # ----------------------------------------------------------------------------
-# Usage: tclsh bench/study/lag_bitline.tcl
-# Runs the lag bench by hand through the tool, four runs at a time, and
-# writes build/study/lag_bitline.txt and doc/lag_bitline.png.
 
 set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 foreach part {common ngspice plot} {
@@ -20,10 +17,11 @@ set corners   {ff_hot ss_cold}
 set clamps    {on off}
 set bitlines  {0 0.1 0.2 0.3 0.5 0.7 1.0}
 set limit_uv  50
+# tool runs at a time
 set parallel  4
 set names     {lag_same_uv lag_opposite_uv lag_uv}
 
-# ---- cases ------------------------------------------------------------------------
+# ---- cases -----------------------------------------------------------------
 
 set cases {}
 foreach corner $corners {
@@ -62,7 +60,7 @@ proc figures {case output} {
     return $values
 }
 
-# ---- runs -------------------------------------------------------------------------
+# ---- runs ------------------------------------------------------------------
 
 # Batches of four pipes; close raises the tool's exit status as an error
 set results [dict create]
@@ -81,7 +79,7 @@ for {set first 0} {$first < [llength $cases]} {incr first $parallel} {
     }
 }
 
-# ---- table ------------------------------------------------------------------------
+# ---- table -----------------------------------------------------------------
 
 file mkdir [file dirname $table]
 set rows [list [format "%-8s %-5s %10s %12s %16s %10s" \
@@ -114,7 +112,7 @@ foreach corner $corners {
     }
 }
 
-# ---- figure -----------------------------------------------------------------------
+# ---- figure ----------------------------------------------------------------
 
 set lines {}
 lappend lines "set terminal pngcairo size 900,650 noenhanced font 'sans,11'"

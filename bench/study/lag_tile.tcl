@@ -2,11 +2,6 @@
 # ----------------------------------------------------------------------------
 # lag_tile.tcl  reset lag of a 16 x 16 tile against columns switching
 # ----------------------------------------------------------------------------
-# Usage: tclsh bench/study/lag_tile.tcl [CORNER ...]
-# Writes build/study/lag_tile.txt. The tile is sixteen aps_array4 blocks
-# and sixteen aps_column on one VBN, with the ten MB devices of aps_core4.
-# Row 0 is read with the row timing of bench/lag.sp and the measured
-# pixel is row 0, column 1.
 
 set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 foreach part {common spice ngspice setup} {
@@ -18,6 +13,7 @@ set core     [file join $project netlist aps_core4.spice]
 set array    [file join $project netlist aps_array4.spice]
 set column   [file join $project netlist aps_column.spice]
 set table    [file join $project build study lag_tile.txt]
+# measured pixel, row 0 and column 1
 set measured xa00.xp01.pd
 set bright   0.5
 
@@ -25,7 +21,7 @@ set bright   0.5
 set order    {1 0 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set counts   {16 4 1}
 
-# ---- deck ---------------------------------------------------------------------------
+# ---- deck ------------------------------------------------------------------
 
 # Line of BENCH that starts with the word NAME, which must be exactly one
 proc bench_line {bench name} {
@@ -140,7 +136,7 @@ proc deck {context count dark} {
     return [join $lines \n]\n
 }
 
-# ---- runs ---------------------------------------------------------------------------
+# ---- runs ------------------------------------------------------------------
 
 set rows [list [format "%-8s %8s %16s %16s %10s %8s" \
     corner switching bright_v dark_v lag_uv run_s]]
@@ -168,7 +164,7 @@ foreach corner $corners {
     }
 }
 
-# ---- table --------------------------------------------------------------------------
+# ---- table -----------------------------------------------------------------
 
 file mkdir [file dirname $table]
 set file [open $table w]

@@ -2,9 +2,6 @@
 # ----------------------------------------------------------------------------
 # lag_trace.tcl  reset window of the lag bench at ff_hot
 # ----------------------------------------------------------------------------
-# Usage: tclsh bench/study/lag_trace.tcl
-# Runs the lag bench by hand with its trace and draws frames 1 (bright)
-# and 2 (dark) of the same pattern into doc/lag_reset_ff_hot.png.
 
 set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 foreach part {common ngspice plot} {
@@ -18,12 +15,12 @@ set nets    {v(xcore.xarr.xp01.pd) v(xcore.col1) v(ibn) v(clp)}
 set window  {2.9 4.5}
 set frames  {1 bright 2 dark}
 
-# ---- run ----------------------------------------------------------------------------
+# ---- run -------------------------------------------------------------------
 
 file mkdir [file dirname $stem]
 puts [exec tclsh [file join $project bin aropixelsizer] lag --corner ff_hot --trace $stem 2>@1]
 
-# ---- data ---------------------------------------------------------------------------
+# ---- data ------------------------------------------------------------------
 
 # Inline blocks of the window, time in us
 lassign $window from to
@@ -41,7 +38,7 @@ foreach {frame name} $frames {
     lappend lines "EOD"
 }
 
-# ---- figure -------------------------------------------------------------------------
+# ---- figure ----------------------------------------------------------------
 
 lappend lines "set terminal pngcairo size 900,900 noenhanced font 'sans,11'"
 lappend lines "set output '$png'"
