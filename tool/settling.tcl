@@ -1,68 +1,44 @@
 # ----------------------------------------------------------------------------
 # settling.tcl  sample settling of OUTS after a full-swing row step
 # ----------------------------------------------------------------------------
-# Needs spice, ngspice, setup, devices, eq9, resetnoise and schemes. Two
-# ngspice runs a corner on aps_core4 with IBN as the only testbench
-# current. The first takes the dark level (the reset level at the SHR
-# sample, from the lag bench's first frame) and the follower transfer of a
-# pixel loaded by a column mirror on the same IBN. The second reads row 1
-# onto OUTS1 and then row 0, once dark to floor and once floor to dark,
-# with SHS held closed for 10 us in the second sample.
 
 namespace eval settling {
     variable project [file dirname [file dirname [file normalize [info script]]]]
     variable core    [file join $project netlist aps_core4.spice]
 
-    # Limit on |OUTS1(1 us) - OUTS1(10 us)|, V
+    # Residual limit, V
     variable limit 50e-6
 
-    # Steps: name -> the rows' levels {row 1, read first; row 0, read second}
+    # Steps: {row 1 level, row 0 level}
     variable steps {
         dark_to_floor  {dark floor}
         floor_to_dark  {floor dark}
     }
 
-    # Current into IBN by default, A, and the columns' share of it
+    # IBN default (A) and mirror ratio
     variable ibn          20e-6
     variable mirror_ratio 10
 
-    # Step timing, s. Row 1 is selected from 0 and sampled by SHS from 2 to
-    # 3 us with the row timing. Row 0 is selected at 3.01 us, after row 1
-    # is released, and SHS closes again at 5.01 us and stays closed.
-    variable edge      10e-9
-    variable release   20e-9
-    variable first     {sample 2e-6     open 2.99e-6}
-    variable second    {select 3.01e-6  sample 5.01e-6}
-    variable window    1e-6
-    variable long      10e-6
-    variable step      5e-9
+    # Long sample in signal-sample windows
+    variable stretch 10
 
-    # Each level is read where the falling edge of SHS would start, the last
-    # instant at which the switch is fully on, so the opening pedestal is
-    # left out of both
-    variable lead_in   10e-9
-
-    # Reset frame of the lag bench for the dark level: SEL from 0, SHS 2 to
-    # 3 us, flash with the clamp at 3 us, RST low at 4 us, SHR 6 to 7 us
-    variable frame_stop 7e-6
-    variable bright     0.5
+    # Previous frame of the levels run, V
+    variable bright 0.5
 
     # Accuracy of the lag bench, because the limit is of the same size
     variable options "reltol=1e-6 vntol=1e-9 method=gear"
 
-    # Tail fit of the dark-to-floor step: the residual to the 10 us level
-    # between these bounds, V, where the follower is back on and the
-    # residual is far above the accuracy
+    # Tail fit bounds (V) and fewest points. Between the bounds the follower
+    # is back on and the residual is far above the accuracy.
     variable fit_high    2e-3
     variable fit_low     1e-4
     variable fit_points  4
 
-    # Slew: the part of the step between these fractions, where the bias
-    # current alone discharges OUTS and COL
+    # Slew fractions of the step
     variable slew_from 0.8
     variable slew_to   0.2
 
-    # Slope factor of the kit's nfet_g5v0d10v5 in weak inversion
+    # Weak-inversion slope factor
     variable m 1.64
 
     # Column 1 is judged with its photodiodes held through the run, because
@@ -73,32 +49,124 @@ namespace eval settling {
     variable measured 1
     variable floating 2
 
-    # Trace columns of each step
+    # Trace columns
     variable columns {outs col floating}
+
+    # Column cell
+    variable column_cell aps_column
 }
 
-# ---- testbench ---------------------------------------------------------------------
+# ---- timing ------------------------------------------------------------------
 
-# PWL text from a flat list of time and value pairs
-proc settling::pwl {points} {
-    return "pwl([join [lmap value $points {format %.9g $value}]])"
+# Row timing and the step's own times
+proc settling::timing {} {
+    variable stretch
+    set timing [common::row_timing]
+    dict with timing {}
+    set window [expr {$t_shs_fall + $t_edge - $t_shs}]
+
+    # Row 1 is deselected in the edge after its sample, row 0 selected in
+    # the next, and row 0 is sampled as long after its select as row 1
+    set select   [expr {$t_shs_fall + 2.0 * $t_edge}]
+    set resample [expr {$select + $t_shs}]
+
+    # Each level is read where the falling edge of SHS would start, the
+    # last instant at which the switch is fully on, so the opening pedestal
+    # is left out of both
+    dict set timing t_window   [settling::instant $window]
+    dict set timing t_select   [settling::instant $select]
+    dict set timing t_resample [settling::instant $resample]
+    dict set timing t_short    [settling::instant [expr {$resample + $t_shs_fall - $t_shs}]]
+    dict set timing t_long     [settling::instant [expr {$resample + $stretch * $window - $t_edge}]]
+    return $timing
 }
 
-# Supplies, bias, the storage capacitors held empty until the release, and
-# the core
-proc settling::common {context ibn} {
-    variable edge
-    variable release
+# A sum of row times rounded to 1 fs, so that it meets the same time
+# written to a deck or read back from a trace
+proc settling::instant {seconds} {
+    return [expr {round($seconds * 1e15) / 1e15}]
+}
+
+# Sample windows in us, as {short long}
+proc settling::windows_us {} {
+    variable stretch
+    set window [expr {[dict get [settling::timing] t_window] * 1e6}]
+    return [list [format %g $window] [format %g [expr {$stretch * $window}]]]
+}
+
+# ---- column bias -------------------------------------------------------------
+
+# The core's own column netlist
+proc settling::column_netlist {context} {
+    return [file join [file dirname [dict get $context netlist]] aps_column.spice]
+}
+
+# Column bias device: gate on VBN, drain on COL, source on VSS
+proc settling::column_bias {path} {
+    variable column_cell
+    if {![file exists $path]} {
+        error "settling: column netlist $path is missing"
+    }
+    devices::ports $path $column_cell
+    set found {}
+    foreach device [devices::fets_between $path $column_cell $devices::fet_model VBN COL] {
+        set other [dict get $device [expr {[dict get $device side] eq "d" ? "source" : "drain"}]]
+        if {$other eq "vss"} {
+            lappend found $device
+        }
+    }
+    if {[llength $found] == 0} {
+        error "settling: no column bias (gate on VBN, drain on COL, source on VSS)\
+            in $column_cell of $path"
+    }
+    if {[llength $found] > 1} {
+        set names [lmap device $found {dict get $device instance}]
+        error "settling: more than one column bias in $column_cell of $path: [join $names {, }]"
+    }
+    return [lindex $found 0]
+}
+
+# Follower load: DEVICE on colf, ibn and vss, with its own settings
+proc settling::load_line {device} {
+    set nets {col colf vbn ibn vss vss}
+    set terminals {}
+    foreach terminal {drain gate source bulk} {
+        set net [dict get $device $terminal]
+        if {![dict exists $nets $net]} {
+            error "settling: column bias [dict get $device instance] has its $terminal on $net"
+        }
+        lappend terminals [dict get $nets $net]
+    }
+    set settings [dict get $device settings]
+    foreach key {w l} {
+        if {![dict exists $settings $key]} {
+            error "settling: column bias [dict get $device instance] has no $key"
+        }
+    }
+    set words [lmap {key value} $settings {string cat $key = $value}]
+    return "XM4F [join $terminals] $devices::fet_model [join $words]"
+}
+
+# ---- testbench ---------------------------------------------------------------
+
+# Pulse from LOW to HIGH at RISE and back at FALL
+proc settling::pulse {low high rise fall edge} {
+    return [list 0 $low $rise $low [expr {$rise + $edge}] $high \
+        $fall $high [expr {$fall + $edge}] $low]
+}
+
+# Supplies, bias, emptied capacitors and the core
+proc settling::supplies {context ibn timing} {
     variable options
     set vdd [dict get $context vdd]
-    set hold [expr {$release - $edge}]
+    dict with timing {}
     set lines [list {*}[dict get $context header] \
         ".include [dict get $context netlist]" \
         ".options $options" \
         "Vvdd  vdd  0  $vdd" \
         "Vvss  vss  0  0" \
         "Ibn   vdd  ibn  [format %.9g $ibn]" \
-        "Vpre  pre  0  [settling::pwl [list 0 1 $hold 1 $release 0]]" \
+        "Vpre  pre  0  [common::pwl [list 0 1 $t_release 1 [expr {$t_release + $t_edge}] 0]]" \
         ".model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16" \
         "Xcore vdd vss ibn clp rst0 rst1 rst2 rst3 rstd0 rstd1 rstd2 rstd3" \
         "+ sel0 sel1 sel2 sel3 shs shsb shr shrb" \
@@ -111,8 +179,8 @@ proc settling::common {context ibn} {
     return $lines
 }
 
-# Photodiodes of row ROW held at the net START: until the release, or
-# through the whole run in the columns of HELD
+# Photodiodes of ROW held at START until the release, or through the run
+# in the columns of HELD
 proc settling::hold_row {row start {held {}}} {
     set lines {}
     foreach column {0 1 2 3} {
@@ -122,11 +190,10 @@ proc settling::hold_row {row start {held {}}} {
     return $lines
 }
 
-# Clock of a sample switch and its inverse from a list of {rise fall}
-# pairs; a fall of "" leaves it high to STOP. Each time of MARKS, after the
-# last edge, is a corner of the level, so that a time point falls on it.
-proc settling::sample_clock {name pulses stop vdd {marks {}}} {
-    variable edge
+# Sample clock and its inverse from {rise fall} pairs. A fall of "" leaves
+# it high to STOP, and each time of MARKS becomes a corner of the last
+# level, so that a time point falls on it.
+proc settling::sample_clock {name pulses stop vdd edge {marks {}}} {
     set high {0 0}
     set low  [list 0 $vdd]
     foreach pulse $pulses {
@@ -143,50 +210,52 @@ proc settling::sample_clock {name pulses stop vdd {marks {}}} {
         lappend low  $time [lindex $low end]
     }
     return [list \
-        "V$name  $name  0  [settling::pwl $high]" \
-        "V${name}b  ${name}b  0  [settling::pwl $low]"]
+        "V$name  $name  0  [common::pwl $high]" \
+        "V${name}b  ${name}b  0  [common::pwl $low]"]
 }
 
-# Run 1: the reset frame of the lag bench and the follower transfer
+# Levels run: reset frame and follower transfer
 proc settling::levels_deck {context ibn} {
-    variable edge
-    variable release
-    variable frame_stop
     variable bright
-    variable step
-    set vdd  [dict get $context vdd]
-    set hold [expr {$release - $edge}]
-    set fet  $devices::fet_model
+    set vdd [dict get $context vdd]
+    set timing [settling::timing]
+    dict with timing {}
+    set load [settling::load_line [settling::column_bias [settling::column_netlist $context]]]
+    set free [expr {$t_release + $t_edge}]
 
-    # the lag bench's clocks, row 0 read
-    set lines [settling::common $context $ibn]
+    # row 0 with the lag bench's clocks
+    set lines [settling::supplies $context $ibn $timing]
     lappend lines \
         "Vsel0  sel0  0  $vdd" \
-        "Vrst0  rst0  0  [settling::pwl [list 0 0 3e-6 0 3.01e-6 $vdd 4e-6 $vdd 4.01e-6 0]]" \
-        "Vrstd0 rstd0 0  [settling::pwl [list 0 $vdd 3e-6 $vdd 3.01e-6 0 3.1e-6 0 3.11e-6 $vdd]]" \
-        "Vclp   clp   0  [settling::pwl [list 0 0 3e-6 0 3.01e-6 $vdd 3.09e-6 $vdd 3.1e-6 0]]" \
-        {*}[settling::sample_clock shs {{2e-6 2.99e-6}} $frame_stop $vdd] \
-        {*}[settling::sample_clock shr {{6e-6 6.99e-6}} $frame_stop $vdd]
+        "Vrst0  rst0  0  [common::pwl [settling::pulse 0 $vdd $t_flash $t_rst_fall $t_edge]]" \
+        "Vrstd0 rstd0 0  [common::pwl [settling::pulse $vdd 0 $t_flash $t_flash_end $t_edge]]" \
+        "Vclp   clp   0  [common::pwl [settling::pulse 0 $vdd $t_flash $t_clamp_fall $t_edge]]" \
+        {*}[settling::sample_clock shs [list [list $t_shs $t_shs_fall]] $t_stop $vdd $t_edge] \
+        {*}[settling::sample_clock shr [list [list $t_shr $t_shr_fall]] $t_stop $vdd $t_edge]
+
+    # idle rows
     foreach row {1 2 3} {
         lappend lines \
-            "Vsel$row  sel$row  0  [settling::pwl [list 0 $vdd $hold $vdd $release 0]]" \
+            "Vsel$row  sel$row  0  [common::pwl [list 0 $vdd $t_release $vdd $free 0]]" \
             "Vrst$row  rst$row  0  0" \
             "Vrstd$row rstd$row 0  $vdd"
     }
+
+    # bright previous frame
     lappend lines "Vbright bright 0 $bright"
     foreach row {0 1 2 3} {
         lappend lines {*}[settling::hold_row $row bright]
     }
 
-    # follower of its own on a column mirror of the same IBN; PD held low
-    # in the transient, swept in the DC run
+    # follower on the column's own bias device; PD held low in the
+    # transient, swept in the DC run
     lappend lines \
         "Xfollower vdd vss vss vdd vdd colf aps_pixel" \
         "Vforce xfollower.pd 0 dc 0" \
-        "XM4F colf ibn vss vss $fet W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58"
+        $load
 
     set commands [join [list \
-        "tran [format %.9g $step] [format %.9g $frame_stop] 0 [format %.9g $step]" \
+        "tran [format %.9g $t_step] [format %.9g $t_stop] 0 [format %.9g $t_step]" \
         "let dark = v(xcore.xarr.xp01.pd)\[length(time) - 1\]" \
         [ngspice::print_results dark] \
         "dc vforce 0 $vdd $schemes::floor_step" \
@@ -196,24 +265,21 @@ proc settling::levels_deck {context ibn} {
         [join $lines \n] $commands]
 }
 
-# Run 2: both steps, each row's photodiodes held at its level
+# Steps run: both steps, each row's photodiodes held at its level
 proc settling::steps_deck {context ibn dark floor} {
     variable steps
     variable measured
     variable floating
     variable columns
-    variable edge
-    variable release
-    variable first
-    variable second
-    variable step
-    set vdd  [dict get $context vdd]
-    set hold [expr {$release - $edge}]
-    set stop [settling::read_long]
+    set vdd [dict get $context vdd]
+    set timing [settling::timing]
+    dict with timing {}
+    set free [expr {$t_release + $t_edge}]
     set level [dict create dark $dark floor $floor]
     lassign [dict get $steps dark_to_floor] start1 start0
 
-    set lines [settling::common $context $ibn]
+    # row levels
+    set lines [settling::supplies $context $ibn $timing]
     lappend lines \
         ".param level1 = [format %.12g [dict get $level $start1]]" \
         ".param level0 = [format %.12g [dict get $level $start0]]" \
@@ -226,28 +292,27 @@ proc settling::steps_deck {context ibn dark floor} {
         {*}[settling::hold_row 2 idle] \
         {*}[settling::hold_row 3 idle]
 
-    # rows: every row selected until the release, so that the operating
-    # point finds the follower sources at the column level
-    set open1 [expr {[dict get $second select] - $edge}]
-    set select0 [dict get $second select]
+    # Every row is selected until the release, so that the operating point
+    # finds the follower sources at the column level
+    set unselect [expr {$t_select - $t_edge}]
     lappend lines \
-        "Vsel1  sel1  0  [settling::pwl [list 0 $vdd $open1 $vdd $select0 0]]" \
-        "Vsel0  sel0  0  [settling::pwl [list 0 $vdd $hold $vdd $release 0 \
-            $select0 0 [expr {$select0 + $edge}] $vdd]]" \
-        "Vsel2  sel2  0  [settling::pwl [list 0 $vdd $hold $vdd $release 0]]" \
-        "Vsel3  sel3  0  [settling::pwl [list 0 $vdd $hold $vdd $release 0]]" \
+        "Vsel1  sel1  0  [common::pwl [list 0 $vdd $unselect $vdd $t_select 0]]" \
+        "Vsel0  sel0  0  [common::pwl [list 0 $vdd $t_release $vdd $free 0 \
+            $t_select 0 [expr {$t_select + $t_edge}] $vdd]]" \
+        "Vsel2  sel2  0  [common::pwl [list 0 $vdd $t_release $vdd $free 0]]" \
+        "Vsel3  sel3  0  [common::pwl [list 0 $vdd $t_release $vdd $free 0]]" \
         "Vclp   clp   0  0"
     foreach row {0 1 2 3} {
         lappend lines "Vrst$row  rst$row  0  0" "Vrstd$row rstd$row 0  $vdd"
     }
 
-    # SHS: the first sample with the row timing, the second left closed
+    # SHS left closed in the second sample
     lappend lines \
-        {*}[settling::sample_clock shs [list \
-            [list [dict get $first sample] [dict get $first open]] \
-            [list [dict get $second sample] ""]] $stop $vdd [list [settling::read_short]]] \
-        {*}[settling::sample_clock shr {} $stop $vdd]
+        {*}[settling::sample_clock shs [list [list $t_shs $t_shs_fall] [list $t_resample ""]] \
+            $t_long $vdd $t_edge [list $t_short]] \
+        {*}[settling::sample_clock shr {} $t_long $vdd $t_edge]
 
+    # both steps
     set commands [list "save v(outs$measured) v(xcore.col$measured) v(outs$floating)"]
     foreach name [dict keys $steps] {
         lassign [dict get $steps $name] start1 start0
@@ -258,7 +323,7 @@ proc settling::steps_deck {context ibn dark floor} {
                 "reset"
         }
         lappend commands \
-            "tran [format %.9g $step] [format %.9g $stop] 0 [format %.9g $step]" \
+            "tran [format %.9g $t_step] [format %.9g $t_long] 0 [format %.9g $t_step]" \
             "let outs = v(outs$measured)" \
             "let col = v(xcore.col$measured)" \
             "let floating = v(outs$floating)" \
@@ -268,25 +333,9 @@ proc settling::steps_deck {context ibn dark floor} {
         [join $lines \n] [join $commands \n]]
 }
 
-# Times of the two readings: 1 us and 10 us after SHS starts to rise, less
-# the falling edge's lead-in
-proc settling::read_short {} {
-    variable second
-    variable window
-    variable lead_in
-    return [expr {[dict get $second sample] + $window - $lead_in}]
-}
+# ---- traces ------------------------------------------------------------------
 
-proc settling::read_long {} {
-    variable second
-    variable long
-    variable lead_in
-    return [expr {[dict get $second sample] + $long - $lead_in}]
-}
-
-# ---- traces ---------------------------------------------------------------------------
-
-# Trace of one step: time, outs and col, read strictly
+# Trace of one step, read strictly
 proc settling::trace {path step} {
     variable columns
     if {[catch {ngspice::read_table $path time $columns} table]} {
@@ -295,37 +344,25 @@ proc settling::trace {path step} {
     return $table
 }
 
-# Value of a trace at time T by linear interpolation; T must lie inside
-proc settling::value_at {times values t} {
-    if {$t < [lindex $times 0] || $t > [lindex $times end] * (1 + 1e-12)} {
-        error "settling: time [format %.6g $t] s lies outside the trace,\
-            [format %.6g [lindex $times 0]] to [format %.6g [lindex $times end]] s"
-    }
-    if {$t >= [lindex $times end]} {
-        return [lindex $values end]
-    }
-    return [eq9::interpolate $times $values $t]
-}
-
-# Levels of one step's trace of OUTS (or of COLUMN): dict of short and
-# long (V), and difference_uv, the magnitude of their difference
+# Levels of one step's trace of COLUMN: short, long (V) and difference_uv
 proc settling::step_levels {table {column outs}} {
-    set times [dict get $table time]
-    set outs  [dict get $table $column]
-    set short [settling::value_at $times $outs [settling::read_short]]
-    set long  [settling::value_at $times $outs [settling::read_long]]
+    set timing [settling::timing]
+    set times  [dict get $table time]
+    set values [dict get $table $column]
+    set short [common::value_at $times $values [dict get $timing t_short] settling]
+    set long  [common::value_at $times $values [dict get $timing t_long] settling]
     return [dict create short $short long $long \
         difference_uv [expr {abs($short - $long) * 1e6}]]
 }
 
-# ---- figures ---------------------------------------------------------------------------
+# ---- figures -----------------------------------------------------------------
 
-# The step of greatest residual in RESIDUALS (step -> uV), as {step uV}
+# Worst step of RESIDUALS (step -> uV), as {step uV}
 proc settling::worse {residuals} {
     return [eq9::greatest $residuals "settling: no step to compare" "settling residual of"]
 }
 
-# Steps of RESIDUALS (step -> uV) past the limit, each as {step uV}
+# Steps of RESIDUALS past the limit, each as {step uV}
 proc settling::failures {residuals} {
     variable limit
     set failed {}
@@ -349,8 +386,9 @@ proc settling::judge {residuals corner} {
         lassign $item step value
         format "the %s step leaves %.3f uV" [string map {_ -} $step] $value
     }]
-    error "settling: at corner $corner [join $parts { and }] between the 1 us and the 10 us\
-        sample, more than [format %g [expr {$limit * 1e6}]] uV"
+    lassign [settling::windows_us] short long
+    error "settling: at corner $corner [join $parts { and }] between the $short us and the\
+        $long us sample, more than [format %g [expr {$limit * 1e6}]] uV"
 }
 
 # Least-squares slope of Y against X
@@ -373,9 +411,8 @@ proc settling::slope {xs ys} {
     return [expr {$sxy / $sxx}]
 }
 
-# Settling time constant of the tail of VALUES towards FINAL after time
-# FROM: the slope of ln|V - FINAL| over the points between the fit bounds,
-# from the first point under the upper bound. Returns {tau points}.
+# Time constant of the tail of VALUES towards FINAL after FROM, from the
+# slope of ln|V - FINAL| between the fit bounds, as {tau points}
 proc settling::fit_tau {times values final from} {
     variable fit_high
     variable fit_low
@@ -412,8 +449,8 @@ proc settling::fit_tau {times values final from} {
     return [list [expr {-1.0 / $slope}] [llength $xs]]
 }
 
-# Slew rate of VALUES after FROM, V/s: the least-squares slope over the
-# part of the step from START to FINAL between the slew fractions
+# Slew rate of VALUES after FROM, V/s, between the slew fractions of the
+# step from START to FINAL
 proc settling::slew_rate {times values start final from} {
     variable slew_from
     variable slew_to
@@ -448,16 +485,14 @@ proc settling::tau_hand {capacitance m temp current} {
     return [expr {$capacitance * $m * [eq9::thermal_voltage $temp] / $current}]
 }
 
-# Time constant of the dark-to-floor trace against the hand value, with C
-# the capacitance that the column current discharges in the slew: dict of
+# Dark-to-floor time constant against the hand value, C from the slew:
 # tau_fit, tau_hand, ratio, capacitance, slew, points
 proc settling::time_constant {table current temp} {
-    variable second
     variable m
     set times [dict get $table time]
     set outs  [dict get $table outs]
-    set from  [dict get $second sample]
-    set start [settling::value_at $times $outs $from]
+    set from  [dict get [settling::timing] t_resample]
+    set start [common::value_at $times $outs $from settling]
     set final [lindex $outs end]
     set slew  [settling::slew_rate $times $outs $start $final $from]
     set capacitance [expr {$current / abs($slew)}]
@@ -467,9 +502,9 @@ proc settling::time_constant {table current temp} {
         capacitance $capacitance slew $slew points $points]
 }
 
-# ---- runs -------------------------------------------------------------------------------
+# ---- runs --------------------------------------------------------------------
 
-# Dark level, floor and the follower gain at the dark level
+# Dark level, floor and follower gain
 proc settling::levels {context ibn} {
     set deck [settling::levels_deck $context $ibn]
     if {[catch {ngspice::run settling_levels $deck} folder]} {
@@ -484,8 +519,8 @@ proc settling::levels {context ibn} {
         col_floor [eq9::interpolate [dict get $transfer pd] [dict get $transfer col] $floor]]
 }
 
-# Both steps at the context's corner: dict of levels, a dict by step of
-# short, long and difference_uv, the worse step, and the time constant
+# Both steps at the context's corner: levels, each step's levels, the
+# worse step and the time constant
 proc settling::analyse {context ibn} {
     variable steps
     variable mirror_ratio
@@ -511,8 +546,7 @@ proc settling::analyse {context ibn} {
     return $result
 }
 
-# ---- command ------------------------------------------------------------------------------
-
+# ---- command -----------------------------------------------------------------
 
 # aropixelsizer settling --corner C [--ibn A] [--netlist PATH]
 proc settling::command {args} {
@@ -521,7 +555,9 @@ proc settling::command {args} {
     variable mirror_ratio
     variable m
     variable limit
-    set begin [clock milliseconds]
+    variable fit_high
+    variable fit_low
+    set start [clock milliseconds]
     set options [setup::options $args {corner process temp passives netlist ibn}]
     if {![dict exists $options netlist]} {
         dict set options netlist $core
@@ -532,17 +568,16 @@ proc settling::command {args} {
         eq9::positive --ibn $current
     }
     set context [setup::context settling $options]
-    set ngspice::root [dict get $context folder]
-    file mkdir $ngspice::root
+    setup::prepare $context
     set result [settling::analyse $context $current]
 
-    # Judged figure and its steps
+    # judged figure and its steps
     set residuals [dict get $result residuals]
     setup::figure settling_dark_to_floor_uv [dict get $residuals dark_to_floor] %.3f 26
     setup::figure settling_floor_to_dark_uv [dict get $residuals floor_to_dark] %.3f 26
     setup::figure settling_uv [lindex [dict get $result worse] 1] %.3f 26
 
-    # Beside it
+    # beside it
     set tau [dict get $result tau]
     setup::figure tau_fit_ns  [expr {[dict get $tau tau_fit] * 1e9}] %.3f 26
     setup::figure tau_hand_ns [expr {[dict get $tau tau_hand] * 1e9}] %.3f 26
@@ -554,30 +589,31 @@ proc settling::command {args} {
     set levels [dict get $result levels]
     setup::figure dark_v      [dict get $levels dark] %.6f 26
     setup::figure floor_v     [dict get $levels floor] %.6f 26
+    lassign [settling::windows_us] short long
     foreach step {dark_to_floor floor_to_dark} {
-        setup::figure outs_${step}_1us_v  [dict get $result $step short] %.9f 26
-        setup::figure outs_${step}_10us_v [dict get $result $step long] %.9f 26
+        setup::figure outs_${step}_${short}us_v [dict get $result $step short] %.9f 26
+        setup::figure outs_${step}_${long}us_v  [dict get $result $step long] %.9f 26
     }
 
+    # notes
     set netlist [file join {*}[lrange [file split [dict get $context netlist]] end-1 end]]
     set corner [dict get $context corner]
     set temp [format %g [dict get $context temp]]
-    puts "# $netlist, corner $corner at $temp C, [format %g [expr {$current * 1e6}]] uA into IBN,\
+    setup::note "$netlist, corner $corner at $temp C, [format %g [expr {$current * 1e6}]] uA into IBN,\
         [dict get $result folder]"
-    puts "# dark is the reset level at the SHR sample of the lag bench's first frame; floor is\
+    setup::note "dark is the reset level at the SHR sample of the lag bench's first frame; floor is\
         the follower floor below it (gain [format %.4f [dict get $levels gain]] at the dark\
-        level, 90% of it at the floor); OUTS1 steps from about [format %.3f [dict get $levels col_dark]] V\
+        level, 90% of it at the floor), the follower loaded by the column's own bias device;\
+        OUTS1 steps from about [format %.3f [dict get $levels col_dark]] V\
         to [format %.3f [dict get $levels col_floor]] V"
-    puts "# OUTS1 is read with SHS closed, where the falling edge of a 1 us and of a 10 us\
-        sample would start, so the opening pedestal is in neither; limit\
+    setup::note "OUTS1 is read with SHS closed, where the falling edge of a $short us and of a\
+        $long us sample would start, so the opening pedestal is in neither; limit\
         [format %g [expr {$limit * 1e6}]] uV"
-    puts "# tau_fit: slope of ln|OUTS1 - OUTS1(10 us)| from\
-        [format %g [expr {$settling::fit_high * 1e3}]] mV to\
-        [format %g [expr {$settling::fit_low * 1e3}]] mV in the dark-to-floor step\
-        ([dict get $tau points] points); tau_hand = C m Vt / I with C = c_slew, the\
-        capacitance that [format %g [expr {$current / $mirror_ratio * 1e6}]] uA discharges\
-        in the slew, and m = $m"
-    puts [format "# speed: %.2f s of wall time, %.2f s in %d ngspice runs" \
-        [expr {([clock milliseconds] - $begin) / 1000.0}] $ngspice::seconds $ngspice::count]
+    setup::note "tau_fit: slope of ln|OUTS1 - OUTS1($long us)| from\
+        [format %g [expr {$fit_high * 1e3}]] mV to [format %g [expr {$fit_low * 1e3}]] mV\
+        in the dark-to-floor step ([dict get $tau points] points); tau_hand = C m Vt / I with\
+        C = c_slew, the capacitance that [format %g [expr {$current / $mirror_ratio * 1e6}]] uA\
+        discharges in the slew, and m = $m"
+    common::speed $start
     settling::judge $residuals $corner
 }
