@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spice ngspice setup devices eq9 resetnoise lag schemes pixel settling readout sizing} {
+foreach part {common spice ngspice setup devices eq9 resetnoise lag schemes pixel settling readout sizing} {
     source $root/tool/$part.tcl
 }
 

@@ -1,22 +1,15 @@
 # ----------------------------------------------------------------------------
 # sizing.tcl  column bias current and storage capacitance picked
 # ----------------------------------------------------------------------------
-# Every candidate is a copy of the schematics with the storage capacitor of
-# aps_sample made of two MiM units of the candidate's size, run at the
-# corner where each condition binds: the readout noise at ss_hot, the
-# sample settling and the lag at ff_hot, and the swing at ss_cold. The pick
-# is the lowest bias current that meets every condition, and at it the
-# largest storage capacitance, for the most noise margin. The benches of
-# the sign-off then hold the pick at every corner.
 
 namespace eval sizing {
     variable project [file dirname [file dirname [file normalize [info script]]]]
 
-    # Candidates: bias current a column (A) and storage capacitance (F)
+    # Candidates: column current (A), storage capacitance (F)
     variable currents    {2.0e-6 2.2e-6 2.5e-6}
     variable capacitors  {0.75e-12 0.85e-12 1.0e-12 1.1e-12}
 
-    # Stretch search: larger capacitors and the currents that may settle them
+    # Stretch candidates
     variable stretch_capacitors {1.5e-12 2.0e-12 2.5e-12 3.0e-12}
     variable stretch_currents   {2.5e-6 3.0e-6 4.0e-6 5.0e-6 6.0e-6 8.0e-6}
 
@@ -28,36 +21,27 @@ namespace eval sizing {
         swing    ss_cold
     }
 
-    # Limits: the specification's rows, the own settling check and the
-    # schematic's swing target before layout
+    # Limits, V; the swing is held to the schematic's target before layout
     variable limits {
         noise    150e-6
         stretch  100e-6
-        settling 50e-6
         lag      50e-6
-        swing    1.0
         target   1.08
     }
 
-    # MiM units: width (um), the kit's largest side (um), two units a
-    # branch, and the drawn pitch of a unit along the column beyond its length
+    # MiM units: width and largest side (um), count, pitch beyond length (um)
     variable unit_width  9.5
     variable unit_limit  30.0
     variable units       2
     variable unit_margin 0.4
 
-    # Column mirror ratio, MB to one M4
+    # Mirror ratio, MB to one M4
     variable mirror 10
-
-    # Flash time and the no-clamp bitline budget's margin
-    variable flash  0.1e-6
-    variable margin 1.5
 }
 
-# ---- variants ---------------------------------------------------------------------
+# ---- variants ----------------------------------------------------------------
 
-# Length (um) of a MiM unit of the unit width and capacitance TARGET (F),
-# with the typical area and perimeter densities of the kit's model
+# MiM unit length (um) for TARGET (F), typical densities
 proc sizing::unit_length {target} {
     variable unit_width
     variable unit_limit
@@ -73,8 +57,7 @@ proc sizing::unit_length {target} {
     return $length
 }
 
-# Copy of the schematics in FOLDER with the storage capacitor made of COUNT
-# MiM units of the unit width and LENGTH; returns aps_core4's path
+# Schematics copied to FOLDER with COUNT units of LENGTH; aps_core4's path
 proc sizing::variant {folder count length} {
     variable project
     variable unit_width
@@ -109,24 +92,24 @@ proc sizing::variant {folder count length} {
     return [file join $folder aps_core4.spice]
 }
 
-# Context of CORNER on NETLIST, its runs under the sizing folder
+# Context of CORNER on NETLIST
 proc sizing::context {corner netlist name} {
     set context [setup::context sizing [dict create corner $corner netlist $netlist]]
     dict set context folder [file join $ngspice::root $name]
     return $context
 }
 
-# Run BODY with the run folder set to that of CONTEXT
+# BODY in the run folder of CONTEXT
 proc sizing::within {context body} {
     set saved $ngspice::root
     set ngspice::root [dict get $context folder]
     file mkdir $ngspice::root
-    set failed [catch {uplevel 1 $body} result options]
+    catch {uplevel 1 $body} result options
     set ngspice::root $saved
     return -options $options $result
 }
 
-# ---- conditions ---------------------------------------------------------------------
+# ---- conditions --------------------------------------------------------------
 
 # Readout noise at the noise corner, V
 proc sizing::noise {netlist name current} {
@@ -172,10 +155,15 @@ proc sizing::swing {netlist name current} {
     return [dict get $result swing]
 }
 
-# Margin of each condition against its limit, as a fraction of the limit
-# left (negative when missed): dict by condition
-proc sizing::margins {figures} {
+# Limits with the settling check's own
+proc sizing::limits {} {
     variable limits
+    return [dict merge $limits [dict create settling $settling::limit]]
+}
+
+# Margins: the fraction of each limit left, negative when missed
+proc sizing::margins {figures} {
+    set limits [sizing::limits]
     set margins [dict create]
     foreach name {noise settling lag} {
         dict set margins $name [expr {1.0 - [dict get $figures $name] / [dict get $limits $name]}]
@@ -184,7 +172,7 @@ proc sizing::margins {figures} {
     return $margins
 }
 
-# The condition of least margin and that margin
+# Least margin, as {condition margin}
 proc sizing::binding {margins} {
     set least {}
     dict for {name margin} $margins {
@@ -195,9 +183,8 @@ proc sizing::binding {margins} {
     return $least
 }
 
-# The pick among ROWS (dicts of current, capacitance, margins): the lowest
-# current with every margin at zero or above, and at it the largest
-# capacitance; empty when none passes
+# Pick among ROWS: the lowest current with no margin below zero, and at it
+# the largest capacitance for the most noise margin; empty when none passes
 proc sizing::pick {rows} {
     set best {}
     foreach row $rows {
@@ -214,10 +201,9 @@ proc sizing::pick {rows} {
     return $best
 }
 
-# ---- search ---------------------------------------------------------------------------
+# ---- search ------------------------------------------------------------------
 
-# Every candidate: list of dicts of current, capacitance, length, figures,
-# margins and binding
+# Candidate rows: current, capacitance, length, figures, margins, binding
 proc sizing::candidates {} {
     variable currents
     variable capacitors
@@ -230,8 +216,9 @@ proc sizing::candidates {} {
         set netlist [sizing::variant [file join $ngspice::root $tag netlist] $units $length]
         foreach current $currents {
             set name ${tag}_[format "i%03.0f" [expr {$current * 1e8}]]
-            # Lag and swing once a current, on the first capacitor's copy;
-            # the storage capacitor moves the swing by less than 0.1 mV
+            # Lag and swing are run once a current, on the first capacitor's
+            # copy, because the storage capacitor moves the swing by less
+            # than 0.1 mV
             if {![dict exists $per_current $current]} {
                 dict set per_current $current [dict create \
                     lag   [sizing::lag $netlist ${name}_lag $current] \
@@ -249,17 +236,18 @@ proc sizing::candidates {} {
     return $rows
 }
 
-# What the stretch noise row needs: the smallest capacitance, and at it the
-# lowest current, that settles and meets 100 uV at the noise corner. A
-# higher current settles a larger capacitor but raises the noise, so both
-# are measured at every pair tried. Returns a dict, with the pairs tried.
+# Stretch noise row: the smallest capacitance, and at it the lowest
+# current, that settles and meets the stretch limit. A higher current
+# settles a larger capacitor but raises the noise, so both are measured at
+# every pair tried.
 proc sizing::stretch {} {
     variable stretch_capacitors
     variable stretch_currents
-    variable limits
     variable unit_margin
+    set limits [sizing::limits]
     set tried {}
     foreach capacitance $stretch_capacitors {
+        # units of at most 0.5 pF
         set count [expr {int(ceil($capacitance / 0.5e-12 - 1e-9))}]
         set length [sizing::unit_length [expr {$capacitance / $count}]]
         set tag [format "s%03.0f" [expr {$capacitance * 1e14}]]
@@ -289,21 +277,20 @@ proc sizing::stretch {} {
     return [dict create tried $tried]
 }
 
-# ---- command ---------------------------------------------------------------------
+# ---- command -----------------------------------------------------------------
 
-# Bias current and storage capacitance picked against noise, settling,
-# lag and swing at the corners where each binds, and what the stretch
-# noise row would need
+# aropixelsizer size
 proc sizing::command {args} {
     set start [clock milliseconds]
     setup::options $args {}
-    set ngspice::root [file join $sizing::project build runs size_[pid]]
-    file mkdir $ngspice::root
+    setup::prepare [dict create folder [file join $sizing::project build runs size_[pid]]]
     set rows [sizing::candidates]
 
+    # candidates
     setup::note "candidates: noise at [dict get $sizing::corners noise], settling and lag at\
         [dict get $sizing::corners settling], swing at [dict get $sizing::corners swing];\
-        margin is the fraction of the limit left (swing against the 1.08 V target)"
+        margin is the fraction of the limit left (swing against the\
+        [format %g [dict get $sizing::limits target]] V target)"
     setup::note "  I_uA  Cs_pF  unit_um  noise_uV  settling_uV  lag_uV  swing_V  binding   margin"
     foreach row $rows {
         set figures [dict get $row figures]
@@ -314,6 +301,8 @@ proc sizing::command {args} {
             [expr {[dict get $figures settling] * 1e6}] [expr {[dict get $figures lag] * 1e6}] \
             [dict get $figures swing] $name $margin]
     }
+
+    # pick
     set pick [sizing::pick $rows]
     if {$pick eq ""} {
         error "no candidate meets every condition"
@@ -322,6 +311,7 @@ proc sizing::command {args} {
     setup::figure pick_capacitance_pf [expr {[dict get $pick capacitance] * 1e12}] %.3f
     setup::figure pick_unit_length_um [dict get $pick length] %.2f
 
+    # stretch
     set stretch [sizing::stretch]
     foreach tried [dict get $stretch tried] {
         lassign $tried capacitance current settling noise
@@ -338,7 +328,8 @@ proc sizing::command {args} {
         setup::figure stretch_swing_v        [dict get $stretch swing] %.4f
         setup::figure stretch_height_um      [dict get $stretch height] %.1f
     } else {
-        setup::note "stretch: no capacitance tried meets 100 uV"
+        setup::note "stretch: no capacitance tried meets\
+            [format %g [expr {[dict get $sizing::limits stretch] * 1e6}]] uV"
     }
     common::speed $start
 }
