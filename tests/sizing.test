@@ -18,33 +18,75 @@ proc row {current capacitance noise settling lag swing} {
         figures $figures margins $margins binding [sizing::binding $margins]]
 }
 
-# ---- margins --------------------------------------------------------------------------
+# Current (uA) of the pick among ROWS, or none
+proc picked {rows} {
+    set pick [sizing::pick $rows]
+    if {$pick eq ""} {
+        return none
+    }
+    return [format %.1f [expr {[dict get $pick current] * 1e6}]]
+}
+
+# Pick between a candidate at 2.0 uA with FIGURES and a passing one at
+# 2.5 uA, and the condition that binds the first
+proc limit_pick {noise settling lag swing} {
+    set candidate [row 2.0 1.0 $noise $settling $lag $swing]
+    set passing   [row 2.5 1.0 120e-6 10e-6 1e-6 1.09]
+    return [list [picked [list $candidate $passing]] [lindex [dict get $candidate binding] 0]]
+}
+
+# ---- margins -----------------------------------------------------------------
 
 test sizing-margins-hand {margins against the limits by hand} -body {
     set margins [sizing::margins {noise 120e-6 settling 25e-6 lag 5e-6 swing 1.134}]
     lmap name {noise settling lag swing} {format %.3f [dict get $margins $name]}
 } -result {0.200 0.500 0.900 0.050}
 
-test sizing-past-noise {a noise of 150.01 uV leaves a negative margin} -body {
-    format %.6f [dict get [sizing::margins {noise 150.01e-6 settling 0 lag 0 swing 1.2}] noise]
-} -result -0.000067
+test sizing-margins-missing {a candidate without a lag figure fails} -body {
+    sizing::margins {noise 120e-6 settling 25e-6 swing 1.134}
+} -returnCodes error -result {sizing: the candidate has no lag figure}
 
-test sizing-past-settling {a settling of 50.01 uV leaves a negative margin} -body {
-    format %.4f [dict get [sizing::margins {noise 0 settling 50.01e-6 lag 0 swing 1.2}] settling]
-} -result -0.0002
+test sizing-margins-nan {a figure that is not finite fails} -body {
+    sizing::margins {noise 120e-6 settling NaN lag 5e-6 swing 1.134}
+} -returnCodes error -result {eq9: sizing settling is not a finite number: NaN}
 
 test sizing-binding-order {the least margin binds, in either order} -body {
     list [sizing::binding {noise 0.2 settling 0.1}] [sizing::binding {settling 0.1 noise 0.2}] \
         [sizing::binding {noise 0.1 settling 0.2}] [sizing::binding {settling 0.2 noise 0.1}]
 } -result {{settling 0.1} {settling 0.1} {noise 0.1} {noise 0.1}}
 
-# ---- pick ---------------------------------------------------------------------------------
+test sizing-binding-none {no condition to compare fails} -body {
+    sizing::binding {}
+} -returnCodes error -result {sizing: no condition to compare}
+
+test sizing-binding-nan {a margin that is not finite fails rather than passing} -body {
+    sizing::pick [list [dict create current 2e-6 capacitance 1e-12 margins {noise NaN settling 0.1}]]
+} -returnCodes error -result {eq9: sizing margin of noise is not a finite number: NaN}
+
+# ---- limits ------------------------------------------------------------------
+
+test sizing-limit-noise {a noise of 150.01 uV is passed over, 149.99 uV is picked} -body {
+    list [limit_pick 150.01e-6 10e-6 1e-6 1.09] [limit_pick 149.99e-6 10e-6 1e-6 1.09]
+} -result {{2.5 noise} {2.0 noise}}
+
+test sizing-limit-settling {a settling of 50.01 uV is passed over, 49.99 uV is picked} -body {
+    list [limit_pick 120e-6 50.01e-6 1e-6 1.09] [limit_pick 120e-6 49.99e-6 1e-6 1.09]
+} -result {{2.5 settling} {2.0 settling}}
+
+test sizing-limit-lag {a lag of 50.01 uV is passed over, 49.99 uV is picked} -body {
+    list [limit_pick 120e-6 10e-6 50.01e-6 1.09] [limit_pick 120e-6 10e-6 49.99e-6 1.09]
+} -result {{2.5 lag} {2.0 lag}}
+
+test sizing-limit-swing {a swing of 1.0799 V is passed over, 1.0801 V is picked} -body {
+    list [limit_pick 120e-6 10e-6 1e-6 1.0799] [limit_pick 120e-6 10e-6 1e-6 1.0801]
+} -result {{2.5 swing} {2.0 swing}}
+
+# ---- pick --------------------------------------------------------------------
 
 test sizing-pick-lowest-current {the lowest passing current is picked, in either order} -body {
     set low  [row 2.0 1.0 120e-6 30e-6 1e-6 1.09]
     set high [row 2.5 1.0 120e-6 10e-6 1e-6 1.09]
-    list [format %.1f [expr {[dict get [sizing::pick [list $low $high]] current] * 1e6}]] \
-        [format %.1f [expr {[dict get [sizing::pick [list $high $low]] current] * 1e6}]]
+    list [picked [list $low $high]] [picked [list $high $low]]
 } -result {2.0 2.0}
 
 test sizing-pick-largest-capacitor {at that current the largest passing capacitor is picked} -body {
@@ -54,17 +96,11 @@ test sizing-pick-largest-capacitor {at that current the largest passing capacito
         [format %.2f [expr {[dict get [sizing::pick [list $large $small]] capacitance] * 1e12}]]
 } -result {1.00 1.00}
 
-test sizing-pick-skips-failure {a candidate past one limit is never picked} -body {
-    set failing [row 2.0 1.0 120e-6 50.01e-6 1e-6 1.09]
-    set passing [row 2.5 1.0 120e-6 10e-6 1e-6 1.09]
-    format %.1f [expr {[dict get [sizing::pick [list $failing $passing]] current] * 1e6}]
-} -result 2.5
-
 test sizing-pick-none {no passing candidate picks nothing} -body {
-    sizing::pick [list [row 2.0 1.0 120e-6 60e-6 1e-6 1.09]]
-} -result {}
+    picked [list [row 2.0 1.0 120e-6 60e-6 1e-6 1.09]]
+} -result none
 
-# ---- units --------------------------------------------------------------------------------
+# ---- units -------------------------------------------------------------------
 
 # 0.5 pF from 2 fF/um2 and 0.19 fF/um of a 9.5 um wide unit: by hand
 # (0.5e-12 - 2 * 0.19e-15 * 9.5) / (2e-15 * 9.5 + 2 * 0.19e-15) = 25.61 um

@@ -164,6 +164,12 @@ proc sizing::limits {} {
 # Margins: the fraction of each limit left, negative when missed
 proc sizing::margins {figures} {
     set limits [sizing::limits]
+    foreach name {noise settling lag swing} {
+        if {![dict exists $figures $name]} {
+            error "sizing: the candidate has no $name figure"
+        }
+        eq9::finite "sizing $name" [dict get $figures $name]
+    }
     set margins [dict create]
     foreach name {noise settling lag} {
         dict set margins $name [expr {1.0 - [dict get $figures $name] / [dict get $limits $name]}]
@@ -174,8 +180,12 @@ proc sizing::margins {figures} {
 
 # Least margin, as {condition margin}
 proc sizing::binding {margins} {
+    if {[dict size $margins] == 0} {
+        error "sizing: no condition to compare"
+    }
     set least {}
     dict for {name margin} $margins {
+        eq9::finite "sizing margin of $name" $margin
         if {$least eq "" || $margin < [lindex $least 1]} {
             set least [list $name $margin]
         }
