@@ -62,7 +62,7 @@ proc written_settings {path name} {
     error "$path has no $name"
 }
 
-# ---- worse step --------------------------------------------------------------
+# ---- worse step ------------------------------------------------------------
 
 test settling-worse-reverse {the floor-to-dark step is picked when its residual is larger} -body {
     settling::worse {dark_to_floor 12.5 floor_to_dark 31.0}
@@ -85,7 +85,7 @@ test settling-worse-nan {a residual that is not finite fails} -body {
     settling::worse {dark_to_floor NaN floor_to_dark 12.5}
 } -returnCodes error -result {eq9: settling residual of dark_to_floor is not a finite number: NaN}
 
-# ---- limit -------------------------------------------------------------------
+# ---- limit -----------------------------------------------------------------
 
 test settling-past-limit {levels 50.01 uV apart fail, naming the step and the corner} -body {
     set table [dict create time {5.01e-6 6e-6 15e-6} outs {1.19 0.18005001 0.18}]
@@ -113,7 +113,7 @@ test settling-judge-nan {a residual that is not finite fails the judge} -body {
     settling::judge {dark_to_floor 2.0 floor_to_dark NaN} tt
 } -returnCodes error -result {eq9: settling residual of floor_to_dark is not a finite number: NaN}
 
-# ---- timing ------------------------------------------------------------------
+# ---- timing ----------------------------------------------------------------
 
 # By hand from the row timing: row 1's sample ends at 3.00 us, row 0 is
 # selected from 3.01 us and sampled 2 us later, and read 10 ns before a
@@ -123,7 +123,7 @@ test settling-timing {the step's times from the row timing} -body {
     lmap name {t_select t_resample t_short t_long} {format %.9g [dict get $timing $name]}
 } -result {3.01e-06 5.01e-06 6e-06 1.5e-05}
 
-# ---- traces ------------------------------------------------------------------
+# ---- traces ----------------------------------------------------------------
 
 test settling-trace-good {the levels of a trace at 6 and 15 us} -body {
     set table [settling::trace $cases/settling_trace_good.txt dark_to_floor]
@@ -149,7 +149,7 @@ test settling-trace-short {a trace that ends before the 10 us reading fails} -bo
     settling::step_levels [settling::trace $cases/settling_trace_short.txt dark_to_floor]
 } -returnCodes error -result {settling: time 1.5e-05 s lies outside the trace, 0 to 8e-06 s}
 
-# ---- time constant -----------------------------------------------------------
+# ---- time constant ---------------------------------------------------------
 
 test settling-fit-exponential {the tail fit returns the tau of a synthetic exponential} -body {
     set table [synthetic 1.19 0.18 2e6 23e-9]
@@ -193,7 +193,7 @@ test settling-time-constant {slew, capacitance and both taus of a synthetic step
         [dict get $result ratio]
 } -result {1.0000 23.000 21.209 1.0844}
 
-# ---- column bias -------------------------------------------------------------
+# ---- column bias -----------------------------------------------------------
 
 test settling-load-case {a core whose column has the first 16/4 device loads the follower with it} -body {
     set deck [settling::levels_deck [deck_context $cases/settling_column_small/aps_core4.spice] 20e-6]
@@ -218,7 +218,7 @@ test settling-load-missing {a core without a column netlist beside it fails} -bo
     settling::levels_deck [deck_context $cases/settling_column_absent/aps_core4.spice] 20e-6
 } -returnCodes error -match glob -result {settling: column netlist */settling_column_absent/aps_column.spice is missing}
 
-# ---- testbench ---------------------------------------------------------------
+# ---- testbench -------------------------------------------------------------
 
 # The lag bench's clocks, written there by hand
 test settling-deck-levels {the levels deck runs the lag bench's row clocks to 7 us} -body {
@@ -244,7 +244,7 @@ test settling-deck-steps {the steps deck holds column 1 through the run and read
         [regexp -all -line {^alterparam level[01] = } $text]
 } -result {2 14 2 1 1 1 1 2}
 
-# ---- command -----------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 test settling-option-ibn {a current into IBN that is not a number fails} -body {
     settling::command --ibn twenty

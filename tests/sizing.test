@@ -35,7 +35,7 @@ proc limit_pick {noise settling lag swing} {
     return [list [picked [list $candidate $passing]] [lindex [dict get $candidate binding] 0]]
 }
 
-# ---- margins -----------------------------------------------------------------
+# ---- margins ---------------------------------------------------------------
 
 test sizing-margins-hand {margins against the limits by hand} -body {
     set margins [sizing::margins {noise 120e-6 settling 25e-6 lag 5e-6 swing 1.134}]
@@ -63,7 +63,7 @@ test sizing-binding-nan {a margin that is not finite fails rather than passing} 
     sizing::pick [list [dict create current 2e-6 capacitance 1e-12 margins {noise NaN settling 0.1}]]
 } -returnCodes error -result {eq9: sizing margin of noise is not a finite number: NaN}
 
-# ---- limits ------------------------------------------------------------------
+# ---- limits ----------------------------------------------------------------
 
 test sizing-limit-noise {a noise of 150.01 uV is passed over, 149.99 uV is picked} -body {
     list [limit_pick 150.01e-6 10e-6 1e-6 1.09] [limit_pick 149.99e-6 10e-6 1e-6 1.09]
@@ -81,7 +81,7 @@ test sizing-limit-swing {a swing of 1.0799 V is passed over, 1.0801 V is picked}
     list [limit_pick 120e-6 10e-6 1e-6 1.0799] [limit_pick 120e-6 10e-6 1e-6 1.0801]
 } -result {{2.5 swing} {2.0 swing}}
 
-# ---- pick --------------------------------------------------------------------
+# ---- pick ------------------------------------------------------------------
 
 test sizing-pick-lowest-current {the lowest passing current is picked, in either order} -body {
     set low  [row 2.0 1.0 120e-6 30e-6 1e-6 1.09]
@@ -100,7 +100,7 @@ test sizing-pick-none {no passing candidate picks nothing} -body {
     picked [list [row 2.0 1.0 120e-6 60e-6 1e-6 1.09]]
 } -result none
 
-# ---- units -------------------------------------------------------------------
+# ---- units -----------------------------------------------------------------
 
 # 0.5 pF from 2 fF/um2 and 0.19 fF/um of a 9.5 um wide unit: by hand
 # (0.5e-12 - 2 * 0.19e-15 * 9.5) / (2e-15 * 9.5 + 2 * 0.19e-15) = 25.61 um

@@ -56,7 +56,7 @@ namespace eval settling {
     variable column_cell aps_column
 }
 
-# ---- timing ------------------------------------------------------------------
+# ---- timing ----------------------------------------------------------------
 
 # Row timing and the step's own times
 proc settling::timing {} {
@@ -94,7 +94,7 @@ proc settling::windows_us {} {
     return [list [format %g $window] [format %g [expr {$stretch * $window}]]]
 }
 
-# ---- column bias -------------------------------------------------------------
+# ---- column bias -----------------------------------------------------------
 
 # The core's own column netlist
 proc settling::column_netlist {context} {
@@ -147,7 +147,7 @@ proc settling::load_line {device} {
     return "XM4F [join $terminals] $devices::fet_model [join $words]"
 }
 
-# ---- testbench ---------------------------------------------------------------
+# ---- testbench -------------------------------------------------------------
 
 # Pulse from LOW to HIGH at RISE and back at FALL
 proc settling::pulse {low high rise fall edge} {
@@ -179,8 +179,7 @@ proc settling::supplies {context ibn timing} {
     return $lines
 }
 
-# Photodiodes of ROW held at START until the release, or through the run
-# in the columns of HELD
+# Photodiodes of ROW held at START, in HELD through the run
 proc settling::hold_row {row start {held {}}} {
     set lines {}
     foreach column {0 1 2 3} {
@@ -333,7 +332,7 @@ proc settling::steps_deck {context ibn dark floor} {
         [join $lines \n] [join $commands \n]]
 }
 
-# ---- traces ------------------------------------------------------------------
+# ---- traces ----------------------------------------------------------------
 
 # Trace of one step, read strictly
 proc settling::trace {path step} {
@@ -355,7 +354,7 @@ proc settling::step_levels {table {column outs}} {
         difference_uv [expr {abs($short - $long) * 1e6}]]
 }
 
-# ---- figures -----------------------------------------------------------------
+# ---- figures ---------------------------------------------------------------
 
 # Worst step of RESIDUALS (step -> uV), as {step uV}
 proc settling::worse {residuals} {
@@ -411,8 +410,7 @@ proc settling::slope {xs ys} {
     return [expr {$sxy / $sxx}]
 }
 
-# Time constant of the tail of VALUES towards FINAL after FROM, from the
-# slope of ln|V - FINAL| between the fit bounds, as {tau points}
+# Tail time constant towards FINAL after FROM, as {tau points}
 proc settling::fit_tau {times values final from} {
     variable fit_high
     variable fit_low
@@ -449,8 +447,7 @@ proc settling::fit_tau {times values final from} {
     return [list [expr {-1.0 / $slope}] [llength $xs]]
 }
 
-# Slew rate of VALUES after FROM, V/s, between the slew fractions of the
-# step from START to FINAL
+# Slew rate after FROM between the slew fractions, V/s
 proc settling::slew_rate {times values start final from} {
     variable slew_from
     variable slew_to
@@ -485,8 +482,7 @@ proc settling::tau_hand {capacitance m temp current} {
     return [expr {$capacitance * $m * [eq9::thermal_voltage $temp] / $current}]
 }
 
-# Dark-to-floor time constant against the hand value, C from the slew:
-# tau_fit, tau_hand, ratio, capacitance, slew, points
+# Dark-to-floor time constant against the hand value
 proc settling::time_constant {table current temp} {
     variable m
     set times [dict get $table time]
@@ -502,7 +498,7 @@ proc settling::time_constant {table current temp} {
         capacitance $capacitance slew $slew points $points]
 }
 
-# ---- runs --------------------------------------------------------------------
+# ---- runs ------------------------------------------------------------------
 
 # Dark level, floor and follower gain
 proc settling::levels {context ibn} {
@@ -519,8 +515,7 @@ proc settling::levels {context ibn} {
         col_floor [eq9::interpolate [dict get $transfer pd] [dict get $transfer col] $floor]]
 }
 
-# Both steps at the context's corner: levels, each step's levels, the
-# worse step and the time constant
+# Both steps at the context's corner
 proc settling::analyse {context ibn} {
     variable steps
     variable mirror_ratio
@@ -546,7 +541,7 @@ proc settling::analyse {context ibn} {
     return $result
 }
 
-# ---- command -----------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 # aropixelsizer settling --corner C [--ibn A] [--netlist PATH]
 proc settling::command {args} {

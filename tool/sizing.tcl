@@ -39,7 +39,7 @@ namespace eval sizing {
     variable mirror 10
 }
 
-# ---- variants ----------------------------------------------------------------
+# ---- variants --------------------------------------------------------------
 
 # MiM unit length (um) for TARGET (F), typical densities
 proc sizing::unit_length {target} {
@@ -109,7 +109,7 @@ proc sizing::within {context body} {
     return -options $options $result
 }
 
-# ---- conditions --------------------------------------------------------------
+# ---- conditions ------------------------------------------------------------
 
 # Readout noise at the noise corner, V
 proc sizing::noise {netlist name current} {
@@ -211,7 +211,7 @@ proc sizing::pick {rows} {
     return $best
 }
 
-# ---- search ------------------------------------------------------------------
+# ---- search ----------------------------------------------------------------
 
 # Candidate rows: current, capacitance, length, figures, margins, binding
 proc sizing::candidates {} {
@@ -287,7 +287,7 @@ proc sizing::stretch {} {
     return [dict create tried $tried]
 }
 
-# ---- command -----------------------------------------------------------------
+# ---- command ---------------------------------------------------------------
 
 # aropixelsizer size
 proc sizing::command {args} {
