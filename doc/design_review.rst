@@ -163,8 +163,9 @@ The nine findings of the first review are listed below.
      - medium
      - gs2 = gm2 + gmbs2 + gds2 in the column conductance and both division
        factors.
-     - The readout bench's term errors (2.1 to 7.1% at the five corners, the
-       access term the largest) with gs2 = gm2 + gmbs2 + gds2, and the unit
+     - The readout bench's term errors (2.1 to 6.7% at the five corners,
+       ``signoff run``, readout bench held to the schematic, the access term
+       the largest at four of them) with gs2 = gm2 + gmbs2 + gds2, and the unit
        cases ``readout-terms-hand`` (gmbs = 0.24 gm against hand values) and
        ``readout-terms-body`` (leaving gmbs out moves the follower term by
        30%) in tests/readout.test.
@@ -221,11 +222,14 @@ run for each and the outcome.
        of the 1 us window and after 10 us, both steps, at every corner.
      - found
      - The check runs in ``make test`` (``make settling``) and fails past
-       50 uV. It found the first candidate sizes short: with M4 at 48/2 and
-       1 pF the dark-to-floor step left 69 uV at ff and 85 C. The column
+       50 uV. The column
        sizing (``aropixelsizer size``) therefore weighs settling with the
-       other three conditions and picked 0.85 pF at 2 uA, which leaves at
-       most 1.07 uV.
+       other three conditions. Its first pick, 0.85 pF at 2 uA, rested on a
+       settling run whose follower was loaded by a 16/4 device on IBN and so
+       carried about 0.33 uA. With the column's own bias device the sizing
+       (``make sizing``) picks 1.00 pF at 2 uA, which leaves 44.4 uV at ff
+       and 85 C and at most 0.038 uV at the other corners (``make
+       settling``).
    * - 2
      - M1 at L = 0.5 um has no valid kit noise at -40 C in the overdriven reset,
        and lengthening it breaks the swing.
@@ -338,7 +342,7 @@ devices at 48/2, 2 uA a column), and each names its run.
        M2, M3, M4 and MB.
      - The readout bench prints MB's contribution (the ten MB devices
        summed) and the total with MB beside the row at the five corners,
-       for example 24.7 uV and 131.6 uV against 129.3 uV for the row at ss
+       for example 23.2 uV and 123.0 uV against 120.8 uV for the row at ss
        and 85 C (``signoff run``, readout bench).
 
 5 Layout, matching and CI review
@@ -386,8 +390,8 @@ it open. The CI budget is kept open by ``own:method:ci_budget``, a row that
        ``aps:spec:cds_offset`` and ``own:method:ci_budget``.
    * - 16
      - MiM units at the 12 um pitch fail Magic's full DRC.
-     - The kit's generator draws a unit of 9.5 x 21.74 um as 11.36 x
-       22.14 um, with its met3 plate 0.2 um past the cap on one side and
+     - The kit's generator draws a unit of 9.5 x 21.74 um (the unit of the
+       earlier 0.85 pF pick, now 9.5 x 25.61 um) as 11.36 x 22.14 um, with its met3 plate 0.2 um past the cap on one side and
        1.66 um on the other. Side by side at 12 um in either orientation, or
        one above the other with separate plates, Magic reports capm.11 (MiM
        closer than 1.34 um to unrelated met3). The KLayout deck reports

@@ -152,13 +152,17 @@ test lag-accuracy-sense {moves below the bench count as their magnitude} -body {
     list [moved -5.01 -3.0] [moved 3.0 -4.99]
 } -result {{5.01 0} {4.99 1}}
 
-test lag-accuracy-missing {a rerun without a pattern fails} -body {
+test lag-accuracy-missing {a rerun without a pattern fails, naming it} -body {
     lag::agreement {same 10.0 opposite 2.0} {same 10.0}
-} -returnCodes error -match glob -result {*opposite*}
+} -returnCodes error -result {lag: the rerun gives no lag for the pattern opposite}
 
 test lag-accuracy-garbled {a rerun lag that is not a number fails} -body {
     lag::agreement {same 10.0 opposite 2.0} {same 10.0 opposite 2.0x}
-} -returnCodes error -match glob -result {*non-numeric*}
+} -returnCodes error -match glob -result {*lag of the rerun, pattern opposite*2.0x}
+
+test lag-accuracy-infinite {an infinite bench lag fails instead of disagreeing} -body {
+    lag::agreement {same Inf opposite 2.0} {same 10.0 opposite 2.0}
+} -returnCodes error -match glob -result {*lag of the bench, pattern same*}
 
 # ---- deck by hand ----------------------------------------------------------
 

@@ -120,6 +120,14 @@ test readout-copy-negative-inside {negative currents 0.999% either side of their
     list [readout::check_copy M3 -10.0999e-6 -10e-6 tt] [readout::check_copy M3 -9.9001e-6 -10e-6 tt]
 } -result {{} {}}
 
+test readout-copy-no-current {a device that carries no current fails, its copy too} -body {
+    readout::check_copy M3 0.0 0.0 tt
+} -returnCodes error -result {readout: M3 carries no current at corner tt, so its kit copy cannot be compared}
+
+test readout-copy-garbled {a copy current that is not a number fails} -body {
+    readout::check_copy M3 nan 1e-6 tt
+} -returnCodes error -match glob -result {*current of the kit copy of M3*}
+
 test readout-kit-density {a printed channel noise above zero is the copy's density} -body {
     readout::kit_density {s_m3_0 2.8017e-24} $m3_values m3_0 M3 tt
 } -result 2.8017e-24

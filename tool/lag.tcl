@@ -86,6 +86,12 @@ proc lag::agreement {bench rerun} {
     variable accuracy_limit
     set largest 0.0
     foreach pattern {same opposite} {
+        foreach {run lags} [list bench $bench rerun $rerun] {
+            if {![dict exists $lags $pattern]} {
+                error "lag: the $run gives no lag for the pattern $pattern"
+            }
+            eq9::finite "lag of the $run, pattern $pattern" [dict get $lags $pattern]
+        }
         set difference [expr {abs([dict get $bench $pattern] - [dict get $rerun $pattern]) * 1e-6}]
         set largest [expr {max($largest, $difference)}]
     }

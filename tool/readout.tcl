@@ -155,6 +155,12 @@ proc readout::kit_density {kit values key name corner} {
 # Copy current against its device
 proc readout::check_copy {name copy_id id corner} {
     variable copy_tolerance
+    eq9::finite "current of the kit copy of $name" $copy_id
+    eq9::finite "current of $name" $id
+    if {$id == 0.0} {
+        error "readout: $name carries no current at corner $corner, so its kit copy\
+            cannot be compared"
+    }
     if {abs($copy_id - $id) > $copy_tolerance * abs($id)} {
         error "readout: the kit copy of $name carries $copy_id A, its device $id A,\
             at corner $corner"

@@ -34,12 +34,14 @@ namespace eval sizing {
     variable unit_limit  30.0
     variable units       2
     variable unit_margin 0.4
-
-    # Mirror ratio, MB to one M4
-    variable mirror 10
 }
 
 # ---- variants --------------------------------------------------------------
+
+# Mirror ratio of MB to one M4, the settling check's
+proc sizing::mirror {} {
+    return $settling::mirror_ratio
+}
 
 # MiM unit length (um) for TARGET (F), typical densities
 proc sizing::unit_length {target} {
@@ -114,10 +116,9 @@ proc sizing::within {context body} {
 # Readout noise at the noise corner, V
 proc sizing::noise {netlist name current} {
     variable corners
-    variable mirror
     set context [sizing::context [dict get $corners noise] $netlist $name]
     sizing::within $context {
-        set result [readout::analyse $context [expr {$current * $mirror}]]
+        set result [readout::analyse $context [expr {$current * [sizing::mirror]}]]
     }
     return [expr {[dict get $result figures noise_uv] * 1e-6}]
 }
@@ -125,10 +126,9 @@ proc sizing::noise {netlist name current} {
 # Worse settling residual at the settling corner, V
 proc sizing::settling {netlist name current} {
     variable corners
-    variable mirror
     set context [sizing::context [dict get $corners settling] $netlist $name]
     sizing::within $context {
-        set result [settling::analyse $context [expr {$current * $mirror}]]
+        set result [settling::analyse $context [expr {$current * [sizing::mirror]}]]
     }
     return [expr {[lindex [dict get $result worse] 1] * 1e-6}]
 }
@@ -136,10 +136,9 @@ proc sizing::settling {netlist name current} {
 # Lag with the clamp at the lag corner, V
 proc sizing::lag {netlist name current} {
     variable corners
-    variable mirror
     set context [sizing::context [dict get $corners lag] $netlist $name]
     sizing::within $context {
-        set result [lag::run $context bench [dict create ibn [expr {$current * $mirror}]]]
+        set result [lag::run $context bench [dict create ibn [expr {$current * [sizing::mirror]}]]]
     }
     return [expr {[dict get $result worse] * 1e-6}]
 }
@@ -147,10 +146,9 @@ proc sizing::lag {netlist name current} {
 # Swing at the swing corner, V, with the dark column level there
 proc sizing::swing {netlist name current} {
     variable corners
-    variable mirror
     set context [sizing::context [dict get $corners swing] $netlist $name]
     sizing::within $context {
-        set result [pixel::run $context bench [expr {$current * $mirror}]]
+        set result [pixel::run $context bench [expr {$current * [sizing::mirror]}]]
     }
     return [dict get $result swing]
 }

@@ -262,7 +262,7 @@ and the swing at ss_cold. The pick is the lowest current that meets every
 condition with the swing at the 1.08 V that the schematic must show before
 layout, and at it the largest capacitor. M4 and each MB device were resized
 from 16/4 to 48/2 first, because the swing at ss_cold was 1.057 V with the
-first sizes, and the pixel's own devices are at the largest sizes of its 12 um
+first sizes (architecture, Section 1), and the pixel's own devices are at the largest sizes of its 12 um
 pitch. The table below gives the candidates.
 
 | I (uA) | Cs (pF) | noise, ss_hot (uV) | settling, ff_hot (uV) | lag, ff_hot (uV) | swing, ss_cold (V) | binding |
@@ -270,18 +270,25 @@ pitch. The table below gives the candidates.
 | 2.0 | 0.75 | 136.23 | 0.076 | 0.188 | 1.0845 | swing |
 | 2.2 | 0.75 | 137.55 | 0.070 | 0.411 | 1.0797 | swing, missed |
 | 2.5 | 0.75 | 139.42 | 0.064 | 0.087 | 1.0729 | swing, missed |
-| **2.0** | **0.85** | **129.27** | **1.065** | **0.188** | **1.0845** | **swing (picked)** |
-| 2.2 | 0.85 | 130.52 | 0.074 | 0.411 | 1.0797 | swing, missed |
+| 2.0 | 0.85 | 129.27 | 1.062 | 0.188 | 1.0845 | swing |
+| 2.2 | 0.85 | 130.52 | 0.079 | 0.411 | 1.0797 | swing, missed |
 | 2.5 | 0.85 | 132.28 | 0.057 | 0.087 | 1.0729 | swing, missed |
-| 2.0 | 1.00 | 120.82 | 50.103 | 0.188 | 1.0845 | settling, missed |
-| 2.2 | 1.00 | 121.97 | 5.278 | 0.411 | 1.0797 | swing, missed |
-| 2.5 | 1.00 | 123.60 | 0.187 | 0.087 | 1.0729 | swing, missed |
-| 2.0 | 1.10 | 116.15 | 368.448 | 0.188 | 1.0845 | settling, missed |
-| 2.2 | 1.10 | 117.25 | 48.482 | 0.411 | 1.0797 | swing, missed |
-| 2.5 | 1.10 | 118.81 | 2.313 | 0.087 | 1.0729 | swing, missed |
+| **2.0** | **1.00** | **120.82** | **44.428** | **0.188** | **1.0845** | **swing (picked)** |
+| 2.2 | 1.00 | 121.97 | 4.924 | 0.411 | 1.0797 | swing, missed |
+| 2.5 | 1.00 | 123.60 | 0.188 | 0.087 | 1.0729 | swing, missed |
+| 2.0 | 1.10 | 116.15 | 309.592 | 0.188 | 1.0845 | settling, missed |
+| 2.2 | 1.10 | 117.25 | 42.294 | 0.411 | 1.0797 | swing, missed |
+| 2.5 | 1.10 | 118.81 | 2.155 | 0.087 | 1.0729 | swing, missed |
 
-The pick is 2 uA a column (20 uA into IBN) and 0.85 pF a branch, two MiM
-units of 9.5 x 21.74 um, and the schematics hold it. Without the clamp the
+The pick is 2 uA a column (20 uA into IBN) and 1.00 pF a branch, two MiM
+units of 9.5 x 25.61 um, and the schematics hold it. Its settling at ff_hot
+is 44.4 uV against the 50 uV of the settling condition, a margin of 11%, and
+the settling rises steeply with the capacitor (1.06 uV at 0.85 pF and 310 uV
+at 1.10 pF), so the extracted column must be checked against it. An earlier
+sizing picked 0.85 pF, because the settling run then loaded its own follower
+with a 16/4 device on IBN, which carried about 0.33 uA instead of the 2 uA of
+the column. That follower's floor lay 21 to 59 mV low at the five corners,
+so every step was taken too large, and 1.00 pF at 2 uA read 50.1 uV. Without the clamp the
 bitline budget I t_flash > 1.5 C_col V_col would need 1.5 x 196 fF x 1.40 V /
 0.1 us = 4.1 uA for the 16-row bitline and the dark column level at ff_hot of
 the readout review, before the column's own capacitance, so the clamp
@@ -291,7 +298,8 @@ The 100 uV stretch row of the readout noise was searched the same way with
 larger capacitors, raising the current until the capacitor settles. It needs
 2.5 pF a branch (five units of 0.5 pF) at 6 uA a column, which gives 95.8 uV
 at ss_hot, settles to 3.3 uV at ff_hot and leaves 1.013 V of swing at
-ss_cold. The two branches then take 260 um of MiM stack, against the 192 um of
+ss_cold (sizing report). 1.5 pF at 3 uA settles to 44.4 uV but gives
+106.8 uV. The two branches then take 260 um of MiM stack, against the 192 um of
 a 16-row column, so the row is reported and not taken.
 
 ### 5.2 Pixel bench
@@ -328,12 +336,12 @@ readout bench held to the schematic of aps_core4.
 
 | input-referred noise (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| M2 | | 79.240 | 68.815 | 88.770 | 74.981 | 80.790 |
-| M3 | | 27.577 | 16.213 | 35.310 | 20.344 | 32.655 |
-| M4 | | 74.768 | 62.213 | 87.092 | 69.864 | 78.107 |
-| noise_uv, M2 to M4 | at most 150 | 112.383 | 94.175 | 129.275 | 104.485 | 117.022 |
-| MB, beside the row | | 21.350 | 17.949 | 24.661 | 19.665 | 22.536 |
-| total with MB | | 114.392 | 95.870 | 131.606 | 106.319 | 119.172 |
+| M2 | | 74.840 | 65.125 | 83.696 | 70.800 | 76.365 |
+| M3 | | 25.479 | 14.981 | 32.635 | 18.786 | 30.173 |
+| M4 | | 69.358 | 57.735 | 80.789 | 64.809 | 72.444 |
+| noise_uv, M2 to M4 | at most 150 | 105.170 | 88.312 | 120.818 | 97.804 | 109.499 |
+| MB, beside the row | | 20.066 | 16.861 | 23.196 | 18.515 | 21.145 |
+| total with MB | | 107.067 | 89.907 | 123.025 | 99.542 | 111.522 |
 
 The hand terms of eqs. (22) to (24) use gs2 = gm2 + gmbs2 + gds2, g3 = gds3
 of the access device in triode, each device's channel noise from a
@@ -343,10 +351,10 @@ term is compared with the thermal part of that device's contribution.
 
 | term error (%) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| M2, eq. (22) | | 1.372 | 0.963 | 1.775 | 1.058 | 2.118 |
-| M3, eq. (23) | | 4.235 | 6.547 | 2.824 | 7.145 | 1.922 |
-| M4, eq. (24) | | 0.778 | 0.220 | 1.251 | 0.285 | 1.604 |
-| term_error_pct, the largest | at most 25 | 4.235 | 6.547 | 2.824 | 7.145 | 2.118 |
+| M2, eq. (22) | | 1.364 | 0.958 | 1.765 | 1.053 | 2.109 |
+| M3, eq. (23) | | 3.888 | 6.201 | 2.497 | 6.674 | 1.654 |
+| M4, eq. (24) | | 0.780 | 0.221 | 1.253 | 0.289 | 1.606 |
+| term_error_pct, the largest | at most 25 | 3.888 | 6.201 | 2.497 | 6.674 | 2.109 |
 
 The kit's channel noise differs from the textbook densities, as the table
 below gives at tt (same run). The hand terms use the kit's.
@@ -369,7 +377,7 @@ and the gain and noise of the tables above.
 |---|---|---|---|---|---|
 | conversion gain at PD, q / C (uV/e-) | 5.528 | 4.998 | 4.995 | 6.177 | 6.173 |
 | conversion gain at COL (uV/e-) | 4.396 | 3.950 | 3.945 | 4.939 | 4.911 |
-| readout noise (e- rms) | 20.33 | 18.84 | 25.88 | 16.92 | 18.96 |
+| readout noise (e- rms) | 19.02 | 17.67 | 24.19 | 15.83 | 17.74 |
 
 The plot below shows each device's noise density, input-referred at PD,
 against frequency at ss_hot, the corner of most readout noise. It was made by
@@ -390,11 +398,22 @@ settling time constant is compared with the hand value C m Vt / I_bias
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| settling_uv, the worse step | at most 50 | 0.000 | 0.000 | 0.005 | 0.000 | 1.065 |
-| fitted time constant (ns) | | 30.27 | 26.63 | 31.07 | 23.45 | 38.84 |
-| C m Vt / I_bias (ns) | | 19.28 | 17.00 | 20.40 | 13.26 | 25.57 |
+| settling_uv, the worse step | at most 50 | 0.038 | 0.002 | 0.018 | 0.000 | 44.428 |
+| floor of the step (V) | | 1.0318 | 1.1116 | 1.0094 | 1.0583 | 0.9426 |
+| fitted time constant (ns) | | 36.03 | 32.54 | 36.27 | 29.43 | 45.02 |
+| C m Vt / I_bias (ns) | | 22.45 | 19.79 | 23.73 | 15.43 | 29.81 |
 
-The fitted time constant is 1.5 to 1.8 times the hand value, because at 2 uA
-the 8/1 follower is in moderate inversion and its conductance is below
-I / (m Vt). With the follower's own conductance from the readout bench (G of
-39.8 uS and 1.05 pF at tt), C / G gives 26.4 ns against 30.3 ns fitted.
+The fitted time constant is 1.5 to 1.9 times the hand value C m Vt / I_bias,
+because at 2 uA the 8/1 follower is in moderate inversion and its conductance
+is below I / (m Vt). That comparison cannot tell a factor of 2, so the time
+constant is also compared with C / G from the readout bench at tt, with G the
+conductance that the column sees (40.05 uS) and C the capacitance that the
+sampled output sees at COL (1.226 pF). C / G is 30.6 ns and the fitted
+value 36.0 ns, 18% above it (`signoff run`, readout bench at tt, `g_col_us` and
+`c_col_ff`).
+
+The crossings of the specification were run once on the schematic of
+aps_core4 outside CI, each with `tclsh bin/aropixelsizer settling` and the
+crossing's options (tt at -40 and 85 C, ss and ff at 27 C, and the five
+corners' passives crossed). The worst was ss_hot with high passives, at
+4.850 uV, and no crossing came near the 44.4 uV of ff_hot.
