@@ -37,6 +37,7 @@ commands as benches on the extracted cells.
     tclsh bin/aropixelsizer settling --corner ff_hot # sample settling after a full-swing step
     make sizing                                      # bias current and storage capacitor, about 5 minutes
     make plots                                       # the reset and frame plots of the datasheet
+    make attempts                                    # the three reset-length records of the ratio row
 
 `--corner` takes a corner of the specification, `--netlist` another netlist
 of aps_pixel (the schematic, for example), and `resetnoise --reset-length L`
@@ -84,10 +85,10 @@ The folders hold one kind of source each, as listed below.
 | `layout/` | Magic Tcl generators, one a cell, and the extraction script |
 | `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`, `schemes`, `frames`, `pixel`, `readout`, `settling`, `size`) |
 | `tool/` | Tcl library of the tool and the build report |
-| `bench/` | ngspice decks; `bench/probe/` holds the probes behind the design notes, `bench/study/` the studies run outside CI |
+| `bench/` | ngspice decks and `row_timing.sp`, the row timing that the decks include and the tool reads; `bench/probe/` holds the probes behind the design notes, `bench/study/` the studies run outside CI |
 | `signoff/` | `aps.toml`, the copied specification and `pending` |
 | `tests/` | tcltest suites, `cases/` for inputs written here, `faults/` for fault patches |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table, and in `doc/attempts/` the records of `make attempts` |
 | `build/` | everything generated, never committed |
 
 A developer copies the locked specification with `make lock`; CI never does.
