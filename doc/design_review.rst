@@ -117,9 +117,15 @@ The nine findings of the first review are listed below.
      - high
      - The budget is kept in core-minutes and the transient reference runs its
        40 seeds in one session a corner.
-     - ``.ci/run`` prints the time of each step. With the pixel and the array
-       only, a clean clone took 16 s on 8 cores. The run under
-       ``taskset -c 0,1`` is due once the benches exist.
+     - ``.ci/run`` prints the time of each step. A clean clone run with
+       ``taskset -c 0,1 .ci/run`` and an empty HOME took 465 s, with only the
+       pixel and the array laid out and the central block on its schematic.
+       Its steps took 1 s to install, 4 s to build, 26 s for the unit tests,
+       86 s for the lag accuracy, 46 s for the settling check and 302 s for
+       ``signoff run`` (212 s of it in the spec check and 90 s in the
+       faults). The runs at the end of steps 5 and 6 of the order of work,
+       with the extracted central block and the 400 cds runs, are kept open
+       by ``own:method:ci_budget``.
    * - 5
      - The reset-L fault cannot fail the lag row, and the lag accuracy check
        cannot fail.
@@ -131,17 +137,17 @@ The nine findings of the first review are listed below.
        a rerun at reltol 1e-7 and half the step.
      - The fault ``reset_length_lag`` (tests/faults/reset_length.patch) is
        entered against spec:reset_lag. It cannot be judged while aps_core4 has
-       no layout. On the patched schematic the lag bench by hand gives 0.232
-       to 0.602 uV at the five corners (``tclsh bin/aropixelsizer lag
+       no layout. On the patched schematic the lag bench by hand gives 0.055
+       to 0.350 uV at the five corners (``tclsh bin/aropixelsizer lag
        --corner C --netlist N`` with N the aps_core4 of a copy of
        ``netlist/`` with the patch applied), so the fault escapes as expected
        and is listed as ``aps:faults:reset_length_lag``. The second entry,
        ``reset_length_swing`` against spec:pixel_swing, is caught by
        ``signoff run`` (0.855 V at ss and -40 C on the patched schematic).
        The accuracy rerun runs in ``make test`` (``make lag-accuracy``). On
-       the sized column the bench and the rerun agreed within 0.038 to
-       0.341 uV at the five corners (``tclsh bin/aropixelsizer lagaccuracy
-       --corner C``, the largest at ss_hot). The rerun failed at first,
+       the sized column the bench and the rerun agreed within 0.016 to
+       0.343 uV at the five corners (``make lag-accuracy`` in ``taskset -c 0,1
+       .ci/run`` on a clean clone, the largest at ff_cold). The rerun failed at first,
        because at reltol 1e-7 the operating point did not converge with the
        idle rows' follower sources floating, and ngspice's transient-ramp
        fallback started them elsewhere. The bench now selects the idle rows
@@ -288,12 +294,12 @@ devices at 48/2, 2 uA a column), and each names its run.
      - MB is ten devices of M4's size fed 20 uA through IBN, and the clamp
        holds every column at VSS during the flash.
      - The lag bench runs both patterns (every column the same way, and
-       columns 0, 2 and 3 against column 1) at the five corners, 0.020 to
-       0.371 uV (``signoff run``, lag bench). The tile study
-       (``tclsh bench/study/lag_tile.tcl``, 16 columns of 16 rows) gave
-       7.021 uV at ff and 85 C with all sixteen columns switching, 3.248 uV
-       with four and 0.626 uV with one, and at most 1.883 uV at ss and
-       -40 C and at tt.
+       columns 0, 2 and 3 against column 1) at the five corners, 0.019 to
+       0.356 uV for the worse pattern (``signoff run``, lag bench). The tile
+       study (``tclsh bench/study/lag_tile.tcl``, 16 columns of 16 rows)
+       gave 7.761 uV at ff and 85 C with all sixteen columns switching,
+       3.037 uV with four and 1.098 uV with one, and at most 1.724 uV at ss
+       and -40 C and at tt.
    * - 11
      - The bitline budget was checked at the wrong corner.
      - The dark column level is 0.96 V at ss and -40 C but 1.40 V at ff and

@@ -173,8 +173,9 @@ test lag-deck-settings {the tight deck changes the options and every transient} 
         [regexp -all -line {^tran 2\.5e-09 7e-06 0 2\.5e-09$} $text] \
         [regexp -all -line {^tran \$&t_step} $text] \
         [regexp -all -line {^Cbitline[0-3] xcore\.col[0-3] 0 1e-13$} $text] \
-        [regexp -all -line {^Vclp   clp   0  0$} $text]
-} -result {1 4 0 4 1}
+        [regexp -all -line {^Vclp   clp   0  0$} $text] \
+        [regexp -all -line {^\+} $text]
+} -result {1 4 0 4 1 0}
 
 test lag-deck-line-missing {a bench without the options line fails} -body {
     lag::replace_line {{tran 5n 7u 0 5n}} $lag::options_line {.options reltol=1e-7}

@@ -117,7 +117,15 @@ proc lag::deck {context settings} {
     variable options_line
     variable tran_line
     variable trace_nets
-    set lines [split [common::read_file $bench "lag: bench"] \n]
+    # continuation lines joined, so that a replaced source loses its tail
+    set lines {}
+    foreach line [split [common::read_file $bench "lag: bench"] \n] {
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
 
     # accuracy
     if {[dict exists $settings reltol] || [dict exists $settings step]} {

@@ -66,9 +66,10 @@ section.
 
 ![V(PD) and the eq. (9) integrand during the pseudo-flash reset at tt](reset_noise_tt.png)
 
-Each run prints its speed. In the same sign-off run, at tt, the resetnoise
-bench took 1.80 s of wall time, 1.24 s of it in 3 ngspice runs, and the
-tranref bench took 43.31 s, 43.18 s of it in 2 ngspice runs.
+Each run prints its speed. In the sign-off run of `taskset -c 0,1 .ci/run`
+on a clean clone (design review, finding 4), at tt, the resetnoise bench took
+1.89 s of wall time, 1.12 s of it in 3 ngspice runs, and the tranref bench
+took 50.49 s, 50.29 s of it in 2 ngspice runs.
 
 ## 3. Lag
 
@@ -89,14 +90,14 @@ the schematic of aps_core4, one run each corner. The lag bench by hand
 
 | figure (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| lag, pattern same | | 0.045 | 0.149 | 0.371 | 0.290 | 0.039 |
-| lag, pattern opposite | | 0.020 | 0.307 | 0.025 | 0.124 | 0.069 |
-| lag_uv, the worse | at most 50 | 0.045 | 0.307 | 0.371 | 0.290 | 0.069 |
-| rerun at reltol 1e-7 and half the step, largest change | at most 5 (own check) | 0.038 | 0.258 | 0.341 | 0.261 | 0.060 |
+| lag, pattern same | | 0.001 | 0.015 | 0.005 | 0.207 | 0.007 |
+| lag, pattern opposite | | 0.042 | 0.019 | 0.142 | 0.356 | 0.023 |
+| lag_uv, the worse | at most 50 | 0.042 | 0.019 | 0.142 | 0.356 | 0.023 |
+| rerun at reltol 1e-7 and half the step, largest change | at most 5 (own check) | 0.022 | 0.016 | 0.133 | 0.343 | 0.042 |
 
 The last line was made by `tclsh bin/aropixelsizer lagaccuracy --corner C` at
-each corner (as `make lag-accuracy` runs it), on the column as sized in
-Section 5.1. Its bench pair repeats the first two lines. Every lag here is
+each corner (`make lag-accuracy` in `taskset -c 0,1 .ci/run` on a clean
+clone), on the column as sized in Section 5.1. Its bench pair repeats the first two lines. Every lag here is
 below the accuracy of the bench, so the figures show that the row holds with a
 margin of about 100, and not how the lag is shared between the patterns.
 
@@ -134,18 +135,18 @@ same table.
 The widest tile was studied on a 16 x 16 tile (16 columns of 16 rows, one
 VBN, the ten MB devices and 20 uA, at the sizes of Section 5.1), with 1, 4 or
 all 16 columns switching and the others left dark in both frames. The table
-below was made by `tclsh bench/study/lag_tile.tcl`, two transients a deck of
-40 to 52 s each.
+below was made by `tclsh bench/study/lag_tile.tcl CORNER`, the three corners
+at once on four cores, 59 to 74 s a deck of two transients.
 
 | lag_uv (uV), columns switching | 1 | 4 | 16 |
 |---|---|---|---|
-| ff_hot | 0.626 | 3.248 | 7.021 |
-| ss_cold | 0.312 | 0.061 | 0.525 |
-| tt | 0.376 | 0.781 | 1.883 |
+| ff_hot | 1.098 | 3.037 | 7.761 |
+| ss_cold | 0.300 | 0.001 | 0.009 |
+| tt | 0.221 | 0.844 | 1.724 |
 
 The widest tile studied, 16 columns, holds the row, so the budget that the
 16 x 16 tile needs is met by the clamp and the ten-device MB. At ff and 85 C
-the lag grows with the number of columns switching (0.6, 3.2 and 7.0 uV),
+the lag grows with the number of columns switching (1.1, 3.0 and 7.8 uV),
 because every column's fall kicks VBN through the gate-drain capacitance of
 its M4, which the sized M4 of 48/2 makes larger. A tile of 16 columns keeps a
 margin of 7 on the limit, and a wider tile would need its own run.
@@ -228,8 +229,8 @@ The noise against the RST high level of the flash scheme (2.6, 2.9 and 3.3 V at
 tt) is recorded in the reset noise note, Section 3. A lower level raises m and
 the ratio (0.840 at 2.6 V) and costs 0.55 V of swing, so RST stays at 3.3 V.
 
-In the sign-off run of `.ci/run` on a clean clone under `taskset -c 0,1`, at
-tt, the schemes bench took 8.34 s of wall time, 5.95 s of it in 6 ngspice runs
+In the same sign-off run of `taskset -c 0,1 .ci/run`, at tt, the schemes
+bench took 10.19 s of wall time, 6.65 s of it in 6 ngspice runs
 (one a scheme, the kit noise table and the follower sweep).
 
 ### 4.1 Frame waveforms
