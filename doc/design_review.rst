@@ -322,7 +322,7 @@ devices at 48/2, 2 uA a column), and each names its run.
      - The column clamp MCL (2/0.5) pulls COL to VSS while CLP is high during
        the flash, with 2 uA kept for the swing.
      - The bitline study (``tclsh bench/study/lag_bitline.tcl``) gives, with
-       the clamp, at most 2.243 uV up to 1 pF added at ff and 85 C and
+       the clamp, at most 2.878 uV up to 1 pF added at ff and 85 C and
        1.251 uV at ss and -40 C, against 1877 uV and 245 uV without it at
        0.3 pF. The clamp holds the row over the whole sweep.
    * - 13

@@ -220,7 +220,7 @@ test settling-load-missing {a core without a column netlist beside it fails} -bo
 
 # ---- testbench -------------------------------------------------------------
 
-# The lag bench's clocks, written there by hand
+# The lag bench's clocks as literal times
 test settling-deck-levels {the levels deck runs the lag bench's row clocks to 7 us} -body {
     set text [settling::levels_deck [deck_context $root/netlist/aps_core4.spice] 20e-6]
     list [regexp -all -line {^Vrst0  rst0  0  pwl\(0 0 3e-06 0 3\.01e-06 3\.3 4e-06 3\.3 4\.01e-06 0\)$} $text] \

@@ -109,16 +109,16 @@ made by `tclsh bench/study/lag_bitline.tcl`, which runs
 `tclsh bin/aropixelsizer lag --corner C --bitline F [--clamp off]` on the
 schematic of aps_core4 with the kit's library section and the corner's
 passives. The study runs on the column as sized (Section 5.1), so its 0 pF
-column is the bench as signed off. It took 3 min 8 s on one core.
+column is the bench as signed off. It runs four tool runs at a time.
 
 | lag_uv (uV) at added pF | 0 | 0.1 | 0.2 | 0.3 | 0.5 | 0.7 | 1.0 |
 |---|---|---|---|---|---|---|---|
-| ff_hot, clamp | 0.069 | 0.145 | 0.188 | 0.983 | 0.599 | 0.773 | 2.243 |
-| ff_hot, no clamp | 0.625 | 91.958 | 554.538 | 1877.249 | 6459.209 | 12687.325 | 23581.216 |
-| ss_cold, clamp | 0.307 | 1.251 | 0.282 | 0.523 | 0.209 | 0.764 | 0.956 |
-| ss_cold, no clamp | 0.058 | 5.183 | 72.368 | 244.846 | 1059.621 | 2357.043 | 4910.892 |
+| ff_hot, clamp | 0.023 | 0.051 | 0.796 | 0.382 | 1.066 | 2.454 | 2.878 |
+| ff_hot, no clamp | 0.068 | 91.989 | 554.155 | 1876.782 | 6459.435 | 12685.138 | 23581.973 |
+| ss_cold, clamp | 0.019 | 1.052 | 0.627 | 0.827 | 0.877 | 0.925 | 0.719 |
+| ss_cold, no clamp | 0.080 | 3.424 | 73.560 | 244.718 | 1058.963 | 2358.061 | 4910.822 |
 
-With the clamp, every bitline up to 1 pF holds the row (2.243 uV at most), so
+With the clamp, every bitline up to 1 pF holds the row (2.878 uV at most), so
 the largest bitline that holds 50 uV is above the sweep. Without it, no added
 bitline holds the row at ff and 85 C (92 uV at 0.1 pF), and 0.1 pF is the
 largest at ss and -40 C. By hand, the bias current of 2 uA moves 0.2 pC in

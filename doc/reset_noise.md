@@ -75,9 +75,9 @@ The hold time of 20 ns changes eq. (9) little, because about 99% of the noise
 that is left at the end of reset is made where C/2g is 50 ns or longer.
 Replacing white noise by holds of 20 ns in the eq. (9) integrand lowers the
 result by 0.02 to 0.04%, depending on where the holds fall. Both figures were
-worked by hand from the integrand and W that
+computed from the integrand and W that
 `tclsh bin/aropixelsizer resetnoise --corner C --trace FILE` writes, at tt,
-ss_cold and ff_hot.
+ss_cold and ff_hot, by a calculation outside the tool.
 
 The unit test `tranref-scaling-ktc` checks the scaling of the unit source
 against kT/C of a 100 kohm resistor and a 1 pF capacitor, with 200 copies and
