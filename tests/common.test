@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {common ngspice} {
+foreach part {common eq9 ngspice} {
     source $root/tool/$part.tcl
 }
 set cases $root/tests/cases
@@ -41,11 +41,11 @@ test common-error-whole-numbers {whole-number values are divided as reals} -body
 
 test common-error-zero-reference {a reference of zero fails} -body {
     common::error_pct 1.0 0.0
-} -returnCodes error -result {reference 0.0 is not positive}
+} -returnCodes error -result {eq9: reference is not positive: 0.0}
 
 test common-error-nan {a value that is not finite fails} -body {
     common::error_pct nan 1.0
-} -returnCodes error -result {value 'nan' is not a finite number}
+} -returnCodes error -result {eq9: value is not a finite number: nan}
 
 test common-si-suffixes {scale suffixes, meg before m} -body {
     lmap text {10n 2.99u 1meg 3m 4k 5 2f 1e-6} {format %.6g [common::si t $text]}
@@ -60,6 +60,14 @@ test common-si-garbled {a number with a stray character fails} -body {
 test common-pwl {PWL text keeps nine digits} -body {
     common::pwl {0 0 3.01e-6 3.3 1.0000000001e-6 1}
 } -result {pwl(0 0 3.01e-06 3.3 1e-06 1)}
+
+test common-step {a step holds its start until AT and reaches its end one edge later} -body {
+    lmap value [common::step 3.3 0 10e-9 10e-9] {format %g $value}
+} -result {0 3.3 1e-08 3.3 2e-08 0}
+
+test common-pulse {a pulse rises at RISE and falls back at FALL, each over one edge} -body {
+    lmap value [common::pulse 0 3.3 3e-6 4e-6 1e-8] {format %g $value}
+} -result {0 0 3e-06 0 3.01e-06 3.3 4e-06 3.3 4.01e-06 0}
 
 test common-value-between {a level between two points is interpolated} -body {
     format %.6f [common::value_at {0.0 1e-6 2e-6} {2.0 2.4 2.2} 1.5e-6 frames]

@@ -79,4 +79,14 @@ test devices-length-bad {a length that is not a positive number fails} -body {
         [file join [temporaryDirectory] devices_length_bad.spice]
 } -returnCodes error -match glob -result {*length '-1' is not a positive number}
 
+test devices-column-bias {the column bias is M4 alone, not the clamp on CLP} -body {
+    lmap device [devices::column_bias $root/netlist/aps_column.spice aps_column] {
+        dict get $device instance
+    }
+} -result xm4
+
+test devices-column-bias-two {two devices on VBN, COL and VSS are both found} -body {
+    llength [devices::column_bias $cases/settling_column_two/aps_column.spice aps_column]
+} -result 2
+
 cleanupTests

@@ -47,7 +47,7 @@ test readout-term-reference {each term's error is in percent of its .noise part}
 test readout-term-no-noise {a .noise part of zero fails} -body {
     readout::term_errors {t2 1e-9 t3 1e-9 t4 1e-9} \
         {m2 {thermal 1e-9} m3 {thermal 0.0} m4 {thermal 1e-9}}
-} -returnCodes error -result {reference 0.0 is not positive}
+} -returnCodes error -result {eq9: reference is not positive: 0.0}
 
 # 100 uV over M2, M3 and M4 and 12.5 uV of MB, at the output through 0.8
 test readout-noise-figures {the row sums M2, M3 and M4, with MB beside it} -body {

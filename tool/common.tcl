@@ -46,15 +46,8 @@ proc common::relative {path} {
 # Magnitude of the difference of VALUE from REFERENCE, in percent of
 # REFERENCE, which must be positive
 proc common::error_pct {value reference} {
-    foreach {name number} [list value $value reference $reference] {
-        if {![string is double -strict $number] || [catch {expr {abs($number) < Inf}} finite]
-            || !$finite} {
-            error "$name '$number' is not a finite number"
-        }
-    }
-    if {!($reference > 0.0)} {
-        error "reference $reference is not positive"
-    }
+    eq9::finite value $value
+    eq9::positive reference $reference
     return [expr {abs($value - $reference) / double($reference) * 100.0}]
 }
 
@@ -85,6 +78,17 @@ proc common::pwl {points} {
     return "pwl([join [lmap value $points {format %.9g $value}]])"
 }
 
+# Clock points of a step from FROM to TO at AT, over one EDGE
+proc common::step {from to at edge} {
+    return [list 0 $from  $at $from  [expr {$at + $edge}] $to]
+}
+
+# Clock points of a pulse from FROM to TO at RISE and back at FALL
+proc common::pulse {from to rise fall edge} {
+    return [list {*}[common::step $from $to $rise $edge] \
+        $fall $to  [expr {$fall + $edge}] $from]
+}
+
 # Value of a trace at time T by linear interpolation; T must lie inside the
 # trace, the last time within a relative 1e-12. WHAT names the trace.
 proc common::value_at {times values t what} {
@@ -95,13 +99,10 @@ proc common::value_at {times values t what} {
         error "$what: time [format %.6g $t] s lies outside the trace,\
             [format %.6g [lindex $times 0]] to [format %.6g [lindex $times end]] s"
     }
-    set i [lsearch -bisect -real $times $t]
-    if {$i >= [llength $times] - 1} {
+    if {$t >= [lindex $times end]} {
         return [lindex $values end]
     }
-    lassign [lrange $times $i $i+1] t0 t1
-    lassign [lrange $values $i $i+1] v0 v1
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / double($t1 - $t0)}]
+    return [eq9::interpolate $times $values $t]
 }
 
 # ---- row timing ------------------------------------------------------------

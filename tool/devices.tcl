@@ -56,6 +56,20 @@ proc devices::fets_between {path cell model gate net} {
     return $found
 }
 
+# Column bias devices of CELL: gate on VBN, one diffusion on COL and the
+# other on VSS, as dicts of devices::fets_between
+proc devices::column_bias {path cell} {
+    variable fet_model
+    set found {}
+    foreach device [devices::fets_between $path $cell $fet_model VBN COL] {
+        set other [dict get $device [expr {[dict get $device side] eq "d" ? "source" : "drain"}]]
+        if {$other eq "vss"} {
+            lappend found $device
+        }
+    }
+    return $found
+}
+
 # The reset device of the pixel: gate on RST, one diffusion on PD
 proc devices::reset_device {path {cell aps_pixel}} {
     variable fet_model

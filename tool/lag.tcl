@@ -118,14 +118,7 @@ proc lag::deck {context settings} {
     variable tran_line
     variable trace_nets
     # continuation lines joined, so that a replaced source loses its tail
-    set lines {}
-    foreach line [split [common::read_file $bench "lag: bench"] \n] {
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [spice::lines $bench]
 
     # accuracy
     if {[dict exists $settings reltol] || [dict exists $settings step]} {
@@ -250,8 +243,7 @@ proc lag::command {args} {
     dict for {name value} [dict get $result levels] {
         setup::figure $name $value %.9f
     }
-    setup::note "lag bench by hand on [dict get $context netlist], corner [dict get $context corner]\
-        at [dict get $context temp] C with the kit's library section, [dict get $result folder]"
+    setup::by_hand_note lag $context [dict get $result folder]
     common::speed $start
 }
 

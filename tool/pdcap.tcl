@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 set tool_folder [file dirname [file normalize [info script]]]
-foreach part {common spice ngspice devices} {
+foreach part {common eq9 spice ngspice devices} {
     source [file join $tool_folder $part.tcl]
 }
 

@@ -74,7 +74,7 @@ proc pixel::from_files {log table} {
 # 20 uA of the bench.
 proc pixel::deck {context netlist {ibn ""}} {
     variable bench
-    set lines [split [common::read_file $bench "pixel: bench"] \n]
+    set lines [spice::lines $bench]
     if {$ibn ne ""} {
         set index [lsearch -exact $lines "Ibn   vdd   ibn  20u"]
         if {$index < 0} {
@@ -120,8 +120,7 @@ proc pixel::command {args} {
     }
     set result [pixel::run $context bench $ibn]
     pixel::print_figures $result
-    setup::note "pixel bench by hand on [dict get $context netlist], corner [dict get $context corner]\
-        at [dict get $context temp] C with the kit's library section, [dict get $result folder]"
+    setup::by_hand_note pixel $context [dict get $result folder]
     common::speed $start
 }
 

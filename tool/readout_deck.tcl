@@ -4,17 +4,6 @@
 
 # ---- row timing ------------------------------------------------------------
 
-# Step of a clock
-proc readout::step {from to at edge} {
-    return [list 0 $from  $at $from  [expr {$at + $edge}] $to]
-}
-
-# Pulse of a clock
-proc readout::pulse {from to rise fall edge} {
-    return [list {*}[readout::step $from $to $rise $edge] \
-        $fall $to  [expr {$fall + $edge}] $from]
-}
-
 # Row clocks of the lag bench. Each clock holds its value at the readout
 # point and its PWL points, H standing for the supply.
 proc readout::timing {} {
@@ -23,18 +12,18 @@ proc readout::timing {} {
     return [dict create \
         clocks [dict create \
             sel   [list H {}] \
-            rst   [list 0 [readout::pulse 0 H $t_flash $t_rst_fall   $t_edge]] \
-            rstd  [list H [readout::pulse H 0 $t_flash $t_flash_end  $t_edge]] \
-            clp   [list 0 [readout::pulse 0 H $t_flash $t_clamp_fall $t_edge]] \
-            shs   [list H [readout::pulse 0 H $t_shs   $t_shs_fall   $t_edge]] \
-            shsb  [list 0 [readout::pulse H 0 $t_shs   $t_shs_fall   $t_edge]] \
-            shr   [list 0 [readout::pulse 0 H $t_shr   $t_shr_fall   $t_edge]] \
-            shrb  [list H [readout::pulse H 0 $t_shr   $t_shr_fall   $t_edge]]] \
+            rst   [list 0 [common::pulse 0 H $t_flash $t_rst_fall   $t_edge]] \
+            rstd  [list H [common::pulse H 0 $t_flash $t_flash_end  $t_edge]] \
+            clp   [list 0 [common::pulse 0 H $t_flash $t_clamp_fall $t_edge]] \
+            shs   [list H [common::pulse 0 H $t_shs   $t_shs_fall   $t_edge]] \
+            shsb  [list 0 [common::pulse H 0 $t_shs   $t_shs_fall   $t_edge]] \
+            shr   [list 0 [common::pulse 0 H $t_shr   $t_shr_fall   $t_edge]] \
+            shrb  [list H [common::pulse H 0 $t_shr   $t_shr_fall   $t_edge]]] \
         idle [dict create \
-            sel   [list 0 [readout::step H 0 $t_release $t_edge]] \
+            sel   [list 0 [common::step H 0 $t_release $t_edge]] \
             rst   [list 0 {}] \
             rstd  [list H {}]] \
-        precharge [readout::step 1 0 $t_release $t_edge] \
+        precharge [common::step 1 0 $t_release $t_edge] \
         tran      [format "tran %.9g %.9g 0 %.9g" $t_step $t_stop $t_step]]
 }
 

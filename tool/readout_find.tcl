@@ -219,13 +219,7 @@ proc readout::find {path} {
     }
 
     # Column bias M4
-    set m4 {}
-    foreach device [devices::fets_between $path $column $fet VBN COL] {
-        set other [dict get $device [expr {[dict get $device side] eq "d" ? "source" : "drain"}]]
-        if {$other eq "vss"} {
-            lappend m4 $device
-        }
-    }
+    set m4 [devices::column_bias $path $column]
     if {[llength $m4] == 0} {
         error "readout: no column bias M4 (gate on VBN, drain on COL, source on VSS)\
             in $column of $path"

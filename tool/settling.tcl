@@ -108,13 +108,7 @@ proc settling::column_bias {path} {
         error "settling: column netlist $path is missing"
     }
     devices::ports $path $column_cell
-    set found {}
-    foreach device [devices::fets_between $path $column_cell $devices::fet_model VBN COL] {
-        set other [dict get $device [expr {[dict get $device side] eq "d" ? "source" : "drain"}]]
-        if {$other eq "vss"} {
-            lappend found $device
-        }
-    }
+    set found [devices::column_bias $path $column_cell]
     if {[llength $found] == 0} {
         error "settling: no column bias (gate on VBN, drain on COL, source on VSS)\
             in $column_cell of $path"
@@ -148,12 +142,6 @@ proc settling::load_line {device} {
 }
 
 # ---- testbench -------------------------------------------------------------
-
-# Pulse from LOW to HIGH at RISE and back at FALL
-proc settling::pulse {low high rise fall edge} {
-    return [list 0 $low $rise $low [expr {$rise + $edge}] $high \
-        $fall $high [expr {$fall + $edge}] $low]
-}
 
 # Supplies, bias, emptied capacitors and the core
 proc settling::supplies {context ibn timing} {
@@ -226,9 +214,9 @@ proc settling::levels_deck {context ibn} {
     set lines [settling::supplies $context $ibn $timing]
     lappend lines \
         "Vsel0  sel0  0  $vdd" \
-        "Vrst0  rst0  0  [common::pwl [settling::pulse 0 $vdd $t_flash $t_rst_fall $t_edge]]" \
-        "Vrstd0 rstd0 0  [common::pwl [settling::pulse $vdd 0 $t_flash $t_flash_end $t_edge]]" \
-        "Vclp   clp   0  [common::pwl [settling::pulse 0 $vdd $t_flash $t_clamp_fall $t_edge]]" \
+        "Vrst0  rst0  0  [common::pwl [common::pulse 0 $vdd $t_flash $t_rst_fall $t_edge]]" \
+        "Vrstd0 rstd0 0  [common::pwl [common::pulse $vdd 0 $t_flash $t_flash_end $t_edge]]" \
+        "Vclp   clp   0  [common::pwl [common::pulse 0 $vdd $t_flash $t_clamp_fall $t_edge]]" \
         {*}[settling::sample_clock shs [list [list $t_shs $t_shs_fall]] $t_stop $vdd $t_edge] \
         {*}[settling::sample_clock shr [list [list $t_shr $t_shr_fall]] $t_stop $vdd $t_edge]
 

@@ -118,6 +118,13 @@ proc setup::note {text} {
     puts "# $text"
 }
 
+# The note of a bench run by hand at the context's corner in FOLDER
+proc setup::by_hand_note {bench context folder} {
+    setup::note "$bench bench by hand on [dict get $context netlist],\
+        corner [dict get $context corner] at [dict get $context temp] C\
+        with the kit's library section, $folder"
+}
+
 # Run folders of the tool's runs under the context's folder
 proc setup::prepare {context} {
     set ngspice::root [dict get $context folder]
