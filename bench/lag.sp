@@ -11,6 +11,7 @@ lag bench: reset level after a dark and after a bright previous frame
 
 * ---- row timing ------------------------------------------------------------
 .include row_timing.sp
+.include bias.sp
 .csparam t_step = {t_step}
 .csparam t_stop = {t_stop}
 
@@ -24,7 +25,7 @@ lag bench: reset level after a dark and after a bright previous frame
 * ---- supplies and bias -----------------------------------------------------
 Vvdd  vdd   0  {vdd}
 Vvss  vss   0  0
-Ibn   vdd   ibn  20u
+Ibn   vdd   ibn  {i_ibn}
 
 * ---- row clocks ------------------------------------------------------------
 * Row 0 is read. CLP falls in the flash's last edge, so that COL is free

@@ -8,13 +8,14 @@ pixel bench: reset level, follower gain, floor and swing
 
 * ---- row timing ------------------------------------------------------------
 .include row_timing.sp
+.include bias.sp
 .csparam t_step = {t_step}
 .csparam t_stop = {t_stop}
 
 * ---- supplies and bias -----------------------------------------------------
 Vvdd  vdd   0  {vdd}
 Vvss  vss   0  0
-Ibn   vdd   ibn  20u
+Ibn   vdd   ibn  {i_ibn}
 
 * ---- row clocks ------------------------------------------------------------
 * Row 0 is read with the lag bench's clocks.

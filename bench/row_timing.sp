@@ -10,7 +10,7 @@
 .param t_edge       = 10n
 
 * signal sample
-.param t_shs        = 2u
+.param t_shs        = 20n
 .param t_shs_fall   = 2.99u
 
 * pseudo-flash with the clamp, then the subthreshold reset

@@ -108,7 +108,11 @@ test common-timing-project {the project's file gives the operation table's windo
     format "%.3g %.3g %.3g %.3g %.3g" [expr {$t_shs_fall + $t_edge - $t_shs}] \
         [expr {$t_flash_end - $t_flash}] [expr {$t_rst_fall - $t_flash}] \
         [expr {$t_shr - $t_rst_fall}] [expr {$t_stop - $t_shr}]
-} -result {1e-06 1e-07 1e-06 2e-06 1e-06}
+} -result {2.98e-06 1e-07 1e-06 2e-06 1e-06}
+
+test common-timing-track {the signal sample closes 20 ns after the select} -body {
+    format %.3g [dict get [common::row_timing] t_shs]
+} -result {2e-08}
 
 test common-timing-missing-file {a missing file fails} -body {
     common::row_timing $cases/row_timing_none.sp
@@ -129,5 +133,31 @@ test common-timing-garbled {a garbled number fails, naming the time} -body {
 test common-timing-expression {an expression fails, because the tool reads numbers only} -body {
     common::row_timing $cases/row_timing_expression.sp
 } -returnCodes error -match glob -result {row timing: */row_timing_expression.sp line 6 does not parse: '.param t_flash = {t_shs + 1u}'}
+
+# ---- bias ------------------------------------------------------------------
+
+test common-bias-project {the project's bias current into IBN} -body {
+    format %.3g [common::ibn]
+} -result {2e-05}
+
+test common-bias-good {a good file gives its current in A} -body {
+    format %.3g [common::ibn $cases/bias_good.sp]
+} -result {1.8e-05}
+
+test common-bias-missing-file {a missing file fails} -body {
+    common::ibn $cases/bias_none.sp
+} -returnCodes error -match glob -result {bias */bias_none.sp is missing}
+
+test common-bias-missing-name {a file without the current fails} -body {
+    common::ibn $cases/bias_other.sp
+} -returnCodes error -match glob -result {bias: */bias_other.sp has no i_ibn}
+
+test common-bias-garbled {a garbled current fails} -body {
+    common::ibn $cases/bias_garbled.sp
+} -returnCodes error -result {bias: i_ibn is not a number: '20uA'}
+
+test common-bias-negative {a current that is not positive fails} -body {
+    common::ibn $cases/bias_negative.sp
+} -returnCodes error -match glob -result {*bias current into IBN*}
 
 cleanupTests

@@ -13,6 +13,9 @@ namespace eval common {
         t_rst_fall t_shr t_shr_fall t_stop t_step
     }
 
+    # Bias current into IBN, included by the lag and pixel decks
+    variable bias_file [file join $project bench bias.sp]
+
     # SPICE scale suffixes, longest first
     variable suffixes {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
@@ -107,37 +110,53 @@ proc common::value_at {times values t what} {
 
 # ---- row timing ------------------------------------------------------------
 
-# Row timing: name -> seconds. Every line that is not blank or a comment
-# must be ".param name = number", each name once, and every name of the
-# list present.
-proc common::row_timing {{path ""}} {
-    variable row_timing_file
-    variable row_names
-    if {$path eq ""} {
-        set path $row_timing_file
-    }
-    set timing [dict create]
+# Parameters of a bench include at PATH: name -> value. Every line that
+# is not blank or a comment must be ".param name = number", each name once,
+# and every name of NAMES present. WHAT names the file in the error.
+proc common::params {path names what} {
+    set values [dict create]
     set index 0
-    foreach line [split [common::read_file $path "row timing"] \n] {
+    foreach line [split [common::read_file $path $what] \n] {
         incr index
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
         if {![regexp {^\.param\s+([a-z_]+)\s*=\s*(\S+)$} $line -> name value]} {
-            error "row timing: $path line $index does not parse: '$line'"
+            error "$what: $path line $index does not parse: '$line'"
         }
-        if {[dict exists $timing $name]} {
-            error "row timing: $path gives $name twice"
+        if {[dict exists $values $name]} {
+            error "$what: $path gives $name twice"
         }
-        dict set timing $name [common::si "row timing: $name" $value]
+        dict set values $name [common::si "$what: $name" $value]
     }
-    foreach name $row_names {
-        if {![dict exists $timing $name]} {
-            error "row timing: $path has no $name"
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$what: $path has no $name"
         }
     }
-    return $timing
+    return $values
+}
+
+# Row timing: name -> seconds
+proc common::row_timing {{path ""}} {
+    variable row_timing_file
+    variable row_names
+    if {$path eq ""} {
+        set path $row_timing_file
+    }
+    return [common::params $path $row_names "row timing"]
+}
+
+# Bias current into IBN (A)
+proc common::ibn {{path ""}} {
+    variable bias_file
+    if {$path eq ""} {
+        set path $bias_file
+    }
+    set current [dict get [common::params $path i_ibn "bias"] i_ibn]
+    eq9::positive "bias current into IBN" $current
+    return $current
 }
 
 # ---- output ----------------------------------------------------------------

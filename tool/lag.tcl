@@ -137,7 +137,7 @@ proc lag::deck {context settings} {
 
     # bias current into IBN
     if {[dict exists $settings ibn]} {
-        set lines [lag::replace_line $lines "Ibn   vdd   ibn  20u" \
+        set lines [lag::replace_line $lines "Ibn   vdd   ibn  {i_ibn}" \
             [format "Ibn   vdd   ibn  %g" [dict get $settings ibn]]]
     }
 

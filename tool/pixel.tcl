@@ -76,9 +76,9 @@ proc pixel::deck {context netlist {ibn ""}} {
     variable bench
     set lines [spice::lines $bench]
     if {$ibn ne ""} {
-        set index [lsearch -exact $lines "Ibn   vdd   ibn  20u"]
+        set index [lsearch -exact $lines "Ibn   vdd   ibn  {i_ibn}"]
         if {$index < 0} {
-            error "pixel: the bench has no line 'Ibn   vdd   ibn  20u'"
+            error "pixel: the bench has no line 'Ibn   vdd   ibn  {i_ibn}'"
         }
         set lines [lreplace $lines $index $index "Ibn   vdd   ibn  $ibn"]
     }

@@ -25,9 +25,6 @@ namespace eval readout {
     variable start 0.5
     variable below 0.1
 
-    # Bias current into IBN, A
-    variable ibn 20e-6
-
     # Forcing resistors of PD, ohm
     variable open_resistance   1e16
     variable closed_resistance 1.0
@@ -304,7 +301,6 @@ proc readout::listing {missing} {
 # aropixelsizer readout
 proc readout::command {args} {
     variable core
-    variable ibn
     set begin [clock milliseconds]
 
     # Options
@@ -312,7 +308,7 @@ proc readout::command {args} {
     if {![dict exists $options netlist]} {
         dict set options netlist $core
     }
-    set current $ibn
+    set current [common::ibn]
     if {[dict exists $options ibn]} {
         set current [setup::number --ibn [dict get $options ibn]]
         if {!($current > 0.0)} {

@@ -15,8 +15,7 @@ namespace eval settling {
         floor_to_dark  {floor dark}
     }
 
-    # IBN default (A) and mirror ratio
-    variable ibn          20e-6
+    # Mirror ratio of MB to one M4
     variable mirror_ratio 10
 
     # Long sample in signal-sample windows
@@ -534,7 +533,6 @@ proc settling::analyse {context ibn} {
 # aropixelsizer settling --corner C [--ibn A] [--netlist PATH]
 proc settling::command {args} {
     variable core
-    variable ibn
     variable mirror_ratio
     variable m
     variable limit
@@ -545,7 +543,7 @@ proc settling::command {args} {
     if {![dict exists $options netlist]} {
         dict set options netlist $core
     }
-    set current $ibn
+    set current [common::ibn]
     if {[dict exists $options ibn]} {
         set current [setup::number --ibn [dict get $options ibn]]
         eq9::positive --ibn $current

@@ -1,0 +1,2 @@
+* bias of a test case
+.param i_ibn = 18u

@@ -1,0 +1,2 @@
+* bias of a test case without the current
+.param i_other = 18u
