@@ -20,6 +20,12 @@ namespace eval ngspice {
         gminsteps   10
     }
 
+    # Conductance that ngspice puts across every junction, its default
+    # written out. At 2.4 V on PD it carries about 2.4 pA a junction, about
+    # fifty times the photodiode's own leakage at tt (50 fA), so a deck that
+    # leaves PD floating for microseconds sees that current as leakage.
+    variable gmin 1e-12
+
     # Settings read by ngspice from .spiceinit in the run folder; wrdata
     # writes one time column and a header, as ngspice::read_table needs
     variable init {
