@@ -9,7 +9,7 @@ Design review of the plan
 1 Scope
 =======
 
-The plan of aropixelsizer was reviewed four times. The first review, before
+The plan of aropixelsizer was reviewed five times. The first review, before
 any design work, worked nine findings with short ngspice probes of the sky130
 models. The second review read the plan and the specification and found three
 cases, for which the shortest simulation that would show each was run here
@@ -18,10 +18,13 @@ schematic probes before the column was designed, and its five findings are
 numbered 10 to 14 after those of the first. The fourth review worked the
 layouts of the column cells, the matching and the CI budget with Magic and
 ngspice probes before the column cells were laid out, and its three findings
-are numbered 15 to 17. The findings, failing cases and fixes of the first,
-third and fourth reviews are those of *Design review of the architecture*
-(the first table, "Readout and column review" and "Layout, matching and CI
-review"), which records them as made by reviewers of the plan.
+are numbered 15 to 17. The fifth review worked the readout timing and the
+later work (the SNR model, the column CDS amplifier and the 16 x 16 tile), and
+its seven findings are numbered 18 to 24. The findings, failing cases and
+fixes of the first, third, fourth and fifth reviews are those of *Design
+review of the architecture* (the first table, "Readout and column review",
+"Layout, matching and CI review" and "Readout timing and later-work review"),
+which records them as made by reviewers of the plan.
 
 This table keeps each finding with its failing case, its severity, the fix
 made or the reason for none, and the test or run that covers it. Where the
@@ -427,3 +430,124 @@ it open. The CI budget is kept open by ``own:method:ci_budget``, a row that
        residual variance, which must fail, come with the matching in step 6
        of the order of work, before the 2-core run at the end of that step.
        Kept open by ``own:method:pelgrom_fit``.
+
+6 Readout timing and later-work review
+======================================
+
+The seven findings of the readout timing and later-work review are listed
+below. The failing cases are the reviewer's probes as *Design review of the
+architecture* ("Readout timing and later-work review") gives them. Finding 18
+is covered by the runs of this project named in its row. The others wait for
+parts of step 8 of the order of work of the architecture (Section 8), and the
+rows of ``signoff/pending`` that keep them open are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 6 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 18
+     - The storage capacitor was picked on the edge of the settling
+       condition.
+     - With a 1 us signal window and 2 uA a column, the dark-to-floor step at
+       ff and 85 C settled to 1.06 uV at 0.85 pF, 44.4 uV at the picked
+       1.00 pF and 310 uV at 1.10 pF (the earlier sizing report), because the
+       bias current alone slews the step and leaves a few time constants for
+       the follower's tail. Tens of fF of the drawn column would break the
+       50 uV condition.
+     - high
+     - SHS closes 20 ns after SEL and the signal branch tracks COL until
+       2.99 us, while the reset branch keeps its 1 us window. The settling
+       check judges both branches and runs again with the storage
+       capacitance raised by 15%, and the sizing picks the smallest
+       capacitance that meets the 100 uV stretch row with a margin of 5%.
+     - SETTLING_COVER
+   * - 19
+     - The snr bench cannot set its signal levels, because the dark current
+       of a plain deck is mostly gmin and at 85 C the diode empties PD.
+     - ngspice's default gmin of 1e-12 S carries about 2.4 pA across each
+       junction at 2.4 V, against 57.5 fA of photodiode leakage at tt, so PD
+       falls 1.19 V in a 10 ms dark frame at tt. At 85 C the kit's pw2nd
+       leaks 18.6 pA and PD reaches 0.04 to 0.13 V in 10 ms in the dark.
+     - high
+     - Every deck states the gmin it uses and what current it carries. The
+       snr decks set gmin to 1e-16 S or lower, the dark current is compared
+       with the diode card's hand value, and the integration time is 10 ms
+       at -40 C and 27 C and 0.1 ms at 85 C.
+     - GMIN_COVER The snr bench with its dark transient against the hand
+       leakage comes in step 8. Kept open by ``aps:spec:snr_signal``,
+       ``aps:spec:snr_noise``, ``aps:spec:snr_closed_form`` and
+       ``aps:spec:snr_constant_c``.
+   * - 20
+     - The autozero planned for the CDS amplifier leaves the amplifier's
+       offset at OUT.
+     - With the autozero switch shorting CF, OUT = VCM + Vos - G (V_rst -
+       V_sig). An ideal-amplifier probe with 5 mV of offset gave 1.705016 V
+       against 1.700 V at a gain of 4. The kit's A_VT gives 4.48 mV sigma for
+       an 8/1 input pair, over the 1 mV of the cds rows.
+     - high
+     - CF's output plate is held on VREF during the autozero and switched to
+       OUT after it, so OUT = VREF - G (V_rst - V_sig) with the offset
+       cancelled to within Vos / A0.
+     - Not built yet. The cds rows of aps_colamp at both gains, 40 samples
+       at five corners, come with the amplifier in step 8. Kept open by
+       ``aps:spec:amp_cds_offset_gain4`` and ``aps:spec:amp_cds_offset_gain1``.
+   * - 21
+     - The later work does not fit the CI budget, and the tile could drop
+       below three corners.
+     - A schematic 16 x 16 tile took 59 to 67 s a deck of two transients,
+       and an extracted block runs about ten times slower, so a tile bench of
+       three transients at three corners would cost about 50 core-minutes,
+       with 15 more for the amplifier's mismatch runs.
+     - high
+     - The tile bench is one short transient a corner at reltol 1e-4 at tt,
+       ss and -40 C and ff and 85 C in every CI run, the lag stays on
+       aps_core4, and the amplifier's offset shares the cds rows' runs.
+     - Not built yet. The 2-core CI measurement when aps_colamp lands and
+       when the tile lands. Kept open by ``own:method:ci_budget`` and
+       ``own:method:tile16``.
+   * - 22
+     - The amplifier's floating MiM units fail Magic's capm.11 at the 12 um
+       pitch.
+     - Two 9.5 x 25.61 um units with separate plates at a 12 um pitch gave
+       one capm.11 error (0.84 um to the neighbour's met3 against 1.34 um),
+       and 9.0 um units gave none.
+     - medium
+     - Units at most 9.0 um wide, about 27 um long for 0.5 pF, with at least
+       1.14 um between plates of different nets.
+     - Not built yet. Magic's and KLayout's DRC of aps_cdsamp, aps_colamp and
+       the tile come with their layouts in step 8. Kept open by
+       ``aps:spec:amp_gain`` and ``own:method:tile16``.
+   * - 23
+     - The planned SNR sum counts one reset sample and one readout sample
+       where the CDS output holds two of each.
+     - At tt with C = 28.984 fF and a ratio of 0.82265, the reset noise is
+       343.0 uV and the readout noise 105.17 uV. The plan's sum gives
+       358.7 uV at zero signal and a dynamic range of 71.4 dB, and counting
+       both samples gives 507.3 uV and 68.4 dB.
+     - medium
+     - Both reset samples (the earlier one carried by (C0 / C(t_int))^2) and
+       both readout samples enter the sum, and the tile adds the amplifier's
+       noise.
+     - Not built yet. The snr command's noise at zero signal against a hand
+       sum at one corner comes with the snr bench in step 8. Kept open by
+       ``aps:spec:snr_noise``.
+   * - 24
+     - The planned input capacitor of the CDS amplifier is too small for its
+       noise limit, and the planned noise method reads the wrong quantity.
+     - A transistor-level probe at 7.3 uA measured about 5.1 kT / CIN in
+       all, 130 uV at 85 C with CIN of 1.5 pF and 100.8 to 101.0 uV with
+       2.5 pF. Integrating v(X) to the top of the band gave 213 to 235 uV,
+       nearly all kT / C_p of the switch resistances above 1 GHz.
+     - medium
+     - The noise row is 120 uV, with CIN near 2 to 2.5 pF, the autozero term
+       is the noise of the held charge over CIN, and CF1 is tied to the
+       inverting input at a gain of 4.
+     - Not built yet. The colamp bench at five corners and a hand check
+       against the noise factor of the chosen amplifier come with the
+       amplifier in step 8. Kept open by ``aps:spec:amp_noise``.

@@ -5,35 +5,29 @@
 namespace eval sizing {
     variable project [file dirname [file dirname [file normalize [info script]]]]
 
-    # Candidates: column current (A), storage capacitance (F)
-    variable currents    {2.0e-6 2.2e-6 2.5e-6}
-    variable capacitors  {0.75e-12 0.85e-12 1.0e-12 1.1e-12}
+    # Candidates: column current (A), MiM units a branch
+    variable currents {2.0e-6 2.2e-6 2.5e-6}
+    variable counts   {2 3 4 5 6}
 
-    # Stretch candidates
-    variable stretch_capacitors {1.5e-12 2.0e-12 2.5e-12 3.0e-12}
-    variable stretch_currents   {2.5e-6 3.0e-6 4.0e-6 5.0e-6 6.0e-6 8.0e-6}
+    # MiM unit: capacitance at typical density (F), width (um)
+    variable unit_capacitance 0.5e-12
+    variable unit_width       9.5
 
-    # Corners where the conditions bind
+    # Corners of the noise condition, and where the others bind
+    variable noise_corners {tt ss_cold ss_hot ff_cold ff_hot}
     variable corners {
-        noise    ss_hot
         settling ff_hot
         lag      ff_hot
         swing    ss_cold
     }
 
-    # Limits, V; the swing is held to the schematic's target before layout
+    # Limits (V). The noise is held to the stretch row less a margin of 5%,
+    # and the swing to the schematic's target before layout.
     variable limits {
-        noise    150e-6
-        stretch  100e-6
+        noise    95e-6
         lag      50e-6
         target   1.08
     }
-
-    # MiM units: width and largest side (um), count, pitch beyond length (um)
-    variable unit_width  9.5
-    variable unit_limit  30.0
-    variable units       2
-    variable unit_margin 0.4
 }
 
 # ---- variants --------------------------------------------------------------
@@ -43,20 +37,11 @@ proc sizing::mirror {} {
     return $settling::mirror_ratio
 }
 
-# MiM unit length (um) for TARGET (F), typical densities
-proc sizing::unit_length {target} {
+# Length of one MiM unit (um)
+proc sizing::unit_length {} {
+    variable unit_capacitance
     variable unit_width
-    variable unit_limit
-    set area      2.0e-15
-    set perimeter 0.19e-15
-    set length [expr {($target - 2.0 * $perimeter * $unit_width)
-        / ($area * $unit_width + 2.0 * $perimeter)}]
-    set length [expr {round($length * 100.0) / 100.0}]
-    if {$length < 2.0 || $length > $unit_limit} {
-        error "sizing: a MiM unit of [format %.3g [expr {$target * 1e12}]] pF needs\
-            L = $length um, outside 2 to $unit_limit um"
-    }
-    return $length
+    return [devices::mim_length $unit_capacitance $unit_width]
 }
 
 # Schematics copied to FOLDER with COUNT units of LENGTH; aps_core4's path
@@ -68,13 +53,11 @@ proc sizing::variant {folder count length} {
         file copy -force $path $folder
     }
     set sample [file join $folder aps_sample.spice]
-    set file [open $sample]
-    set lines [split [read $file] \n]
-    close $file
+    set lines [split [common::read_file $sample "sizing: sample schematic"] \n]
     set kept {}
     set replaced 0
     foreach line $lines {
-        if {[regexp {^XC[A-Z]\s+OUT\s+VSS\s+sky130_fd_pr__cap_mim_m3_1} $line]} {
+        if {[regexp {^XC[A-Z0-9]*\s+OUT\s+VSS\s+sky130_fd_pr__cap_mim_m3_1} $line]} {
             if {!$replaced} {
                 for {set k 0} {$k < $count} {incr k} {
                     lappend kept "XC$k  OUT  VSS  sky130_fd_pr__cap_mim_m3_1  W=$unit_width L=$length"
@@ -113,22 +96,27 @@ proc sizing::within {context body} {
 
 # ---- conditions ------------------------------------------------------------
 
-# Readout noise at the noise corner, V
+# Readout noise at every noise corner: corner -> V
 proc sizing::noise {netlist name current} {
-    variable corners
-    set context [sizing::context [dict get $corners noise] $netlist $name]
-    sizing::within $context {
-        set result [readout::analyse $context [expr {$current * [sizing::mirror]}]]
+    variable noise_corners
+    set noise [dict create]
+    foreach corner $noise_corners {
+        set context [sizing::context $corner $netlist ${name}_$corner]
+        sizing::within $context {
+            set result [readout::analyse $context [expr {$current * [sizing::mirror]}]]
+        }
+        dict set noise $corner [expr {[dict get $result figures noise_uv] * 1e-6}]
     }
-    return [expr {[dict get $result figures noise_uv] * 1e-6}]
+    return $noise
 }
 
-# Worse settling residual at the settling corner, V
+# Worst settling residual with the allowance at the settling corner, V
 proc sizing::settling {netlist name current} {
     variable corners
     set context [sizing::context [dict get $corners settling] $netlist $name]
     sizing::within $context {
-        set result [settling::analyse $context [expr {$current * [sizing::mirror]}]]
+        set result [settling::analyse $context [expr {$current * [sizing::mirror]}] \
+            $settling::allowance]
     }
     return [expr {[lindex [dict get $result worse] 1] * 1e-6}]
 }
@@ -143,7 +131,7 @@ proc sizing::lag {netlist name current} {
     return [expr {[dict get $result worse] * 1e-6}]
 }
 
-# Swing at the swing corner, V, with the dark column level there
+# Swing at the swing corner, V
 proc sizing::swing {netlist name current} {
     variable corners
     set context [sizing::context [dict get $corners swing] $netlist $name]
@@ -159,6 +147,11 @@ proc sizing::limits {} {
     return [dict merge $limits [dict create settling $settling::limit]]
 }
 
+# Worst noise of a corner table, as {corner V}
+proc sizing::worst_noise {noise} {
+    return [eq9::greatest $noise "sizing: no noise corner to compare" "sizing noise at"]
+}
+
 # Margins: the fraction of each limit left, negative when missed
 proc sizing::margins {figures} {
     set limits [sizing::limits]
@@ -166,6 +159,9 @@ proc sizing::margins {figures} {
         if {![dict exists $figures $name]} {
             error "sizing: the candidate has no $name figure"
         }
+    }
+    set figures [dict replace $figures noise [lindex [sizing::worst_noise [dict get $figures noise]] 1]]
+    foreach name {settling lag swing} {
         eq9::finite "sizing $name" [dict get $figures $name]
     }
     set margins [dict create]
@@ -191,8 +187,8 @@ proc sizing::binding {margins} {
     return $least
 }
 
-# Pick among ROWS: the lowest current with no margin below zero, and at it
-# the largest capacitance for the most noise margin; empty when none passes
+# Pick among ROWS: the smallest capacitance with no margin below zero, and
+# at it the lowest current; empty when none passes
 proc sizing::pick {rows} {
     set best {}
     foreach row $rows {
@@ -200,9 +196,9 @@ proc sizing::pick {rows} {
             continue
         }
         if {$best eq ""
-            || [dict get $row current] < [dict get $best current]
-            || ([dict get $row current] == [dict get $best current]
-                && [dict get $row capacitance] > [dict get $best capacitance])} {
+            || [dict get $row capacitance] < [dict get $best capacitance]
+            || ([dict get $row capacitance] == [dict get $best capacitance]
+                && [dict get $row current] < [dict get $best current])} {
             set best $row
         }
     }
@@ -211,103 +207,79 @@ proc sizing::pick {rows} {
 
 # ---- search ----------------------------------------------------------------
 
-# Candidate rows: current, capacitance, length, figures, margins, binding
+# Candidate rows: current, units, capacitance, figures, margins, binding.
+# Swing is run once a current, because the storage capacitor moves it by
+# less than 0.1 mV.
 proc sizing::candidates {} {
     variable currents
-    variable capacitors
-    variable units
+    variable counts
+    variable unit_capacitance
+    set length [sizing::unit_length]
     set rows {}
-    set per_current [dict create]
-    foreach capacitance $capacitors {
-        set length [sizing::unit_length [expr {$capacitance / $units}]]
-        set tag [format "c%03.0f" [expr {$capacitance * 1e14}]]
-        set netlist [sizing::variant [file join $ngspice::root $tag netlist] $units $length]
+    set swings [dict create]
+    foreach count $counts {
+        set tag [format "u%d" $count]
+        set netlist [sizing::variant [file join $ngspice::root $tag netlist] $count $length]
         foreach current $currents {
             set name ${tag}_[format "i%03.0f" [expr {$current * 1e8}]]
-            # Lag and swing are run once a current, on the first capacitor's
-            # copy, because the storage capacitor moves the swing by less
-            # than 0.1 mV
-            if {![dict exists $per_current $current]} {
-                dict set per_current $current [dict create \
-                    lag   [sizing::lag $netlist ${name}_lag $current] \
-                    swing [sizing::swing $netlist ${name}_swing $current]]
+            if {![dict exists $swings $current]} {
+                dict set swings $current [sizing::swing $netlist ${name}_swing $current]
             }
-            set figures [dict merge [dict get $per_current $current] [dict create \
+            set figures [dict create \
                 noise    [sizing::noise $netlist ${name}_noise $current] \
-                settling [sizing::settling $netlist ${name}_settling $current]]]
+                settling [sizing::settling $netlist ${name}_settling $current] \
+                lag      [sizing::lag $netlist ${name}_lag $current] \
+                swing    [dict get $swings $current]]
             set margins [sizing::margins $figures]
-            lappend rows [dict create current $current capacitance $capacitance \
-                length $length figures $figures margins $margins \
-                binding [sizing::binding $margins]]
+            lappend rows [dict create current $current units $count length $length \
+                capacitance [expr {$count * $unit_capacitance}] \
+                figures $figures margins $margins binding [sizing::binding $margins]]
         }
     }
     return $rows
-}
-
-# Stretch noise row: the smallest capacitance, and at it the lowest
-# current, that settles and meets the stretch limit. A higher current
-# settles a larger capacitor but raises the noise, so both are measured at
-# every pair tried.
-proc sizing::stretch {} {
-    variable stretch_capacitors
-    variable stretch_currents
-    variable unit_margin
-    set limits [sizing::limits]
-    set tried {}
-    foreach capacitance $stretch_capacitors {
-        # units of at most 0.5 pF
-        set count [expr {int(ceil($capacitance / 0.5e-12 - 1e-9))}]
-        set length [sizing::unit_length [expr {$capacitance / $count}]]
-        set tag [format "s%03.0f" [expr {$capacitance * 1e14}]]
-        set netlist [sizing::variant [file join $ngspice::root $tag netlist] $count $length]
-        foreach current $stretch_currents {
-            set name ${tag}_[format "i%03.0f" [expr {$current * 1e8}]]
-            set settling [sizing::settling $netlist ${name}_settling $current]
-            if {$settling > [dict get $limits settling]} {
-                lappend tried [list $capacitance $current $settling {}]
-                continue
-            }
-            set noise [sizing::noise $netlist ${name}_noise $current]
-            lappend tried [list $capacitance $current $settling $noise]
-            if {$noise <= [dict get $limits stretch]} {
-                return [dict create \
-                    capacitance $capacitance units $count length $length \
-                    current     $current \
-                    noise       $noise \
-                    settling    $settling \
-                    swing       [sizing::swing $netlist ${name}_swing $current] \
-                    height      [expr {2 * $count * ($length + $unit_margin)}] \
-                    tried       $tried]
-            }
-            break
-        }
-    }
-    return [dict create tried $tried]
 }
 
 # ---- command ---------------------------------------------------------------
 
 # aropixelsizer size
 proc sizing::command {args} {
+    variable noise_corners
+    variable corners
+    variable limits
+    variable unit_width
     set start [clock milliseconds]
     setup::options $args {}
     setup::prepare [dict create folder [file join $sizing::project build runs size_[pid]]]
     set rows [sizing::candidates]
 
     # candidates
-    setup::note "candidates: noise at [dict get $sizing::corners noise], settling and lag at\
-        [dict get $sizing::corners settling], swing at [dict get $sizing::corners swing];\
-        margin is the fraction of the limit left (swing against the\
-        [format %g [dict get $sizing::limits target]] V target)"
-    setup::note "  I_uA  Cs_pF  unit_um  noise_uV  settling_uV  lag_uV  swing_V  binding   margin"
+    setup::note "candidates: [format %g $unit_width] x [sizing::unit_length] um MiM units a branch;\
+        noise is the worst of [join $noise_corners {, }] against\
+        [format %g [expr {[dict get $limits noise] * 1e6}]] uV, the stretch row less its\
+        margin of 5%; settling at [dict get $corners settling] with the storage capacitance\
+        raised by [format %g [expr {$settling::allowance * 100}]]%; lag at\
+        [dict get $corners lag]; swing at [dict get $corners swing] against the\
+        [format %g [dict get $limits target]] V target; margin is the fraction of the limit left"
+    setup::note "  I_uA  units  Cs_pF  noise_uV  at        settling_uV  lag_uV  swing_V  binding   margin"
     foreach row $rows {
         set figures [dict get $row figures]
+        lassign [sizing::worst_noise [dict get $figures noise]] corner noise
         lassign [dict get $row binding] name margin
-        setup::note [format "%6.2f %6.2f %8.2f %9.2f %12.3f %7.3f %8.4f  %-9s %7.3f" \
-            [expr {[dict get $row current] * 1e6}] [expr {[dict get $row capacitance] * 1e12}] \
-            [dict get $row length] [expr {[dict get $figures noise] * 1e6}] \
+        setup::note [format "%6.2f %6d %6.2f %9.2f  %-8s %12.3f %7.3f %8.4f  %-9s %7.3f" \
+            [expr {[dict get $row current] * 1e6}] [dict get $row units] \
+            [expr {[dict get $row capacitance] * 1e12}] [expr {$noise * 1e6}] $corner \
             [expr {[dict get $figures settling] * 1e6}] [expr {[dict get $figures lag] * 1e6}] \
             [dict get $figures swing] $name $margin]
+    }
+
+    # noise by corner
+    setup::note "noise by corner (uV):"
+    setup::note [format "  I_uA  units  %s" [join [lmap corner $noise_corners {format %8s $corner}] ""]]
+    foreach row $rows {
+        set noise [dict get $row figures noise]
+        setup::note [format "%6.2f %6d  %s" [expr {[dict get $row current] * 1e6}] \
+            [dict get $row units] \
+            [join [lmap corner $noise_corners {format %8.2f [expr {[dict get $noise $corner] * 1e6}]}] ""]]
     }
 
     # pick
@@ -315,29 +287,16 @@ proc sizing::command {args} {
     if {$pick eq ""} {
         error "no candidate meets every condition"
     }
-    setup::figure pick_current_ua     [expr {[dict get $pick current] * 1e6}] %.2f
-    setup::figure pick_capacitance_pf [expr {[dict get $pick capacitance] * 1e12}] %.3f
-    setup::figure pick_unit_length_um [dict get $pick length] %.2f
-
-    # stretch
-    set stretch [sizing::stretch]
-    foreach tried [dict get $stretch tried] {
-        lassign $tried capacitance current settling noise
-        set noise [expr {$noise eq "" ? "not run, unsettled" : [format "%.2f uV" [expr {$noise * 1e6}]]}]
-        setup::note [format "stretch: %.2f pF at %.2f uA settles to %.3f uV, noise %s" \
-            [expr {$capacitance * 1e12}] [expr {$current * 1e6}] [expr {$settling * 1e6}] $noise]
-    }
-    if {[dict exists $stretch current]} {
-        setup::figure stretch_capacitance_pf [expr {[dict get $stretch capacitance] * 1e12}] %.3f
-        setup::figure stretch_units          [dict get $stretch units] %.0f
-        setup::figure stretch_current_ua     [expr {[dict get $stretch current] * 1e6}] %.2f
-        setup::figure stretch_noise_uv       [expr {[dict get $stretch noise] * 1e6}] %.2f
-        setup::figure stretch_settling_uv    [expr {[dict get $stretch settling] * 1e6}] %.3f
-        setup::figure stretch_swing_v        [dict get $stretch swing] %.4f
-        setup::figure stretch_height_um      [dict get $stretch height] %.1f
-    } else {
-        setup::note "stretch: no capacitance tried meets\
-            [format %g [expr {[dict get $sizing::limits stretch] * 1e6}]] uV"
-    }
+    set figures [dict get $pick figures]
+    lassign [sizing::worst_noise [dict get $figures noise]] corner noise
+    setup::figure pick_current_ua      [expr {[dict get $pick current] * 1e6}] %.2f
+    setup::figure pick_units           [dict get $pick units] %.0f
+    setup::figure pick_unit_length_um  [dict get $pick length] %.2f
+    setup::figure pick_capacitance_pf  [expr {[dict get $pick capacitance] * 1e12}] %.3f
+    setup::figure pick_noise_uv        [expr {$noise * 1e6}] %.2f
+    setup::figure pick_settling_uv     [expr {[dict get $figures settling] * 1e6}] %.3f
+    setup::figure pick_swing_v         [dict get $figures swing] %.4f
+    setup::note "pick: the smallest capacitance that meets every condition, and at it the lowest\
+        current; its worst noise is at $corner"
     common::speed $start
 }
