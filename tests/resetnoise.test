@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {common spice ngspice setup devices eq9 resetnoise} {
+foreach part {common spice ngspice setup devices eq9 resetnoise settling} {
     source $root/tool/$part.tcl
 }
 set cases $root/tests/cases
@@ -43,6 +43,62 @@ test resetnoise-table-short {a row with too few values fails} -body {
 test resetnoise-table-scale {a scale that does not rise fails} -body {
     ngspice::read_table $cases/resetnoise_table_scale.txt time {pd id}
 } -returnCodes error -match glob -result {*line 4: time does not rise*}
+
+# ---- column load -----------------------------------------------------------
+
+# Load lines on COL from the column netlist at PATH
+proc load_lines {path} {
+    set saved $resetnoise::column_netlist
+    set resetnoise::column_netlist $path
+    try {
+        return [resetnoise::load col ""]
+    } finally {
+        set resetnoise::column_netlist $saved
+    }
+}
+
+test resetnoise-load-own {COL is loaded by the column's M4, mirrored from a diode-connected copy of 2 uA} -body {
+    set path $root/netlist/aps_column.spice
+    set words [lmap {key value} [dict get [devices::column_bias_device $path aps_column] settings] {
+        string cat $key = $value
+    }]
+    set fet $devices::fet_model
+    expr {[load_lines $path] eq [list "XM4 col vbn vss vss $fet [join $words]" \
+        "XMB vbn vbn vss vss $fet [join $words]" "Ibias  vdd  vbn  2e-06"]}
+} -result 1
+
+test resetnoise-load-swapped {a bias written source first keeps its sides and every setting} -body {
+    load_lines $cases/resetnoise_column_swapped.spice
+} -result {{XM4 vss vbn col vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 nf=2 ad=6.96 as=13.92 pd=48.29 ps=96.58} {XMB vss vbn vbn vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 nf=2 ad=6.96 as=13.92 pd=48.29 ps=96.58} {Ibias  vdd  vbn  2e-06}}
+
+test resetnoise-load-none {a column without a bias device fails} -body {
+    load_lines $cases/resetnoise_column_none.spice
+} -returnCodes error -match glob -result {devices: no column bias (gate on VBN, drain on COL, source on VSS) in aps_column of */resetnoise_column_none.spice}
+
+test resetnoise-load-two {a column with two bias devices fails, naming both} -body {
+    load_lines $cases/resetnoise_column_two.spice
+} -returnCodes error -match glob -result {devices: more than one column bias in aps_column of */resetnoise_column_two.spice: xm4a, xm4b}
+
+test resetnoise-load-missing {a missing column netlist fails} -body {
+    load_lines $cases/resetnoise_column_no_such.spice
+} -returnCodes error -match glob -result {devices: column netlist */resetnoise_column_no_such.spice is missing}
+
+test resetnoise-load-bulk {a bias with its body on a net of its own fails} -body {
+    load_lines $cases/resetnoise_column_bulk.spice
+} -returnCodes error -result {devices: xm4 has its bulk on sub, not on one of col, vbn, vss}
+
+# The column's current is the current into IBN over the mirror ratio
+test resetnoise-load-ratio {the column's current follows the mirror ratio} -body {
+    set saved $settling::mirror_ratio
+    try {
+        lmap ratio {8 10 12.5} {
+            set settling::mirror_ratio $ratio
+            format %.4g [resetnoise::column_current]
+        }
+    } finally {
+        set settling::mirror_ratio $saved
+    }
+} -result {2.5e-06 2e-06 1.6e-06}
 
 # ---- steady state of the overdriven reset ----------------------------------
 

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {common spice ngspice setup devices eq9 resetnoise tranref} {
+foreach part {common spice ngspice setup devices eq9 resetnoise tranref settling} {
     source $root/tool/$part.tcl
 }
 set cases $root/tests/cases

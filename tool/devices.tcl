@@ -70,6 +70,48 @@ proc devices::column_bias {path cell} {
     return $found
 }
 
+# The one column bias device of CELL in the netlist at PATH, or an error
+# when there is none or more than one
+proc devices::column_bias_device {path cell} {
+    if {![file exists $path]} {
+        error "devices: column netlist $path is missing"
+    }
+    devices::ports $path $cell
+    set found [devices::column_bias $path $cell]
+    if {[llength $found] == 0} {
+        error "devices: no column bias (gate on VBN, drain on COL, source on VSS)\
+            in $cell of $path"
+    }
+    if {[llength $found] > 1} {
+        set names [lmap device $found {dict get $device instance}]
+        error "devices: more than one column bias in $cell of $path: [join $names {, }]"
+    }
+    return [lindex $found 0]
+}
+
+# Instance line NAME of a copy of DEVICE with its own settings, each of its
+# terminals moved to the net that NETS (net -> net) gives its net
+proc devices::copy_line {name device nets} {
+    variable fet_model
+    set terminals {}
+    foreach terminal {drain gate source bulk} {
+        set net [dict get $device $terminal]
+        if {![dict exists $nets $net]} {
+            error "devices: [dict get $device instance] has its $terminal on $net,\
+                not on one of [join [dict keys $nets] {, }]"
+        }
+        lappend terminals [dict get $nets $net]
+    }
+    set settings [dict get $device settings]
+    foreach key {w l} {
+        if {![dict exists $settings $key]} {
+            error "devices: [dict get $device instance] has no $key"
+        }
+    }
+    set words [lmap {key value} $settings {string cat $key = $value}]
+    return "$name [join $terminals] $fet_model [join $words]"
+}
+
 # The reset device of the pixel: gate on RST, one diffusion on PD
 proc devices::reset_device {path {cell aps_pixel}} {
     variable fet_model

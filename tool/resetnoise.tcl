@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval resetnoise {
+    variable project [file dirname [file dirname [file normalize [info script]]]]
 
     # Timing in seconds; the reset starts at start and ends at start + reset
     variable timing {
@@ -19,8 +20,8 @@ namespace eval resetnoise {
     variable overdrive  5.0
 
     # Column load
-    variable column_current 2e-6
-    variable column_size    {w 16 l 4}
+    variable column_cell    aps_column
+    variable column_netlist [file join $project netlist aps_column.spice]
 
     # Charge window for C at the end of reset
     variable charge_window 100e-9
@@ -115,18 +116,27 @@ proc resetnoise::drive {context scheme precharge} {
         ".model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16"]
 }
 
-# Column load, precharge switch and noise injection of one copy of the
-# pixel: instance TOP with its column on COLUMN
-proc resetnoise::copy {top column suffix} {
-    variable column_current
-    variable column_size
-    set fet $devices::fet_model
-    set w [dict get $column_size w]
-    set l [dict get $column_size l]
+# Column current: the bias current into IBN over the mirror ratio, A
+proc resetnoise::column_current {} {
+    return [expr {[common::ibn] / double($settling::mirror_ratio)}]
+}
+
+# Column load on COLUMN: a copy of the column's bias device, mirrored from
+# a diode-connected copy that carries the column's current
+proc resetnoise::load {column suffix} {
+    variable column_cell
+    variable column_netlist
+    set device [devices::column_bias_device $column_netlist $column_cell]
     return [list \
-        "XM4$suffix  $column  vbn$suffix  vss  vss  $fet  w=$w l=$l" \
-        "XMB$suffix  vbn$suffix  vbn$suffix  vss  vss  $fet  w=$w l=$l" \
-        "Ibias$suffix  vdd  vbn$suffix  $column_current" \
+        [devices::copy_line XM4$suffix $device [list col $column vbn vbn$suffix vss vss]] \
+        [devices::copy_line XMB$suffix $device [list col vbn$suffix vbn vbn$suffix vss vss]] \
+        "Ibias$suffix  vdd  vbn$suffix  [format %.9g [resetnoise::column_current]]"]
+}
+
+# Column load and precharge switch of one copy of the pixel: instance TOP
+# with its column on COLUMN
+proc resetnoise::copy {top column suffix} {
+    return [list {*}[resetnoise::load $column $suffix] \
         "Spre$suffix  $top.pd  pre  ctl  0  precharge"]
 }
 

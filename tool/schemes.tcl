@@ -198,11 +198,7 @@ proc schemes::floor_run {context} {
         "Vrst  rst  0  0" \
         "Vrstd rstd 0  $vdd" \
         "Vforce $resetnoise::pd_node 0 dc 0" \
-        "XM4  col  vbn  vss  vss  $devices::fet_model\
-            w=[dict get $resetnoise::column_size w] l=[dict get $resetnoise::column_size l]" \
-        "XMB  vbn  vbn  vss  vss  $devices::fet_model\
-            w=[dict get $resetnoise::column_size w] l=[dict get $resetnoise::column_size l]" \
-        "Ibias  vdd  vbn  $resetnoise::column_current" \
+        {*}[resetnoise::load col ""] \
         ".options $resetnoise::options"] \n]
     set commands [join [list \
         "dc vforce 0 [expr {$vdd + $sweep_above}] $floor_step" \
