@@ -6,8 +6,10 @@ lag bench: reset level after a dark and after a bright previous frame
 * ---- options ---------------------------------------------------------------
 * The lag limit is below the default accuracy of ngspice. Gear's rule,
 * because the trapezoidal rule stops on a time step too small where the
-* flash ends.
-.options reltol=1e-6 vntol=1e-9 method=gear
+* flash ends. gmin is ngspice's default written out. At 2.4 V on PD it
+* carries about 2.4 pA a junction, about fifty times the photodiode's own
+* leakage at tt (50 fA).
+.options reltol=1e-6 vntol=1e-9 method=gear gmin=1e-12
 
 * ---- row timing ------------------------------------------------------------
 .include row_timing.sp

@@ -4,7 +4,11 @@ pixel bench: reset level, follower gain, floor and swing
 * ----------------------------------------------------------------------------
 
 * ---- options ---------------------------------------------------------------
-.options reltol=1e-6 vntol=1e-9 method=gear
+* gmin is ngspice's default written out. At 2.4 V on PD it carries about
+* 2.4 pA a junction, about fifty times the photodiode's own leakage at tt
+* (50 fA). A gmin of 1e-15 stalled the DC sweep at tt and ss_cold for more
+* than ten minutes.
+.options reltol=1e-6 vntol=1e-9 method=gear gmin=1e-12
 
 * ---- row timing ------------------------------------------------------------
 .include row_timing.sp

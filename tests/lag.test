@@ -78,15 +78,15 @@ test lag-log-missing-level {a log without one level fails} -body {
 
 test lag-log-garbled {a garbled level fails} -body {
     lag::from_log $cases/lag_log_garbled.txt
-} -returnCodes error -result {lag: same_dark is not a number: 2.3713127.87e+00}
+} -returnCodes error -match glob -result {lag: */lag_log_garbled.txt line 5: same_dark is not a number: 2.3713127.87e+00}
 
 test lag-log-nan {a level that is not finite fails} -body {
     lag::from_log $cases/lag_log_nan.txt
-} -returnCodes error -result {lag: same_dark is not finite: nan}
+} -returnCodes error -match glob -result {lag: */lag_log_nan.txt line 5: same_dark is not finite: nan}
 
 test lag-log-empty {a level without a value fails} -body {
     lag::from_log $cases/lag_log_empty.txt
-} -returnCodes error -result {lag: same_dark is not a number: }
+} -returnCodes error -match glob -result {lag: */lag_log_empty.txt line 5: same_dark is not a number: }
 
 test lag-log-twice {a level printed twice fails} -body {
     lag::from_log $cases/lag_log_twice.txt
@@ -95,6 +95,16 @@ test lag-log-twice {a level printed twice fails} -body {
 test lag-log-no-file {a missing log fails} -body {
     lag::from_log $cases/lag_log_none.txt
 } -returnCodes error -match glob -result {lag: bench log */lag_log_none.txt is missing}
+
+# A line that names a level in another form stops the reader at that line,
+# even where a clean line of the same level follows
+test lag-log-unit {a level with a unit after its number fails, naming file and line} -body {
+    lag::from_log $cases/lag_log_unit.txt
+} -returnCodes error -match glob -result {lag: */lag_log_unit.txt line 5: same_dark is not a number: 2.371312787000e+00 V}
+
+test lag-log-form {a level in another form fails, though a clean line of it follows} -body {
+    lag::from_log $cases/lag_log_form.txt
+} -returnCodes error -match glob -result {lag: */lag_log_form.txt line 5 names same_dark but does not parse: 'Same_Dark: 2.371312000000e+00'}
 
 # ---- post step of the tool -------------------------------------------------
 
@@ -107,6 +117,11 @@ test lag-post-missing {the post step exits non-zero on a log without a level} -b
     lassign [run_tool lag --log $cases/lag_log_missing.txt] status output
     list $status [lindex [split $output \n] 0]
 } -result {1 {aropixelsizer lag: lag: the bench printed no value for opposite_dark}}
+
+test lag-post-garbled {the post step exits non-zero on a garbled level, naming the line} -body {
+    lassign [run_tool lag --log $cases/lag_log_form.txt] status output
+    list $status [string match {*lag_log_form.txt line 5 names same_dark*} $output]
+} -result {1 1}
 
 test lag-post-other-option {the post step takes no other option} -body {
     lassign [run_tool lag --log $cases/lag_log_good.txt --corner tt] status output
@@ -169,7 +184,7 @@ test lag-accuracy-infinite {an infinite bench lag fails instead of disagreeing} 
 test lag-deck-settings {the tight deck changes the options and every transient} -body {
     set context [dict create header {{* kit}} vdd 3.3 netlist core.spice]
     set text [lag::deck $context {reltol 1e-7 step 2.5e-9 bitline 1e-13 clamp 0}]
-    list [regexp -all -line {^\.options reltol=1e-7 vntol=1e-9 method=gear$} $text] \
+    list [regexp -all -line {^\.options reltol=1e-7 vntol=1e-9 method=gear gmin=1e-12$} $text] \
         [regexp -all -line {^tran 2\.5e-09 7e-06 0 2\.5e-09$} $text] \
         [regexp -all -line {^tran \$&t_step} $text] \
         [regexp -all -line {^Cbitline[0-3] xcore\.col[0-3] 0 1e-13$} $text] \
@@ -179,10 +194,10 @@ test lag-deck-settings {the tight deck changes the options and every transient} 
 
 test lag-deck-line-missing {a bench without the options line fails} -body {
     lag::replace_line {{tran 5n 7u 0 5n}} $lag::options_line {.options reltol=1e-7}
-} -returnCodes error -result {lag: the bench does not hold exactly one line '.options reltol=1e-6 vntol=1e-9 method=gear'}
+} -returnCodes error -result {lag: the bench does not hold exactly one line '.options reltol=1e-6 vntol=1e-9 method=gear gmin=1e-12'}
 
 test lag-deck-line-twice {a bench with the options line twice fails} -body {
     lag::replace_line [list $lag::options_line $lag::options_line] $lag::options_line {.options reltol=1e-7}
-} -returnCodes error -result {lag: the bench does not hold exactly one line '.options reltol=1e-6 vntol=1e-9 method=gear'}
+} -returnCodes error -result {lag: the bench does not hold exactly one line '.options reltol=1e-6 vntol=1e-9 method=gear gmin=1e-12'}
 
 cleanupTests

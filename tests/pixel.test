@@ -52,7 +52,15 @@ test pixel-log-twice {a reset level printed twice fails} -body {
 
 test pixel-log-garbled {a garbled reset level fails} -body {
     pixel::from_files $cases/pixel_log_garbled.txt $cases/pixel_transfer_good.txt
-} -returnCodes error -result {pixel: level_at_shr is not a number: 2.4.0e+00}
+} -returnCodes error -match glob -result {pixel: */pixel_log_garbled.txt line 3: level_at_shr is not a number: 2.4.0e+00}
+
+test pixel-log-unit {a reset level with a unit after its number fails, naming file and line} -body {
+    pixel::from_files $cases/pixel_log_unit.txt $cases/pixel_transfer_good.txt
+} -returnCodes error -match glob -result {pixel: */pixel_log_unit.txt line 3: level_at_shr is not a number: 2.400000000000e+00 V}
+
+test pixel-log-form {a reset level in another form fails, though a clean line of it follows} -body {
+    pixel::from_files $cases/pixel_log_form.txt $cases/pixel_transfer_good.txt
+} -returnCodes error -match glob -result {pixel: */pixel_log_form.txt line 3 names level_at_shr but does not parse: 'LEVEL_AT_SHR 2.300000000000e+00'}
 
 test pixel-log-no-file {a missing log fails} -body {
     pixel::from_files $cases/pixel_log_none.txt $cases/pixel_transfer_good.txt
@@ -95,6 +103,12 @@ test pixel-post-figures {the post step prints the four figures} -body {
         status output
     list $status [dict keys [figures $output]]
 } -result {0 {reset_level gain floor swing}}
+
+test pixel-post-garbled {the post step exits non-zero on a garbled reset level, naming the line} -body {
+    lassign [run_tool pixel --log $cases/pixel_log_form.txt --table $cases/pixel_transfer_good.txt] \
+        status output
+    list $status [string match {*pixel_log_form.txt line 3 names level_at_shr*} $output]
+} -result {1 1}
 
 test pixel-post-alone {the post step needs both files} -body {
     lassign [run_tool pixel --log $cases/pixel_log_good.txt] status output

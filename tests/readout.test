@@ -216,6 +216,28 @@ test readout-spectrum-missing-vector {a spectrum without its flicker part stops}
     readout::read_spectrum $cases/readout_spectrum_no_flicker.txt M4 m.xcore.xc1.xm4.m$fet tt
 } -returnCodes error -match glob -result {readout: the noise density of M4 (xcore.xc1.xm4) at corner tt cannot be read: *has columns 'frequency thermal', not 'frequency thermal flicker'}
 
+# ---- printed values --------------------------------------------------------
+
+test readout-printed-good {printed values are kept as written, nan and negative ones too} -body {
+    readout::printed $cases/readout_printed_good.txt
+} -result {s_m2_0 3.357628547439e-25 s_m3_0 nan s_m4_0 -5.752208233060e-25}
+
+test readout-printed-garbled {a line without its equals sign fails, naming file and line} -body {
+    readout::printed $cases/readout_printed_garbled.txt
+} -returnCodes error -match glob -result {readout: */readout_printed_garbled.txt line 5 does not parse: 's_m3_0 2.801728439672e-24'}
+
+test readout-printed-value {a value that is not a number fails, naming file and line} -body {
+    readout::printed $cases/readout_printed_value.txt
+} -returnCodes error -match glob -result {readout: */readout_printed_value.txt line 5: s_m3_0 is not a number: 2.8017284x9672e-24}
+
+test readout-printed-twice {a value printed twice fails} -body {
+    readout::printed $cases/readout_printed_twice.txt
+} -returnCodes error -match glob -result {readout: */readout_printed_twice.txt gives s_m2_0 twice}
+
+test readout-printed-missing {a missing file fails} -body {
+    readout::printed $cases/readout_printed_none.txt
+} -returnCodes error -match glob -result {readout: printed values */readout_printed_none.txt is missing}
+
 test readout-positive {a printed density is usable only when finite and above zero} -body {
     lmap value {nan -nan inf -1e-25 0.0 6.7e-25} {readout::positive $value}
 } -result {0 0 0 0 0 1}

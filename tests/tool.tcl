@@ -34,3 +34,25 @@ proc figures {output} {
     }
     return $result
 }
+
+# Deck text that SCRIPT hands to ngspice::run first, run in the caller's
+# frame with ngspice::run held back; the script stops there
+proc captured_deck {script} {
+    global captured
+    set captured ""
+    rename ngspice::run ngspice::held_run
+    proc ngspice::run {name text} {
+        set ::captured $text
+        error "deck captured"
+    }
+    try {
+        catch {uplevel 1 $script} message
+    } finally {
+        rename ngspice::run {}
+        rename ngspice::held_run ngspice::run
+    }
+    if {$captured eq ""} {
+        error "the script handed no deck to ngspice::run: $message"
+    }
+    return $captured
+}

@@ -14,7 +14,7 @@ namespace eval lag {
     }
 
     # Accuracy settings of the bench, as written in the deck
-    variable options_line {.options reltol=1e-6 vntol=1e-9 method=gear}
+    variable options_line {.options reltol=1e-6 vntol=1e-9 method=gear gmin=1e-12}
     variable tran_line    {tran $&t_step $&t_stop 0 $&t_step}
 
     # Agreement of the tight rerun, V
@@ -26,28 +26,23 @@ namespace eval lag {
 
 # ---- levels ----------------------------------------------------------------
 
-# The four reset levels printed in TEXT, a bench log: name -> volts. Each
-# must be printed exactly once as "name = number".
-proc lag::levels {text} {
+# The four reset levels printed in TEXT, the bench log at PATH: name ->
+# volts. Each must be printed exactly once as "name = number", and a line
+# that names one of them in another form fails.
+proc lag::levels {text path} {
     variable patterns
     set names [concat {*}[dict values $patterns]]
+    set printed [ngspice::printed $text $path $names lag]
     set levels [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([a-z_]+)\s*=\s*(\S*)\s*$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $names} {
-            continue
-        }
-        if {[dict exists $levels $name]} {
+    foreach name $names {
+        set values [dict get $printed $name]
+        if {[llength $values] > 1} {
             error "lag: the bench printed $name twice"
         }
-        dict set levels $name [ngspice::number "lag: $name" $value]
-    }
-    foreach name $names {
-        if {![dict exists $levels $name]} {
+        if {[llength $values] == 0} {
             error "lag: the bench printed no value for $name"
         }
+        dict set levels $name [lindex $values 0]
     }
     return $levels
 }
@@ -77,7 +72,7 @@ proc lag::figures {levels} {
 
 # Figures from the bench log at PATH
 proc lag::from_log {path} {
-    return [lag::figures [lag::levels [common::read_file $path "lag: bench log"]]]
+    return [lag::figures [lag::levels [common::read_file $path "lag: bench log"] $path]]
 }
 
 # Whether a rerun's lag agrees with the bench's within the limit: the
@@ -127,7 +122,7 @@ proc lag::deck {context settings} {
         set step   [expr {[dict exists $settings step] ? [dict get $settings step]
             : [dict get $timing t_step]}]
         set lines [lag::replace_line $lines $options_line \
-            ".options reltol=$reltol vntol=1e-9 method=gear"]
+            ".options reltol=$reltol vntol=1e-9 method=gear gmin=$ngspice::gmin"]
         set new_tran [format "tran %g %g 0 %g" $step [dict get $timing t_stop] $step]
         while {[lsearch -exact $lines $tran_line] >= 0} {
             set index [lsearch -exact $lines $tran_line]
@@ -176,9 +171,16 @@ proc lag::deck {context settings} {
 
 # Bench LINES for a run by hand: the corner's models, VDD and the context's
 # netlist, then ADDED lines, after the title line. The run folder lies
-# elsewhere, so an include of the bench folder is made absolute.
+# elsewhere, so an include of the bench folder is made absolute. The bench
+# must state the tool's gmin.
 proc lag::by_hand {lines context {added {}}} {
     variable bench
+
+    # The bench's own gmin must be the tool's
+    set gmin [ngspice::stated_gmin $lines "lag: the bench by hand"]
+    if {$gmin != $ngspice::gmin} {
+        error "lag: the bench by hand states gmin=$gmin, not the tool's $ngspice::gmin"
+    }
     set circuit [list {*}[dict get $context header] \
         ".param vdd = [dict get $context vdd]" ".include [dict get $context netlist]" {*}$added]
     set lines [lmap line $lines {
@@ -196,7 +198,7 @@ proc lag::by_hand {lines context {added {}}} {
 proc lag::run {context name settings} {
     set folder [ngspice::run $name [lag::deck $context $settings]]
     set text [ngspice::operating_point $folder "lag: run $name"]
-    set levels [lag::levels $text]
+    set levels [lag::levels $text [file join $folder ngspice.log]]
     set result [lag::figures $levels]
     dict set result levels $levels
     dict set result folder $folder

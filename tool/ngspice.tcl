@@ -74,13 +74,16 @@ proc ngspice::kit_library {corner} {
     error "ngspice: kit library $path has no complete section $corner"
 }
 
-# Full deck text from a title, circuit text and control text
+# Full deck text from a title, circuit text and control text; its first
+# .options line states the iteration limits and gmin
 proc ngspice::deck {title circuit commands} {
     variable limits
+    variable gmin
     set options {}
     dict for {name value} $limits {
         lappend options $name=$value
     }
+    lappend options gmin=$gmin
     set lines [list "* $title" ".options [join $options]"]
     foreach line [split "$circuit\n.control\n$commands\n.endc\n.end" \n] {
         set line [string trim $line]
@@ -89,6 +92,27 @@ proc ngspice::deck {title circuit commands} {
         }
     }
     return [join $lines \n]\n
+}
+
+# The gmin that the .options lines of a deck's LINES state, or an error
+# naming WHAT when they state it other than once
+proc ngspice::stated_gmin {lines what} {
+    set found {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] ne ".options"} {
+            continue
+        }
+        foreach word [lrange $words 1 end] {
+            if {[regexp -nocase {^gmin=(.*)$} $word -> value]} {
+                lappend found [common::si "$what: gmin" $value]
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$what states gmin [llength $found] times, not once"
+    }
+    return [lindex $found 0]
 }
 
 # Control lines that append scalars to the results file, 20 names a line,
@@ -204,6 +228,36 @@ proc ngspice::read_values {path names} {
     foreach name $names {
         if {![dict exists $values $name]} {
             error "ngspice: $path has no value for $name"
+        }
+    }
+    return $values
+}
+
+# Values of NAMES printed in TEXT, the log at PATH: name -> list of values
+# in the order printed. A line that names one of NAMES, in upper or lower
+# case, must read "name = number" and is an error naming WHAT, PATH and
+# the line otherwise. The log's other lines are passed over.
+proc ngspice::printed {text path names what} {
+    set values [dict create]
+    foreach name $names {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            error "$what: '$name' is not a plain name"
+        }
+        dict set values $name {}
+    }
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        foreach name $names {
+            if {![regexp -nocase "\\m$name\\M" $line]} {
+                continue
+            }
+            if {![regexp {^\s*([A-Za-z0-9_]+)\s*=(.*)$} $line -> printed value]
+                || $printed ne $name} {
+                error "$what: $path line $index names $name but does not parse: '$line'"
+            }
+            dict lappend values $name \
+                [ngspice::number "$what: $path line $index: $name" [string trim $value]]
         }
     }
     return $values

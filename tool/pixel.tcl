@@ -16,18 +16,14 @@ namespace eval pixel {
 
 # ---- figures ---------------------------------------------------------------
 
-# The reset level printed once in TEXT, a bench log
-proc pixel::level {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*level_at_shr\s*=\s*(\S*)\s*$} $line -> value]} {
-            lappend found $value
-        }
-    }
+# The reset level printed once in TEXT, the bench log at PATH; a line that
+# names it in another form fails
+proc pixel::level {text path} {
+    set found [dict get [ngspice::printed $text $path level_at_shr pixel] level_at_shr]
     if {[llength $found] != 1} {
         error "pixel: the bench printed level_at_shr [llength $found] times, not once"
     }
-    return [ngspice::number "pixel: level_at_shr" [lindex $found 0]]
+    return [lindex $found 0]
 }
 
 # Incremental gain of a transfer at PD = AT, interpolated between the
@@ -63,7 +59,7 @@ proc pixel::from_files {log table} {
             error "pixel: PD is $pd V with $forced V forced; the precharge switch is not closed"
         }
     }
-    return [pixel::figures [pixel::level $text] \
+    return [pixel::figures [pixel::level $text $log] \
         [dict create pd [dict get $sweep pd] col [dict get $sweep col]]]
 }
 

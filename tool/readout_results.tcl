@@ -26,13 +26,28 @@ proc readout::read_spectrum {path name bsim corner} {
     return $table
 }
 
-# Printed values, nan kept. Lines of another form are passed over.
+# Printed values of a file of "name = value" lines: name -> value as
+# written. Blank lines and "*" comment lines are allowed, every other line
+# must parse, each name once, its value a number or nan or inf, which are
+# kept for the caller to name.
 proc readout::printed {path} {
     set values [dict create]
+    set index 0
     foreach line [split [common::read_file $path "readout: printed values"] \n] {
-        if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            dict set values $name $value
+        incr index
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} {
+            continue
         }
+        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            error "readout: $path line $index does not parse: '$line'"
+        }
+        if {![regexp -nocase {^[-+]?(nan|inf|infinity)$} $value]} {
+            ngspice::number "readout: $path line $index: $name" $value
+        }
+        if {[dict exists $values $name]} {
+            error "readout: $path gives $name twice"
+        }
+        dict set values $name $value
     }
     return $values
 }

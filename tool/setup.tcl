@@ -113,6 +113,26 @@ proc setup::figure {name value {form %.6g} {width 18}} {
     puts [format "%-${width}s = $form" $name $value]
 }
 
+# Figures of the tool's output TEXT: name -> list of values, since a figure
+# may be printed once for each start. Blank lines and "#" notes are
+# allowed, every other line must read "name = number"; WHAT names the
+# output in the error.
+proc setup::read_figures {text what} {
+    set values [dict create]
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+=\s+(\S+)$} $line -> name value]} {
+            error "$what line $index does not parse: '$line'"
+        }
+        dict lappend values $name [ngspice::number "$what line $index: $name" $value]
+    }
+    return $values
+}
+
 # A note of the tool's output, after "#"
 proc setup::note {text} {
     puts "# $text"

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 set project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach part {common ngspice plot} {
+foreach part {common ngspice setup plot} {
     source [file join $project tool $part.tcl]
 }
 
@@ -42,25 +42,27 @@ proc arguments {case} {
     return $words
 }
 
-# Figures of one finished run, or an error naming the case
+# Figures of one finished run, or an error naming the case; every line of
+# the output must be a figure or a note
 proc figures {case output} {
     global names
+    set printed [setup::read_figures $output "lag_bitline: case $case, output"]
     set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\S+)\s+=\s+(\S+)$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
     foreach name $names {
-        if {![dict exists $values $name]} {
-            error "lag_bitline: case $case gave no $name:\n$output"
+        if {![dict exists $printed $name] || [llength [dict get $printed $name]] != 1} {
+            error "lag_bitline: case $case gave no single $name:\n$output"
         }
-        ngspice::number "lag_bitline: case $case, $name" [dict get $values $name]
+        dict set values $name [lindex [dict get $printed $name] 0]
     }
     return $values
 }
 
 # ---- runs ------------------------------------------------------------------
+
+# Sourced by the tests for its reader alone
+if {!([info exists argv0] && [file normalize $argv0] eq [file normalize [info script]])} {
+    return
+}
 
 # Batches of four pipes; close raises the tool's exit status as an error
 set results [dict create]

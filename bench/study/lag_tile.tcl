@@ -44,7 +44,7 @@ proc deck {context count dark} {
     lappend lines {*}[dict get $context header]
     lappend lines ".param vdd = [dict get $context vdd]"
     lappend lines ".include $array" ".include $column"
-    lappend lines ".options reltol=1e-6 vntol=1e-9 method=gear"
+    lappend lines ".options reltol=1e-6 vntol=1e-9 method=gear gmin=$ngspice::gmin"
     lappend lines ".include $common::row_timing_file"
 
     # previous frame
@@ -137,6 +137,11 @@ proc deck {context count dark} {
 }
 
 # ---- runs ------------------------------------------------------------------
+
+# Sourced by the tests for its deck alone
+if {!([info exists argv0] && [file normalize $argv0] eq [file normalize [info script]])} {
+    return
+}
 
 set rows [list [format "%-8s %8s %16s %16s %10s %8s" \
     corner switching bright_v dark_v lag_uv run_s]]
