@@ -12,7 +12,7 @@ foreach part {common spice ngspice setup devices eq9 resetnoise lag schemes pixe
 
 # Noise table of five corners, the worst at ss_hot
 proc corners {worst} {
-    return [dict create tt 80e-6 ss_cold 70e-6 ss_hot $worst ff_cold 60e-6 ff_hot 75e-6]
+    return [dict create tt 60e-6 ss_cold 50e-6 ss_hot $worst ff_cold 40e-6 ff_hot 55e-6]
 }
 
 # A candidate row from its current (uA), units and figures
@@ -90,7 +90,7 @@ test sizing-limit-noise {a worst noise of 95.01 uV is passed over, 94.99 uV is p
 } -result {{{2.0 4} noise} {{2.0 3} noise}}
 
 test sizing-limit-noise-corner {a noise past the limit at one corner other than the worst of the rest fails} -body {
-    set figures [dict create noise [dict replace [corners 80e-6] ff_cold 95.01e-6] \
+    set figures [dict create noise [dict replace [corners 70e-6] ff_cold 95.01e-6] \
         settling 10e-6 lag 1e-6 swing 1.09]
     lindex [sizing::binding [sizing::margins $figures]] 0
 } -result noise
