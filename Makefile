@@ -109,8 +109,10 @@ lag-accuracy:
 	done; \
 	echo "time lag-accuracy: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Signal sample after a dark-to-floor step and the reverse against a window
-# ten times longer, on the schematic of aps_core4 at every corner
+# Signal sample after a dark-to-floor step and the reverse, and reset sample
+# after a 0.2 V step between reset levels both ways, each against a window
+# ten times longer, nominal and with the storage capacitance raised by 15%,
+# on the schematic of aps_core4 at every corner
 settling:
 	@start=$$(date +%s); status=0; \
 	for corner in $(CORNERS); do \

@@ -8,6 +8,7 @@ namespace import -force tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tool/common.tcl
 source $root/tool/spice.tcl
+source $root/tool/eq9.tcl
 source $root/tool/devices.tcl
 set cases     $root/tests/cases
 set schematic $root/netlist/aps_pixel.spice
@@ -88,5 +89,49 @@ test devices-column-bias {the column bias is M4 alone, not the clamp on CLP} -bo
 test devices-column-bias-two {two devices on VBN, COL and VSS are both found} -body {
     llength [devices::column_bias $cases/settling_column_two/aps_column.spice aps_column]
 } -result 2
+
+# ---- MiM capacitors --------------------------------------------------------
+
+# By hand: 2.0 fF/um2 x 9.5 x 25.61 um + 0.19 fF/um x 2 x 35.11 um; the
+# short and long cases are 42.18 fF at 1.99 um and 585.20 fF at 30.01 um
+test devices-mim-capacitance {a 9.5 x 25.61 um unit holds 499.93 fF at typical density} -body {
+    format %.4f [expr {[devices::mim_capacitance 9.5 25.61] * 1e15}]
+} -result 499.9318
+
+test devices-mim-length {the length of a unit is the inverse of its capacitance, to 0.01 um} -body {
+    list [devices::mim_length [devices::mim_capacitance 9.5 25.61] 9.5] \
+        [devices::mim_length [devices::mim_capacitance 9.5 7.553] 9.5] \
+        [devices::mim_length 0.15e-12 9.5]
+} -result {25.61 7.55 7.55}
+
+test devices-mim-length-bounds {lengths of 2.00 and 30.00 um pass} -body {
+    list [devices::mim_length [devices::mim_capacitance 9.5 2.0] 9.5] \
+        [devices::mim_length [devices::mim_capacitance 9.5 30.0] 9.5]
+} -result {2.0 30.0}
+
+test devices-mim-length-short {a unit that needs 1.99 um fails} -body {
+    devices::mim_length [devices::mim_capacitance 9.5 1.99] 9.5
+} -returnCodes error -result {devices: a MiM unit of 0.04218 pF at W = 9.5 um needs L = 1.99 um, outside 2.0 to 30.0 um}
+
+test devices-mim-length-long {a unit that needs 30.01 um fails} -body {
+    devices::mim_length [devices::mim_capacitance 9.5 30.01] 9.5
+} -returnCodes error -result {devices: a MiM unit of 0.5852 pF at W = 9.5 um needs L = 30.01 um, outside 2.0 to 30.0 um}
+
+test devices-mim-zero {a capacitance or a side that is not positive fails} -body {
+    list [catch {devices::mim_length 0 9.5} first] $first \
+        [catch {devices::mim_capacitance 9.5 -1} second] $second
+} -result {1 {eq9: MiM capacitance is not positive: 0} 1 {eq9: MiM length is not positive: -1}}
+
+test devices-mim-units {the schematic's sample cell holds two units of 9.5 x 25.61 um} -body {
+    devices::mim_units $root/netlist/aps_sample.spice aps_sample
+} -result {{instance xca nets {OUT VSS} w 9.5 l 25.61} {instance xcb nets {OUT VSS} w 9.5 l 25.61}}
+
+test devices-mim-units-none {a sample cell with a plain capacitor holds no unit} -body {
+    devices::mim_units $cases/settling_sample_none/aps_sample.spice aps_sample
+} -result {}
+
+test devices-mim-units-multiplied {a unit with a multiplier fails} -body {
+    devices::mim_units $cases/settling_sample_mult/aps_sample.spice aps_sample
+} -returnCodes error -match glob -result {devices: MiM unit xca of aps_sample in */settling_sample_mult/aps_sample.spice has settings 'w l m', not w and l}
 
 cleanupTests

@@ -7,6 +7,12 @@
 
 namespace eval devices {
     variable fet_model sky130_fd_pr__nfet_g5v0d10v5
+
+    # MiM capacitor: model, typical densities (F/um2, F/um) and side limits (um)
+    variable mim_model     sky130_fd_pr__cap_mim_m3_1
+    variable mim_area      2.0e-15
+    variable mim_perimeter 0.19e-15
+    variable mim_sides     {2.0 30.0}
 }
 
 # Net of a node: pd__label0xt3 -> pd
@@ -189,4 +195,63 @@ proc devices::pfet_words {side model bulk words} {
         }]
     }
     return [list [lindex $words 0] $drain $gate $source $bulk $model {*}$settings]
+}
+
+# ---- MiM capacitors --------------------------------------------------------
+
+# Capacitance of a MiM unit of W x L (um) at typical density, F
+proc devices::mim_capacitance {width length} {
+    variable mim_area
+    variable mim_perimeter
+    eq9::positive "MiM width" $width
+    eq9::positive "MiM length" $length
+    return [expr {$mim_area * $width * $length + 2.0 * $mim_perimeter * ($width + $length)}]
+}
+
+# Length (um, to 0.01 um) of a MiM unit of WIDTH (um) for CAPACITANCE (F)
+proc devices::mim_length {capacitance width} {
+    variable mim_area
+    variable mim_perimeter
+    variable mim_sides
+    eq9::positive "MiM capacitance" $capacitance
+    eq9::positive "MiM width" $width
+    set length [expr {($capacitance - 2.0 * $mim_perimeter * $width)
+        / ($mim_area * $width + 2.0 * $mim_perimeter)}]
+    set length [expr {round($length * 100.0) / 100.0}]
+    lassign $mim_sides least most
+    if {$length < $least || $length > $most} {
+        error "devices: a MiM unit of [format %.4g [expr {$capacitance * 1e12}]] pF at\
+            W = $width um needs L = $length um, outside $least to $most um"
+    }
+    return $length
+}
+
+# MiM units of CELL in a netlist, each a dict of instance, nets, w and l
+# (um); a unit with any other setting, or a side that is not a plain
+# number, is an error
+proc devices::mim_units {path cell} {
+    variable mim_model
+    set units {}
+    foreach element [spice::elements $path] {
+        set nets [dict get $element nets]
+        if {[dict get $element cell] ne $cell || [lindex $nets end] ne $mim_model} {
+            continue
+        }
+        set name [dict get $element element]
+        set settings [dict get $element settings]
+        if {[lsort [dict keys $settings]] ne {l w}} {
+            error "devices: MiM unit $name of $cell in $path has settings\
+                '[dict keys $settings]', not w and l"
+        }
+        foreach key {w l} {
+            set value [dict get $settings $key]
+            if {![string is double -strict $value] || !($value > 0.0)} {
+                error "devices: MiM unit $name of $cell in $path has $key = $value,\
+                    not a positive number of um"
+            }
+        }
+        lappend units [dict create instance $name nets [lrange $nets 0 end-1] \
+            w [expr {double([dict get $settings w])}] l [expr {double([dict get $settings l])}]]
+    }
+    return $units
 }

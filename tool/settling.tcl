@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# settling.tcl  sample settling of OUTS after a full-swing row step
+# settling.tcl  sample settling of OUTS and OUTR after row steps
 # ----------------------------------------------------------------------------
 
 namespace eval settling {
@@ -9,16 +9,40 @@ namespace eval settling {
     # Residual limit, V
     variable limit 50e-6
 
-    # Steps: {row 1 level, row 0 level}
+    # Storage capacitance allowance of the command, a fraction
+    variable allowance 0.15
+
+    # Steps in the order they run, the signal steps first: branch,
+    # previous row's level, this row's level
     variable steps {
-        dark_to_floor  {dark floor}
-        floor_to_dark  {floor dark}
+        dark_to_floor  {signal dark  floor}
+        floor_to_dark  {signal floor dark}
+        reset_fall     {reset  dark  lower}
+        reset_rise     {reset  lower dark}
     }
+
+    # Rows of each branch: the first row, then the row of each step
+    variable rows {
+        signal {1 0 1}
+        reset  {3 2 3}
+    }
+
+    # Sampled output of each branch
+    variable nodes {
+        signal outs
+        reset  outr
+    }
+
+    # Trace columns
+    variable columns {outs outs_floating outr outr_floating}
+
+    # Step between reset levels, V
+    variable reset_step 0.2
 
     # Mirror ratio of MB to one M4
     variable mirror_ratio 10
 
-    # Long sample in signal-sample windows
+    # Long sample in sample windows
     variable stretch 10
 
     # Previous frame of the levels run, V
@@ -26,6 +50,15 @@ namespace eval settling {
 
     # Accuracy of the lag bench, because the limit is of the same size
     variable options "reltol=1e-6 vntol=1e-9 method=gear"
+
+    # Time steps of the steps run: the largest, and the spacing of the
+    # time points forced from each step's sample to its short read. The
+    # truncation error alone lets the step grow to tens of ns in the tail,
+    # which misreads the residual by microvolts, so a source that drives
+    # nothing has a corner, and ngspice a breakpoint, at every spacing
+    # there; the long windows take the largest step.
+    variable step_max 1e-6
+    variable pace     20e-9
 
     # Tail fit bounds (V) and fewest points. Between the bounds the follower
     # is back on and the residual is far above the accuracy.
@@ -40,43 +73,86 @@ namespace eval settling {
     # Weak-inversion slope factor
     variable m 1.64
 
+    # Slew hand check: band around the final level (V) and the bounds of
+    # the simulated over the hand time. The simulation is expected a little
+    # longer, because the column current also discharges the bitline and
+    # the junctions on COL, and the last millivolts come on the follower's
+    # exponential tail; a factor of 2 either way falls outside.
+    variable slew_band   10e-3
+    variable slew_bounds {0.75 1.33}
+
     # Column 1 is judged with its photodiodes held through the run, because
-    # the kit's photodiode leaks about 5 pA at tt (half in the diode, half
-    # in the reset device's source), which moves OUTS by 0.14 mV/us at the
-    # dark level whatever the previous row. Column 2 floats from the
-    # release as in the lag bench and is printed beside.
+    # ngspice's gmin of 1e-12 S across each of the photodiode's two
+    # junctions (the diode and the reset device's source) carries about
+    # 2.4 pA each at 2.4 V, which moves OUTS by 0.14 mV/us at the dark level
+    # whatever the previous row; the kit's own leakage is about 50 fA.
+    # Column 2 floats from the release as in the lag bench and is printed
+    # beside.
     variable measured 1
     variable floating 2
 
-    # Trace columns
-    variable columns {outs col floating}
-
-    # Column cell
+    # Cells
     variable column_cell aps_column
+    variable sample_cell aps_sample
+
+    # Name of the allowance unit
+    variable allowance_unit XCALLOWANCE
 }
 
 # ---- timing ----------------------------------------------------------------
 
-# Row timing and the step's own times
+# Row timing and the steps' own times. Each row is deselected in the edge
+# after its sample and the next selected in the edge after that. A signal
+# row is sampled as long after its select as in the row timing; a reset
+# row's select stands in for RST's fall, so that COL has the operation
+# table's settle time at the row's level before SHR closes. Each step is
+# read where the falling edge of its clock would start after a window and
+# after one ten times longer, the last instants at which the switch is
+# fully on, so the opening pedestal is left out of both.
 proc settling::timing {} {
     variable stretch
+    variable steps
     set timing [common::row_timing]
     dict with timing {}
-    set window [expr {$t_shs_fall + $t_edge - $t_shs}]
+    set window       [expr {$t_shs_fall + $t_edge - $t_shs}]
+    set reset_window [expr {$t_shr_fall + $t_edge - $t_shr}]
+    set settle       [expr {$t_shr - $t_rst_fall}]
+    set reset_open   [expr {$t_shr_fall - $t_shr}]
+    dict set timing t_window       [settling::instant $window]
+    dict set timing t_reset_window [settling::instant $reset_window]
+    dict set timing t_settle       [settling::instant $settle]
 
-    # Row 1 is deselected in the edge after its sample, row 0 selected in
-    # the next, and row 0 is sampled as long after its select as row 1
-    set select   [expr {$t_shs_fall + 2.0 * $t_edge}]
-    set resample [expr {$select + $t_shs}]
+    # The first signal row is selected from the start
+    set open $t_shs_fall
+    set first 1
+    dict for {step spec} $steps {
+        set branch [lindex $spec 0]
 
-    # Each level is read where the falling edge of SHS would start, the
-    # last instant at which the switch is fully on, so the opening pedestal
-    # is left out of both
-    dict set timing t_window   [settling::instant $window]
-    dict set timing t_select   [settling::instant $select]
-    dict set timing t_resample [settling::instant $resample]
-    dict set timing t_short    [settling::instant [expr {$resample + $t_shs_fall - $t_shs}]]
-    dict set timing t_long     [settling::instant [expr {$resample + $stretch * $window - $t_edge}]]
+        # the first reset row, sampled once
+        if {$branch eq "reset" && $first} {
+            set previous [expr {$open + 2.0 * $t_edge}]
+            dict set timing t_previous        [settling::instant $previous]
+            dict set timing t_previous_sample [settling::instant [expr {$previous + $settle}]]
+            set open [expr {$previous + $settle + $reset_open}]
+            set first 0
+        }
+
+        set select [expr {$open + 2.0 * $t_edge}]
+        if {$branch eq "signal"} {
+            set sample [expr {$select + $t_shs}]
+            set short  [expr {$select + $t_shs_fall}]
+            set long   [expr {$sample + $stretch * $window - $t_edge}]
+        } else {
+            set sample [expr {$select + $settle}]
+            set short  [expr {$sample + $reset_open}]
+            set long   [expr {$sample + $stretch * $reset_window - $t_edge}]
+        }
+        foreach name {select sample short long} {
+            dict set timing t_${step}_$name [settling::instant [set $name]]
+        }
+        set open $long
+    }
+    dict set timing t_end [settling::instant $open]
     return $timing
 }
 
@@ -86,10 +162,37 @@ proc settling::instant {seconds} {
     return [expr {round($seconds * 1e15) / 1e15}]
 }
 
-# Sample windows in us, as {short long}
-proc settling::windows_us {} {
+# Branch of a step
+proc settling::branch {step} {
+    variable steps
+    if {![dict exists $steps $step]} {
+        error "settling: no step '$step'; the steps are [join [dict keys $steps] {, }]"
+    }
+    return [lindex [dict get $steps $step] 0]
+}
+
+# Instants of a step: select, sample (its clock closes), short and long
+# (read)
+proc settling::instants {step {timing {}}} {
+    settling::branch $step
+    if {$timing eq ""} {
+        set timing [settling::timing]
+    }
+    set instants [dict create]
+    foreach name {select sample short long} {
+        dict set instants $name [dict get $timing t_${step}_$name]
+    }
+    return $instants
+}
+
+# Sample windows of a branch in us, as {short long}
+proc settling::windows_us {{branch signal}} {
     variable stretch
-    set window [expr {[dict get [settling::timing] t_window] * 1e6}]
+    if {$branch ni {signal reset}} {
+        error "settling: no branch '$branch'; the branches are signal and reset"
+    }
+    set name [dict get {signal t_window reset t_reset_window} $branch]
+    set window [expr {[dict get [settling::timing] $name] * 1e6}]
     return [list [format %g $window] [format %g [expr {$stretch * $window}]]]
 }
 
@@ -119,9 +222,10 @@ proc settling::column_bias {path} {
     return [lindex $found 0]
 }
 
-# Follower load: DEVICE on colf, ibn and vss, with its own settings
-proc settling::load_line {device} {
-    set nets {col colf vbn ibn vss vss}
+# Copy NAME of the column bias DEVICE with its drain on DRAIN and its gate
+# on vbn, with its own settings
+proc settling::bias_line {device name drain} {
+    set nets [dict create col $drain vbn vbn vss vss]
     set terminals {}
     foreach terminal {drain gate source bulk} {
         set net [dict get $device $terminal]
@@ -137,19 +241,114 @@ proc settling::load_line {device} {
         }
     }
     set words [lmap {key value} $settings {string cat $key = $value}]
-    return "XM4F [join $terminals] $devices::fet_model [join $words]"
+    return "$name [join $terminals] $devices::fet_model [join $words]"
+}
+
+# ---- storage capacitor -----------------------------------------------------
+
+# The netlist beside the core that defines the sample cell
+proc settling::sample_netlist {netlist} {
+    variable sample_cell
+    set found {}
+    foreach path [lsort [glob -nocomplain -directory [file dirname $netlist] *.spice]] {
+        foreach element [spice::elements $path] {
+            if {[dict get $element element] eq ".subckt"
+                && [string tolower [dict get $element cell]] eq $sample_cell} {
+                lappend found $path
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "settling: [llength $found] netlists beside [file tail $netlist] define\
+            $sample_cell, not one"
+    }
+    return [lindex $found 0]
+}
+
+# MiM units of the sample cell beside the core NETLIST, at least one
+proc settling::storage_units {netlist} {
+    variable sample_cell
+    set path [settling::sample_netlist $netlist]
+    set units [devices::mim_units $path $sample_cell]
+    if {[llength $units] == 0} {
+        error "settling: $sample_cell in $path holds no $devices::mim_model unit"
+    }
+    return $units
+}
+
+# Storage capacitance of one branch at typical density, F
+proc settling::storage {netlist} {
+    set capacitance 0.0
+    foreach unit [settling::storage_units $netlist] {
+        set capacitance [expr {$capacitance
+            + [devices::mim_capacitance [dict get $unit w] [dict get $unit l]]}]
+    }
+    return $capacitance
+}
+
+# Copy of the core NETLIST's folder in FOLDER with one more MiM unit in the
+# sample cell, of FRACTION of the branch's capacitance and the first unit's
+# width, so that it follows the MiM corner; the copy's core
+proc settling::allowance_netlist {netlist fraction folder} {
+    variable sample_cell
+    variable allowance_unit
+    eq9::positive "settling allowance" $fraction
+    if {[catch {settling::storage_units $netlist} units]} {
+        error "$units; an extracted netlist must pass --allowance 0"
+    }
+    set capacitance [settling::storage $netlist]
+    set first [lindex $units 0]
+    set width [dict get $first w]
+    set length [devices::mim_length [expr {$fraction * $capacitance}] $width]
+
+    # copied folder
+    file delete -force $folder
+    file mkdir $folder
+    foreach path [glob -directory [file dirname $netlist] *.spice] {
+        file copy $path $folder
+    }
+    set copy [file join $folder [file tail $netlist]]
+    set sample [settling::sample_netlist $copy]
+
+    # extra unit before the end of the sample cell
+    set unit [format "%s  %s  %s  W=%s L=%s" $allowance_unit \
+        [join [dict get $first nets] "  "] $devices::mim_model $width $length]
+    set inside 0
+    set lines {}
+    foreach line [split [common::read_file $sample netlist] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $sample_cell}]
+        } elseif {$inside && [lindex $words 0] eq ".ends"} {
+            lappend lines \
+                "* Allowance of [format %g [expr {$fraction * 100.0}]]% on\
+                    [format %.4f [expr {$capacitance * 1e12}]] pF" \
+                $unit ""
+            set inside 0
+        }
+        lappend lines $line
+    }
+    set file [open $sample w]
+    puts -nonewline $file [join $lines \n]
+    close $file
+    return $copy
 }
 
 # ---- testbench -------------------------------------------------------------
 
+# Options of every deck, gmin stated
+proc settling::options_line {} {
+    variable options
+    return ".options $options gmin=$ngspice::gmin"
+}
+
 # Supplies, bias, emptied capacitors and the core
 proc settling::supplies {context ibn timing} {
-    variable options
     set vdd [dict get $context vdd]
     dict with timing {}
     set lines [list {*}[dict get $context header] \
         ".include [dict get $context netlist]" \
-        ".options $options" \
+        [settling::options_line] \
         "Vvdd  vdd  0  $vdd" \
         "Vvss  vss  0  0" \
         "Ibn   vdd  ibn  [format %.9g $ibn]" \
@@ -177,36 +376,50 @@ proc settling::hold_row {row start {held {}}} {
 }
 
 # Sample clock and its inverse from {rise fall} pairs. A fall of "" leaves
-# it high to STOP, and each time of MARKS becomes a corner of the last
-# level, so that a time point falls on it.
+# it high to STOP, and each time of MARKS becomes a corner, so that a time
+# point falls on it; a mark must lie on a level, not on an edge.
 proc settling::sample_clock {name pulses stop vdd edge {marks {}}} {
-    set high {0 0}
-    set low  [list 0 $vdd]
+    set corners [list [list 0 0]]
     foreach pulse $pulses {
         lassign $pulse rise fall
-        lappend high $rise 0 [expr {$rise + $edge}] $vdd
-        lappend low  $rise $vdd [expr {$rise + $edge}] 0
+        lappend corners [list $rise 0] [list [expr {$rise + $edge}] $vdd]
         if {$fall ne ""} {
-            lappend high $fall $vdd [expr {$fall + $edge}] 0
-            lappend low  $fall 0 [expr {$fall + $edge}] $vdd
+            lappend corners [list $fall $vdd] [list [expr {$fall + $edge}] 0]
         }
     }
+    set pulsed [lsort -real -index 0 $corners]
     foreach time [concat $marks $stop] {
-        lappend high $time [lindex $high end]
-        lappend low  $time [lindex $low end]
+        set level 0
+        foreach corner $pulsed {
+            if {[lindex $corner 0] <= $time} {
+                set level [lindex $corner 1]
+            }
+        }
+        lappend corners [list $time $level]
+    }
+    set high {}
+    set low  {}
+    set last -1
+    foreach corner [lsort -real -index 0 $corners] {
+        lassign $corner time level
+        if {$time <= $last} {
+            continue
+        }
+        lappend high $time $level
+        lappend low  $time [expr {$vdd - $level}]
+        set last $time
     }
     return [list \
         "V$name  $name  0  [common::pwl $high]" \
         "V${name}b  ${name}b  0  [common::pwl $low]"]
 }
 
-# Levels run: reset frame and follower transfer
+# Levels run: reset frame of the lag bench
 proc settling::levels_deck {context ibn} {
     variable bright
     set vdd [dict get $context vdd]
     set timing [settling::timing]
     dict with timing {}
-    set load [settling::load_line [settling::column_bias [settling::column_netlist $context]]]
     set free [expr {$t_release + $t_edge}]
 
     # row 0 with the lag bench's clocks
@@ -233,110 +446,224 @@ proc settling::levels_deck {context ibn} {
         lappend lines {*}[settling::hold_row $row bright]
     }
 
-    # follower on the column's own bias device; PD held low in the
-    # transient, swept in the DC run
-    lappend lines \
-        "Xfollower vdd vss vss vdd vdd colf aps_pixel" \
-        "Vforce xfollower.pd 0 dc 0" \
-        $load
-
     set commands [join [list \
         "tran [format %.9g $t_step] [format %.9g $t_stop] 0 [format %.9g $t_step]" \
         "let dark = v(xcore.xarr.xp01.pd)\[length(time) - 1\]" \
-        [ngspice::print_results dark] \
+        [ngspice::print_results dark]] \n]
+    return [ngspice::deck "settling levels: reset level" [join $lines \n] $commands]
+}
+
+# Follower run: transfer of one pixel on a copy of the column's bias
+# device. The bias is a diode-connected copy fed IBN over the mirror ratio,
+# as MB is ten devices of M4's size; the core is left out, because a sweep
+# over it takes some thirty times as long.
+proc settling::follower_deck {context ibn} {
+    variable mirror_ratio
+    set vdd [dict get $context vdd]
+    set device [settling::column_bias [settling::column_netlist $context]]
+    set lines [list {*}[dict get $context header] \
+        ".include [dict get $context netlist]" \
+        [settling::options_line] \
+        "Vvdd  vdd  0  $vdd" \
+        "Vvss  vss  0  0" \
+        "Ibias vdd  vbn  [format %.9g [expr {$ibn / $mirror_ratio}]]" \
+        [settling::bias_line $device XMBF vbn] \
+        "Xfollower vdd vss vss vdd vdd colf aps_pixel" \
+        "Vforce xfollower.pd 0 dc 0" \
+        [settling::bias_line $device XM4F colf]]
+    set commands [join [list \
         "dc vforce 0 $vdd $schemes::floor_step" \
         "let col = v(colf)" \
         "wrdata transfer.txt col"] \n]
-    return [ngspice::deck "settling levels: reset level and follower transfer" \
+    return [ngspice::deck "settling follower: transfer on the column's bias" \
         [join $lines \n] $commands]
 }
 
-# Steps run: both steps, each row's photodiodes held at its level
-proc settling::steps_deck {context ibn dark floor} {
+# Level of each row: row -> V, from the two levels of each step; a row
+# given two levels is an error
+proc settling::row_levels {levels} {
     variable steps
+    variable rows
+    set result [dict create]
+    set index [dict create signal 0 reset 0]
+    dict for {step spec} $steps {
+        lassign $spec branch previous this
+        set k [dict get $index $branch]
+        foreach row [lrange [dict get $rows $branch] $k [expr {$k + 1}]] \
+            level [list $previous $this] {
+            set value [dict get $levels $level]
+            if {[dict exists $result $row] && [dict get $result $row] != $value} {
+                error "settling: row $row would hold two levels"
+            }
+            dict set result $row $value
+        }
+        dict incr index $branch
+    }
+    return $result
+}
+
+# Select windows of each row: row -> list of {rise fall}, a fall of ""
+# leaving the row selected to the end
+proc settling::select_windows {timing} {
+    variable steps
+    variable rows
+    dict with timing {}
+    set windows [dict create]
+    dict lappend windows [lindex [dict get $rows signal] 0] [list 0 [expr {$t_shs_fall + $t_edge}]]
+    dict lappend windows [lindex [dict get $rows reset] 0] \
+        [list $t_previous [expr {$t_previous_sample + $t_shr_fall - $t_shr + $t_edge}]]
+    set index [dict create signal 1 reset 1]
+    set last [lindex [dict keys $steps] end]
+    dict for {step spec} $steps {
+        set branch [lindex $spec 0]
+        set row [lindex [dict get $rows $branch] [dict get $index $branch]]
+        set fall [expr {$step eq $last ? "" : [dict get $timing t_${step}_long] + $t_edge}]
+        dict lappend windows $row [list [dict get $timing t_${step}_select] $fall]
+        dict incr index $branch
+    }
+    return $windows
+}
+
+# Select of ROW from its WINDOWS. Every row is selected until the release,
+# so that the operating point finds the follower sources at the column
+# level; a row selected from the start stays so.
+proc settling::select_line {row windows vdd timing} {
+    dict with timing {}
+    set points [list 0 $vdd]
+    if {[lindex $windows 0 0] != 0} {
+        lappend points $t_release $vdd [expr {$t_release + $t_edge}] 0
+    }
+    foreach window $windows {
+        lassign $window rise fall
+        if {$rise != 0} {
+            lappend points $rise 0 [expr {$rise + $t_edge}] $vdd
+        }
+        if {$fall ne ""} {
+            lappend points $fall $vdd [expr {$fall + $t_edge}] 0
+        }
+    }
+    return "Vsel$row  sel$row  0  [common::pwl $points]"
+}
+
+# Pace source: a triangle with a corner every pace from each step's
+# sample to its short read, on a node of its own
+proc settling::pace_lines {timing} {
+    variable steps
+    variable pace
+    set points {0 0}
+    foreach step [dict keys $steps] {
+        set instants [settling::instants $step $timing]
+        set from [dict get $instants sample]
+        set to   [dict get $instants short]
+        set count [expr {max(1, int(ceil(($to - $from) / $pace - 1e-9)))}]
+        for {set k 0} {$k <= $count} {incr k} {
+            lappend points [settling::instant [expr {$from + $k * ($to - $from) / $count}]] \
+                [expr {$k % 2}]
+        }
+    }
+    set words [lmap value $points {format %.9g $value}]
+    set lines [list "Vpace  pace  0  pwl("]
+    for {set i 0} {$i < [llength $words]} {incr i 16} {
+        lappend lines "+ [join [lrange $words $i [expr {$i + 15}]]]"
+    }
+    lappend lines "+ )"
+    return $lines
+}
+
+# Steps run: the four steps in one transient, each row's photodiodes held
+# at its level
+proc settling::steps_deck {context ibn levels} {
+    variable steps
+    variable nodes
+    variable columns
     variable measured
     variable floating
-    variable columns
+    variable step_max
     set vdd [dict get $context vdd]
     set timing [settling::timing]
     dict with timing {}
-    set free [expr {$t_release + $t_edge}]
-    set level [dict create dark $dark floor $floor]
-    lassign [dict get $steps dark_to_floor] start1 start0
+    set reset_open [expr {$t_shr_fall - $t_shr}]
 
     # row levels
     set lines [settling::supplies $context $ibn $timing]
-    lappend lines \
-        ".param level1 = [format %.12g [dict get $level $start1]]" \
-        ".param level0 = [format %.12g [dict get $level $start0]]" \
-        "Vlevel1 level1 0 {level1}" \
-        "Vlevel0 level0 0 {level0}" \
-        "Vidle   idle   0 [format %.12g $dark]" \
-        "Vhold   hold   0 1" \
-        {*}[settling::hold_row 1 level1 $measured] \
-        {*}[settling::hold_row 0 level0 $measured] \
-        {*}[settling::hold_row 2 idle] \
-        {*}[settling::hold_row 3 idle]
+    dict for {row level} [settling::row_levels $levels] {
+        lappend lines "Vlevel$row level$row 0 [format %.12g $level]"
+    }
+    lappend lines "Vhold   hold   0 1"
+    foreach row {0 1 2 3} {
+        lappend lines {*}[settling::hold_row $row level$row $measured]
+    }
 
-    # Every row is selected until the release, so that the operating point
-    # finds the follower sources at the column level
-    set unselect [expr {$t_select - $t_edge}]
-    lappend lines \
-        "Vsel1  sel1  0  [common::pwl [list 0 $vdd $unselect $vdd $t_select 0]]" \
-        "Vsel0  sel0  0  [common::pwl [list 0 $vdd $t_release $vdd $free 0 \
-            $t_select 0 [expr {$t_select + $t_edge}] $vdd]]" \
-        "Vsel2  sel2  0  [common::pwl [list 0 $vdd $t_release $vdd $free 0]]" \
-        "Vsel3  sel3  0  [common::pwl [list 0 $vdd $t_release $vdd $free 0]]" \
-        "Vclp   clp   0  0"
+    # row selects
+    set windows [settling::select_windows $timing]
+    foreach row {0 1 2 3} {
+        lappend lines [settling::select_line $row [dict get $windows $row] $vdd $timing]
+    }
+    lappend lines "Vclp   clp   0  0"
     foreach row {0 1 2 3} {
         lappend lines "Vrst$row  rst$row  0  0" "Vrstd$row rstd$row 0  $vdd"
     }
 
-    # SHS left closed in the second sample
-    lappend lines \
-        {*}[settling::sample_clock shs [list [list $t_shs $t_shs_fall] [list $t_resample ""]] \
-            $t_long $vdd $t_edge [list $t_short]] \
-        {*}[settling::sample_clock shr {} $t_long $vdd $t_edge]
-
-    # both steps
-    set commands [list "save v(outs$measured) v(xcore.col$measured) v(outs$floating)"]
-    foreach name [dict keys $steps] {
-        lassign [dict get $steps $name] start1 start0
-        if {$name ne "dark_to_floor"} {
-            lappend commands \
-                "alterparam level1 = [format %.12g [dict get $level $start1]]" \
-                "alterparam level0 = [format %.12g [dict get $level $start0]]" \
-                "reset"
-        }
-        lappend commands \
-            "tran [format %.9g $t_step] [format %.9g $t_long] 0 [format %.9g $t_step]" \
-            "let outs = v(outs$measured)" \
-            "let col = v(xcore.col$measured)" \
-            "let floating = v(outs$floating)" \
-            "wrdata $name.txt [join $columns]"
+    # SHS opens before SHR first closes, and the last step's clock stays closed
+    set pulses [dict create \
+        signal [list [list $t_shs $t_shs_fall]] \
+        reset  [list [list $t_previous_sample [expr {$t_previous_sample + $reset_open}]]]]
+    set marks [dict create signal {} reset {}]
+    set last [lindex [dict keys $steps] end]
+    dict for {step spec} $steps {
+        set branch [lindex $spec 0]
+        set instants [settling::instants $step $timing]
+        set fall [expr {$step eq $last ? "" : [dict get $instants long]}]
+        dict lappend pulses $branch [list [dict get $instants sample] $fall]
+        dict lappend marks $branch [dict get $instants short]
     }
-    return [ngspice::deck "settling steps: row 1 then row 0 onto OUTS1" \
+    foreach {branch clock} {signal shs reset shr} {
+        lappend lines {*}[settling::sample_clock $clock [dict get $pulses $branch] $t_end \
+            $vdd $t_edge [dict get $marks $branch]]
+    }
+
+    # time points of the short windows
+    lappend lines {*}[settling::pace_lines $timing]
+
+    # trace
+    set commands {}
+    set saves {}
+    foreach {branch node} $nodes {
+        lappend saves "v($node$measured)" "v($node$floating)"
+        lappend commands "let $node = v($node$measured)" "let ${node}_floating = v($node$floating)"
+    }
+    set commands [list "save [join $saves]" \
+        "tran [format %.9g $t_step] [format %.9g $t_end] 0 [format %.9g $step_max]" \
+        {*}$commands \
+        "wrdata steps.txt [join $columns]"]
+    return [ngspice::deck "settling steps: rows 1, 0 and 1 onto OUTS1, rows 3, 2 and 3 onto OUTR1" \
         [join $lines \n] [join $commands \n]]
 }
 
 # ---- traces ----------------------------------------------------------------
 
-# Trace of one step, read strictly
-proc settling::trace {path step} {
+# Trace of the steps run, read strictly
+proc settling::trace {path} {
     variable columns
     if {[catch {ngspice::read_table $path time $columns} table]} {
-        error "settling: the $step step has no usable trace: $table"
+        error "settling: the steps run has no usable trace: $table"
     }
     return $table
 }
 
-# Levels of one step's trace of COLUMN: short, long (V) and difference_uv
-proc settling::step_levels {table {column outs}} {
-    set timing [settling::timing]
+# Levels of one step in the trace, on its own output or the floating
+# one: short, long (V) and difference_uv
+proc settling::step_levels {table step {which measured}} {
+    variable nodes
+    set column [dict get $nodes [settling::branch $step]]
+    if {$which eq "floating"} {
+        append column _floating
+    }
+    set instants [settling::instants $step]
     set times  [dict get $table time]
     set values [dict get $table $column]
-    set short [common::value_at $times $values [dict get $timing t_short] settling]
-    set long  [common::value_at $times $values [dict get $timing t_long] settling]
+    set short [common::value_at $times $values [dict get $instants short] settling]
+    set long  [common::value_at $times $values [dict get $instants long] settling]
     return [dict create short $short long $long \
         difference_uv [expr {abs($short - $long) * 1e6}]]
 }
@@ -361,8 +688,9 @@ proc settling::failures {residuals} {
     return $failed
 }
 
-# Error naming every step past the limit at CORNER, or nothing
-proc settling::judge {residuals corner} {
+# Error naming every step past the limit at CORNER, with the storage
+# capacitance raised by ALLOWANCE, or nothing
+proc settling::judge {residuals corner {allowance 0}} {
     variable limit
     set failed [settling::failures $residuals]
     if {[llength $failed] == 0} {
@@ -370,11 +698,21 @@ proc settling::judge {residuals corner} {
     }
     set parts [lmap item $failed {
         lassign $item step value
-        format "the %s step leaves %.3f uV" [string map {_ -} $step] $value
+        lassign [settling::windows_us [settling::branch $step]] short long
+        format "the %s step leaves %.3f uV between the %s us and the %s us sample" \
+            [string map {_ -} $step] $value $short $long
     }]
-    lassign [settling::windows_us] short long
-    error "settling: at corner $corner [join $parts { and }] between the $short us and the\
-        $long us sample, more than [format %g [expr {$limit * 1e6}]] uV"
+    error "settling: [settling::where $corner $allowance] [join $parts { and }],\
+        more than [format %g [expr {$limit * 1e6}]] uV"
+}
+
+# The run named by its corner and allowance
+proc settling::where {corner allowance} {
+    if {$allowance > 0} {
+        return "at corner $corner with the storage capacitance raised by\
+            [format %g [expr {$allowance * 100.0}]]%"
+    }
+    return "at corner $corner"
 }
 
 # Least-squares slope of Y against X
@@ -474,9 +812,10 @@ proc settling::time_constant {table current temp} {
     variable m
     set times [dict get $table time]
     set outs  [dict get $table outs]
-    set from  [dict get [settling::timing] t_resample]
+    set instants [settling::instants dark_to_floor]
+    set from  [dict get $instants sample]
     set start [common::value_at $times $outs $from settling]
-    set final [lindex $outs end]
+    set final [common::value_at $times $outs [dict get $instants long] settling]
     set slew  [settling::slew_rate $times $outs $start $final $from]
     set capacitance [expr {$current / abs($slew)}]
     lassign [settling::fit_tau $times $outs $final $from] tau points
@@ -485,61 +824,187 @@ proc settling::time_constant {table current temp} {
         capacitance $capacitance slew $slew points $points]
 }
 
+# First time after FROM at which a trace lies within BAND of FINAL,
+# interpolated between the points on either side
+proc settling::arrival {times values final band from} {
+    set last {}
+    foreach t $times v $values {
+        if {$t < $from} {
+            continue
+        }
+        set distance [expr {abs($v - $final)}]
+        if {$distance <= $band} {
+            if {$last eq ""} {
+                return $t
+            }
+            lassign $last t0 d0
+            return [expr {$t0 + ($d0 - $band) / ($d0 - $distance) * ($t - $t0)}]
+        }
+        set last [list $t $distance]
+    }
+    error "settling: the trace never comes within [format %g [expr {$band * 1e3}]] mV\
+        of [format %.6f $final] V after [format %.6g $from] s"
+}
+
+# Slew of the dark-to-floor step against C dV / I: hand, sim (s), ratio
+# and step (V)
+proc settling::slew {table capacitance current} {
+    variable slew_band
+    eq9::positive "storage capacitance" $capacitance
+    eq9::positive "column current" $current
+    set instants [settling::instants dark_to_floor]
+    set times [dict get $table time]
+    set outs  [dict get $table outs]
+    set from  [dict get $instants sample]
+    set start [common::value_at $times $outs $from settling]
+    set final [common::value_at $times $outs [dict get $instants long] settling]
+    set step  [expr {$start - $final}]
+    eq9::positive "the dark-to-floor step at OUTS" $step
+    set hand [expr {$capacitance * $step / $current}]
+    set sim  [expr {[settling::arrival $times $outs $final $slew_band $from] - $from}]
+    return [dict create hand $hand sim $sim ratio [expr {$sim / $hand}] step $step]
+}
+
+# Error when the slew RATIO lies outside its bounds, WHERE naming the run
+proc settling::judge_slew {ratio where} {
+    variable slew_bounds
+    eq9::finite "settling slew ratio" $ratio
+    lassign $slew_bounds least most
+    if {$ratio < $least || $ratio > $most} {
+        error "settling: $where the dark-to-floor slew takes [format %.4f $ratio] times\
+            C dV / I, outside $least to $most"
+    }
+}
+
+# Error naming every residual past the limit and every slew ratio outside
+# its bounds of the RUNS at CORNER, each {result allowance}, or nothing
+proc settling::verdict {corner runs} {
+    set complaints {}
+    foreach run $runs {
+        lassign $run result allowance
+        if {[catch {settling::judge [dict get $result residuals] $corner $allowance} message]} {
+            lappend complaints $message
+        }
+        if {[catch {settling::judge_slew [dict get $result slew ratio] \
+            [settling::where $corner $allowance]} message]} {
+            lappend complaints $message
+        }
+    }
+    if {[llength $complaints] > 0} {
+        error [join $complaints "; "]
+    }
+}
+
 # ---- runs ------------------------------------------------------------------
 
-# Dark level, floor and follower gain
+# Dark level, floor, follower gain and the lower reset level
 proc settling::levels {context ibn} {
+    variable reset_step
     set deck [settling::levels_deck $context $ibn]
     if {[catch {ngspice::run settling_levels $deck} folder]} {
         error "settling: the levels run failed: $folder"
     }
+    ngspice::operating_point $folder "settling: the levels run"
     set dark [dict get [ngspice::read_values [file join $folder results.txt] dark] dark]
+    set deck [settling::follower_deck $context $ibn]
+    if {[catch {ngspice::run settling_follower $deck} folder]} {
+        error "settling: the follower run failed: $folder"
+    }
     set table [ngspice::read_table [file join $folder transfer.txt] v-sweep col]
     set transfer [dict create pd [dict get $table v-sweep] col [dict get $table col]]
     lassign [schemes::floor $transfer $dark] floor gain
-    return [dict create dark $dark floor $floor gain $gain \
-        col_dark  [eq9::interpolate [dict get $transfer pd] [dict get $transfer col] $dark] \
-        col_floor [eq9::interpolate [dict get $transfer pd] [dict get $transfer col] $floor]]
+    set lower [expr {$dark - $reset_step}]
+    set col [lmap level [list $dark $floor $lower] {
+        eq9::interpolate [dict get $transfer pd] [dict get $transfer col] $level
+    }]
+    return [dict create dark $dark floor $floor lower $lower gain $gain \
+        col_dark [lindex $col 0] col_floor [lindex $col 1] col_lower [lindex $col 2]]
 }
 
-# Both steps at the context's corner
-proc settling::analyse {context ibn} {
+# The four steps on the context's netlist with LEVELS; run NAME
+proc settling::steps {context ibn levels {name settling_steps}} {
     variable steps
     variable mirror_ratio
-    set levels [settling::levels $context $ibn]
-    set deck [settling::steps_deck $context $ibn [dict get $levels dark] [dict get $levels floor]]
-    if {[catch {ngspice::run settling_steps $deck} folder]} {
+    set netlist [dict get $context netlist]
+    if {[catch {settling::storage $netlist} capacitance]} {
+        error "settling: the slew hand check needs the storage capacitance: $capacitance"
+    }
+    set deck [settling::steps_deck $context $ibn $levels]
+    if {[catch {ngspice::run $name $deck} folder]} {
         error "settling: the steps run failed at corner [dict get $context corner]: $folder"
     }
-    set result [dict create levels $levels folder $folder]
+    ngspice::operating_point $folder "settling: the steps run"
+    set current [expr {$ibn / $mirror_ratio}]
+    set table [settling::trace [file join $folder steps.txt]]
+    set result [dict create levels $levels folder $folder netlist $netlist storage $capacitance \
+        tau [settling::time_constant $table $current [dict get $context temp]] \
+        slew [settling::slew $table $capacitance $current]]
     set residuals [dict create]
     foreach step [dict keys $steps] {
-        set table [settling::trace [file join $folder $step.txt] $step]
-        dict set result $step [settling::step_levels $table]
-        dict set result floating_$step [settling::step_levels $table floating]
+        dict set result $step [settling::step_levels $table $step]
+        dict set result floating_$step [settling::step_levels $table $step floating]
         dict set residuals $step [dict get $result $step difference_uv]
-        if {$step eq "dark_to_floor"} {
-            dict set result tau [settling::time_constant $table \
-                [expr {$ibn / $mirror_ratio}] [dict get $context temp]]
-        }
     }
     dict set result residuals $residuals
     dict set result worse [settling::worse $residuals]
     return $result
 }
 
+# The four steps at the context's corner, with the storage capacitance
+# raised by ALLOWANCE (a fraction) when it is above zero
+proc settling::analyse {context ibn {allowance 0}} {
+    eq9::finite "settling allowance" $allowance
+    if {$allowance < 0.0} {
+        error "settling: the allowance $allowance is negative"
+    }
+    set raised $context
+    set name settling_steps
+    if {$allowance > 0.0} {
+        dict set raised netlist [settling::allowance_netlist [dict get $context netlist] \
+            $allowance [file join $ngspice::root settling_allowance]]
+        set name settling_steps_allowance
+    }
+    set levels [settling::levels $context $ibn]
+    return [settling::steps $raised $ibn $levels $name]
+}
+
 # ---- command ---------------------------------------------------------------
 
-# aropixelsizer settling --corner C [--ibn A] [--netlist PATH]
+# Figures of one steps run, names ending in SUFFIX
+proc settling::print {result suffix} {
+    variable steps
+    set residuals [dict get $result residuals]
+    foreach step [dict keys $steps] {
+        setup::figure settling_${step}${suffix}_uv [dict get $residuals $step] %.3f 32
+    }
+    set slew [dict get $result slew]
+    setup::figure c_storage${suffix}_pf [expr {[dict get $result storage] * 1e12}] %.4f 32
+    setup::figure slew_step${suffix}_v  [dict get $slew step] %.6f 32
+    setup::figure slew_hand${suffix}_us [expr {[dict get $slew hand] * 1e6}] %.4f 32
+    setup::figure slew_sim${suffix}_us  [expr {[dict get $slew sim] * 1e6}] %.4f 32
+    setup::figure slew_ratio${suffix}   [dict get $slew ratio] %.4f 32
+    set tau [dict get $result tau]
+    setup::figure tau_fit${suffix}_ns   [expr {[dict get $tau tau_fit] * 1e9}] %.3f 32
+    setup::figure tau_hand${suffix}_ns  [expr {[dict get $tau tau_hand] * 1e9}] %.3f 32
+    setup::figure tau_ratio${suffix}    [dict get $tau ratio] %.4f 32
+    setup::figure c_slew${suffix}_pf    [expr {[dict get $tau capacitance] * 1e12}] %.4f 32
+}
+
+# aropixelsizer settling --corner C [--ibn A] [--netlist PATH] [--allowance F]
 proc settling::command {args} {
     variable core
+    variable steps
     variable mirror_ratio
     variable m
     variable limit
     variable fit_high
     variable fit_low
+    variable slew_band
+    variable slew_bounds
+    variable allowance
+    variable reset_step
     set start [clock milliseconds]
-    set options [setup::options $args {corner process temp passives netlist ibn}]
+    set options [setup::options $args {corner process temp passives netlist ibn allowance}]
     if {![dict exists $options netlist]} {
         dict set options netlist $core
     }
@@ -548,53 +1013,94 @@ proc settling::command {args} {
         set current [setup::number --ibn [dict get $options ibn]]
         eq9::positive --ibn $current
     }
+    set fraction $allowance
+    if {[dict exists $options allowance]} {
+        set fraction [setup::number --allowance [dict get $options allowance]]
+        eq9::finite --allowance $fraction
+        if {$fraction < 0.0} {
+            error "setup: --allowance is negative: $fraction"
+        }
+    }
     set context [setup::context settling $options]
     setup::prepare $context
-    set result [settling::analyse $context $current]
 
-    # judged figure and its steps
-    set residuals [dict get $result residuals]
-    setup::figure settling_dark_to_floor_uv [dict get $residuals dark_to_floor] %.3f 26
-    setup::figure settling_floor_to_dark_uv [dict get $residuals floor_to_dark] %.3f 26
-    setup::figure settling_uv [lindex [dict get $result worse] 1] %.3f 26
-
-    # beside it
-    set tau [dict get $result tau]
-    setup::figure tau_fit_ns  [expr {[dict get $tau tau_fit] * 1e9}] %.3f 26
-    setup::figure tau_hand_ns [expr {[dict get $tau tau_hand] * 1e9}] %.3f 26
-    setup::figure tau_ratio   [dict get $tau ratio] %.4f 26
-    setup::figure c_slew_pf   [expr {[dict get $tau capacitance] * 1e12}] %.4f 26
-    foreach step {dark_to_floor floor_to_dark} {
-        setup::figure floating_${step}_uv [dict get $result floating_$step difference_uv] %.3f 26
+    # Runs. The allowance copy is made first, so that a netlist without MiM
+    # units fails before any run.
+    if {$fraction > 0.0} {
+        set raised $context
+        dict set raised netlist [settling::allowance_netlist [dict get $context netlist] \
+            $fraction [file join $ngspice::root settling_allowance]]
     }
-    set levels [dict get $result levels]
-    setup::figure dark_v      [dict get $levels dark] %.6f 26
-    setup::figure floor_v     [dict get $levels floor] %.6f 26
-    lassign [settling::windows_us] short long
-    foreach step {dark_to_floor floor_to_dark} {
-        setup::figure outs_${step}_${short}us_v [dict get $result $step short] %.9f 26
-        setup::figure outs_${step}_${long}us_v  [dict get $result $step long] %.9f 26
+    set levels [settling::levels $context $current]
+    set nominal [settling::steps $context $current $levels]
+    if {$fraction > 0.0} {
+        set allowed [settling::steps $raised $current $levels settling_steps_allowance]
+    }
+
+    # judged figures
+    settling::print $nominal ""
+    setup::figure settling_uv [lindex [dict get $nominal worse] 1] %.3f 32
+    if {$fraction > 0.0} {
+        settling::print $allowed _allow
+        setup::figure settling_allowance_uv [lindex [dict get $allowed worse] 1] %.3f 32
+    }
+
+    # beside them
+    foreach step [dict keys $steps] {
+        setup::figure floating_${step}_uv [dict get $nominal floating_$step difference_uv] %.3f 32
+    }
+    setup::figure dark_v  [dict get $levels dark] %.6f 32
+    setup::figure floor_v [dict get $levels floor] %.6f 32
+    setup::figure lower_v [dict get $levels lower] %.6f 32
+    foreach step [dict keys $steps] {
+        set branch [settling::branch $step]
+        set node [dict get $settling::nodes $branch]
+        lassign [settling::windows_us $branch] short long
+        setup::figure ${node}_${step}_${short}us_v [dict get $nominal $step short] %.9f 32
+        setup::figure ${node}_${step}_${long}us_v  [dict get $nominal $step long] %.9f 32
     }
 
     # notes
     set netlist [file join {*}[lrange [file split [dict get $context netlist]] end-1 end]]
     set corner [dict get $context corner]
     set temp [format %g [dict get $context temp]]
+    lassign [settling::windows_us signal] signal_short signal_long
+    lassign [settling::windows_us reset] reset_short reset_long
     setup::note "$netlist, corner $corner at $temp C, [format %g [expr {$current * 1e6}]] uA into IBN,\
-        [dict get $result folder]"
+        [dict get $nominal folder]"
+    if {$fraction > 0.0} {
+        setup::note "_allow: the storage capacitance raised by [format %g [expr {$fraction * 100.0}]]%\
+            with one more MiM unit in each branch, on the same levels, [dict get $allowed folder]"
+    } else {
+        setup::note "--allowance 0: the nominal storage capacitance only, no allowance run"
+    }
     setup::note "dark is the reset level at the SHR sample of the lag bench's first frame; floor is\
         the follower floor below it (gain [format %.4f [dict get $levels gain]] at the dark\
-        level, 90% of it at the floor), the follower loaded by the column's own bias device;\
-        OUTS1 steps from about [format %.3f [dict get $levels col_dark]] V\
-        to [format %.3f [dict get $levels col_floor]] V"
-    setup::note "OUTS1 is read with SHS closed, where the falling edge of a $short us and of a\
-        $long us sample would start, so the opening pedestal is in neither; limit\
-        [format %g [expr {$limit * 1e6}]] uV"
-    setup::note "tau_fit: slope of ln|OUTS1 - OUTS1($long us)| from\
+        level, 90% of it at the floor), the follower loaded by a copy of the column's own bias\
+        device; OUTS1 steps between about [format %.3f [dict get $levels col_dark]] V\
+        and [format %.3f [dict get $levels col_floor]] V, OUTR1 between the dark level and\
+        [format %g $reset_step] V below it, about [format %.3f [dict get $levels col_dark]] V\
+        and [format %.3f [dict get $levels col_lower]] V"
+    setup::note "OUTS1 is read with SHS closed, where the falling edge of a $signal_short us and of a\
+        $signal_long us sample would start; OUTR1 likewise at the end of a $reset_short us and of a\
+        $reset_long us SHR sample, COL having held the new row's level for\
+        [format %g [expr {[dict get [settling::timing] t_settle] * 1e6}]] us before SHR closes;\
+        limit [format %g [expr {$limit * 1e6}]] uV"
+    lassign $slew_bounds least most
+    setup::note "slew_hand = C dV / I in the dark-to-floor step, C the MiM units of a branch at\
+        typical density, dV the step at OUTS1, I = [format %g [expr {$current / $mirror_ratio * 1e6}]] uA;\
+        slew_sim from SHS closing until OUTS1 lies within [format %g [expr {$slew_band * 1e3}]] mV\
+        of its final level; the ratio must lie within $least to $most"
+    setup::note "tau_fit: slope of ln|OUTS1 - OUTS1($signal_long us)| from\
         [format %g [expr {$fit_high * 1e3}]] mV to [format %g [expr {$fit_low * 1e3}]] mV\
-        in the dark-to-floor step ([dict get $tau points] points); tau_hand = C m Vt / I with\
-        C = c_slew, the capacitance that [format %g [expr {$current / $mirror_ratio * 1e6}]] uA\
-        discharges in the slew, and m = $m"
+        in the dark-to-floor step ([dict get $nominal tau points] points); tau_hand = C m Vt / I with\
+        C = c_slew, the capacitance that I discharges in the slew, and m = $m"
     common::speed $start
-    settling::judge $residuals $corner
+
+    # judgement of both runs
+    set judged [list [list $nominal 0]]
+    if {$fraction > 0.0} {
+        lappend judged [list $allowed $fraction]
+    }
+    settling::verdict $corner $judged
 }
