@@ -432,13 +432,13 @@ test settling-deck-levels {the levels deck runs the lag bench's row clocks to 7 
         [regexp -all -line {^tran 5e-09 7e-06 0 5e-09$} $text]
 } -result {1 1 1 1 1 3 1}
 
-test settling-deck-gmin {every deck states gmin in the settling options} -body {
+test settling-deck-gmin {every deck states the tool's gmin once} -body {
     set context [deck_context $root/netlist/aps_core4.spice]
     lmap text [list [settling::levels_deck $context 20e-6] [settling::follower_deck $context 20e-6] \
         [settling::steps_deck $context 20e-6 {dark 2.37 floor 1.07 lower 2.17}]] {
-        regexp -all -line {^\.options reltol=1e-6 vntol=1e-9 method=gear gmin=1e-12$} $text
+        ngspice::stated_gmin [split $text \n] settling
     }
-} -result {1 1 1}
+} -result {1e-12 1e-12 1e-12}
 
 test settling-deck-steps {the steps deck holds column 1 through one transient} -body {
     set text [settling::steps_deck [deck_context /core.spice] 20e-6 {dark 2.37 floor 1.07 lower 2.17}]

@@ -336,19 +336,14 @@ proc settling::allowance_netlist {netlist fraction folder} {
 
 # ---- testbench -------------------------------------------------------------
 
-# Options of every deck, gmin stated
-proc settling::options_line {} {
-    variable options
-    return ".options $options gmin=$ngspice::gmin"
-}
-
 # Supplies, bias, emptied capacitors and the core
 proc settling::supplies {context ibn timing} {
+    variable options
     set vdd [dict get $context vdd]
     dict with timing {}
     set lines [list {*}[dict get $context header] \
         ".include [dict get $context netlist]" \
-        [settling::options_line] \
+        ".options $options" \
         "Vvdd  vdd  0  $vdd" \
         "Vvss  vss  0  0" \
         "Ibn   vdd  ibn  [format %.9g $ibn]" \
@@ -459,11 +454,12 @@ proc settling::levels_deck {context ibn} {
 # over it takes some thirty times as long.
 proc settling::follower_deck {context ibn} {
     variable mirror_ratio
+    variable options
     set vdd [dict get $context vdd]
     set device [settling::column_bias [settling::column_netlist $context]]
     set lines [list {*}[dict get $context header] \
         ".include [dict get $context netlist]" \
-        [settling::options_line] \
+        ".options $options" \
         "Vvdd  vdd  0  $vdd" \
         "Vvss  vss  0  0" \
         "Ibias vdd  vbn  [format %.9g [expr {$ibn / $mirror_ratio}]]" \
