@@ -93,4 +93,44 @@ test figures-bitline-twice {the study fails on a lag figure printed twice} -body
     bitline_figures $cases/figures_twice.txt
 } -returnCodes error -match glob -result {lag_bitline: case ff_hot on 0 gave no single lag_uv:*}
 
+# ---- crossings study -------------------------------------------------------
+
+# The study's reader for one command, its script sourced without its runs
+proc crossing_figures {command path} {
+    global root
+    set study [interp create]
+    try {
+        $study eval [list source [file join $root bench study crossings.tcl]]
+        return [$study eval [list figures [list tt_m40 $command] [common::read_file $path case]]]
+    } finally {
+        interp delete $study
+    }
+}
+
+test figures-crossings-lag {the study reads the lag figure of a run} -body {
+    crossing_figures lag $cases/figures_good.txt
+} -result {lag_uv 0.296}
+
+test figures-crossings-missing {the study fails on a run without the settling figures} -body {
+    crossing_figures settling $cases/figures_good.txt
+} -returnCodes error -match glob -result {crossings: case tt_m40 settling gave no single settling_uv:*}
+
+test figures-crossings-garbled {the study fails on a figure with a unit} -body {
+    crossing_figures lag $cases/figures_garbled.txt
+} -returnCodes error -result {crossings: case tt_m40 lag, output line 5 does not parse: 'lag_opposite_uv    = 0.216 uV'}
+
+# ---- tool runs -------------------------------------------------------------
+
+test figures-tool-runs {every case runs, a failing run is marked and keeps its output} -body {
+    set outputs [setup::tool_runs $cases/tool_echo.tcl {a fail b} 2 list]
+    lmap case {a fail b} {dict get $outputs $case}
+} -result {{0 {case = a
+}} {1 {case = fail
+}} {0 {case = b
+}}}
+
+test figures-tool-runs-missing {a missing tool fails every run} -body {
+    lmap run [dict values [setup::tool_runs $cases/no_such_tool.tcl {a b} 2 list]] {lindex $run 0}
+} -result {1 1}
+
 cleanupTests

@@ -408,15 +408,15 @@ test settling-load-project {the project's follower deck loads the follower with 
 
 test settling-load-none {a column without a device from COL to VSS on VBN fails} -body {
     settling::follower_deck [deck_context $cases/settling_column_none/aps_core4.spice] 20e-6
-} -returnCodes error -match glob -result {settling: no column bias (gate on VBN, drain on COL, source on VSS) in aps_column of */settling_column_none/aps_column.spice}
+} -returnCodes error -match glob -result {devices: no column bias (gate on VBN, drain on COL, source on VSS) in aps_column of */settling_column_none/aps_column.spice}
 
 test settling-load-two {a column with two bias devices fails, naming both} -body {
     settling::follower_deck [deck_context $cases/settling_column_two/aps_core4.spice] 20e-6
-} -returnCodes error -match glob -result {settling: more than one column bias in aps_column of */settling_column_two/aps_column.spice: xm4a, xm4b}
+} -returnCodes error -match glob -result {devices: more than one column bias in aps_column of */settling_column_two/aps_column.spice: xm4a, xm4b}
 
 test settling-load-missing {a core without a column netlist beside it fails} -body {
     settling::follower_deck [deck_context $cases/settling_column_absent/aps_core4.spice] 20e-6
-} -returnCodes error -match glob -result {settling: column netlist */settling_column_absent/aps_column.spice is missing}
+} -returnCodes error -match glob -result {devices: column netlist */settling_column_absent/aps_column.spice is missing}
 
 # ---- testbench -------------------------------------------------------------
 

@@ -203,47 +203,6 @@ proc settling::column_netlist {context} {
     return [file join [file dirname [dict get $context netlist]] aps_column.spice]
 }
 
-# Column bias device: gate on VBN, drain on COL, source on VSS
-proc settling::column_bias {path} {
-    variable column_cell
-    if {![file exists $path]} {
-        error "settling: column netlist $path is missing"
-    }
-    devices::ports $path $column_cell
-    set found [devices::column_bias $path $column_cell]
-    if {[llength $found] == 0} {
-        error "settling: no column bias (gate on VBN, drain on COL, source on VSS)\
-            in $column_cell of $path"
-    }
-    if {[llength $found] > 1} {
-        set names [lmap device $found {dict get $device instance}]
-        error "settling: more than one column bias in $column_cell of $path: [join $names {, }]"
-    }
-    return [lindex $found 0]
-}
-
-# Copy NAME of the column bias DEVICE with its drain on DRAIN and its gate
-# on vbn, with its own settings
-proc settling::bias_line {device name drain} {
-    set nets [dict create col $drain vbn vbn vss vss]
-    set terminals {}
-    foreach terminal {drain gate source bulk} {
-        set net [dict get $device $terminal]
-        if {![dict exists $nets $net]} {
-            error "settling: column bias [dict get $device instance] has its $terminal on $net"
-        }
-        lappend terminals [dict get $nets $net]
-    }
-    set settings [dict get $device settings]
-    foreach key {w l} {
-        if {![dict exists $settings $key]} {
-            error "settling: column bias [dict get $device instance] has no $key"
-        }
-    }
-    set words [lmap {key value} $settings {string cat $key = $value}]
-    return "$name [join $terminals] $devices::fet_model [join $words]"
-}
-
 # ---- storage capacitor -----------------------------------------------------
 
 # The netlist beside the core that defines the sample cell
@@ -455,18 +414,19 @@ proc settling::levels_deck {context ibn} {
 proc settling::follower_deck {context ibn} {
     variable mirror_ratio
     variable options
+    variable column_cell
     set vdd [dict get $context vdd]
-    set device [settling::column_bias [settling::column_netlist $context]]
+    set device [devices::column_bias_device [settling::column_netlist $context] $column_cell]
     set lines [list {*}[dict get $context header] \
         ".include [dict get $context netlist]" \
         ".options $options" \
         "Vvdd  vdd  0  $vdd" \
         "Vvss  vss  0  0" \
         "Ibias vdd  vbn  [format %.9g [expr {$ibn / $mirror_ratio}]]" \
-        [settling::bias_line $device XMBF vbn] \
+        [devices::copy_line XMBF $device {col vbn vbn vbn vss vss}] \
         "Xfollower vdd vss vss vdd vdd colf aps_pixel" \
         "Vforce xfollower.pd 0 dc 0" \
-        [settling::bias_line $device XM4F colf]]
+        [devices::copy_line XM4F $device {col colf vbn vbn vss vss}]]
     set commands [join [list \
         "dc vforce 0 $vdd $schemes::floor_step" \
         "let col = v(colf)" \

@@ -133,6 +133,26 @@ proc setup::read_figures {text what} {
     return $values
 }
 
+# Outputs of the tool at TOOL run for every case of CASES, PARALLEL at a
+# time, each with the arguments that the command prefix ARGUMENTS gives for
+# it: case -> {failed output}, failed 1 where the run exited non-zero
+proc setup::tool_runs {tool cases parallel arguments} {
+    set outputs [dict create]
+    for {set first 0} {$first < [llength $cases]} {incr first $parallel} {
+        set batch [lrange $cases $first [expr {$first + $parallel - 1}]]
+        set pipes {}
+        foreach case $batch {
+            lappend pipes [open |[list tclsh $tool {*}[{*}$arguments $case] 2>@1] r]
+        }
+        foreach case $batch pipe $pipes {
+            set output [read $pipe]
+            set failed [catch {close $pipe}]
+            dict set outputs $case [list $failed $output]
+        }
+    }
+    return $outputs
+}
+
 # A note of the tool's output, after "#"
 proc setup::note {text} {
     puts "# $text"

@@ -64,21 +64,14 @@ if {!([info exists argv0] && [file normalize $argv0] eq [file normalize [info sc
     return
 }
 
-# Batches of four pipes; close raises the tool's exit status as an error
+# Every case must run
 set results [dict create]
-for {set first 0} {$first < [llength $cases]} {incr first $parallel} {
-    set batch [lrange $cases $first [expr {$first + $parallel - 1}]]
-    set pipes {}
-    foreach case $batch {
-        lappend pipes [open |[list tclsh $tool {*}[arguments $case] 2>@1] r]
+dict for {case run} [setup::tool_runs $tool $cases $parallel arguments] {
+    lassign $run failed output
+    if {$failed} {
+        error "lag_bitline: case $case failed:\n$output"
     }
-    foreach case $batch pipe $pipes {
-        set output [read $pipe]
-        if {[catch {close $pipe} message]} {
-            error "lag_bitline: case $case failed:\n$output"
-        }
-        dict set results $case [figures $case $output]
-    }
+    dict set results $case [figures $case $output]
 }
 
 # ---- table -----------------------------------------------------------------

@@ -34,8 +34,9 @@ commands as benches on the extracted cells.
     tclsh bin/aropixelsizer frames --corner tt --plot frames.png  # V(PD) over two frames
     tclsh bin/aropixelsizer pixel --corner ss_cold   # the pixel bench: gain, floor and swing
     tclsh bin/aropixelsizer readout --corner ss_hot  # readout noise of M2 to M4 and eqs. (22) to (24)
-    tclsh bin/aropixelsizer settling --corner ff_hot # sample settling after a full-swing step
+    tclsh bin/aropixelsizer settling --corner ff_hot # settling of both sample branches after a row step
     make sizing                                      # bias current and storage capacitor, about 5 minutes
+    make crossings                                   # the column benches at the eight crossings
     make plots                                       # the reset and frame plots of the datasheet
     make attempts                                    # the three reset-length records of the ratio row
 
@@ -49,7 +50,11 @@ takes `--bitline F` (added on every column), `--clamp off`, `--reltol`,
 `--step` and `--trace STEM`, and under `signoff` it reads the lag bench's log
 with `--log`; `pixel` reads its bench's log and sweep with `--log` and
 `--table`. `pixel`, `readout` and `settling` take `--ibn A`, the current into
-IBN, and run on the schematic of aps_core4 unless `--netlist` names another. The bitline and tile studies of the lag are in `bench/study/`.
+IBN, and run on the schematic of aps_core4 unless `--netlist` names another.
+`settling --allowance F` raises the storage capacitance by the fraction F
+(0.15 unless given), and `--allowance 0` runs the netlist as it is, as an
+extracted netlist must. The bitline and tile studies of the lag and the
+crossings are in `bench/study/`.
 
 ## Tools
 
