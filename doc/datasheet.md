@@ -28,48 +28,55 @@ of the specification that waits for one of them stands in `signoff/pending`.
 The reset noise of the 1 us pseudo-flash reset is predicted by eqs. (9) and
 (13) of *Analysis of Temporal Noise in CMOS Photodiode Active Pixel Sensor*, as
 the reset noise note describes. The figures below were made by
-`signoff run signoff/aps.toml` on the extracted pixel. The bench column names
-the command bench of the run (`tclsh bin/aropixelsizer resetnoise` or
-`tclsh bin/aropixelsizer tranref`, one run each corner). Ratios are of kT/C of
-PD at the end of reset.
+`signoff sim signoff/aps.toml BENCH --corner C`, one run each bench and corner,
+which runs on the extracted pixel the benches that `signoff run
+signoff/aps.toml` runs. The bench column names BENCH (resetnoise, the command
+`tclsh bin/aropixelsizer resetnoise`, or tranref, the command
+`tclsh bin/aropixelsizer tranref`). Ratios are of kT/C of PD at the end of
+reset.
 
 | figure | bench | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| ratio, eq. (9) with the shot source | resetnoise | 0.40 to 0.60 | 0.82265 | 0.83295 | 0.81195 | 0.83654 | 0.81177 |
-| m, slope factor of the source conductance | resetnoise | | 1.6417 | 1.6630 | 1.6197 | 1.6703 | 1.6192 |
-| ratio_kit, eq. (9) with the kit source | resetnoise | | 0.53791 | 0.52339 | 0.54609 | 0.52693 | 0.55141 |
+| ratio, eq. (9) with the shot source | resetnoise | 0.40 to 0.60 | 0.82264 | 0.83294 | 0.81193 | 0.83654 | 0.81176 |
+| m, slope factor of the source conductance | resetnoise | | 1.6417 | 1.6630 | 1.6197 | 1.6702 | 1.6191 |
+| ratio_kit, eq. (9) with the kit source | resetnoise | | 0.53792 | 0.52340 | 0.54610 | 0.52694 | 0.55143 |
 | ratio_eq13, eq. (13) | resetnoise | 0.40 to 0.60 | 0.50000 | 0.50000 | 0.50000 | 0.50000 | 0.50000 |
-| hard_error_pct (%) | resetnoise | at most 5 | 0.727 | 1.694 | 0.168 | 2.936 | 0.755 |
+| hard_error_pct (%) | resetnoise | at most 5 | 0.082 | 0.762 | 1.103 | 2.326 | 1.399 |
 | overdriven reset, eq. (9) with the kit source | resetnoise | | 0.73804 | 0.72006 | 0.76225 | 0.67826 | 0.74349 |
-| overdriven reset, integrated .noise | resetnoise | | 0.74344 | 0.73246 | 0.76097 | 0.69878 | 0.73792 |
-| error_pct, eq. (9) against transients (%) | tranref | at most 20 | 5.630 | 5.587 | 6.631 | 5.690 | 6.945 |
-| variance of 1000 transient endpoints | tranref | | 0.86896 | 0.87949 | 0.86579 | 0.88414 | 0.86815 |
-| floor_pct, seed 1 rerun (% of the variance) | tranref | at most 1 (own check) | 0.1603 | 0.1664 | 0.1892 | 0.1156 | 0.1383 |
-| C of PD at the end of reset (fF) | resetnoise | | 28.984 | 32.059 | 32.078 | 25.938 | 25.954 |
-| C of PD, overdriven, by .ac at 10 MHz (fF) | resetnoise | | 26.520 | 28.630 | 29.030 | 23.691 | 23.986 |
-| reset level (V) | resetnoise | | 2.38927 | 2.21224 | 2.39695 | 2.36271 | 2.55503 |
-| t1 after RST rises (ns) | resetnoise | | 104.210 | 104.073 | 106.273 | 102.765 | 103.940 |
-| tth (ns) | resetnoise | | 1.1143 | 0.9674 | 1.8774 | 0.5955 | 1.1302 |
-| W at the end of the flash | resetnoise | at most 1e-6 (own check) | 3.0e-9 | 2.0e-9 | 2.4e-9 | 5.9e-9 | 6.0e-9 |
+| overdriven reset, integrated .noise | resetnoise | | 0.73744 | 0.72559 | 0.75393 | 0.69442 | 0.73324 |
+| error_pct, eq. (9) against transients (%) | tranref | at most 20 | 5.606 | 5.563 | 6.615 | 5.679 | 6.940 |
+| variance of 1000 transient endpoints | tranref | | 0.86875 | 0.87928 | 0.86564 | 0.88405 | 0.86810 |
+| floor_pct, seed 1 rerun (% of the variance) | tranref | at most 1 (own check) | 0.0214 | 0.0218 | 0.0208 | 0.0181 | 0.0192 |
+| C of PD at the end of reset (fF) | resetnoise | | 28.975 | 32.052 | 32.068 | 25.932 | 25.946 |
+| C of PD, overdriven, by .ac at 10 MHz (fF) | resetnoise | | 26.565 | 28.661 | 29.088 | 23.722 | 24.043 |
+| reset level (V) | resetnoise | | 2.38950 | 2.21237 | 2.39719 | 2.36292 | 2.55539 |
+| t1 after RST rises (ns) | resetnoise | | 103.951 | 103.906 | 105.964 | 102.618 | 103.696 |
+| tth (ns) | resetnoise | | 1.1134 | 0.9715 | 1.8753 | 0.6002 | 1.1379 |
+| W at the end of the flash | resetnoise | at most 1e-6 (own check) | 6.7e-9 | 4.1e-9 | 4.1e-9 | 2.0e-8 | 1.6e-8 |
+| lag_start_uv, bright and dark starts (uV) | resetnoise | | 1.845 | 0.222 | 3.769 | 0.510 | 7.129 |
 
 The shot-source ratio misses its row at every corner, because the kit's
 weak-inversion slope factor m puts it near m/2. The row stays in
 `signoff/pending`, and the reset noise note records the analysis and three
 attempts at the length of the reset device. The kit-source ratio is printed
-beside it and never in its place.
+beside it and never in its place. The lag of the last line is printed beside
+the judged figures and never judged. It comes from the bias node of the
+testbench's column load, as the reset noise note explains in Section 5.1.
 
 The plot below shows V(PD) and the integrand of eq. (9) with the shot source
-against time at tt, from the dark start. It was made by `make plots`, which
-runs `tclsh bin/aropixelsizer resetnoise --corner tt --plot
-doc/reset_noise_tt.png` on the extracted pixel with the kit's tt library
+against time at tt, from the dark start. It was made by
+`tclsh bin/aropixelsizer resetnoise --corner tt --plot doc/reset_noise_tt.png`,
+which `make plots` runs, on the extracted pixel with the kit's tt library
 section.
 
 ![V(PD) and the eq. (9) integrand during the pseudo-flash reset at tt](reset_noise_tt.png)
 
-Each run prints its speed. In the sign-off run of `taskset -c 0,1 .ci/run`
-on a clean clone (design review, finding 4), at tt, the resetnoise bench took
-1.89 s of wall time, 1.12 s of it in 3 ngspice runs, and the tranref bench
-took 50.49 s, 50.29 s of it in 2 ngspice runs.
+Each run prints its speed. In the runs of
+`signoff sim signoff/aps.toml BENCH --corner C` that made the table above, at
+tt, the resetnoise bench took 2.97 s of wall time, 1.92 s of it in 3 ngspice
+runs, and the tranref bench took 85.63 s, 85.35 s of it in 2 ngspice runs. At
+the five corners the resetnoise bench took 2.46 to 2.97 s and the tranref
+bench 82.09 to 85.63 s.
 
 ## 3. Lag
 
@@ -189,49 +196,59 @@ follower floor, the lowest PD at which the follower's gain is 90% of its value
 at the level. The flash row of the specification compares the flash ratio with
 the standard ratio.
 
-The tables below were made by `signoff run signoff/aps.toml` (schemes bench,
-one run each corner) at tt and at ff_hot, the corner of the largest change.
+The tables below were made by `signoff sim signoff/aps.toml schemes --corner C`
+(the schemes bench of sign-off, one run each corner) at tt and at ff_hot, the
+corner of the largest change.
 
 | tt | ratio | ratio, kit source | m | lag (uV) | reset level (V) | swing (V) |
 |---|---|---|---|---|---|---|
-| standard | 0.81923 | 0.53946 | 1.6368 | 29360.833 | 2.40188 | 1.33336 |
-| overdriven | 1.00000 | 0.73804 | | 0.711 | 3.25901 | 2.46122 |
-| pmos | 1.00000 | 0.71611 | | 3.274 | 3.33267 | 2.61098 |
-| flash | 0.82265 | 0.53791 | 1.6417 | 0.012 | 2.36802 | 1.30094 |
+| standard | 0.81922 | 0.53947 | 1.6368 | 29252.356 | 2.40199 | 1.36698 |
+| overdriven | 1.00000 | 0.73804 | | 1.835 | 3.25901 | 2.45103 |
+| pmos | 1.00000 | 0.71611 | | 0.408 | 3.33292 | 2.59074 |
+| flash | 0.82264 | 0.53792 | 1.6417 | 0.104 | 2.36827 | 1.33482 |
 
 | ff_hot | ratio | ratio, kit source | m | lag (uV) | reset level (V) | swing (V) |
 |---|---|---|---|---|---|---|
-| standard | 0.80764 | 0.55320 | 1.6131 | 33047.724 | 2.56650 | 1.58465 |
-| overdriven | 1.00000 | 0.74349 | | 0.267 | 3.24966 | 2.55419 |
-| pmos | 1.00000 | 0.71969 | | 25.109 | 3.33368 | 2.73028 |
-| flash | 0.81177 | 0.55141 | 1.6192 | 0.019 | 2.52821 | 1.54452 |
+| standard | 0.80762 | 0.55321 | 1.6131 | 32875.081 | 2.56668 | 1.62422 |
+| overdriven | 1.00000 | 0.74349 | | 1.964 | 3.24966 | 2.54404 |
+| pmos | 1.00000 | 0.71969 | | 2.209 | 3.33399 | 2.70624 |
+| flash | 0.81176 | 0.55143 | 1.6191 | 0.666 | 2.52860 | 1.58408 |
 
-The change of the flash ratio from the standard ratio, flash_change_pct, is
-given below for every corner (limit at most 10%).
+The change of the flash ratio from the standard ratio, flash_change_pct, and
+the lag of the flash reset are given below for every corner (limit of
+flash_change_pct at most 10%, same runs).
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| flash_change_pct (%) | 0.418 | 0.325 | 0.477 | 0.322 | 0.512 |
+| flash_change_pct (%) | 0.418 | 0.325 | 0.477 | 0.323 | 0.512 |
+| lag of the flash reset (uV) | 0.104 | 0.019 | 0.373 | 0.013 | 0.666 |
 
 The overdriven and pMOS resets end in the linear region, where the shot
 source reduces to 4kT gds, so eq. (9) gives exactly kT/C there, which is the
 hand value, and m is no subthreshold slope for them. The standard reset from
 a dark start goes on charging PD in weak inversion for a second 1 us, so its
 lag is close to the hand value m Vt ln 2. At tt the hand value from the
-standard reset's m (1.6368) is 29.34 mV against the 29.36 mV of the table
+standard reset's m (1.6368) is 29.34 mV against the 29.25 mV of the table
 above (same run). The unit test `schemes-hand-values` checks on the schematic
 pixel at tt that the two agree within 10%. The flash reset erases the previous
-frame, so its lag is at the simulator's floor, and its ratio stays within 0.6%
-of the standard ratio at every corner (flash_change_pct above), because both
-resets end in the same weak-inversion charging with the same m.
+frame on PD, and its lag of 0.013 to 0.666 uV comes from the testbench's
+column load. The fall of COL under the clamp in the dark start pulls down the
+bias node of the load, which has not settled when the flash ends, as the
+reset noise note explains in Section 5.1. With that node held by a buffer, in
+a probe of that section on a scratch copy of the tool, the lag falls from
+0.666 to 0.025 uV at ff_hot. The lag row is judged on the lag bench
+(Section 3) and not on this testbench. The flash ratio stays
+within 0.6% of the standard ratio at every corner (flash_change_pct above),
+because both resets end in the same weak-inversion charging with the same m.
 
 The noise against the RST high level of the flash scheme (2.6, 2.9 and 3.3 V at
 tt) is recorded in the reset noise note, Section 3. A lower level raises m and
 the ratio (0.840 at 2.6 V) and costs 0.55 V of swing, so RST stays at 3.3 V.
 
-In the same sign-off run of `taskset -c 0,1 .ci/run`, at tt, the schemes
-bench took 10.19 s of wall time, 6.65 s of it in 6 ngspice runs
-(one a scheme, the kit noise table and the follower sweep).
+In the run of `signoff sim signoff/aps.toml schemes --corner tt` that made the
+first table, the schemes bench took 14.69 s of wall time, 9.97 s of it in 6
+ngspice runs (one a scheme, the kit noise table and the follower sweep). At
+the five corners it took 14.04 to 16.10 s.
 
 ### 4.1 Frame waveforms
 
@@ -245,8 +262,10 @@ extracted pixel (`make plots`), with the kit's tt library section. The bright
 frames integrate a photocurrent of 2.755 nA for 20 us, the hand value that
 takes 29 fF from 2.4 V to 0.5 V. Because the photodiode capacitance grows at
 low reverse bias, PD only reaches 0.72 V. The second reset after a dark frame
-lands 27.9 mV higher than after a bright frame with the standard reset, and
-0.047 uV higher with the pseudo-flash reset.
+lands 27.8 mV higher than after a bright frame with the standard reset
+(lag_standard_uv of 27793.604), and 1.651 uV lower with the pseudo-flash reset
+(lag_flash_uv), the lag that the column load of the testbench leaves (reset
+noise note, Section 5.1).
 
 ![V(PD) over two frames, standard and pseudo-flash reset](frames_tt.png)
 
