@@ -14,10 +14,12 @@ XMS  COL  SH   OUT  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=0.84 L=0.5 nf=1
 XMD  OUT  SHB  OUT  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=0.42 L=0.5 nf=1
 +    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Two MiM units of 9.5 x 25.61 um in parallel (1.00 pF at typical), each
+* Four MiM units of 9.5 x 25.61 um in parallel (2.00 pF at typical), each
 * inside the kit's 30 um side limit and stacked along the 12 um column;
 * picked by aropixelsizer size
 XCA  OUT  VSS  sky130_fd_pr__cap_mim_m3_1  W=9.5 L=25.61
 XCB  OUT  VSS  sky130_fd_pr__cap_mim_m3_1  W=9.5 L=25.61
+XCC  OUT  VSS  sky130_fd_pr__cap_mim_m3_1  W=9.5 L=25.61
+XCD  OUT  VSS  sky130_fd_pr__cap_mim_m3_1  W=9.5 L=25.61
 
 .ends aps_sample

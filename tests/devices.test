@@ -122,9 +122,9 @@ test devices-mim-zero {a capacitance or a side that is not positive fails} -body
         [catch {devices::mim_capacitance 9.5 -1} second] $second
 } -result {1 {eq9: MiM capacitance is not positive: 0} 1 {eq9: MiM length is not positive: -1}}
 
-test devices-mim-units {the schematic's sample cell holds two units of 9.5 x 25.61 um} -body {
+test devices-mim-units {the schematic's sample cell holds four units of 9.5 x 25.61 um} -body {
     devices::mim_units $root/netlist/aps_sample.spice aps_sample
-} -result {{instance xca nets {OUT VSS} w 9.5 l 25.61} {instance xcb nets {OUT VSS} w 9.5 l 25.61}}
+} -result {{instance xca nets {OUT VSS} w 9.5 l 25.61} {instance xcb nets {OUT VSS} w 9.5 l 25.61} {instance xcc nets {OUT VSS} w 9.5 l 25.61} {instance xcd nets {OUT VSS} w 9.5 l 25.61}}
 
 test devices-mim-units-none {a sample cell with a plain capacitor holds no unit} -body {
     devices::mim_units $cases/settling_sample_none/aps_sample.spice aps_sample

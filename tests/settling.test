@@ -530,12 +530,12 @@ test settling-allowance-project {the copy of the netlist folder holds one more u
             eq [common::read_file $root/netlist/$name.spice original]}
     }]
     list [file tail $copy] $same \
-        [regexp -all -line {^XCALLOWANCE  OUT  VSS  sky130_fd_pr__cap_mim_m3_1  W=9\.5 L=7\.55\n\n\.ends aps_sample$} $text] \
+        [regexp -all -line {^XCALLOWANCE  OUT  VSS  sky130_fd_pr__cap_mim_m3_1  W=9\.5 L=15\.29\n\n\.ends aps_sample$} $text] \
         [format %.4f [expr {[settling::storage $copy] / [settling::storage $root/netlist/aps_core4.spice]}]] \
         [llength [devices::mim_units $root/netlist/aps_sample.spice aps_sample]]
 } -cleanup {
     file delete -force $folder
-} -result {aps_core4.spice {1 1 1 1} 1 1.1499 2}
+} -result {aps_core4.spice {1 1 1 1} 1 1.1500 4}
 
 # By hand: 15% of 1999.73 fF, 299.96 fF, needs 15.29 um at W = 9.5 um
 test settling-allowance-four {a branch of four units gets a unit of 15.29 um} -body {
@@ -572,7 +572,7 @@ test settling-analyse-none {an allowance on a netlist without MiM units fails be
 
 test settling-storage {the storage capacitance of the project's branch at typical density} -body {
     format %.4f [expr {[settling::storage $root/netlist/aps_core4.spice] * 1e12}]
-} -result 0.9999
+} -result 1.9997
 
 # ---- command ---------------------------------------------------------------
 
