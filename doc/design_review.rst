@@ -466,7 +466,15 @@ rows of ``signoff/pending`` that keep them open are named.
        check judges both branches and runs again with the storage
        capacitance raised by 15%, and the sizing picks the smallest
        capacitance that meets the 100 uV stretch row with a margin of 5%.
-     - SETTLING_COVER
+     - The settling check at the five corners with and without the
+       allowance (``make settling`` in CI) gave at most 2.3 uV and, with the
+       storage capacitance raised by 15%, 10.9 uV at ff and 85 C, where the
+       reset branch binds. ``make sizing`` picked 2.00 pF a branch at 2 uA,
+       with 91.4 uV of readout noise at ss and 85 C, and ``make crossings``
+       gave at most 12.2 uV with the allowance at the eight crossings. The
+       settling on the extracted column at ff and 85 C comes with the layouts
+       of aps_sample and aps_column in step 5. Kept open by
+       ``own:cell:aps_sample`` and ``own:cell:aps_column``.
    * - 19
      - The snr bench cannot set its signal levels, because the dark current
        of a plain deck is mostly gmin and at 85 C the diode empties PD.
@@ -479,8 +487,12 @@ rows of ``signoff/pending`` that keep them open are named.
        snr decks set gmin to 1e-16 S or lower, the dark current is compared
        with the diode card's hand value, and the integration time is 10 ms
        at -40 C and 27 C and 0.1 ms at 85 C.
-     - GMIN_COVER The snr bench with its dark transient against the hand
-       leakage comes in step 8. Kept open by ``aps:spec:snr_signal``,
+     - Every deck that the tool writes, and the lag and pixel benches, state
+       gmin, as ``tests/decks.test`` checks for each deck writer. A probe with
+       gmin at 1e-15 S stalled the pixel bench's DC sweep at tt and ss and
+       -40 C, so those benches keep ngspice's default, written out. The snr
+       bench with its dark transient against the hand leakage comes in
+       step 8. Kept open by ``aps:spec:snr_signal``,
        ``aps:spec:snr_noise``, ``aps:spec:snr_closed_form`` and
        ``aps:spec:snr_constant_c``.
    * - 20

@@ -82,12 +82,12 @@ namespace eval settling {
     variable slew_bounds {0.75 1.33}
 
     # Column 1 is judged with its photodiodes held through the run, because
-    # ngspice's gmin of 1e-12 S across each of the photodiode's two
-    # junctions (the diode and the reset device's source) carries about
-    # 2.4 pA each at 2.4 V, which moves OUTS by 0.14 mV/us at the dark level
-    # whatever the previous row; the kit's own leakage is about 50 fA.
-    # Column 2 floats from the release as in the lag bench and is printed
-    # beside.
+    # a floating PD droops whatever the previous row. At 27 C and below the
+    # droop is ngspice's gmin of 1e-12 S across each of the photodiode's two
+    # junctions (the diode and the reset device's source), about 2.4 pA
+    # each at 2.4 V against the kit's own 50 fA; at 85 C the kit's diode
+    # leaks 11 to 19 pA itself. Column 2 floats from the release as in the
+    # lag bench and is printed beside.
     variable measured 1
     variable floating 2
 

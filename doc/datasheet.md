@@ -23,6 +23,27 @@ neither are the cds bench with its offset and pedestal figures, the matching
 fit, the Verilog-A pixel with its behaviour bench and the LEF views. Every row
 of the specification that waits for one of them stands in `signoff/pending`.
 
+### 1.1 Row timing
+
+A row is read with the timing below, which every bench and the tool take from
+`bench/row_timing.sp`. Each clock edge takes 10 ns from the time given. The
+selected row's SEL is high from the start of the row, and the idle rows are
+released at 10 ns.
+
+| step | signals | from | to |
+|---|---|---|---|
+| select and track the signal level | SEL high, SHS high and SHSB low | 20 ns | 2.99 us, the signal is sampled when SHS falls |
+| pseudo-flash | RST high, RSTD low, CLP high | 3.0 us | 3.1 us (CLP falls at 3.09 us) |
+| subthreshold reset | RST high, RSTD high | 3.1 us | 4.0 us |
+| settle | RST low | 4.0 us | 6.0 us |
+| sample the reset level | SHR high, SHRB low | 6.0 us | 6.99 us |
+
+The signal branch tracks COL through the whole select period, because its
+capacitor may still hold the previous row's dark level while the new row sits
+at the follower's floor, and only the bias current pulls that step down. The
+reset branch sees only the spread of reset levels between rows, so it keeps a
+1 us window. Correlated double sampling is the difference OUTR minus OUTS.
+
 ## 2. Reset noise
 
 The reset noise of the 1 us pseudo-flash reset is predicted by eqs. (9) and
@@ -90,23 +111,23 @@ pattern "same" every column switches the same way, and in the pattern
 "opposite" columns 0, 2 and 3 switch against column 1. The figure `lag_uv` is
 the worse of the two.
 
-The table below was made by `signoff run signoff/aps.toml`, lag bench held to
-the schematic of aps_core4, one run each corner. The lag bench by hand
-(`tclsh bin/aropixelsizer lag --corner C`) gives the same figures, and it took
-6.3 to 8.0 s of wall time a corner on one core.
+The table below was made by `signoff sim signoff/aps.toml lag --corner C
+--schematic`, the lag bench on the schematic of aps_core4 with the 2.00 pF
+storage capacitor of Section 5.1, one run each corner of about 12 s of wall
+time.
 
 | figure (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| lag, pattern same | | 0.001 | 0.015 | 0.005 | 0.207 | 0.007 |
-| lag, pattern opposite | | 0.042 | 0.019 | 0.142 | 0.356 | 0.023 |
-| lag_uv, the worse | at most 50 | 0.042 | 0.019 | 0.142 | 0.356 | 0.023 |
-| rerun at reltol 1e-7 and half the step, largest change | at most 5 (own check) | 0.022 | 0.016 | 0.133 | 0.343 | 0.042 |
+| lag, pattern same | | 0.012 | 0.008 | 0.002 | 0.056 | 0.082 |
+| lag, pattern opposite | | 0.101 | 0.137 | 0.022 | 0.132 | 0.082 |
+| lag_uv, the worse | at most 50 | 0.101 | 0.137 | 0.022 | 0.132 | 0.082 |
+| rerun at reltol 1e-7 and half the step, largest change | at most 5 (own check) | 0.080 | 0.124 | 0.015 | 0.103 | 0.059 |
 
 The last line was made by `tclsh bin/aropixelsizer lagaccuracy --corner C` at
-each corner (`make lag-accuracy` in `taskset -c 0,1 .ci/run` on a clean
-clone), on the column as sized in Section 5.1. Its bench pair repeats the first two lines. Every lag here is
-below the accuracy of the bench, so the figures show that the row holds with a
-margin of about 100, and not how the lag is shared between the patterns.
+each corner (`make lag-accuracy` runs the same), 22 to 25 s of wall time a
+corner. Every lag here is below the accuracy of the bench, so the figures show
+that the row holds with a margin of about 300, and not how the lag is shared
+between the patterns.
 
 ### 3.1 Bitline study
 
@@ -120,14 +141,14 @@ column is the bench as signed off. It runs four tool runs at a time.
 
 | lag_uv (uV) at added pF | 0 | 0.1 | 0.2 | 0.3 | 0.5 | 0.7 | 1.0 |
 |---|---|---|---|---|---|---|---|
-| ff_hot, clamp | 0.023 | 0.051 | 0.796 | 0.382 | 1.066 | 2.454 | 2.878 |
-| ff_hot, no clamp | 0.068 | 91.989 | 554.155 | 1876.782 | 6459.435 | 12685.138 | 23581.973 |
-| ss_cold, clamp | 0.019 | 1.052 | 0.627 | 0.827 | 0.877 | 0.925 | 0.719 |
-| ss_cold, no clamp | 0.080 | 3.424 | 73.560 | 244.718 | 1058.963 | 2358.061 | 4910.822 |
+| ff_hot, clamp | 0.082 | 0.263 | 0.130 | 0.609 | 0.493 | 0.788 | 0.813 |
+| ff_hot, no clamp | 0.187 | 91.490 | 554.854 | 1877.549 | 6458.381 | 12683.658 | 23578.387 |
+| ss_cold, clamp | 0.137 | 0.133 | 0.315 | 1.354 | 1.107 | 0.631 | 1.076 |
+| ss_cold, no clamp | 0.133 | 3.640 | 73.350 | 244.810 | 1059.099 | 2357.570 | 4910.456 |
 
-With the clamp, every bitline up to 1 pF holds the row (2.878 uV at most), so
+With the clamp, every bitline up to 1 pF holds the row (1.354 uV at most), so
 the largest bitline that holds 50 uV is above the sweep. Without it, no added
-bitline holds the row at ff and 85 C (92 uV at 0.1 pF), and 0.1 pF is the
+bitline holds the row at ff and 85 C (91 uV at 0.1 pF), and 0.1 pF is the
 largest at ss and -40 C. By hand, the bias current of 2 uA moves 0.2 pC in
 the 0.1 us flash, which pulls a dark column of 1.40 V (the dark column level
 at ff and 85 C in *Design review of the architecture*, "Readout and column
@@ -276,51 +297,50 @@ noise note, Section 5.1).
 The column's bias current and storage capacitance were picked by
 `tclsh bin/aropixelsizer size` (`make sizing`, whose report is committed as
 the sizing report). Every candidate is a copy of the schematics with the
-storage capacitor of two MiM units of 9.5 um width, run where each condition
-binds: the readout noise at ss_hot, the sample settling and the lag at ff_hot,
-and the swing at ss_cold. The pick is the lowest current that meets every
-condition with the swing at the 1.08 V that the schematic must show before
-layout, and at it the largest capacitor. M4 and each MB device were resized
-from 16/4 to 48/2 first, because the swing at ss_cold was 1.057 V with the
-first sizes (architecture, Section 1), and the pixel's own devices are at the largest sizes of its 12 um
-pitch. The table below gives the candidates.
+storage capacitor built from 2 to 6 MiM units of 9.5 x 25.61 um (0.5 pF each
+at typical density), at 2.0, 2.2 and 2.5 uA a column. Each condition is run
+where it binds. The readout noise is run at all five corners and held to
+95 uV, the 100 uV stretch row less a margin of 5%. The settling of both
+sample branches is run at ff_hot with the storage capacitance raised by 15%,
+the allowance for the drawn column. The lag is run at ff_hot, and the swing
+at ss_cold against the 1.08 V that the schematic must show before layout.
+The pick is the smallest capacitance that meets every condition, and at it
+the lowest current. The table below gives the candidates, with the worst
+noise of the five corners, which lay at ss_hot for every candidate.
 
-| I (uA) | Cs (pF) | noise, ss_hot (uV) | settling, ff_hot (uV) | lag, ff_hot (uV) | swing, ss_cold (V) | binding |
-|---|---|---|---|---|---|---|
-| 2.0 | 0.75 | 136.23 | 0.076 | 0.188 | 1.0845 | swing |
-| 2.2 | 0.75 | 137.55 | 0.070 | 0.411 | 1.0797 | swing, missed |
-| 2.5 | 0.75 | 139.42 | 0.064 | 0.087 | 1.0729 | swing, missed |
-| 2.0 | 0.85 | 129.27 | 1.062 | 0.188 | 1.0845 | swing |
-| 2.2 | 0.85 | 130.52 | 0.079 | 0.411 | 1.0797 | swing, missed |
-| 2.5 | 0.85 | 132.28 | 0.057 | 0.087 | 1.0729 | swing, missed |
-| **2.0** | **1.00** | **120.82** | **44.428** | **0.188** | **1.0845** | **swing (picked)** |
-| 2.2 | 1.00 | 121.97 | 4.924 | 0.411 | 1.0797 | swing, missed |
-| 2.5 | 1.00 | 123.60 | 0.188 | 0.087 | 1.0729 | swing, missed |
-| 2.0 | 1.10 | 116.15 | 309.592 | 0.188 | 1.0845 | settling, missed |
-| 2.2 | 1.10 | 117.25 | 42.294 | 0.411 | 1.0797 | swing, missed |
-| 2.5 | 1.10 | 118.81 | 2.155 | 0.087 | 1.0729 | swing, missed |
+| I (uA) | units | Cs (pF) | noise, ss_hot (uV) | settling with allowance, ff_hot (uV) | lag, ff_hot (uV) | swing, ss_cold (V) | binding |
+|---|---|---|---|---|---|---|---|
+| 2.0 | 2 | 1.0 | 120.82 | 0.139 | 0.481 | 1.0845 | noise, missed |
+| 2.2 | 2 | 1.0 | 121.97 | 0.129 | 0.347 | 1.0797 | noise, missed |
+| 2.5 | 2 | 1.0 | 123.60 | 0.118 | 0.287 | 1.0729 | noise, missed |
+| 2.0 | 3 | 1.5 | 102.42 | 0.363 | 0.176 | 1.0845 | noise, missed |
+| 2.2 | 3 | 1.5 | 103.38 | 0.146 | 0.125 | 1.0797 | noise, missed |
+| 2.5 | 3 | 1.5 | 104.74 | 0.081 | 0.107 | 1.0729 | noise, missed |
+| **2.0** | **4** | **2.0** | **91.41** | **10.902** | **0.492** | **1.0845** | **swing (picked)** |
+| 2.2 | 4 | 2.0 | 92.25 | 5.341 | 0.169 | 1.0797 | swing, missed |
+| 2.5 | 4 | 2.0 | 93.45 | 2.005 | 0.114 | 1.0729 | swing, missed |
+| 2.0 | 5 | 2.5 | 83.90 | 87.689 | 0.347 | 1.0845 | settling, missed |
+| 2.2 | 5 | 2.5 | 84.67 | 48.753 | 0.070 | 1.0797 | swing, missed |
+| 2.5 | 5 | 2.5 | 85.76 | 21.757 | 0.382 | 1.0729 | swing, missed |
+| 2.0 | 6 | 3.0 | 78.38 | 467.436 | 0.074 | 1.0845 | settling, missed |
+| 2.2 | 6 | 3.0 | 79.09 | 215.371 | 0.196 | 1.0797 | settling, missed |
+| 2.5 | 6 | 3.0 | 80.11 | 108.321 | 0.085 | 1.0729 | settling, missed |
 
-The pick is 2 uA a column (20 uA into IBN) and 1.00 pF a branch, two MiM
-units of 9.5 x 25.61 um, and the schematics hold it. Its settling at ff_hot
-is 44.4 uV against the 50 uV of the settling condition, a margin of 11%, and
-the settling rises steeply with the capacitor (1.06 uV at 0.85 pF and 310 uV
-at 1.10 pF), so the extracted column must be checked against it. An earlier
-sizing picked 0.85 pF, because the settling run then loaded its own follower
-with a 16/4 device on IBN, which carried about 0.33 uA instead of the 2 uA of
-the column. That follower's floor lay 21 to 59 mV low at the five corners,
-so every step was taken too large, and 1.00 pF at 2 uA read 50.1 uV. Without the clamp the
-bitline budget I t_flash > 1.5 C_col V_col would need 1.5 x 196 fF x 1.40 V /
-0.1 us = 4.1 uA for the 16-row bitline and the dark column level at ff_hot of
-the readout review, before the column's own capacitance, so the clamp
-carries the lag at 2 uA.
-
-The 100 uV stretch row of the readout noise was searched the same way with
-larger capacitors, raising the current until the capacitor settles. It needs
-2.5 pF a branch (five units of 0.5 pF) at 6 uA a column, which gives 95.8 uV
-at ss_hot, settles to 3.3 uV at ff_hot and leaves 1.013 V of swing at
-ss_cold (sizing report). 1.5 pF at 3 uA settles to 44.4 uV but gives
-106.8 uV. The two branches then take 260 um of MiM stack, against the 192 um of
-a 16-row column, so the row is reported and not taken.
+The pick is 2 uA a column (20 uA into IBN) and 2.00 pF a branch, four MiM
+units of 9.5 x 25.61 um, and the schematics hold it. Its worst noise is
+91.4 uV at ss_hot against the 95 uV of the condition. The settling binds in
+the reset branch, whose 1 us window must take a 0.2 V step between reset
+levels: with the allowance it leaves 10.9 uV at ff_hot against 50 uV, and
+2.3 uV without it (Section 5.4). The capacitor is not on the edge of the
+settling condition, but the condition rises steeply above it (87.7 uV at
+2.5 pF), so the extracted column is checked against it at ff_hot. Above 2 uA
+the swing at ss_cold falls below 1.08 V, and below 2.0 pF no current meets
+the noise condition. Each MiM unit is 25.61 um long, so the two branches take
+eight units, about 208 um of stack, which no limit holds to the height of the
+array. Without the clamp the bitline budget I t_flash > 1.5 C_col V_col would
+need 1.5 x 196 fF x 1.40 V / 0.1 us = 4.1 uA for the 16-row bitline and the
+dark column level at ff_hot of the readout review, before the column's own
+capacitance, so the clamp carries the lag at 2 uA.
 
 ### 5.2 Pixel bench
 
@@ -330,19 +350,24 @@ the SHR sample. It then sweeps that pixel's PD through its precharge switch
 with RST low and the other rows deselected, and the post step
 (`aropixelsizer pixel`) takes the gain 100 mV below the reset level and the
 floor where the gain falls to 90% of its value at the reset level. The table
-below was made by `signoff run signoff/aps.toml`, pixel bench held to the
-schematic of aps_core4.
+below was made by `signoff sim signoff/aps.toml pixel --corner C
+--schematic`, the pixel bench on the schematic of aps_core4, one run each
+corner.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | gain (V/V) | at least 0.75 | 0.79525 | 0.79046 | 0.78983 | 0.79960 | 0.79549 |
-| swing (V) | at least 1.0 | 1.33947 | 1.08452 | 1.37059 | 1.28230 | 1.58919 |
-| reset level (V) | | 2.37131 | 2.19607 | 2.38001 | 2.34058 | 2.53181 |
+| swing (V) | at least 1.0 | 1.33948 | 1.08452 | 1.37060 | 1.28230 | 1.58919 |
+| reset level (V) | | 2.371313 | 2.196072 | 2.380011 | 2.340577 | 2.531815 |
+| floor (V) | | 1.03184 | 1.11155 | 1.00942 | 1.05827 | 0.94262 |
 
-The gain was compared at one point with the hand value
-gm2 / (gs2 + gds4 + gs2 gds4 / g3) from the operating point of the readout
-bench, which accounts for the drop across M3: 0.80250 against 0.79525 at tt,
-0.9% apart (`signoff run`, readout bench, `gain_hand`).
+The storage capacitor and the tracking signal sample leave these figures as
+they were with 1.00 pF and a 1 us window, because the reset level is taken at
+PD and the floor from a DC sweep. The gain was compared at one point with the
+hand value gm2 / (gs2 + gds4 + gs2 gds4 / g3) from the operating point of the
+readout bench, which accounts for the drop across M3: 0.80250 against 0.79525
+at tt, 0.9% apart (`signoff sim signoff/aps.toml readout --corner tt
+--schematic`, `gain_hand`).
 
 ### 5.3 Readout noise
 
@@ -351,18 +376,20 @@ The readout bench (`aropixelsizer readout`) holds PD of the pixel in column
 OUTS from 1 kHz to 10 GHz. The row sums the channel thermal and flicker
 contributions of M2 (both fingers), M3 and M4, input-referred by the gain.
 MB's contribution (the ten devices) and the total with MB are printed beside
-the row. The tables below were made by `signoff run signoff/aps.toml`,
-readout bench held to the schematic of aps_core4.
+the row. The tables below were made by `signoff sim signoff/aps.toml readout
+--corner C --schematic`, the readout bench on the schematic of aps_core4 with
+the 2.00 pF storage capacitor, one run each corner.
 
 | input-referred noise (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| M2 | | 74.840 | 65.125 | 83.696 | 70.800 | 76.365 |
-| M3 | | 25.479 | 14.981 | 32.635 | 18.786 | 30.173 |
-| M4 | | 69.358 | 57.735 | 80.789 | 64.809 | 72.444 |
-| noise_uv, M2 to M4 | at most 150 | 105.170 | 88.312 | 120.818 | 97.804 | 109.499 |
-| MB, beside the row | | 20.066 | 16.861 | 23.196 | 18.515 | 21.145 |
-| total with MB | | 107.067 | 89.907 | 123.025 | 99.542 | 111.522 |
+| M2 | | 59.657 | 52.368 | 66.177 | 56.404 | 61.092 |
+| M3 | | 18.137 | 10.657 | 23.279 | 13.363 | 21.472 |
+| M4 | | 50.298 | 41.914 | 58.597 | 47.015 | 52.502 |
+| noise_uv, M2 to M4 | at most 150, stretch 100 | 80.111 | 67.917 | 91.406 | 74.635 | 83.365 |
+| MB, beside the row | | 15.155 | 12.712 | 17.567 | 14.072 | 15.879 |
+| total with MB | | 81.532 | 69.097 | 93.079 | 75.950 | 84.864 |
 
+The row and its 100 uV stretch row are met at every corner on the schematic.
 The hand terms of eqs. (22) to (24) use gs2 = gm2 + gmbs2 + gds2, g3 = gds3
 of the access device in triode, each device's channel noise from a
 single-device .noise at its operating point, and the capacitance that the
@@ -371,10 +398,10 @@ term is compared with the thermal part of that device's contribution.
 
 | term error (%) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| M2, eq. (22) | | 1.364 | 0.958 | 1.765 | 1.053 | 2.109 |
-| M3, eq. (23) | | 3.888 | 6.201 | 2.497 | 6.674 | 1.654 |
-| M4, eq. (24) | | 0.780 | 0.221 | 1.253 | 0.289 | 1.606 |
-| term_error_pct, the largest | at most 25 | 3.888 | 6.201 | 2.497 | 6.674 | 2.109 |
+| M2, eq. (22) | | 1.341 | 0.944 | 1.736 | 1.034 | 2.080 |
+| M3, eq. (23) | | 2.888 | 5.198 | 1.562 | 5.319 | 0.878 |
+| M4, eq. (24) | | 0.784 | 0.225 | 1.256 | 0.296 | 1.612 |
+| term_error_pct, the largest | at most 25 | 2.888 | 5.198 | 1.736 | 5.319 | 2.080 |
 
 The kit's channel noise differs from the textbook densities, as the table
 below gives at tt (same run). The hand terms use the kit's.
@@ -390,14 +417,14 @@ corner and the closed signal switches a negative one at -40 C. The report
 names them, and the row, which never holds them, is not affected.
 
 The conversion gain and the readout noise in electrons are given below, with
-the PD capacitance at the end of reset from the resetnoise bench (section 2)
+the PD capacitance at the end of reset from the resetnoise bench (Section 2)
 and the gain and noise of the tables above.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conversion gain at PD, q / C (uV/e-) | 5.528 | 4.998 | 4.995 | 6.177 | 6.173 |
-| conversion gain at COL (uV/e-) | 4.396 | 3.950 | 3.945 | 4.939 | 4.911 |
-| readout noise (e- rms) | 19.02 | 17.67 | 24.19 | 15.83 | 17.74 |
+| conversion gain at PD, q / C (uV/e-) | 5.530 | 4.999 | 4.996 | 6.178 | 6.175 |
+| conversion gain at COL (uV/e-) | 4.397 | 3.951 | 3.946 | 4.940 | 4.912 |
+| readout noise (e- rms) | 14.49 | 13.59 | 18.30 | 12.08 | 13.50 |
 
 The plot below shows each device's noise density, input-referred at PD,
 against frequency at ss_hot, the corner of most readout noise. It was made by
@@ -408,32 +435,87 @@ doc/readout_noise_ss_hot.png` (`make plots`) on the schematic of aps_core4.
 
 ### 5.4 Sample settling
 
-After a dark-to-floor step and the reverse, OUTS1 at the end of the 1 us
-sample window must lie within 50 uV of its value after a window ten times
-longer (an own check). `make settling` runs `aropixelsizer settling` at
-every corner on the schematic of aps_core4, with the pixels of column 1 held
-at their levels, so that their dark current does not enter the figure. The
-settling time constant is compared with the hand value C m Vt / I_bias
-(m = 1.64, C from the slew rate of OUTS).
+An unsettled sample carries the previous row into this one, so both branches
+are checked against a window ten times longer (an own check, 50 uV).
+`aropixelsizer settling` runs one transient on the schematic of aps_core4 with
+the photodiodes of each row held at their levels. The signal branch takes a
+dark-to-floor step and the reverse between two rows and is judged where SHS
+would fall, 2.97 us after it closes, against 29.8 us. The reset branch takes a
+step of 0.2 V at PD between the reset levels of two rows, in both directions,
+closes 2 us after the new row's level is set, as it does after RST falls, and
+is judged at the end of its 1 us window against 10 us. The command runs again
+on a copy of the netlists with one more MiM unit in each branch, which raises
+the storage capacitance by 15%, and both runs must hold the limit.
+`make settling` ran the command at every corner for the table below.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| figure (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| settling_uv, the worse step | at most 50 | 0.038 | 0.002 | 0.018 | 0.000 | 44.428 |
-| floor of the step (V) | | 1.0318 | 1.1116 | 1.0094 | 1.0583 | 0.9426 |
-| fitted time constant (ns) | | 36.03 | 32.54 | 36.27 | 29.43 | 45.02 |
-| C m Vt / I_bias (ns) | | 22.45 | 19.79 | 23.73 | 15.43 | 29.81 |
+| signal, dark to floor | | 0.000 | 0.000 | 0.009 | 0.000 | 0.011 |
+| signal, floor to dark | | 0.000 | 0.000 | 0.002 | 0.000 | 0.083 |
+| reset, falling 0.2 V | | 0.038 | 0.005 | 0.096 | 0.000 | 2.319 |
+| reset, rising 0.2 V | | 0.011 | 0.001 | 0.045 | 0.000 | 0.958 |
+| settling_uv, the worst | at most 50 | 0.038 | 0.005 | 0.096 | 0.000 | 2.319 |
+| the worst with 15% more capacitance | at most 50 | 0.297 | 0.057 | 0.655 | 0.001 | 10.902 |
 
-The fitted time constant is 1.5 to 1.9 times the hand value C m Vt / I_bias,
-because at 2 uA the 8/1 follower is in moderate inversion and its conductance
-is below I / (m Vt). That comparison cannot tell a factor of 2, so the time
-constant is also compared with C / G from the readout bench at tt, with G the
-conductance that the column sees (40.05 uS) and C the capacitance that the
-sampled output sees at COL (1.226 pF). C / G is 30.6 ns and the fitted
-value 36.0 ns, 18% above it (`signoff run`, readout bench at tt, `g_col_us` and
-`c_col_ff`).
+The reset branch binds at every corner. The slew of the dark-to-floor step
+is compared with the hand value C dV / I, with C the branch's storage
+capacitance at typical density (1.9997 pF), dV the step at OUTS and I the
+2 uA of the column, against the time from SHS closing until OUTS first comes
+within 10 mV of its final value. The command fails where the two lie more
+than a factor of 1.33 apart. The settling time constant of the tail is
+compared with C m Vt / I (m = 1.64, C from the slew rate of OUTS), as
+before.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| step at OUTS (V) | 1.0319 | 0.8312 | 1.0502 | 0.9922 | 1.2270 |
+| slew, C dV / I (us) | 1.0318 | 0.8311 | 1.0500 | 0.9920 | 1.2268 |
+| slew, simulated to 10 mV (us) | 1.1147 | 1.0081 | 1.0190 | 0.9237 | 1.4986 |
+| ratio | 1.080 | 1.213 | 0.971 | 0.931 | 1.222 |
+| fitted time constant (ns) | 63.21 | 57.23 | 64.15 | 50.39 | 80.49 |
+| C m Vt / I_bias (ns) | 43.60 | 38.47 | 45.85 | 29.88 | 58.19 |
+
+At tt the simulated slew is 8% longer than the hand value, because the bitline
+and the junctions on COL add to the storage capacitance and the follower's
+tail follows the slew. At the other corners the MiM's own corner moves the
+ratio by about 12% either way, because the hand value takes the typical
+density (high passives at ss_cold and ff_hot, low at ss_hot and ff_cold). The
+fitted time constant is 1.4 to 1.7 times C m Vt / I_bias, because at 2 uA the
+8/1 follower is in moderate inversion and its conductance is below
+I / (m Vt). It is therefore also compared with C / G from the readout bench at
+tt, with G the conductance that the column sees (40.05 uS) and C the
+capacitance that the sampled output sees at COL (2.397 pF). C / G is 59.9 ns
+and the fitted value 63.2 ns, 6% above it (`signoff sim signoff/aps.toml
+readout --corner tt --schematic`, `g_col_us` and `c_col_ff`).
+
+The settling deck states ngspice's gmin of 1e-12 S, which carries about
+2.4 pA across each junction at 2.4 V, about fifty times the photodiode's own
+leakage at tt. A column whose photodiodes float after the release is printed
+beside the judged one. Between its two readings it moves by 0.6 to 4.3 mV at
+tt, ss_cold and ff_cold, mostly through gmin, and by 5.3 to 21.6 mV at ss_hot
+and ff_hot, where the kit's photodiode itself leaks 11 to 19 pA (*Design
+review of the architecture*, "Readout timing and later-work review"). The
+judged column therefore holds its photodiodes.
+
+### 5.5 Crossings
 
 The crossings of the specification were run once on the schematic of
-aps_core4 outside CI, each with `tclsh bin/aropixelsizer settling` and the
-crossing's options (tt at -40 and 85 C, ss and ff at 27 C, and the five
-corners' passives crossed). The worst was ss_hot with high passives, at
-4.850 uV, and no crossing came near the 44.4 uV of ff_hot.
+aps_core4 outside CI by `make crossings`, which runs the readout, settling,
+pixel and lag commands with each crossing's options (tt at -40 and 85 C, ss
+and ff at 27 C, and the four corners with their passives crossed). Its report
+is committed as the crossings report. No run failed its own limit.
+
+| crossing | noise (uV) | settling (uV) | with 15% more (uV) | gain | swing (V) | lag (uV) |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 71.06 | 0.001 | 0.007 | 0.79516 | 1.1828 | 0.018 |
+| tt, 85 C | 87.11 | 0.536 | 2.992 | 0.79293 | 1.4779 | 0.184 |
+| ss, 27 C | 80.03 | 0.041 | 0.322 | 0.79129 | 1.2373 | 0.373 |
+| ff, 27 C | 80.22 | 0.036 | 0.282 | 0.79885 | 1.4441 | 0.095 |
+| ss_cold, low passives | 74.53 | 0.000 | 0.001 | 0.79046 | 1.0845 | 0.031 |
+| ss_hot, high passives | 82.98 | 2.635 | 12.202 | 0.78983 | 1.3706 | 0.057 |
+| ff_cold, high passives | 68.02 | 0.005 | 0.051 | 0.79960 | 1.2823 | 0.181 |
+| ff_hot, low passives | 91.84 | 0.105 | 0.573 | 0.79549 | 1.5892 | 0.415 |
+
+The noisiest crossing, ff_hot with low passives, gives 91.84 uV, within the
+95 uV of the sizing condition, and the slowest settling, ss_hot with high
+passives, 12.2 uV with the allowance.
