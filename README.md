@@ -35,7 +35,7 @@ commands as benches on the extracted cells.
     tclsh bin/aropixelsizer pixel --corner ss_cold   # the pixel bench: gain, floor and swing
     tclsh bin/aropixelsizer readout --corner ss_hot  # readout noise of M2 to M4 and eqs. (22) to (24)
     tclsh bin/aropixelsizer settling --corner ff_hot # settling of both sample branches after a row step
-    make sizing                                      # bias current and storage capacitor, about 5 minutes
+    make sizing                                      # bias current and storage capacitor, about 9 minutes
     make crossings                                   # the column benches at the eight crossings
     make plots                                       # the reset and frame plots of the datasheet
     make attempts                                    # the three reset-length records of the ratio row

@@ -164,17 +164,17 @@ The widest tile was studied on a 16 x 16 tile (16 columns of 16 rows, one
 VBN, the ten MB devices and 20 uA, at the sizes of Section 5.1), with 1, 4 or
 all 16 columns switching and the others left dark in both frames. The table
 below was made by `tclsh bench/study/lag_tile.tcl CORNER`, the three corners
-at once on four cores, 59 to 74 s a deck of two transients.
+at once, 133 to 149 s a deck of two transients.
 
 | lag_uv (uV), columns switching | 1 | 4 | 16 |
 |---|---|---|---|
-| ff_hot | 1.098 | 3.037 | 7.761 |
-| ss_cold | 0.300 | 0.001 | 0.009 |
-| tt | 0.221 | 0.844 | 1.724 |
+| ff_hot | 0.575 | 2.837 | 6.912 |
+| ss_cold | 0.149 | 0.041 | 0.362 |
+| tt | 0.700 | 0.826 | 1.554 |
 
 The widest tile studied, 16 columns, holds the row, so the budget that the
 16 x 16 tile needs is met by the clamp and the ten-device MB. At ff and 85 C
-the lag grows with the number of columns switching (1.1, 3.0 and 7.8 uV),
+the lag grows with the number of columns switching (0.6, 2.8 and 6.9 uV),
 because every column's fall kicks VBN through the gate-drain capacitance of
 its M4, which the sized M4 of 48/2 makes larger. A tile of 16 columns keeps a
 margin of 7 on the limit, and a wider tile would need its own run.
