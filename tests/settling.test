@@ -519,8 +519,8 @@ test settling-deck-pace {time points at most 20 ns apart from each step's sample
 
 # ---- allowance -------------------------------------------------------------
 
-# By hand: two units of 499.93 fF hold 999.86 fF; 15% of it, 149.98 fF,
-# needs (149.98 - 3.61) / 19.38 = 7.55 um at W = 9.5 um
+# By hand: four units of 499.93 fF hold 1999.73 fF; 15% of it, 299.96 fF,
+# needs (299.96 - 3.61) / 19.38 = 15.29 um at W = 9.5 um
 test settling-allowance-project {the copy of the netlist folder holds one more unit of 15%} -body {
     set folder [file join [temporaryDirectory] settling_allowance_project]
     set copy [settling::allowance_netlist $root/netlist/aps_core4.spice 0.15 $folder]
