@@ -446,7 +446,8 @@ closes 2 us after the new row's level is set, as it does after RST falls, and
 is judged at the end of its 1 us window against 10 us. The command runs again
 on a copy of the netlists with one more MiM unit in each branch, which raises
 the storage capacitance by 15%, and both runs must hold the limit.
-`make settling` ran the command at every corner for the table below.
+The table below was made by `tclsh bin/aropixelsizer settling --corner C` at
+each corner, the command that `make settling` runs in CI.
 
 | figure (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
