@@ -121,13 +121,15 @@ The nine findings of the first review are listed below.
      - The budget is kept in core-minutes and the transient reference runs its
        40 seeds in one session a corner.
      - ``.ci/run`` prints the time of each step. A clean clone run with
-       ``taskset -c 0,1 .ci/run`` and an empty HOME took 503 s, with only the
-       pixel and the array laid out and the central block on its schematic.
-       Its steps took 0 s to install, 6 s to build, 24 s for the unit tests,
-       92 s for the lag accuracy, 50 s for the settling check and 331 s for
-       ``signoff run`` (242 s of it in the spec check and 89 s in the
-       faults). Two earlier runs of the same steps took 426 s and 465 s. The runs at the end of steps 5 and 6 of the order of work,
-       with the extracted central block and the 400 cds runs, are kept open
+       ``taskset -c 0,1 .ci/run`` and an empty HOME took 849 s, with only the
+       pixel and the array laid out, the central block on its schematic with
+       the 2.00 pF storage capacitor, and the settling check of both branches
+       with its 15% allowance. Its steps took 1 s to install, 7 s to build,
+       42 s for the unit tests, 144 s for the lag accuracy, 79 s for the
+       settling check and 577 s for ``signoff run`` (420 s of it in the spec
+       check and 156 s in the faults). The runs at the end of steps 5 and 6
+       of the order of work, with the extracted central block and the 400 cds
+       runs, are kept open
        by ``own:method:ci_budget``.
    * - 5
      - The reset-L fault cannot fail the lag row, and the lag accuracy check
