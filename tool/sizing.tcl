@@ -53,23 +53,25 @@ proc sizing::variant {folder count length} {
         file copy -force $path $folder
     }
     set sample [file join $folder aps_sample.spice]
-    set lines [split [common::read_file $sample "sizing: sample schematic"] \n]
+    set names [lmap unit [devices::mim_units $sample aps_sample] {dict get $unit instance}]
+    if {[llength $names] == 0} {
+        error "sizing: [file join $project netlist aps_sample.spice] has no MiM unit line"
+    }
+
+    # The first unit's line takes the new units, the others go
     set kept {}
     set replaced 0
-    foreach line $lines {
-        if {[regexp {^XC[A-Z0-9]*\s+OUT\s+VSS\s+sky130_fd_pr__cap_mim_m3_1} $line]} {
-            if {!$replaced} {
-                for {set k 0} {$k < $count} {incr k} {
-                    lappend kept "XC$k  OUT  VSS  sky130_fd_pr__cap_mim_m3_1  W=$unit_width L=$length"
-                }
-                set replaced 1
-            }
+    foreach line [split [common::read_file $sample "sizing: sample schematic"] \n] {
+        if {[string tolower [lindex [regexp -all -inline {\S+} $line] 0]] ni $names} {
+            lappend kept $line
             continue
         }
-        lappend kept $line
-    }
-    if {!$replaced} {
-        error "sizing: [file join $project netlist aps_sample.spice] has no MiM unit line"
+        if {!$replaced} {
+            for {set k 0} {$k < $count} {incr k} {
+                lappend kept "XC$k  OUT  VSS  $devices::mim_model  W=$unit_width L=$length"
+            }
+            set replaced 1
+        }
     }
     set file [open $sample w]
     puts -nonewline $file [join $kept \n]
