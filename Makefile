@@ -12,7 +12,7 @@ APS_BUILD = $(BUILD)
 
 export PDK_ROOT PDK APS_BUILD
 
-CELLS    := aps_pixel aps_array4
+CELLS    := aps_pixel aps_array4 aps_sample aps_column
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 
@@ -36,6 +36,16 @@ $(BUILD)/gds/aps_array4.gds: layout/aps_array4.tcl layout/common.tcl $(BUILD)/gd
 	$(MAGIC) layout/aps_array4.tcl > $(BUILD)/log/aps_array4.gen.log 2>&1 \
 	    || { tail -n 5 $(BUILD)/log/aps_array4.gen.log; exit 1; }
 
+$(BUILD)/gds/aps_sample.gds: layout/aps_sample.tcl layout/common.tcl
+	@mkdir -p $(BUILD)/log
+	$(MAGIC) layout/aps_sample.tcl > $(BUILD)/log/aps_sample.gen.log 2>&1 \
+	    || { tail -n 5 $(BUILD)/log/aps_sample.gen.log; exit 1; }
+
+$(BUILD)/gds/aps_column.gds: layout/aps_column.tcl layout/common.tcl $(BUILD)/gds/aps_sample.gds
+	@mkdir -p $(BUILD)/log
+	$(MAGIC) layout/aps_column.tcl > $(BUILD)/log/aps_column.gen.log 2>&1 \
+	    || { tail -n 5 $(BUILD)/log/aps_column.gen.log; exit 1; }
+
 # Layout netlists for the build report; sign-off extracts its own
 $(BUILD)/ext/%.spice: $(BUILD)/gds/%.gds layout/extract.tcl
 	@mkdir -p $(BUILD)/log
@@ -48,7 +58,8 @@ report: layouts netlists
 # Sign-off's extraction with parasitics, the netlist that is characterised
 extracted: build/extracted/aps_pixel.spice
 
-build/extracted/aps_pixel.spice: $(GDS) netlist/aps_pixel.spice netlist/aps_array4.spice
+build/extracted/aps_pixel.spice: $(GDS) netlist/aps_pixel.spice netlist/aps_array4.spice \
+    netlist/aps_sample.spice netlist/aps_column.spice
 	signoff extract signoff/aps.toml $(CELLS)
 
 # Photodiode node capacitance at 2.4 V against the hand calculation

@@ -162,8 +162,11 @@ proc aps::build_dir {} {
 }
 
 # Port lines of a saved cell, read from its .mag file: name -> layer x1 y1 x2 y2
-proc aps::pixel_lines {cell} {
+proc aps::cell_lines {cell names} {
     set path [aps::build_dir]/mag/$cell.mag
+    if {![file exists $path]} {
+        aps::fail "$path is missing: build $cell first"
+    }
     set file [open $path]
     set text [read $file]
     close $file
@@ -182,12 +185,56 @@ proc aps::pixel_lines {cell} {
         dict set lines $name [list $layer [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
             [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
     }
-    foreach name {VDD VSS RST RSTD SEL COL} {
+    foreach name $names {
         if {![dict exists $lines $name]} {
             aps::fail "$path has no port label $name"
         }
     }
     return $lines
+}
+
+proc aps::pixel_lines {cell} {
+    return [aps::cell_lines $cell {VDD VSS RST RSTD SEL COL}]
+}
+
+# Boundary of a saved cell in um, which must start at the origin
+proc aps::cell_size {cell} {
+    load $cell -silent
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    if {$x1 != 0 || $y1 != 0} {
+        aps::fail "$cell does not start at the origin"
+    }
+    return [list [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+}
+
+# ---- guard ring -----------------------------------------------------------------
+
+# Closed p-tap ring in thick-oxide tap, with its contacts, local interconnect
+# and a closed metal1 ring, on the centreline box (x1, y1) to (x2, y2).
+# Returns the tap's outer and inner boxes.
+proc aps::tap_ring {x1 y1 x2 y2} {
+    aps::setbox $x1 $y1 $x2 $y2
+    sky130::mvsubconn_guard_draw
+    # Metal contacts held back 0.35 um from the corners (mcon.2)
+    set back 0.35
+    foreach {a b c d} [list \
+        $x1 [expr {$y1 + $back}] $x1 [expr {$y2 - $back}] \
+        $x2 [expr {$y1 + $back}] $x2 [expr {$y2 - $back}] \
+        [expr {$x1 + $back}] $y1 [expr {$x2 - $back}] $y1 \
+        [expr {$x1 + $back}] $y2 [expr {$x2 - $back}] $y2] {
+        aps::setbox [expr {$a - 0.085}] [expr {$b - 0.085}] \
+            [expr {$c + 0.085}] [expr {$d + 0.085}]
+        sky130::mcon_draw
+    }
+    set h 0.145
+    aps::rect m1 [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]
+    aps::rect m1 [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    aps::rect m1 [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
+    aps::rect m1 [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    return [list \
+        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]] \
+        [list [expr {$x1 + $h}] [expr {$y1 + $h}] [expr {$x2 - $h}] [expr {$y2 - $h}]]]
 }
 
 # Remove an earlier build of a cell, so that a generator never loads its own

@@ -13,9 +13,9 @@
 
 .subckt aps_column COL VBN CLP SHS SHSB SHR SHRB OUTS OUTR VSS
 
-* column bias
-XM4  COL  VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48   L=2   nf=1
-+    ad=13.92 as=13.92 pd=96.58 ps=96.58
+* column bias, four fingers of 12 um with VSS on the outer diffusions
+XM4  COL  VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48   L=2   nf=4
++    ad=6.96  as=10.44 pd=49.16 ps=73.74
 
 * column clamp
 XMCL COL  CLP  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=2    L=0.5 nf=1

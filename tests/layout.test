@@ -74,9 +74,44 @@ test layout-array-wrong-kit {the array refuses a kit other than sky130A} -body {
     generate aps_array4.tcl [fresh_build] {} nokit
 } -result {1 {aps layout: kit 'nokit' is not supported: the generators draw for sky130A only}}
 
+# ---- bad inputs of the column cells ------------------------------------------
+
+test layout-sample-units-fraction {a MiM unit count that is not whole stops the build} -body {
+    generate aps_sample.tcl [fresh_build] {cap_units 3.5}
+} -result {1 {aps layout: parameter cap_units = 3.5 is not a whole number}}
+
+test layout-sample-switch-wide {a switch just past its widest size stops the build} -body {
+    generate aps_sample.tcl [fresh_build] {switch_w 1.205}
+} -result {1 {aps layout: parameter switch_w = 1.205 um is outside 0.42 to 1.2 um}}
+
+test layout-sample-unit-long {a MiM unit just past the kit's 30 um side stops the build} -body {
+    generate aps_sample.tcl [fresh_build] {cap_l 30.005}
+} -result {1 {aps layout: parameter cap_l = 30.005 um is outside 10.0 to 30.0 um}}
+
+test layout-sample-wrong-kit {a kit other than sky130A stops the sample} -body {
+    generate aps_sample.tcl [fresh_build] {} nokit
+} -result {1 {aps layout: kit 'nokit' is not supported: the generators draw for sky130A only}}
+
+test layout-column-no-sample {the column stops when aps_sample has not been built} -body {
+    set build [fresh_build]
+    generate aps_column.tcl $build {}
+} -match glob -result {1 {aps layout: */mag/aps_sample.mag is missing: build aps_sample first}}
+
+test layout-column-bias-long {a bias device just past its longest size stops the build} -body {
+    generate aps_column.tcl [fresh_build] {bias_l 2.005}
+} -result {1 {aps layout: parameter bias_l = 2.005 um is outside 1.0 to 2.0 um}}
+
 # ---- smoke build -----------------------------------------------------------
 
-test layout-smoke {both cells build from a clean tree with the expected sizes and device counts} -body {
+# Boundary of a built cell as written by layout/extract.tcl
+proc built_box {build cell} {
+    set file [open $build/ext/$cell.bbox]
+    set box [string trim [read $file]]
+    close $file
+    return $box
+}
+
+test layout-smoke {every cell builds from a clean tree with the expected sizes and device counts} -body {
     set build [fresh_build]
     set output [exec env -u APS_PARAMS -u APS_BUILD PDK=sky130A \
         make -C $root BUILD=$build report 2>@1]
@@ -86,14 +121,10 @@ test layout-smoke {both cells build from a clean tree with the expected sizes an
             lappend counts $cell $devices
         }
     }
-    set file [open $build/ext/aps_pixel.bbox]
-    set pixel [string trim [read $file]]
-    close $file
-    set file [open $build/ext/aps_array4.bbox]
-    set array [string trim [read $file]]
-    close $file
-    list $pixel $array $counts [file exists $build/gds/aps_pixel.gds] \
-        [file exists $build/gds/aps_array4.gds]
-} -result {{0.000 0.000 12.000 12.000} {0.000 0.000 48.000 48.000} {aps_pixel 5 aps_array4 80} 1 1}
+    set boxes [lmap cell {aps_pixel aps_array4 aps_sample aps_column} {built_box $build $cell}]
+    list {*}$boxes $counts \
+        {*}[lmap cell {aps_pixel aps_array4 aps_sample aps_column} {file exists $build/gds/$cell.gds}]
+} -result {{0.000 0.000 12.000 12.000} {0.000 0.000 48.000 48.000} {0.000 0.000 12.000 112.820}\
+    {0.000 0.000 12.000 245.490} {aps_pixel 5 aps_array4 80 aps_sample 6 aps_column 17} 1 1 1 1}
 
 cleanupTests
