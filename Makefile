@@ -7,6 +7,7 @@ PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
+PYTHON   := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD    ?= build
 APS_BUILD = $(BUILD)
 
@@ -16,7 +17,10 @@ CELLS    := aps_pixel aps_array4
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 
-.PHONY: all layouts netlists report extracted pdcap plots sizing crossings attempts test unit lag-accuracy settling signoff lock clean
+# Cells drawn by make pictures
+PICTURE_CELLS := aps_pixel
+
+.PHONY: all layouts netlists report extracted pdcap plots pictures sizing crossings attempts test unit lag-accuracy settling signoff lock clean
 
 # ---- build -----------------------------------------------------------------
 
@@ -65,6 +69,15 @@ plots: build/extracted/aps_pixel.spice
 	$(TCLSH) bin/aropixelsizer resetnoise --corner tt --plot doc/reset_noise_tt.png
 	$(TCLSH) bin/aropixelsizer frames --corner tt --plot doc/frames_tt.png
 	$(TCLSH) bin/aropixelsizer readout --corner ss_hot --plot doc/readout_noise_ss_hot.png
+
+# Committed pictures of the built cells in the kit's KLayout colours, each
+# made by
+#   $PYTHON_EXE layout/picture.py build/gds/CELL.gds CELL doc/layout_CELL.png
+# A cell more than twice as tall as wide is drawn turned by 90 degrees.
+pictures: $(PICTURE_CELLS:%=doc/layout_%.png)
+
+doc/layout_%.png: $(BUILD)/gds/%.gds layout/picture.py
+	$(PYTHON) layout/picture.py $< $* $@
 
 # Committed report of the column sizing, about 9 minutes on one core
 sizing:

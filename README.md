@@ -39,6 +39,7 @@ commands as benches on the extracted cells.
     make crossings                                   # the column benches at the eight crossings
     make plots                                       # the reset and frame plots of the datasheet
     make attempts                                    # the three reset-length records of the ratio row
+    make pictures                                    # PNG pictures of the built cells by KLayout
 
 `--corner` takes a corner of the specification, `--netlist` another netlist
 of aps_pixel (the schematic, for example), and `resetnoise --reset-length L`
@@ -68,6 +69,7 @@ package named beside a tool only where the tool is missing from PATH.
 | Magic 8.3 | layout generators and extraction | none served; the machine kind has it |
 | netgen | LVS, called by `signoff` | netgen-lvs |
 | KLayout | DRC, called by `signoff` | klayout |
+| $PYTHON_EXE with the klayout module | `layout/picture.py`, the pictures of the cells | none served; the machine kind has it |
 | gnuplot | the PNG plots of the tool | gnuplot-nox |
 | OpenVAF | the Verilog-A pixel (not used yet) | none served; the machine kind has it |
 | signoff | sign-off of every check | none served; the machine kind has it |
@@ -87,7 +89,7 @@ The folders hold one kind of source each, as listed below.
 | path | contents |
 |---|---|
 | `netlist/` | hand-written SPICE schematics of the cells |
-| `layout/` | Magic Tcl generators, one a cell, and the extraction script |
+| `layout/` | Magic Tcl generators, one a cell, the extraction script and `picture.py`, the KLayout picture of a built cell |
 | `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`, `schemes`, `frames`, `pixel`, `readout`, `settling`, `size`) |
 | `tool/` | Tcl library of the tool and the build report |
 | `bench/` | ngspice decks and `row_timing.sp`, the row timing that the decks include and the tool reads; `bench/probe/` holds the probes behind the design notes, `bench/study/` the studies run outside CI |
