@@ -20,7 +20,7 @@ EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 # Cells drawn by make pictures
 PICTURE_CELLS := aps_pixel
 
-.PHONY: all layouts netlists report extracted pdcap plots pictures sizing crossings attempts test unit lag-accuracy settling signoff lock clean
+.PHONY: all layouts netlists report extracted pdcap plots pictures sizing crossings attempts test unit layoutcheck lag-accuracy settling signoff lock clean
 
 # ---- build -----------------------------------------------------------------
 
@@ -119,12 +119,19 @@ attempts:
 
 # ---- test ------------------------------------------------------------------
 
-test: unit lag-accuracy settling signoff
+test: unit layoutcheck lag-accuracy settling signoff
 
 # Each step prints its own time
 unit: all
 	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
 	echo "time unit: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Closed p-tap and metal1 rings round the long-gate diffusion of aps_column,
+# the column bias device M4
+layoutcheck: $(BUILD)/gds/aps_column.gds
+	@start=$$(date +%s); PYTHON_EXE=$(PYTHON) $(TCLSH) bin/aropixelsizer layoutcheck \
+	    --gds $(BUILD)/gds/aps_column.gds --cell aps_column; status=$$?; \
+	echo "time layoutcheck: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Lag pair of the lag bench against a rerun at reltol 1e-7 and half the
 # step, on the schematic of aps_core4 at every corner

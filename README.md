@@ -35,6 +35,7 @@ commands as benches on the extracted cells.
     tclsh bin/aropixelsizer pixel --corner ss_cold   # the pixel bench: gain, floor and swing
     tclsh bin/aropixelsizer readout --corner ss_hot  # readout noise of M2 to M4 and eqs. (22) to (24)
     tclsh bin/aropixelsizer settling --corner ff_hot # settling of both sample branches after a row step
+    tclsh bin/aropixelsizer layoutcheck --gds build/gds/aps_column.gds --cell aps_column  # p-tap ring of M4
     make sizing                                      # bias current and storage capacitor, about 9 minutes
     make crossings                                   # the column benches at the eight crossings
     make plots                                       # the reset and frame plots of the datasheet
@@ -55,7 +56,12 @@ IBN, and run on the schematic of aps_core4 unless `--netlist` names another.
 `settling --allowance F` raises the storage capacitance by the fraction F
 (0.15 unless given), and `--allowance 0` runs the netlist as it is, as an
 extracted netlist must. The bitline and tile studies of the lag and the
-crossings are in `bench/study/`.
+crossings are in `bench/study/`. `layoutcheck` runs `tool/layoutcheck.py`
+with the Python of `PYTHON_EXE`, which must have KLayout's `klayout.db`
+module. It looks for the diffusions with a gate of the length of M4 in the
+column netlist, or of `--length L`, and fails unless each sits in a closed
+p-tap ring and a closed metal1 ring. `make test` runs it on aps_column as its
+step `layoutcheck`.
 
 ## Tools
 
