@@ -18,7 +18,7 @@ GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 
 # Cells drawn by make pictures
-PICTURE_CELLS := aps_pixel
+PICTURE_CELLS := aps_pixel aps_sample aps_column
 
 .PHONY: all layouts netlists report extracted pdcap plots pictures sizing crossings attempts test unit layoutcheck lag-accuracy settling signoff lock clean
 

@@ -232,9 +232,12 @@ proc aps::tap_ring {x1 y1 x2 y2} {
     aps::rect m1 [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
     aps::rect m1 [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
     aps::rect m1 [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+
+    # The kit's procedure draws the tap as wide as its contacts
+    set t 0.085
     return [list \
-        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]] \
-        [list [expr {$x1 + $h}] [expr {$y1 + $h}] [expr {$x2 - $h}] [expr {$y2 - $h}]]]
+        [list [expr {$x1 - $t}] [expr {$y1 - $t}] [expr {$x2 + $t}] [expr {$y2 + $t}]] \
+        [list [expr {$x1 + $t}] [expr {$y1 + $t}] [expr {$x2 - $t}] [expr {$y2 - $t}]]]
 }
 
 # Remove an earlier build of a cell, so that a generator never loads its own

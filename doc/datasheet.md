@@ -508,15 +508,15 @@ is committed as the crossings report. No run failed its own limit.
 
 | crossing | noise (uV) | settling (uV) | with 15% more (uV) | gain | swing (V) | lag (uV) |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 71.06 | 0.001 | 0.007 | 0.79516 | 1.1828 | 0.018 |
-| tt, 85 C | 87.11 | 0.536 | 2.992 | 0.79293 | 1.4779 | 0.184 |
-| ss, 27 C | 80.03 | 0.041 | 0.322 | 0.79129 | 1.2373 | 0.373 |
-| ff, 27 C | 80.22 | 0.036 | 0.282 | 0.79885 | 1.4441 | 0.095 |
-| ss_cold, low passives | 74.53 | 0.000 | 0.001 | 0.79046 | 1.0845 | 0.031 |
-| ss_hot, high passives | 82.98 | 2.635 | 12.202 | 0.78983 | 1.3706 | 0.057 |
-| ff_cold, high passives | 68.02 | 0.005 | 0.051 | 0.79960 | 1.2823 | 0.181 |
-| ff_hot, low passives | 91.84 | 0.105 | 0.573 | 0.79549 | 1.5892 | 0.415 |
+| tt, -40 C | 71.22 | 0.000 | 0.006 | 0.79513 | 1.1824 | 0.049 |
+| tt, 85 C | 87.27 | 0.494 | 2.798 | 0.79288 | 1.4777 | 0.154 |
+| ss, 27 C | 80.19 | 0.037 | 0.299 | 0.79126 | 1.2370 | 0.141 |
+| ff, 27 C | 80.37 | 0.032 | 0.250 | 0.79877 | 1.4437 | 0.342 |
+| ss_cold, low passives | 74.71 | 0.000 | 0.001 | 0.79043 | 1.0842 | 0.510 |
+| ss_hot, high passives | 83.12 | 2.508 | 11.728 | 0.78981 | 1.3704 | 0.120 |
+| ff_cold, high passives | 68.15 | 0.004 | 0.043 | 0.79955 | 1.2818 | 0.301 |
+| ff_hot, low passives | 92.02 | 0.105 | 0.518 | 0.79540 | 1.5889 | 0.089 |
 
-The noisiest crossing, ff_hot with low passives, gives 91.84 uV, within the
+The noisiest crossing, ff_hot with low passives, gives 92.02 uV, within the
 95 uV of the sizing condition, and the slowest settling, ss_hot with high
-passives, 12.2 uV with the allowance.
+passives, 11.7 uV with the allowance.
