@@ -12,16 +12,18 @@ laid out, and the pixel note describes them. The reset noise (Section 2) and
 the reset schemes with their frame waveforms (Section 4) are measured on the
 extracted pixel.
 
-The sample cell (aps_sample), the column (aps_column) and the central block
-(aps_core4) exist as schematics only. The lag (Section 3) and the pixel gain,
-swing, readout noise and sample settling (Section 5) are therefore measured on
-the schematic of aps_core4, and the column sizing (Section 5.1) on copies of
-the schematics.
+The sample cell (aps_sample) and the column (aps_column) are laid out and
+extracted (Section 6), and the central block (aps_core4) exists as a schematic
+only. The lag (Section 3) and the pixel gain, swing, readout noise and sample
+settling (Section 5) are therefore measured on the schematic of aps_core4, and
+the column sizing (Section 5.1) on copies of the schematics. The sample
+settling is also measured with the extracted column in place of its
+schematic (Section 6.2).
 
-The layouts of aps_sample, aps_column and aps_core4 are not built yet, and
-neither are the cds bench with its offset and pedestal figures, the matching
-fit, the Verilog-A pixel with its behaviour bench and the LEF views. Every row
-of the specification that waits for one of them stands in `signoff/pending`.
+The layout of aps_core4 is not built yet, and neither are the cds bench with
+its offset and pedestal figures, the matching fit, the Verilog-A pixel with
+its behaviour bench and the LEF views. Every row of the specification that
+waits for one of them stands in `signoff/pending`.
 
 ### 1.1 Row timing
 
@@ -520,3 +522,81 @@ is committed as the crossings report. No run failed its own limit.
 The noisiest crossing, ff_hot with low passives, gives 92.02 uV, within the
 95 uV of the sizing condition, and the slowest settling, ss_hot with high
 passives, 11.7 uV with the allowance.
+
+## 6. Layout
+
+Every cell is drawn by a Magic Tcl generator in `layout/` with the kit's
+device procedures and built from source by `make`. The cells laid out so far
+are listed below with the size of their boundary and their devices, as
+`make report` prints them. aps_core4 is not laid out yet.
+
+| cell | generator | width (um) | height (um) | devices |
+|---|---|---|---|---|
+| aps_pixel | `layout/aps_pixel.tcl` | 12.00 | 12.00 | 1 photodiode, 4 nfet_g5v0d10v5 (M2 as two fingers) |
+| aps_array4 | `layout/aps_array4.tcl` | 48.00 | 48.00 | 16 aps_pixel by abutment |
+| aps_sample | `layout/aps_sample.tcl` | 12.00 | 112.82 | switch, dummy, 4 cap_mim_m3_1 units |
+| aps_column | `layout/aps_column.tcl` | 12.00 | 245.49 | MCL, M4 as four fingers, 2 aps_sample |
+
+### 6.1 Column cells
+
+aps_sample holds, from its top edge, the lines SHB and SH on metal1, the
+switch (0.84/0.5) and its dummy (0.42/0.5) with a substrate tap, and below
+them the four MiM units of 9.5 x 25.61 um one above the other, 1.20 um apart
+(capm.2a asks for 0.84 um). The bottom plates are one metal3 plate on VSS
+across the full 12 um width, so that abutted columns join it, and the top
+plates are joined on metal4. A metal3 island 1.74 um above the top unit
+(capm.11 asks for 1.34 um) takes the top plates down to the OUT lane. The
+vertical wiring runs on metal2 under the plate, in the lanes below.
+
+| lane (metal2) | x (um) | net in aps_sample | net in aps_column |
+|---|---|---|---|
+| VSS | 0.10 to 0.40 | VSS, joined to the plate by via2 | VSS, at the pixel's VSS |
+| OUT | 8.40 to 8.70 | OUT, from the switch to the bottom edge | OUTR |
+| free | 9.30 to 9.60 | none | OUTS, past the reset branch |
+| COL | 10.95 to 11.25 | COL, through the whole cell | COL, at the pixel's COL |
+
+aps_column holds, from its top edge, the line CLP, the clamp MCL, the line
+VBN, M4 as four fingers of 12/2 inside a closed p-tap ring with a metal1 ring
+over it, the VSS line on the ring's bottom side, the signal branch and the
+reset branch, each an aps_sample. The gate of M4 crosses the ring to VBN on
+metal2, and its drains join the COL lane on metal2. OUTS leaves the signal
+branch on its OUT lane and steps over to the free lane above the reset
+branch, so both outputs leave at the bottom edge. The clock lines, VBN and
+VSS cross the whole cell on metal1, so four columns abut into a row. The
+schematics write M4 with the four fingers of its layout (nf=4), so LVS
+compares sizes directly.
+
+### 6.2 Sign-off of the layouts
+
+`signoff run signoff/aps.toml` (a whole run on the committed design) passed
+drc, lvs and pex for all four cells, with zero errors in the kit's KLayout
+deck and in Magic's full rules, and caught the MiM spacing fault (the gap cut
+to 0.60 um) by capm.2a in drc of aps_sample. It gave the areas and the
+wiring capacitance below.
+
+| cell | area (um2) | wiring capacitance (fF) |
+|---|---|---|
+| aps_pixel | 144.0 | 11.7 |
+| aps_array4 | 2304.0 | 188.5 |
+| aps_sample | 1353.8 | 140.4 |
+| aps_column | 2945.9 | 314.4 |
+
+The project's own layout check (`aropixelsizer layoutcheck`, run by `make
+test` on the built GDS of aps_column) finds one diffusion with gates of the
+bias length, 2 um, and around it a closed ring with no gap in the tap or in
+metal1. It prints the tap ring's outer box as 0.665, 226.155 to 11.335,
+240.255 um and its inner box as 0.835, 226.325 to 11.165, 240.085 um, the
+boxes that the generator drew (`make layoutcheck`).
+
+### 6.3 Pictures
+
+The pictures below were drawn from the built GDS in the kit's KLayout
+colours by `make pictures` (`$PYTHON_EXE layout/picture.py GDS CELL PNG`).
+A cell more than twice as tall as it is wide is turned by 90 degrees, with
+its top edge at the left.
+
+![aps_pixel](layout_aps_pixel.png)
+
+![aps_sample, turned with its top at the left](layout_aps_sample.png)
+
+![aps_column, turned with its top at the left](layout_aps_column.png)
