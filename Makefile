@@ -66,6 +66,20 @@ build/extracted/aps_pixel.spice: $(GDS) netlist/aps_pixel.spice netlist/aps_arra
     netlist/aps_sample.spice netlist/aps_column.spice
 	signoff extract signoff/aps.toml $(CELLS)
 
+# Written by the rule above with the other cells
+build/extracted/aps_column.spice: build/extracted/aps_pixel.spice
+	@test -f $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+# Core folder with the extracted column in place of its schematic
+build/extcolumn/aps_core4.spice: build/extracted/aps_column.spice $(wildcard netlist/*.spice)
+	rm -rf build/extcolumn.part
+	mkdir -p build/extcolumn.part
+	cp netlist/*.spice build/extcolumn.part/
+	{ echo "* Copy of build/extracted/aps_column.spice (signoff extract signoff/aps.toml aps_column)"; \
+	  cat build/extracted/aps_column.spice; } > build/extcolumn.part/aps_column.spice
+	rm -rf build/extcolumn
+	mv build/extcolumn.part build/extcolumn
+
 # Photodiode node capacitance at 2.4 V against the hand calculation
 pdcap: build/pdcap.txt
 	@grep '^pd_cap_' build/pdcap.txt
@@ -141,13 +155,20 @@ lag-accuracy:
 # Signal sample after a dark-to-floor step and the reverse, and reset sample
 # after a 0.2 V step between reset levels both ways, each against a window
 # ten times longer, nominal and with the storage capacitance raised by 15%,
-# on the schematic of aps_core4 at every corner
-settling:
+# on the schematic of aps_core4 at every corner; then nominal at ff_hot
+# with the extracted column, and the capacitance that the extraction adds
+# to OUTS against an .ac run of both columns at tt
+settling: build/extcolumn/aps_core4.spice
 	@start=$$(date +%s); status=0; \
 	for corner in $(CORNERS); do \
 	    echo "sample settling at $$corner"; \
 	    $(TCLSH) bin/aropixelsizer settling --corner $$corner || status=1; \
 	done; \
+	echo "sample settling at ff_hot with the extracted column"; \
+	$(TCLSH) bin/aropixelsizer settling --corner ff_hot \
+	    --netlist build/extcolumn/aps_core4.spice --allowance 0 || status=1; \
+	echo "added capacitance of the extracted column at tt"; \
+	$(TCLSH) bin/aropixelsizer columncap || status=1; \
 	echo "time settling: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: all

@@ -574,6 +574,121 @@ test settling-storage {the storage capacitance of the project's branch at typica
     format %.4f [expr {[settling::storage $root/netlist/aps_core4.spice] * 1e12}]
 } -result 1.9997
 
+# ---- flat column -----------------------------------------------------------
+
+# By hand: a unit of 10 x 20 um holds 2.0 fF/um2 x 200 um2 + 0.19 fF/um x
+# 60 um = 411.4 fF, and two units 822.8 fF; the sample cell beside the
+# column holds four units of 499.93 fF
+test settling-flat-storage {a flat column's storage is its OUTS units, not the sample cell beside it} -body {
+    set core $cases/settling_flat_good/aps_core4.spice
+    list [file tail [settling::flat_column $core]] \
+        [lmap unit [settling::storage_units $core] {dict get $unit instance}] \
+        [format %.4f [expr {[settling::storage $core] * 1e12}]]
+} -result {aps_column.spice {x0 x2} 0.8228}
+
+test settling-flat-schematic {a column of sample cells, or none beside the core, is not flat} -body {
+    list [settling::flat_column $root/netlist/aps_core4.spice] \
+        [settling::flat_column $cases/settling_sample_four/aps_core4.spice] \
+        [format %.4f [expr {[settling::storage $root/netlist/aps_core4.spice] * 1e12}]]
+} -result {{} {} 1.9997}
+
+test settling-flat-outs-none {a flat column without a unit on OUTS fails} -body {
+    settling::storage $cases/settling_flat_outr_only/aps_core4.spice
+} -returnCodes error -match glob -result {settling: aps_column in */settling_flat_outr_only/aps_column.spice holds no sky130_fd_pr__cap_mim_m3_1 unit with its top plate on OUTS}
+
+test settling-flat-outr-none {a flat column without a unit on OUTR fails} -body {
+    settling::storage $cases/settling_flat_outs_only/aps_core4.spice
+} -returnCodes error -match glob -result {settling: aps_column in */settling_flat_outs_only/aps_column.spice holds no sky130_fd_pr__cap_mim_m3_1 unit with its top plate on OUTR}
+
+test settling-flat-unequal {OUTR units longer than the OUTS units fail} -body {
+    settling::storage $cases/settling_flat_unequal/aps_core4.spice
+} -returnCodes error -match glob -result {settling: aps_column in */settling_flat_unequal/aps_column.spice holds OUTS units of 10 x 20, 10 x 20 um and OUTR units of 10 x 21, 10 x 21 um, not the same units}
+
+test settling-flat-count {a third unit on OUTR fails} -body {
+    settling::storage $cases/settling_flat_count/aps_core4.spice
+} -returnCodes error -match glob -result {settling: aps_column in */settling_flat_count/aps_column.spice holds OUTS units of 10 x 20, 10 x 20 um and OUTR units of 10 x 20, 10 x 20, 10 x 20 um, not the same units}
+
+test settling-flat-bottom {a unit with its bottom plate on OUTR fails} -body {
+    settling::storage $cases/settling_flat_bottom/aps_core4.spice
+} -returnCodes error -match glob -result {settling: MiM unit x3 of aps_column in */settling_flat_bottom/aps_column.spice has its bottom plate on OUTR}
+
+test settling-flat-side {a unit with a garbled width fails} -body {
+    settling::storage $cases/settling_flat_side/aps_core4.spice
+} -returnCodes error -match glob -result {devices: MiM unit x2 of aps_column in */settling_flat_side/aps_column.spice has w = 1O, not a positive number of um}
+
+test settling-flat-neither {a column with neither MiM units nor sample cells fails} -body {
+    settling::storage $cases/settling_column_small/aps_core4.spice
+} -returnCodes error -match glob -result {settling: aps_column in */settling_column_small/aps_column.spice holds neither a sky130_fd_pr__cap_mim_m3_1 unit nor an instance of aps_sample}
+
+test settling-flat-allowance {an allowance on a flat column fails, naming --allowance 0} -body {
+    settling::allowance_netlist $cases/settling_flat_good/aps_core4.spice 0.15 \
+        [file join [temporaryDirectory] settling_allowance_flat]
+} -returnCodes error -match glob -result {settling: aps_column in */settling_flat_good/aps_column.spice holds its MiM units itself, with no aps_sample to add a unit to; an extracted netlist must pass --allowance 0}
+
+test settling-flat-allowance-neither {an allowance on a column of neither kind fails, naming --allowance 0} -body {
+    settling::analyse [deck_context $cases/settling_column_small/aps_core4.spice] 20e-6 0.15
+} -returnCodes error -match glob -result {settling: aps_column in */settling_column_small/aps_column.spice holds neither * nor an instance of aps_sample; an extracted netlist must pass --allowance 0}
+
+test settling-load-fingers {the follower of a flat column copies each bias finger, not the clamp} -body {
+    set deck [settling::follower_deck [deck_context $cases/settling_flat_good/aps_core4.spice] 20e-6]
+    set words {sky130_fd_pr__nfet_g5v0d10v5 ad=[0-9.]+ pd=[0-9.]+ as=[0-9.]+ ps=[0-9.]+ w=12 l=2$}
+    list [regexp -all -line "^XMBF0 vss vbn vbn vss $words" $deck] \
+        [regexp -all -line "^XM4F0 vss vbn colf vss $words" $deck] \
+        [regexp -all -line "^XMBF1 vbn vbn vss vss $words" $deck] \
+        [regexp -all -line "^XM4F1 colf vbn vss vss $words" $deck] \
+        [regexp -all -line {^XM(BF|4F)} $deck]
+} -result {1 1 1 1 4}
+
+# ---- added capacitance -----------------------------------------------------
+
+# By hand: OUTS has 20 + 10 fF to VSS, 2 fF to OUTR and 3 fF to COL; the
+# 5 fF between two of its pieces, the 10 fF from COL to VSS and the MiM
+# units are left out. OUTR has the 2 fF to OUTS and 15 fF to VSS.
+test settling-wiring-good {the capacitors on every piece of a branch, summed by the other net} -body {
+    set path $cases/settling_flat_good/aps_column.spice
+    lmap node {outs outr} {
+        dict map {net value} [settling::wiring $path $node] {format %.3f [expr {$value * 1e15}]}
+    }
+} -result {{vss 30.000 outr 2.000 col 3.000} {outs 2.000 vss 15.000}}
+
+# By hand: 35 fF and 17 fF of 822.8 fF are 4.254% and 2.066%
+test settling-added-good {the added capacitance of each branch in pF and in percent} -body {
+    set added [settling::added $cases/settling_flat_good/aps_column.spice]
+    lmap node {outs outr} {
+        list $node [format %.4f [expr {[dict get $added $node added] * 1e12}]] \
+            [format %.4f [expr {[dict get $added $node storage] * 1e12}]] \
+            [format %.3f [dict get $added $node percent]]
+    }
+} -result {{outs 0.0350 0.8228 4.254} {outr 0.0170 0.8228 2.066}}
+
+test settling-wiring-bare {a flat column without capacitors fails} -body {
+    settling::added $cases/settling_flat_bare/aps_column.spice
+} -returnCodes error -match glob -result {settling: aps_column in */settling_flat_bare/aps_column.spice holds no capacitor on OUTS, so it was not extracted with parasitics}
+
+test settling-wiring-value {a garbled capacitor value fails} -body {
+    settling::wiring $cases/settling_flat_value/aps_column.spice outr
+} -returnCodes error -match glob -result {settling: capacitor cw2 of aps_column in */settling_flat_value/aps_column.spice is not a number: '2e-1S5'}
+
+test settling-wiring-nets {a capacitor that lost a net fails} -body {
+    settling::wiring $cases/settling_flat_nets/aps_column.spice outs
+} -returnCodes error -match glob -result {settling: capacitor cw4 of aps_column in */settling_flat_nets/aps_column.spice is not written as two nets and a value}
+
+test settling-wiring-negative {a negative capacitor fails} -setup {
+    set path [makeFile [join {
+        {.subckt aps_column COL OUTS OUTR VSS}
+        {Cw0 OUTS__label1xt0 VSS -1e-15}
+        {.ends aps_column}
+    } \n] settling_wiring_negative.spice]
+} -body {
+    settling::wiring $path outs
+} -cleanup {
+    removeFile settling_wiring_negative.spice
+} -returnCodes error -match glob -result {settling: capacitor cw0 of aps_column in */settling_wiring_negative.spice is negative: -1e-15}
+
+test settling-wiring-missing {a missing column netlist fails} -body {
+    settling::wiring $cases/settling_flat_none/aps_column.spice outs
+} -returnCodes error -match glob -result {netlist */settling_flat_none/aps_column.spice is missing}
+
 # ---- command ---------------------------------------------------------------
 
 test settling-option-ibn {a current into IBN that is not a number fails} -body {
@@ -593,6 +708,23 @@ test settling-option-allowance {an allowance that is not a number or is negative
 test settling-command-no-mim {the command on a netlist without MiM units fails at once} -body {
     lassign [run_tool settling --netlist $cases/settling_sample_none/aps_core4.spice] status output
     list $status [string match {aropixelsizer settling: settling: aps_sample in */settling_sample_none/aps_sample.spice holds no sky130_fd_pr__cap_mim_m3_1 unit; an extracted netlist must pass --allowance 0} [lindex [split $output \n] 0]]
+} -result {1 1}
+
+test settling-command-flat-allowance {the command on a flat column with the default allowance stops at once} -body {
+    lassign [run_tool settling --netlist $cases/settling_flat_good/aps_core4.spice] status output
+    list $status [string match {aropixelsizer settling: settling: aps_column in */settling_flat_good/aps_column.spice holds its MiM units itself, with no aps_sample to add a unit to; an extracted netlist must pass --allowance 0} [lindex [split $output \n] 0]]
+} -result {1 1}
+
+test settling-command-flat-outs {the command on a flat column without OUTS units stops at once at --allowance 0} -body {
+    lassign [run_tool settling --netlist $cases/settling_flat_outr_only/aps_core4.spice \
+        --allowance 0] status output
+    list $status [string match {aropixelsizer settling: settling: aps_column in */settling_flat_outr_only/aps_column.spice holds no sky130_fd_pr__cap_mim_m3_1 unit with its top plate on OUTS} [lindex [split $output \n] 0]]
+} -result {1 1}
+
+test settling-command-flat-garbled {the command on a flat column with a garbled capacitor stops at once} -body {
+    lassign [run_tool settling --netlist $cases/settling_flat_value/aps_core4.spice \
+        --allowance 0] status output
+    list $status [string match {aropixelsizer settling: settling: capacitor cw2 of aps_column in */settling_flat_value/aps_column.spice is not a number: '2e-1S5'} [lindex [split $output \n] 0]]
 } -result {1 1}
 
 test settling-option-unknown {an unknown option fails} -body {

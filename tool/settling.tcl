@@ -200,10 +200,63 @@ proc settling::windows_us {{branch signal}} {
 
 # The core's own column netlist
 proc settling::column_netlist {context} {
-    return [file join [file dirname [dict get $context netlist]] aps_column.spice]
+    return [settling::column_path [dict get $context netlist]]
+}
+
+# The column netlist beside the core NETLIST
+proc settling::column_path {netlist} {
+    return [file join [file dirname $netlist] aps_column.spice]
+}
+
+# Bias devices of the column that the follower run copies: the one device
+# of a schematic column, or every finger of a flat column
+proc settling::bias_devices {context} {
+    variable column_cell
+    set path [settling::column_netlist $context]
+    if {![settling::holds_units $path]} {
+        return [list [devices::column_bias_device $path $column_cell]]
+    }
+    set found [devices::column_bias $path $column_cell]
+    if {[llength $found] == 0} {
+        error "settling: no column bias finger (gate on VBN, one diffusion on COL, the\
+            other on VSS) in $column_cell of $path"
+    }
+    return $found
 }
 
 # ---- storage capacitor -----------------------------------------------------
+
+# The column netlist beside the core NETLIST when its column cell holds the
+# MiM units itself, as the extracted column does; "" when there is no
+# column netlist or its column holds sample cells
+proc settling::flat_column {netlist} {
+    variable column_cell
+    variable sample_cell
+    set path [settling::column_path $netlist]
+    if {![file exists $path]} {
+        return ""
+    }
+    if {[settling::holds_units $path]} {
+        return $path
+    }
+    foreach element [spice::elements $path] {
+        set nets [dict get $element nets]
+        if {[dict get $element cell] eq $column_cell
+            && [string index [dict get $element element] 0] eq "x"
+            && [string tolower [lindex $nets end]] eq $sample_cell} {
+            return ""
+        }
+    }
+    error "settling: $column_cell in $path holds neither a $devices::mim_model unit\
+        nor an instance of $sample_cell"
+}
+
+# True when the column cell of the netlist at PATH, if there is one, holds
+# MiM units itself
+proc settling::holds_units {path} {
+    variable column_cell
+    return [expr {[file exists $path] && [llength [devices::mim_units $path $column_cell]] > 0}]
+}
 
 # The netlist beside the core that defines the sample cell
 proc settling::sample_netlist {netlist} {
@@ -225,7 +278,7 @@ proc settling::sample_netlist {netlist} {
 }
 
 # MiM units of the sample cell beside the core NETLIST, at least one
-proc settling::storage_units {netlist} {
+proc settling::sample_units {netlist} {
     variable sample_cell
     set path [settling::sample_netlist $netlist]
     set units [devices::mim_units $path $sample_cell]
@@ -235,24 +288,153 @@ proc settling::storage_units {netlist} {
     return $units
 }
 
-# Storage capacitance of one branch at typical density, F
-proc settling::storage {netlist} {
+# MiM units of the flat column at PATH with the top plate on NET, at least
+# one. The extraction writes the top plate first, so a unit with its bottom
+# plate on the branch is an error rather than a unit of another branch.
+proc settling::column_units {path net} {
+    variable column_cell
+    set net [string tolower $net]
+    set found {}
+    foreach unit [devices::mim_units $path $column_cell] {
+        set nets [lmap node [dict get $unit nets] {devices::net_of $node}]
+        set name [dict get $unit instance]
+        if {[llength $nets] != 2} {
+            error "settling: MiM unit $name of $column_cell in $path has [llength $nets]\
+                nets, not two"
+        }
+        lassign $nets top bottom
+        if {$bottom eq $net} {
+            error "settling: MiM unit $name of $column_cell in $path has its bottom plate\
+                on [string toupper $net]"
+        }
+        if {$top eq $net} {
+            lappend found $unit
+        }
+    }
+    if {[llength $found] == 0} {
+        error "settling: $column_cell in $path holds no $devices::mim_model unit with its\
+            top plate on [string toupper $net]"
+    }
+    return $found
+}
+
+# Sides of UNITS in order, each as W x L in um
+proc settling::unit_sides {units} {
+    return [lsort [lmap unit $units {format "%g x %g" [dict get $unit w] [dict get $unit l]}]]
+}
+
+# MiM units of one branch of the core NETLIST, at least one: the signal
+# branch's units of a flat column, which must match the reset branch's, or
+# the units of the sample cell
+proc settling::storage_units {netlist} {
+    variable column_cell
+    set path [settling::flat_column $netlist]
+    if {$path eq ""} {
+        return [settling::sample_units $netlist]
+    }
+    set signal [settling::column_units $path outs]
+    set reset  [settling::column_units $path outr]
+    if {[settling::unit_sides $signal] ne [settling::unit_sides $reset]} {
+        error "settling: $column_cell in $path holds OUTS units of\
+            [join [settling::unit_sides $signal] {, }] um and OUTR units of\
+            [join [settling::unit_sides $reset] {, }] um, not the same units"
+    }
+    return $signal
+}
+
+# Capacitance of MiM UNITS at typical density, F
+proc settling::units_capacitance {units} {
     set capacitance 0.0
-    foreach unit [settling::storage_units $netlist] {
+    foreach unit $units {
         set capacitance [expr {$capacitance
             + [devices::mim_capacitance [dict get $unit w] [dict get $unit l]]}]
     }
     return $capacitance
 }
 
+# Storage capacitance of one branch at typical density, F
+proc settling::storage {netlist} {
+    return [settling::units_capacitance [settling::storage_units $netlist]]
+}
+
+# ---- added capacitance -----------------------------------------------------
+
+# Capacitors of the flat column at PATH from any piece of NET to another
+# net, summed by that net (lower case -> F). The MiM units are X lines and
+# are left out. A capacitor between two pieces of NET holds no charge from
+# it; a column without any capacitor on NET was extracted without
+# parasitics and is an error.
+proc settling::wiring {path net} {
+    variable column_cell
+    set net [string tolower $net]
+    set sums [dict create]
+    set found 0
+    foreach element [spice::elements $path] {
+        set name [dict get $element element]
+        if {[dict get $element cell] ne $column_cell || [string index $name 0] ne "c"} {
+            continue
+        }
+        set words [dict get $element nets]
+        if {[llength $words] != 3 || [dict size [dict get $element settings]] > 0} {
+            error "settling: capacitor $name of $column_cell in $path is not written as\
+                two nets and a value"
+        }
+        lassign $words one two value
+        set value [common::si "settling: capacitor $name of $column_cell in $path" $value]
+        eq9::finite "settling: capacitor $name" $value
+        if {$value < 0.0} {
+            error "settling: capacitor $name of $column_cell in $path is negative: $value"
+        }
+        set first  [devices::net_of $one]
+        set second [devices::net_of $two]
+        if {($first eq $net) == ($second eq $net)} {
+            continue
+        }
+        set other [expr {$first eq $net ? $second : $first}]
+        dict set sums $other [expr {[dict exists $sums $other]
+            ? [dict get $sums $other] + $value : $value}]
+        incr found
+    }
+    if {$found == 0} {
+        error "settling: $column_cell in $path holds no capacitor on [string toupper $net],\
+            so it was not extracted with parasitics"
+    }
+    return $sums
+}
+
+# Capacitance the flat column at PATH adds to each branch: branch node ->
+# dict of added and storage (F) and percent
+proc settling::added {path} {
+    variable nodes
+    set result [dict create]
+    dict for {branch node} $nodes {
+        set added 0.0
+        dict for {other value} [settling::wiring $path $node] {
+            set added [expr {$added + $value}]
+        }
+        set storage [settling::units_capacitance [settling::column_units $path $node]]
+        dict set result $node [dict create added $added storage $storage \
+            percent [expr {$added / $storage * 100.0}]]
+    }
+    return $result
+}
+
 # Copy of the core NETLIST's folder in FOLDER with one more MiM unit in the
 # sample cell, of FRACTION of the branch's capacitance and the first unit's
 # width, so that it follows the MiM corner; the copy's core
 proc settling::allowance_netlist {netlist fraction folder} {
+    variable column_cell
     variable sample_cell
     variable allowance_unit
     eq9::positive "settling allowance" $fraction
-    if {[catch {settling::storage_units $netlist} units]} {
+    if {[catch {settling::flat_column $netlist} column]} {
+        error "$column; an extracted netlist must pass --allowance 0"
+    }
+    if {$column ne ""} {
+        error "settling: $column_cell in $column holds its MiM units itself, with no\
+            $sample_cell to add a unit to; an extracted netlist must pass --allowance 0"
+    }
+    if {[catch {settling::sample_units $netlist} units]} {
         error "$units; an extracted netlist must pass --allowance 0"
     }
     set capacitance [settling::storage $netlist]
@@ -408,25 +590,33 @@ proc settling::levels_deck {context ibn} {
 }
 
 # Follower run: transfer of one pixel on a copy of the column's bias
-# device. The bias is a diode-connected copy fed IBN over the mirror ratio,
-# as MB is ten devices of M4's size; the core is left out, because a sweep
-# over it takes some thirty times as long.
+# device, each finger copied for a flat column. The bias is a
+# diode-connected copy fed IBN over the mirror ratio, as MB is ten devices
+# of M4's size; the core is left out, because a sweep over it takes some
+# thirty times as long.
 proc settling::follower_deck {context ibn} {
     variable mirror_ratio
     variable options
-    variable column_cell
     set vdd [dict get $context vdd]
-    set device [devices::column_bias_device [settling::column_netlist $context] $column_cell]
+    set devices [settling::bias_devices $context]
     set lines [list {*}[dict get $context header] \
         ".include [dict get $context netlist]" \
         ".options $options" \
         "Vvdd  vdd  0  $vdd" \
         "Vvss  vss  0  0" \
         "Ibias vdd  vbn  [format %.9g [expr {$ibn / $mirror_ratio}]]" \
-        [devices::copy_line XMBF $device {col vbn vbn vbn vss vss}] \
         "Xfollower vdd vss vss vdd vdd colf aps_pixel" \
-        "Vforce xfollower.pd 0 dc 0" \
-        [devices::copy_line XM4F $device {col colf vbn vbn vss vss}]]
+        "Vforce xfollower.pd 0 dc 0"]
+
+    # Copies of each finger
+    set index 0
+    foreach device $devices {
+        set suffix [expr {[llength $devices] == 1 ? "" : $index}]
+        lappend lines \
+            [devices::copy_line XMBF$suffix $device {col vbn vbn vbn vss vss}] \
+            [devices::copy_line XM4F$suffix $device {col colf vbn vbn vss vss}]
+        incr index
+    }
     set commands [join [list \
         "dc vforce 0 $vdd $schemes::floor_step" \
         "let col = v(colf)" \
@@ -980,12 +1170,17 @@ proc settling::command {args} {
     set context [setup::context settling $options]
     setup::prepare $context
 
-    # Runs. The allowance copy is made first, so that a netlist without MiM
-    # units fails before any run.
+    # Runs. The allowance copy and the storage capacitance come first, so
+    # that a netlist without MiM units fails before any run.
     if {$fraction > 0.0} {
         set raised $context
         dict set raised netlist [settling::allowance_netlist [dict get $context netlist] \
             $fraction [file join $ngspice::root settling_allowance]]
+    }
+    set column [settling::flat_column [dict get $context netlist]]
+    settling::storage [dict get $context netlist]
+    if {$column ne ""} {
+        set added [settling::added $column]
     }
     set levels [settling::levels $context $current]
     set nominal [settling::steps $context $current $levels]
@@ -1004,6 +1199,13 @@ proc settling::command {args} {
     # beside them
     foreach step [dict keys $steps] {
         setup::figure floating_${step}_uv [dict get $nominal floating_$step difference_uv] %.3f 32
+    }
+    if {$column ne ""} {
+        dict for {node figures} $added {
+            setup::figure c_added_${node}_pf  [expr {[dict get $figures added] * 1e12}] %.4f 32
+            setup::figure c_added_${node}_pct [dict get $figures percent] %.3f 32
+        }
+        setup::figure c_allowance_pct [expr {$allowance * 100.0}] %g 32
     }
     setup::figure dark_v  [dict get $levels dark] %.6f 32
     setup::figure floor_v [dict get $levels floor] %.6f 32
@@ -1042,6 +1244,13 @@ proc settling::command {args} {
         $reset_long us SHR sample, COL having held the new row's level for\
         [format %g [expr {[dict get [settling::timing] t_settle] * 1e6}]] us before SHR closes;\
         limit [format %g [expr {$limit * 1e6}]] uV"
+    if {$column ne ""} {
+        setup::note "flat column [common::relative $column]: c_storage is its MiM units with the\
+            top plate on OUTS, matched by those on OUTR; c_added_outs and c_added_outr sum its\
+            capacitors from every piece of the branch to any other net, the MiM units left\
+            out, in percent of the branch's MiM units at typical density; c_allowance is the\
+            sizing's allowance for them"
+    }
     lassign $slew_bounds least most
     setup::note "slew_hand = C dV / I in the dark-to-floor step, C the MiM units of a branch at\
         typical density, dV the step at OUTS1, I = [format %g [expr {$current / $mirror_ratio * 1e6}]] uA;\

@@ -35,6 +35,7 @@ commands as benches on the extracted cells.
     tclsh bin/aropixelsizer pixel --corner ss_cold   # the pixel bench: gain, floor and swing
     tclsh bin/aropixelsizer readout --corner ss_hot  # readout noise of M2 to M4 and eqs. (22) to (24)
     tclsh bin/aropixelsizer settling --corner ff_hot # settling of both sample branches after a row step
+    tclsh bin/aropixelsizer columncap                # capacitance the extracted aps_column adds to OUTS
     make sizing                                      # bias current and storage capacitor, about 9 minutes
     make crossings                                   # the column benches at the eight crossings
     make plots                                       # the reset and frame plots of the datasheet
@@ -54,7 +55,13 @@ with `--log`; `pixel` reads its bench's log and sweep with `--log` and
 IBN, and run on the schematic of aps_core4 unless `--netlist` names another.
 `settling --allowance F` raises the storage capacitance by the fraction F
 (0.15 unless given), and `--allowance 0` runs the netlist as it is, as an
-extracted netlist must. The bitline and tile studies of the lag and the
+extracted netlist must. Where the aps_column beside the core holds its MiM
+units itself, as the extracted column does (`make build/extcolumn/aps_core4.spice`
+copies the schematic folder with it), `settling` takes the storage from the
+units on OUTS and prints the capacitance that the extraction adds to OUTS and
+OUTR. `columncap` compares that sum on OUTS with an .ac run of the extracted
+and the schematic aps_column at tt (`--extracted` and `--schematic` name
+other netlists). The bitline and tile studies of the lag and the
 crossings are in `bench/study/`.
 
 ## Tools
@@ -90,7 +97,7 @@ The folders hold one kind of source each, as listed below.
 |---|---|
 | `netlist/` | hand-written SPICE schematics of the cells |
 | `layout/` | Magic Tcl generators, one a cell, the extraction script and `picture.py`, the KLayout picture of a built cell |
-| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`, `schemes`, `frames`, `pixel`, `readout`, `settling`, `size`) |
+| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`, `schemes`, `frames`, `pixel`, `readout`, `settling`, `columncap`, `size`) |
 | `tool/` | Tcl library of the tool and the build report |
 | `bench/` | ngspice decks and `row_timing.sp`, the row timing that the decks include and the tool reads; `bench/probe/` holds the probes behind the design notes, `bench/study/` the studies run outside CI |
 | `signoff/` | `aps.toml`, the copied specification and `pending` |
