@@ -18,7 +18,7 @@ only. The lag (Section 3) and the pixel gain, swing, readout noise and sample
 settling (Section 5) are therefore measured on the schematic of aps_core4, and
 the column sizing (Section 5.1) on copies of the schematics. The sample
 settling is also measured with the extracted column in place of its
-schematic (Section 6.2).
+schematic (Section 6.3).
 
 The layout of aps_core4 is not built yet, and neither are the cds bench with
 its offset and pedestal figures, the matching fit, the Verilog-A pixel with
@@ -588,7 +588,55 @@ metal1. It prints the tap ring's outer box as 0.665, 226.155 to 11.335,
 240.255 um and its inner box as 0.835, 226.325 to 11.165, 240.085 um, the
 boxes that the generator drew (`make layoutcheck`).
 
-### 6.3 Pictures
+### 6.3 Extracted column
+
+The storage capacitance of a branch is four MiM units of 9.5 x 25.61 um,
+1.9997 pF at typical density, in the schematic and in the extracted column
+alike. The extraction adds the wiring on OUTS and OUTR, given below as
+`aropixelsizer settling` sums it from the extracted aps_column and as
+`aropixelsizer columncap` measures it at tt with an .ac run of the extracted
+and the schematic column (1 V at 1 MHz on OUTS). Both were run by `make
+settling`.
+
+| figure | OUTS | OUTR |
+|---|---|---|
+| storage, MiM units at typical density (pF) | 1.9997 | 1.9997 |
+| added by the extraction, summed (pF) | 0.1421 | 0.1222 |
+| added, in percent of the storage | 7.10 | 6.11 |
+| allowance of the sizing (percent) | 15 | 15 |
+| at OUTS by .ac at tt, extracted against schematic (pF) | 2.1322 against 1.9903 | |
+
+The .ac difference, 0.1419 pF, lies 0.11% from the sum. Of the 0.1421 pF on
+OUTS, 0.1297 pF is to VSS, 6.3 fF to OUTR and 5.6 fF to COL. Most of the part
+to VSS is counted twice. Magic's extraction of one unit drawn by the kit's
+procedure, alone, gives 22.99 fF between its plates beside the device
+(`magic -dnull -noconsole -rcfile <sky130A.magicrc> bench/study/mim_unit.tcl`),
+because the kit's technology file places the MiM on its own plane, so the
+top plate's metal4 is coupled to the metal3 plate through the MiM. The
+device's model already holds that capacitance, so about 92 fF of each
+branch is extracted twice, and the extracted figures below are pessimistic.
+
+The settling check ran at ff_hot, the corner where it binds, with the
+extracted aps_column in place of its schematic and no allowance
+(`tclsh bin/aropixelsizer settling --corner ff_hot --netlist
+build/extcolumn/aps_core4.spice --allowance 0`, run by `make settling`),
+beside the same command on the schematic.
+
+| figure at ff_hot | limit | schematic | extracted column |
+|---|---|---|---|
+| signal, dark to floor (uV) | | 0.012 | 0.014 |
+| signal, floor to dark (uV) | | 0.083 | 0.066 |
+| reset, falling 0.2 V (uV) | | 2.121 | 4.747 |
+| reset, rising 0.2 V (uV) | | 0.888 | 1.992 |
+| settling_uv, the worst (uV) | at most 50 | 2.121 | 4.747 |
+| slew, simulated against C dV / I | 0.75 to 1.33 | 1.209 | 1.297 |
+
+The extracted column meets the 50 uV with the capacitance it adds, which is
+half the sizing's allowance, and the schematic with that allowance gave
+10.1 uV (Section 5.1). The slew ratio rises to 1.297 because the hand value
+takes the MiM units alone, against the 1.33 bound of the command.
+
+### 6.4 Pictures
 
 The pictures below were drawn from the built GDS in the kit's KLayout
 colours by `make pictures` (`$PYTHON_EXE layout/picture.py GDS CELL PNG`).
