@@ -163,8 +163,9 @@ lag-accuracy:
 # after a 0.2 V step between reset levels both ways, each against a window
 # ten times longer, nominal and with the storage capacitance raised by 15%,
 # on the schematic of aps_core4 at every corner; then nominal at ff_hot
-# with the extracted column, and the capacitance that the extraction adds
-# to OUTS against an .ac run of both columns at tt
+# with the extracted column, and at ss_hot with high passives, the crossing
+# where its slew hand check once failed; last the capacitance that the
+# extraction adds to OUTS against an .ac run of both columns at tt
 settling: build/extcolumn/aps_core4.spice
 	@start=$$(date +%s); status=0; \
 	for corner in $(CORNERS); do \
@@ -173,6 +174,9 @@ settling: build/extcolumn/aps_core4.spice
 	done; \
 	echo "sample settling at ff_hot with the extracted column"; \
 	$(TCLSH) bin/aropixelsizer settling --corner ff_hot \
+	    --netlist build/extcolumn/aps_core4.spice --allowance 0 || status=1; \
+	echo "sample settling at ss_hot with high passives and the extracted column"; \
+	$(TCLSH) bin/aropixelsizer settling --corner ss_hot --passives high \
 	    --netlist build/extcolumn/aps_core4.spice --allowance 0 || status=1; \
 	echo "added capacitance of the extracted column at tt"; \
 	$(TCLSH) bin/aropixelsizer columncap || status=1; \

@@ -661,6 +661,13 @@ test settling-added-good {the added capacitance of each branch in pF and in perc
     }
 } -result {{outs 0.0350 0.8228 4.254} {outr 0.0170 0.8228 2.066}}
 
+# By hand: 822.8 fF of MiM units and the 35 fF that the flat column adds
+# to OUTS give 857.8 fF; the schematic's units alone give 2 pF
+test settling-slew-capacitance {the slew hand check takes the wiring a flat column adds to OUTS} -body {
+    list [format %.4f [expr {[settling::slew_capacitance $cases/settling_flat_good/aps_core4.spice] * 1e12}]] \
+        [format %.4f [expr {[settling::slew_capacitance $settling::core] * 1e12}]]
+} -result {0.8578 1.9997}
+
 test settling-wiring-bare {a flat column without capacitors fails} -body {
     settling::added $cases/settling_flat_bare/aps_column.spice
 } -returnCodes error -match glob -result {settling: aps_column in */settling_flat_bare/aps_column.spice holds no capacitor on OUTS, so it was not extracted with parasitics}

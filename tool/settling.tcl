@@ -357,6 +357,17 @@ proc settling::storage {netlist} {
     return [settling::units_capacitance [settling::storage_units $netlist]]
 }
 
+# Capacitance that the bias slews on OUTS, F: the branch's MiM units at
+# typical density, and on a flat column also the wiring it adds to OUTS
+proc settling::slew_capacitance {netlist} {
+    set capacitance [settling::storage $netlist]
+    set column [settling::flat_column $netlist]
+    if {$column ne ""} {
+        set capacitance [expr {$capacitance + [dict get [settling::added $column] outs added]}]
+    }
+    return $capacitance
+}
+
 # ---- added capacitance -----------------------------------------------------
 
 # Capacitors of the flat column at PATH from any piece of NET to another
@@ -1072,7 +1083,7 @@ proc settling::steps {context ibn levels {name settling_steps}} {
     variable steps
     variable mirror_ratio
     set netlist [dict get $context netlist]
-    if {[catch {settling::storage $netlist} capacitance]} {
+    if {[catch {settling::slew_capacitance $netlist} capacitance]} {
         error "settling: the slew hand check needs the storage capacitance: $capacitance"
     }
     set deck [settling::steps_deck $context $ibn $levels]
@@ -1253,7 +1264,7 @@ proc settling::command {args} {
     }
     lassign $slew_bounds least most
     setup::note "slew_hand = C dV / I in the dark-to-floor step, C the MiM units of a branch at\
-        typical density, dV the step at OUTS1, I = [format %g [expr {$current / $mirror_ratio * 1e6}]] uA;\
+        typical density, with the wiring that a flat column adds to OUTS, dV the step at OUTS1, I = [format %g [expr {$current / $mirror_ratio * 1e6}]] uA;\
         slew_sim from SHS closing until OUTS1 lies within [format %g [expr {$slew_band * 1e3}]] mV\
         of its final level; the ratio must lie within $least to $most"
     setup::note "tau_fit: slope of ln|OUTS1 - OUTS1($signal_long us)| from\

@@ -629,12 +629,31 @@ beside the same command on the schematic.
 | reset, falling 0.2 V (uV) | | 2.121 | 4.747 |
 | reset, rising 0.2 V (uV) | | 0.888 | 1.992 |
 | settling_uv, the worst (uV) | at most 50 | 2.121 | 4.747 |
-| slew, simulated against C dV / I | 0.75 to 1.33 | 1.209 | 1.297 |
+| slew, simulated against C dV / I | 0.75 to 1.33 | 1.209 | 1.211 |
 
 The extracted column meets the 50 uV with the capacitance it adds, which is
 half the sizing's allowance, and the schematic with that allowance gave
-10.1 uV (Section 5.1). The slew ratio rises to 1.297 because the hand value
-takes the MiM units alone, against the 1.33 bound of the command.
+10.1 uV (Section 5.1). The slew hand value takes, on an extracted column,
+the MiM units and the wiring that the extraction adds to OUTS.
+
+The same command ran once outside CI on the extracted column at the eight
+crossings of Section 5.5, each with the crossing's options and `--netlist
+build/extcolumn/aps_core4.spice --allowance 0`, giving the figures below. The
+first pass failed at ss_hot with high passives, where the slew took 1.346
+times a hand value of the MiM units alone, past the bound of 1.33. The hand
+value then took the added wiring as well, the table was made again, and that
+crossing is run by `make settling` as a case of its own.
+
+| crossing | settling_uv (uV) | slew ratio |
+|---|---|---|
+| tt, -40 C | 0.002 | 1.072 |
+| tt, 85 C | 1.436 | 1.103 |
+| ss, 27 C | 0.151 | 1.111 |
+| ff, 27 C | 0.108 | 1.069 |
+| ss_cold, low passives | 0.002 | 0.974 |
+| ss_hot, high passives | 6.184 | 1.257 |
+| ff_cold, high passives | 0.014 | 1.175 |
+| ff_hot, low passives | 0.267 | 0.963 |
 
 ### 6.4 Pictures
 
