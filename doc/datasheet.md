@@ -58,23 +58,23 @@ reset.
 
 | figure | bench | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| ratio, eq. (9) with the shot source | resetnoise | 0.40 to 0.60 | 0.82264 | 0.83294 | 0.81193 | 0.83654 | 0.81176 |
+| ratio, eq. (9) with the shot source | resetnoise | 0.40 to 0.60 | 0.82264 | 0.83294 | 0.81194 | 0.83654 | 0.81176 |
 | m, slope factor of the source conductance | resetnoise | | 1.6417 | 1.6630 | 1.6197 | 1.6702 | 1.6191 |
-| ratio_kit, eq. (9) with the kit source | resetnoise | | 0.53792 | 0.52340 | 0.54610 | 0.52694 | 0.55143 |
+| ratio_kit, eq. (9) with the kit source | resetnoise | | 0.53792 | 0.52339 | 0.54610 | 0.52694 | 0.55142 |
 | ratio_eq13, eq. (13) | resetnoise | 0.40 to 0.60 | 0.50000 | 0.50000 | 0.50000 | 0.50000 | 0.50000 |
-| hard_error_pct (%) | resetnoise | at most 5 | 0.082 | 0.762 | 1.103 | 2.326 | 1.399 |
+| hard_error_pct (%) | resetnoise | at most 5 | 0.152 | 1.055 | 0.803 | 2.481 | 1.224 |
 | overdriven reset, eq. (9) with the kit source | resetnoise | | 0.73804 | 0.72006 | 0.76225 | 0.67826 | 0.74349 |
-| overdriven reset, integrated .noise | resetnoise | | 0.73744 | 0.72559 | 0.75393 | 0.69442 | 0.73324 |
-| error_pct, eq. (9) against transients (%) | tranref | at most 20 | 5.606 | 5.563 | 6.615 | 5.679 | 6.940 |
-| variance of 1000 transient endpoints | tranref | | 0.86875 | 0.87928 | 0.86564 | 0.88405 | 0.86810 |
-| floor_pct, seed 1 rerun (% of the variance) | tranref | at most 1 (own check) | 0.0214 | 0.0218 | 0.0208 | 0.0181 | 0.0192 |
-| C of PD at the end of reset (fF) | resetnoise | | 28.975 | 32.052 | 32.068 | 25.932 | 25.946 |
-| C of PD, overdriven, by .ac at 10 MHz (fF) | resetnoise | | 26.565 | 28.661 | 29.088 | 23.722 | 24.043 |
-| reset level (V) | resetnoise | | 2.38950 | 2.21237 | 2.39719 | 2.36292 | 2.55539 |
-| t1 after RST rises (ns) | resetnoise | | 103.951 | 103.906 | 105.964 | 102.618 | 103.696 |
-| tth (ns) | resetnoise | | 1.1134 | 0.9715 | 1.8753 | 0.6002 | 1.1379 |
-| W at the end of the flash | resetnoise | at most 1e-6 (own check) | 6.7e-9 | 4.1e-9 | 4.1e-9 | 2.0e-8 | 1.6e-8 |
-| lag_start_uv, bright and dark starts (uV) | resetnoise | | 1.845 | 0.222 | 3.769 | 0.510 | 7.129 |
+| overdriven reset, integrated .noise | resetnoise | | 0.73917 | 0.72773 | 0.75618 | 0.69552 | 0.73450 |
+| error_pct, eq. (9) against transients (%) | tranref | at most 20 | 5.614 | 5.569 | 6.616 | 5.671 | 6.934 |
+| variance of 1000 transient endpoints | tranref | | 0.86883 | 0.87933 | 0.86565 | 0.88398 | 0.86805 |
+| floor_pct, seed 1 rerun (% of the variance) | tranref | at most 1 (own check) | 0.0418 | 0.0613 | 0.0447 | 0.0352 | 0.0315 |
+| C of PD at the end of reset (fF) | resetnoise | | 28.978 | 32.055 | 32.071 | 25.934 | 25.948 |
+| C of PD, overdriven, by .ac at 10 MHz (fF) | resetnoise | | 26.558 | 28.655 | 29.077 | 23.719 | 24.035 |
+| reset level (V) | resetnoise | | 2.38946 | 2.21235 | 2.39714 | 2.36289 | 2.55533 |
+| t1 after RST rises (ns) | resetnoise | | 104.042 | 103.961 | 106.103 | 102.670 | 103.795 |
+| tth (ns) | resetnoise | | 1.1114 | 0.9680 | 1.8758 | 0.5990 | 1.1355 |
+| W at the end of the flash | resetnoise | at most 1e-6 (own check) | 5.3e-9 | 3.4e-9 | 3.4e-9 | 1.5e-8 | 1.2e-8 |
+| lag_start_uv, bright and dark starts (uV) | resetnoise | | 1.085 | 0.115 | 2.224 | 0.303 | 4.607 |
 
 The shot-source ratio misses its row at every corner, because the kit's
 weak-inversion slope factor m puts it near m/2. The row stays in
@@ -94,10 +94,10 @@ section.
 
 Each run prints its speed. In the runs of
 `signoff sim signoff/aps.toml BENCH --corner C` that made the table above, at
-tt, the resetnoise bench took 2.97 s of wall time, 1.92 s of it in 3 ngspice
-runs, and the tranref bench took 85.63 s, 85.35 s of it in 2 ngspice runs. At
-the five corners the resetnoise bench took 2.46 to 2.97 s and the tranref
-bench 82.09 to 85.63 s.
+tt, the resetnoise bench took 2.58 s of wall time, 1.62 s of it in 3 ngspice
+runs, and the tranref bench took 75.84 s, 75.57 s of it in 2 ngspice runs. At
+the five corners the resetnoise bench took 2.26 to 2.70 s and the tranref
+bench 75.84 to 82.11 s.
 
 ## 3. Lag
 
@@ -113,50 +113,53 @@ the worse of the two.
 
 The table below was made by `signoff sim signoff/aps.toml lag --corner C
 --schematic`, the lag bench on the schematic of aps_core4 with the 2.00 pF
-storage capacitor of Section 5.1, one run each corner of about 12 s of wall
+storage capacitor of Section 5.1, one run each corner of 8 to 10 s of wall
 time.
 
 | figure (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| lag, pattern same | | 0.012 | 0.008 | 0.002 | 0.056 | 0.082 |
-| lag, pattern opposite | | 0.101 | 0.137 | 0.022 | 0.132 | 0.082 |
-| lag_uv, the worse | at most 50 | 0.101 | 0.137 | 0.022 | 0.132 | 0.082 |
-| rerun at reltol 1e-7 and half the step, largest change | at most 5 (own check) | 0.080 | 0.124 | 0.015 | 0.103 | 0.059 |
+| lag, pattern same | | 0.110 | 0.504 | 0.029 | 0.242 | 0.035 |
+| lag, pattern opposite | | 0.027 | 0.406 | 0.037 | 0.202 | 0.051 |
+| lag_uv, the worse | at most 50 | 0.110 | 0.504 | 0.037 | 0.242 | 0.051 |
+| rerun at reltol 1e-7 and half the step, largest change | at most 5 (own check) | 0.070 | 0.493 | 0.025 | 0.224 | 0.017 |
 
 The last line was made by `tclsh bin/aropixelsizer lagaccuracy --corner C` at
-each corner (`make lag-accuracy` runs the same), 22 to 25 s of wall time a
-corner. Every lag here is below the accuracy of the bench, so the figures show
-that the row holds with a margin of about 300, and not how the lag is shared
-between the patterns.
+each corner (`make lag-accuracy` runs the same), 21 to 24 s of wall time a
+corner. The tighter rerun moves each lag by as much as the lag itself at
+ss_cold (0.493 of 0.504 uV) and by a large part of it at the other corners.
+The figures therefore show that the row holds with a margin of about 100,
+and not how the lag is shared between the patterns.
 
 ### 3.1 Bitline study
 
 The table below gives the lag against a capacitance added on every column, at
 ff and 85 C and at ss and -40 C, with the clamp and with CLP held low. It was
-made by `tclsh bench/study/lag_bitline.tcl`, which runs
-`tclsh bin/aropixelsizer lag --corner C --bitline F [--clamp off]` on the
-schematic of aps_core4 with the kit's library section and the corner's
-passives. The study runs on the column as sized (Section 5.1), so its 0 pF
-column is the bench as signed off. It runs four tool runs at a time.
+made by the runs of
+`tclsh bin/aropixelsizer lag --corner C --bitline F [--clamp off]` that
+`tclsh bench/study/lag_bitline.tcl` makes, on the schematic of aps_core4 with
+the kit's library section and the corner's passives. The study runs on the
+column as sized (Section 5.1), so its 0 pF column is the bench as signed off.
+The script runs four tool runs at a time.
 
 | lag_uv (uV) at added pF | 0 | 0.1 | 0.2 | 0.3 | 0.5 | 0.7 | 1.0 |
 |---|---|---|---|---|---|---|---|
-| ff_hot, clamp | 0.082 | 0.263 | 0.130 | 0.609 | 0.493 | 0.788 | 0.813 |
-| ff_hot, no clamp | 0.187 | 91.490 | 554.854 | 1877.549 | 6458.381 | 12683.658 | 23578.387 |
-| ss_cold, clamp | 0.137 | 0.133 | 0.315 | 1.354 | 1.107 | 0.631 | 1.076 |
-| ss_cold, no clamp | 0.133 | 3.640 | 73.350 | 244.810 | 1059.099 | 2357.570 | 4910.456 |
+| ff_hot, clamp | 0.051 | 0.254 | 0.561 | 1.216 | 0.862 | 4.588 | 2.089 |
+| ff_hot, no clamp | 0.190 | 74.037 | 483.972 | 1737.467 | 6219.831 | 12378.630 | 23228.637 |
+| ss_cold, clamp | 0.504 | 0.087 | 0.053 | 0.487 | 1.089 | 1.007 | 1.054 |
+| ss_cold, no clamp | 0.565 | 2.343 | 62.863 | 217.772 | 995.462 | 2268.331 | 4791.069 |
 
-With the clamp, every bitline up to 1 pF holds the row (1.354 uV at most), so
+With the clamp, every bitline up to 1 pF holds the row (4.588 uV at most), so
 the largest bitline that holds 50 uV is above the sweep. Without it, no added
-bitline holds the row at ff and 85 C (91 uV at 0.1 pF), and 0.1 pF is the
+bitline holds the row at ff and 85 C (74 uV at 0.1 pF), and 0.1 pF is the
 largest at ss and -40 C. By hand, the bias current of 2 uA moves 0.2 pC in
 the 0.1 us flash, which pulls a dark column of 1.40 V (the dark column level
 at ff and 85 C in *Design review of the architecture*, "Readout and column
 review") down only when the whole column capacitance is below 0.14 pF. The
 study's crossing without the clamp, between 0 and 0.1 pF added at ff and
 85 C, agrees with this hand figure if the column's own capacitance lies
-between 0.04 and 0.14 pF, which no run has measured. The plot below shows the
-same table.
+between 0.04 and 0.14 pF, which no run has measured. The plot below was drawn
+by the study before M4 was written as four fingers, so it shows the figures of
+that earlier run and not those of the table above.
 
 ![Lag against added bitline capacitance, bench/study/lag_bitline.tcl](lag_bitline.png)
 
@@ -164,17 +167,17 @@ The widest tile was studied on a 16 x 16 tile (16 columns of 16 rows, one
 VBN, the ten MB devices and 20 uA, at the sizes of Section 5.1), with 1, 4 or
 all 16 columns switching and the others left dark in both frames. The table
 below was made by `tclsh bench/study/lag_tile.tcl CORNER`, the three corners
-at once, 133 to 149 s a deck of two transients.
+at once, 80 to 93 s a deck of two transients.
 
 | lag_uv (uV), columns switching | 1 | 4 | 16 |
 |---|---|---|---|
-| ff_hot | 0.575 | 2.837 | 6.912 |
-| ss_cold | 0.149 | 0.041 | 0.362 |
-| tt | 0.700 | 0.826 | 1.554 |
+| ff_hot | 0.527 | 2.737 | 7.077 |
+| ss_cold | 0.571 | 0.264 | 0.039 |
+| tt | 0.053 | 0.666 | 1.742 |
 
 The widest tile studied, 16 columns, holds the row, so the budget that the
 16 x 16 tile needs is met by the clamp and the ten-device MB. At ff and 85 C
-the lag grows with the number of columns switching (0.6, 2.8 and 6.9 uV),
+the lag grows with the number of columns switching (0.5, 2.7 and 7.1 uV),
 because every column's fall kicks VBN through the gate-drain capacitance of
 its M4, which the sized M4 of 48/2 makes larger. A tile of 16 columns keeps a
 margin of 7 on the limit, and a wider tile would need its own run.
@@ -189,7 +192,10 @@ aps_core4. The clamp holds COL at VSS from 3.0 to 3.1 us after either frame, and
 released in the flash's last 10 ns edge, before RSTD rises.
 VBN, at 0.651 V, dips to about 0.605 V when the dark columns are clamped and
 kicks to about 0.684 V when the columns rise again after the flash, and it has
-settled by 3.15 us, well before RST falls at 4 us.
+settled to within 1 mV by 3.15 us, well before RST falls at 4 us. These
+figures were read from the traces of the same tool command run again with M4
+as four fingers. The plot was drawn before that change, and the run that drew
+it gave the same figures to the digits quoted.
 
 ![V(PD), COL and VBN over the reset at ff and 85 C](lag_reset_ff_hot.png)
 
@@ -223,17 +229,17 @@ corner of the largest change.
 
 | tt | ratio | ratio, kit source | m | lag (uV) | reset level (V) | swing (V) |
 |---|---|---|---|---|---|---|
-| standard | 0.81922 | 0.53947 | 1.6368 | 29252.356 | 2.40199 | 1.36698 |
-| overdriven | 1.00000 | 0.73804 | | 1.835 | 3.25901 | 2.45103 |
-| pmos | 1.00000 | 0.71611 | | 0.408 | 3.33292 | 2.59074 |
-| flash | 0.82264 | 0.53792 | 1.6417 | 0.104 | 2.36827 | 1.33482 |
+| standard | 0.81922 | 0.53947 | 1.6368 | 29274.938 | 2.40197 | 1.36695 |
+| overdriven | 1.00000 | 0.73804 | | 0.046 | 3.25901 | 2.45103 |
+| pmos | 1.00000 | 0.71611 | | 7.266 | 3.33288 | 2.59067 |
+| flash | 0.82264 | 0.53792 | 1.6417 | 0.097 | 2.36822 | 1.33476 |
 
 | ff_hot | ratio | ratio, kit source | m | lag (uV) | reset level (V) | swing (V) |
 |---|---|---|---|---|---|---|
-| standard | 0.80762 | 0.55321 | 1.6131 | 32875.081 | 2.56668 | 1.62422 |
-| overdriven | 1.00000 | 0.74349 | | 1.964 | 3.24966 | 2.54404 |
-| pmos | 1.00000 | 0.71969 | | 2.209 | 3.33399 | 2.70624 |
-| flash | 0.81176 | 0.55143 | 1.6191 | 0.666 | 2.52860 | 1.58408 |
+| standard | 0.80762 | 0.55321 | 1.6131 | 32903.896 | 2.56664 | 1.62420 |
+| overdriven | 1.00000 | 0.74349 | | 10.186 | 3.24966 | 2.54403 |
+| pmos | 1.00000 | 0.71969 | | 0.908 | 3.33393 | 2.70611 |
+| flash | 0.81176 | 0.55143 | 1.6191 | 0.571 | 2.52853 | 1.58402 |
 
 The change of the flash ratio from the standard ratio, flash_change_pct, and
 the lag of the flash reset are given below for every corner (limit of
@@ -241,35 +247,37 @@ flash_change_pct at most 10%, same runs).
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| flash_change_pct (%) | 0.418 | 0.325 | 0.477 | 0.323 | 0.512 |
-| lag of the flash reset (uV) | 0.104 | 0.019 | 0.373 | 0.013 | 0.666 |
+| flash_change_pct (%) | 0.418 | 0.325 | 0.477 | 0.322 | 0.512 |
+| lag of the flash reset (uV) | 0.097 | 0.010 | 0.286 | 0.006 | 0.571 |
 
 The overdriven and pMOS resets end in the linear region, where the shot
 source reduces to 4kT gds, so eq. (9) gives exactly kT/C there, which is the
 hand value, and m is no subthreshold slope for them. The standard reset from
 a dark start goes on charging PD in weak inversion for a second 1 us, so its
 lag is close to the hand value m Vt ln 2. At tt the hand value from the
-standard reset's m (1.6368) is 29.34 mV against the 29.25 mV of the table
+standard reset's m (1.6368) is 29.34 mV against the 29.27 mV of the table
 above (same run). The unit test `schemes-hand-values` checks on the schematic
 pixel at tt that the two agree within 10%. The flash reset erases the previous
-frame on PD, and its lag of 0.013 to 0.666 uV comes from the testbench's
+frame on PD, and its lag of 0.006 to 0.571 uV comes from the testbench's
 column load. The fall of COL under the clamp in the dark start pulls down the
 bias node of the load, which has not settled when the flash ends, as the
-reset noise note explains in Section 5.1. With that node held by a buffer, in
-a probe of that section on a scratch copy of the tool, the lag falls from
-0.666 to 0.025 uV at ff_hot. The lag row is judged on the lag bench
-(Section 3) and not on this testbench. The flash ratio stays
-within 0.6% of the standard ratio at every corner (flash_change_pct above),
-because both resets end in the same weak-inversion charging with the same m.
+reset noise note explains in Section 5.1. With the gate of the load device
+driven from that node by a unity voltage buffer, as in the probes of that
+section, `tclsh bin/aropixelsizer schemes --corner ff_hot` on a scratch copy
+of the tool gives a lag of 0.030 uV, where the same command on the tool gives
+0.571 uV. The lag row is judged on the lag bench (Section 3) and not on this
+testbench. The flash ratio stays within 0.6% of the standard ratio at every
+corner (flash_change_pct above), because both resets end in the same
+weak-inversion charging with the same m.
 
 The noise against the RST high level of the flash scheme (2.6, 2.9 and 3.3 V at
 tt) is recorded in the reset noise note, Section 3. A lower level raises m and
 the ratio (0.840 at 2.6 V) and costs 0.55 V of swing, so RST stays at 3.3 V.
 
 In the run of `signoff sim signoff/aps.toml schemes --corner tt` that made the
-first table, the schemes bench took 14.69 s of wall time, 9.97 s of it in 6
+first table, the schemes bench took 13.46 s of wall time, 8.97 s of it in 6
 ngspice runs (one a scheme, the kit noise table and the follower sweep). At
-the five corners it took 14.04 to 16.10 s.
+the five corners it took 12.41 to 13.70 s.
 
 ### 4.1 Frame waveforms
 
@@ -284,7 +292,7 @@ frames integrate a photocurrent of 2.755 nA for 20 us, the hand value that
 takes 29 fF from 2.4 V to 0.5 V. Because the photodiode capacitance grows at
 low reverse bias, PD only reaches 0.72 V. The second reset after a dark frame
 lands 27.8 mV higher than after a bright frame with the standard reset
-(lag_standard_uv of 27793.604), and 1.651 uV lower with the pseudo-flash reset
+(lag_standard_uv of 27812.337), and 0.941 uV lower with the pseudo-flash reset
 (lag_flash_uv), the lag that the column load of the testbench leaves (reset
 noise note, Section 5.1).
 
@@ -310,29 +318,29 @@ noise of the five corners, which lay at ss_hot for every candidate.
 
 | I (uA) | units | Cs (pF) | noise, ss_hot (uV) | settling with allowance, ff_hot (uV) | lag, ff_hot (uV) | swing, ss_cold (V) | binding |
 |---|---|---|---|---|---|---|---|
-| 2.0 | 2 | 1.0 | 120.82 | 0.139 | 0.481 | 1.0845 | noise, missed |
-| 2.2 | 2 | 1.0 | 121.97 | 0.129 | 0.347 | 1.0797 | noise, missed |
-| 2.5 | 2 | 1.0 | 123.60 | 0.118 | 0.287 | 1.0729 | noise, missed |
-| 2.0 | 3 | 1.5 | 102.42 | 0.363 | 0.176 | 1.0845 | noise, missed |
-| 2.2 | 3 | 1.5 | 103.38 | 0.146 | 0.125 | 1.0797 | noise, missed |
-| 2.5 | 3 | 1.5 | 104.74 | 0.081 | 0.107 | 1.0729 | noise, missed |
-| **2.0** | **4** | **2.0** | **91.41** | **10.902** | **0.492** | **1.0845** | **swing (picked)** |
-| 2.2 | 4 | 2.0 | 92.25 | 5.341 | 0.169 | 1.0797 | swing, missed |
-| 2.5 | 4 | 2.0 | 93.45 | 2.005 | 0.114 | 1.0729 | swing, missed |
-| 2.0 | 5 | 2.5 | 83.90 | 87.689 | 0.347 | 1.0845 | settling, missed |
-| 2.2 | 5 | 2.5 | 84.67 | 48.753 | 0.070 | 1.0797 | swing, missed |
-| 2.5 | 5 | 2.5 | 85.76 | 21.757 | 0.382 | 1.0729 | swing, missed |
-| 2.0 | 6 | 3.0 | 78.38 | 467.436 | 0.074 | 1.0845 | settling, missed |
-| 2.2 | 6 | 3.0 | 79.09 | 215.371 | 0.196 | 1.0797 | settling, missed |
-| 2.5 | 6 | 3.0 | 80.11 | 108.321 | 0.085 | 1.0729 | settling, missed |
+| 2.0 | 2 | 1.0 | 121.32 | 0.138 | 0.373 | 1.0842 | noise, missed |
+| 2.2 | 2 | 1.0 | 122.47 | 0.128 | 0.120 | 1.0793 | noise, missed |
+| 2.5 | 2 | 1.0 | 124.10 | 0.117 | 0.168 | 1.0725 | noise, missed |
+| 2.0 | 3 | 1.5 | 102.71 | 0.328 | 0.025 | 1.0842 | noise, missed |
+| 2.2 | 3 | 1.5 | 103.66 | 0.131 | 0.579 | 1.0793 | noise, missed |
+| 2.5 | 3 | 1.5 | 105.02 | 0.080 | 0.038 | 1.0725 | noise, missed |
+| **2.0** | **4** | **2.0** | **91.60** | **10.098** | **0.032** | **1.0842** | **swing (picked)** |
+| 2.2 | 4 | 2.0 | 92.44 | 4.939 | 0.114 | 1.0793 | swing, missed |
+| 2.5 | 4 | 2.0 | 93.64 | 1.850 | 0.577 | 1.0725 | swing, missed |
+| 2.0 | 5 | 2.5 | 84.05 | 82.662 | 0.244 | 1.0842 | settling, missed |
+| 2.2 | 5 | 2.5 | 84.81 | 45.881 | 0.438 | 1.0793 | swing, missed |
+| 2.5 | 5 | 2.5 | 85.91 | 20.447 | 0.140 | 1.0725 | swing, missed |
+| 2.0 | 6 | 3.0 | 78.50 | 378.766 | 0.172 | 1.0842 | settling, missed |
+| 2.2 | 6 | 3.0 | 79.21 | 204.963 | 0.446 | 1.0793 | settling, missed |
+| 2.5 | 6 | 3.0 | 80.22 | 102.915 | 0.027 | 1.0725 | settling, missed |
 
 The pick is 2 uA a column (20 uA into IBN) and 2.00 pF a branch, four MiM
 units of 9.5 x 25.61 um, and the schematics hold it. Its worst noise is
-91.4 uV at ss_hot against the 95 uV of the condition. The settling binds in
+91.6 uV at ss_hot against the 95 uV of the condition. The settling binds in
 the reset branch, whose 1 us window must take a 0.2 V step between reset
-levels: with the allowance it leaves 10.9 uV at ff_hot against 50 uV, and
-2.3 uV without it (Section 5.4). The capacitor is not on the edge of the
-settling condition, but the condition rises steeply above it (87.7 uV at
+levels: with the allowance it leaves 10.1 uV at ff_hot against 50 uV, and
+2.1 uV without it (Section 5.4). The capacitor is not on the edge of the
+settling condition, but the condition rises steeply above it (82.7 uV at
 2.5 pF), so the extracted column is checked against it at ff_hot. Above 2 uA
 the swing at ss_cold falls below 1.08 V, and below 2.0 pF no current meets
 the noise condition. Each MiM unit is 25.61 um long, so the two branches take
@@ -356,16 +364,16 @@ corner.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain (V/V) | at least 0.75 | 0.79525 | 0.79046 | 0.78983 | 0.79960 | 0.79549 |
-| swing (V) | at least 1.0 | 1.33948 | 1.08452 | 1.37060 | 1.28230 | 1.58919 |
-| reset level (V) | | 2.371313 | 2.196072 | 2.380011 | 2.340577 | 2.531815 |
-| floor (V) | | 1.03184 | 1.11155 | 1.00942 | 1.05827 | 0.94262 |
+| gain (V/V) | at least 0.75 | 0.79520 | 0.79043 | 0.78981 | 0.79955 | 0.79540 |
+| swing (V) | at least 1.0 | 1.33914 | 1.08416 | 1.37039 | 1.28180 | 1.58888 |
+| reset level (V) | | 2.371300 | 2.196067 | 2.379987 | 2.340575 | 2.531792 |
+| floor (V) | | 1.03216 | 1.11191 | 1.00959 | 1.05877 | 0.94292 |
 
 The storage capacitor and the tracking signal sample leave these figures as
 they were with 1.00 pF and a 1 us window, because the reset level is taken at
 PD and the floor from a DC sweep. The gain was compared at one point with the
 hand value gm2 / (gs2 + gds4 + gs2 gds4 / g3) from the operating point of the
-readout bench, which accounts for the drop across M3: 0.80250 against 0.79525
+readout bench, which accounts for the drop across M3: 0.80250 against 0.79520
 at tt, 0.9% apart (`signoff sim signoff/aps.toml readout --corner tt
 --schematic`, `gain_hand`).
 
@@ -382,12 +390,12 @@ the 2.00 pF storage capacitor, one run each corner.
 
 | input-referred noise (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| M2 | | 59.657 | 52.368 | 66.177 | 56.404 | 61.092 |
-| M3 | | 18.137 | 10.657 | 23.279 | 13.363 | 21.472 |
-| M4 | | 50.298 | 41.914 | 58.597 | 47.015 | 52.502 |
-| noise_uv, M2 to M4 | at most 150, stretch 100 | 80.111 | 67.917 | 91.406 | 74.635 | 83.365 |
-| MB, beside the row | | 15.155 | 12.712 | 17.567 | 14.072 | 15.879 |
-| total with MB | | 81.532 | 69.097 | 93.079 | 75.950 | 84.864 |
+| M2 | | 59.724 | 52.432 | 66.270 | 56.477 | 61.140 |
+| M3 | | 18.216 | 10.704 | 23.364 | 13.442 | 21.557 |
+| M4 | | 50.438 | 42.041 | 58.762 | 47.171 | 52.628 |
+| noise_uv, M2 to M4 | at most 150, stretch 100 | 80.267 | 68.053 | 91.600 | 74.803 | 83.501 |
+| MB, beside the row | | 15.226 | 12.769 | 17.616 | 14.174 | 15.962 |
+| total with MB | | 81.699 | 69.240 | 93.278 | 76.134 | 85.013 |
 
 The row and its 100 uV stretch row are met at every corner on the schematic.
 The hand terms of eqs. (22) to (24) use gs2 = gm2 + gmbs2 + gds2, g3 = gds3
@@ -398,19 +406,19 @@ term is compared with the thermal part of that device's contribution.
 
 | term error (%) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| M2, eq. (22) | | 1.341 | 0.944 | 1.736 | 1.034 | 2.080 |
-| M3, eq. (23) | | 2.888 | 5.198 | 1.562 | 5.319 | 0.878 |
-| M4, eq. (24) | | 0.784 | 0.225 | 1.256 | 0.296 | 1.612 |
-| term_error_pct, the largest | at most 25 | 2.888 | 5.198 | 1.736 | 5.319 | 2.080 |
+| M2, eq. (22) | | 1.369 | 0.965 | 1.753 | 1.025 | 2.092 |
+| M3, eq. (23) | | 3.011 | 5.340 | 1.704 | 5.447 | 0.949 |
+| M4, eq. (24) | | 0.791 | 0.228 | 1.262 | 0.301 | 1.624 |
+| term_error_pct, the largest | at most 25 | 3.011 | 5.340 | 1.753 | 5.447 | 2.092 |
 
 The kit's channel noise differs from the textbook densities, as the table
 below gives at tt (same run). The hand terms use the kit's.
 
 | device | kit density (A^2/Hz) | textbook (A^2/Hz) | textbook form |
 |---|---|---|---|
-| M2, both fingers | 6.715e-25 | 4.232e-25 | 8/3 kT gm |
-| M3 | 2.802e-24 | 3.980e-24 | 4kT g3 |
-| M4 | 5.752e-25 | 4.140e-25 | 8/3 kT gm |
+| M2, both fingers | 6.764e-25 | 4.257e-25 | 8/3 kT gm |
+| M3 | 2.802e-24 | 3.981e-24 | 4kT g3 |
+| M4 | 5.797e-25 | 4.168e-25 | 8/3 kT gm |
 
 The kit gives the open dummies a slightly negative channel noise at every
 corner and the closed signal switches a negative one at -40 C. The report
@@ -422,9 +430,9 @@ and the gain and noise of the tables above.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conversion gain at PD, q / C (uV/e-) | 5.530 | 4.999 | 4.996 | 6.178 | 6.175 |
-| conversion gain at COL (uV/e-) | 4.397 | 3.951 | 3.946 | 4.940 | 4.912 |
-| readout noise (e- rms) | 14.49 | 13.59 | 18.30 | 12.08 | 13.50 |
+| conversion gain at PD, q / C (uV/e-) | 5.529 | 4.998 | 4.996 | 6.178 | 6.175 |
+| conversion gain at COL (uV/e-) | 4.397 | 3.951 | 3.946 | 4.940 | 4.911 |
+| readout noise (e- rms) | 14.52 | 13.62 | 18.34 | 12.11 | 13.52 |
 
 The plot below shows each device's noise density, input-referred at PD,
 against frequency at ss_hot, the corner of most readout noise. It was made by
@@ -451,12 +459,12 @@ each corner, the command that `make settling` runs in CI.
 
 | figure (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| signal, dark to floor | | 0.000 | 0.000 | 0.009 | 0.000 | 0.011 |
+| signal, dark to floor | | 0.000 | 0.000 | 0.009 | 0.000 | 0.012 |
 | signal, floor to dark | | 0.000 | 0.000 | 0.002 | 0.000 | 0.083 |
-| reset, falling 0.2 V | | 0.038 | 0.005 | 0.096 | 0.000 | 2.319 |
-| reset, rising 0.2 V | | 0.011 | 0.001 | 0.045 | 0.000 | 0.958 |
-| settling_uv, the worst | at most 50 | 0.038 | 0.005 | 0.096 | 0.000 | 2.319 |
-| the worst with 15% more capacitance | at most 50 | 0.297 | 0.057 | 0.655 | 0.001 | 10.902 |
+| reset, falling 0.2 V | | 0.033 | 0.005 | 0.089 | 0.000 | 2.121 |
+| reset, rising 0.2 V | | 0.010 | 0.001 | 0.042 | 0.000 | 0.888 |
+| settling_uv, the worst | at most 50 | 0.033 | 0.005 | 0.089 | 0.000 | 2.121 |
+| the worst with 15% more capacitance | at most 50 | 0.269 | 0.051 | 0.617 | 0.001 | 10.098 |
 
 The reset branch binds at every corner. The slew of the dark-to-floor step
 is compared with the hand value C dV / I, with C the branch's storage
@@ -469,14 +477,14 @@ before.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| step at OUTS (V) | 1.0319 | 0.8312 | 1.0502 | 0.9922 | 1.2270 |
-| slew, C dV / I (us) | 1.0318 | 0.8311 | 1.0500 | 0.9920 | 1.2268 |
-| slew, simulated to 10 mV (us) | 1.1147 | 1.0081 | 1.0190 | 0.9237 | 1.4986 |
-| ratio | 1.080 | 1.213 | 0.971 | 0.931 | 1.222 |
-| fitted time constant (ns) | 63.21 | 57.23 | 64.15 | 50.39 | 80.49 |
-| C m Vt / I_bias (ns) | 43.60 | 38.47 | 45.85 | 29.88 | 58.19 |
+| step at OUTS (V) | 1.0318 | 0.8311 | 1.0501 | 0.9921 | 1.2269 |
+| slew, C dV / I (us) | 1.0317 | 0.8310 | 1.0499 | 0.9920 | 1.2267 |
+| slew, simulated to 10 mV (us) | 1.1044 | 0.9993 | 1.0130 | 0.9104 | 1.4832 |
+| ratio | 1.070 | 1.203 | 0.965 | 0.918 | 1.209 |
+| fitted time constant (ns) | 62.52 | 56.56 | 63.66 | 49.53 | 79.61 |
+| C m Vt / I_bias (ns) | 43.11 | 38.05 | 45.49 | 29.41 | 57.54 |
 
-At tt the simulated slew is 8% longer than the hand value, because the bitline
+At tt the simulated slew is 7% longer than the hand value, because the bitline
 and the junctions on COL add to the storage capacitance and the follower's
 tail follows the slew. At the other corners the MiM's own corner moves the
 ratio by about 12% either way, because the hand value takes the typical
@@ -484,9 +492,9 @@ density (high passives at ss_cold and ff_hot, low at ss_hot and ff_cold). The
 fitted time constant is 1.4 to 1.7 times C m Vt / I_bias, because at 2 uA the
 8/1 follower is in moderate inversion and its conductance is below
 I / (m Vt). It is therefore also compared with C / G from the readout bench at
-tt, with G the conductance that the column sees (40.05 uS) and C the
-capacitance that the sampled output sees at COL (2.397 pF). C / G is 59.9 ns
-and the fitted value 63.2 ns, 6% above it (`signoff sim signoff/aps.toml
+tt, with G the conductance that the column sees (40.25 uS) and C the
+capacitance that the sampled output sees at COL (2.391 pF). C / G is 59.4 ns
+and the fitted value 62.5 ns, 5% above it (`signoff sim signoff/aps.toml
 readout --corner tt --schematic`, `g_col_us` and `c_col_ff`).
 
 The settling deck states ngspice's gmin of 1e-12 S, which carries about
