@@ -4,10 +4,11 @@
 * Hand-written schematic. Sizes in um. M4 mirrors the bias reference on
 * VBN and sits in a p-tap guard ring tied to VSS. It is 48/2 rather than
 * the first 16/4, so that it stays saturated down to a lower column level;
-* the swing at ss and -40 C rose from 1.057 V to 1.085 V, where the pixel's
-* own devices are already at the largest sizes of its 12 um pitch. MCL pulls COL and the
-* follower's source to VSS while CLP is high during the flash, so that the
-* subthreshold reset starts from the same column level after any frame.
+* the swing at ss and -40 C rose from 1.057 V to 1.085 V, where the
+* pixel's own devices are already at the largest sizes of its 12 um pitch.
+* MCL pulls COL and the follower's source to VSS while CLP is high during
+* the flash, so that the subthreshold reset starts from the same column
+* level after any frame.
 
 .include aps_sample.spice
 
