@@ -13,7 +13,7 @@ APS_BUILD = $(BUILD)
 
 export PDK_ROOT PDK APS_BUILD
 
-CELLS    := aps_pixel aps_array4 aps_sample aps_column
+CELLS    := aps_pixel aps_array4 aps_sample aps_column aps_core4
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 
@@ -49,6 +49,12 @@ $(BUILD)/gds/aps_column.gds: layout/aps_column.tcl layout/common.tcl $(BUILD)/gd
 	@mkdir -p $(BUILD)/log
 	$(MAGIC) layout/aps_column.tcl > $(BUILD)/log/aps_column.gen.log 2>&1 \
 	    || { tail -n 5 $(BUILD)/log/aps_column.gen.log; exit 1; }
+
+$(BUILD)/gds/aps_core4.gds: layout/aps_core4.tcl layout/common.tcl $(BUILD)/gds/aps_array4.gds \
+    $(BUILD)/gds/aps_column.gds
+	@mkdir -p $(BUILD)/log
+	$(MAGIC) layout/aps_core4.tcl > $(BUILD)/log/aps_core4.gen.log 2>&1 \
+	    || { tail -n 5 $(BUILD)/log/aps_core4.gen.log; exit 1; }
 
 # Layout netlists for the build report; sign-off extracts its own
 $(BUILD)/ext/%.spice: $(BUILD)/gds/%.gds layout/extract.tcl

@@ -101,35 +101,14 @@ foreach {name y} [list XSR $reset_y XSS $signal_y] {
 # ---- bias device M4 ---------------------------------------------------------------
 
 set contacts [dict get $g4 contacts]
-set m4_bot [dict get $g4 bottom]
-set m4_top [dict get $g4 top]
-set g4_y   [dict get $g4 gate_y]
-set m4_mid [expr {($m4_bot + $m4_top) / 2.0}]
-
-# Contacts along every source and drain
-foreach x $contacts {
-    aps::setbox [expr {$x - 0.085}] [expr {$m4_bot + 0.20}] \
-        [expr {$x + 0.085}] [expr {$m4_top - 0.20}]
-    sky130::mcon_draw vert
-}
+set g4_y [dict get $g4 gate_y]
 
 # Sources down to the ring, drains across to the COL lane on metal2
-set k 0
-foreach x $contacts {
-    if {$k % 2 == 0} {
-        aps::rect m1 [expr {$x - 0.115}] $ring_bot [expr {$x + 0.115}] [expr {$m4_top - 0.14}]
-    } else {
-        aps::via1 $x $m4_mid
-    }
-    incr k
-}
-aps::rect m2 [expr {[lindex $contacts 1] - 0.18}] [expr {$m4_mid - 0.18}] \
+lassign [aps::finger_wiring $g4 $ring_bot] drains m4_mid
+aps::rect m2 [expr {[lindex $drains 0] - 0.18}] [expr {$m4_mid - 0.18}] \
     [expr {$col_x + $line_w}] [expr {$m4_mid + 0.18}]
 
-# Gate contacts joined, then up to VBN on metal2 across the ring
-set gate_x1 [expr {[dict get $g4 left] + 0.29}]
-set gate_x2 [expr {[dict get $g4 right] - 0.29}]
-aps::rect locali $gate_x1 [expr {$g4_y - 0.085}] $gate_x2 [expr {$g4_y + 0.085}]
+# Gate up to VBN on metal2 across the ring
 set vbn_x [expr {[lindex $contacts 1] + ($bias_l + 0.29) / 2.0}]
 aps::mcon $vbn_x $g4_y
 aps::via1 $vbn_x $g4_y

@@ -170,8 +170,13 @@ proc aps::cell_lines {cell names} {
     set file [open $path]
     set text [read $file]
     close $file
+    # Internal units per um: lambda is 10 nm, divided by the magscale
+    set per_um 100.0
     set lines [dict create]
     foreach line [split $text \n] {
+        if {[lindex $line 0] eq "magscale"} {
+            set per_um [expr {100.0 * [lindex $line 2] / [lindex $line 1]}]
+        }
         if {[lindex $line 0] ne "flabel"} {
             continue
         }
@@ -182,8 +187,8 @@ proc aps::cell_lines {cell names} {
             lassign $line kind layer sticky x1 y1 x2 y2
         }
         set name [lindex $line end]
-        dict set lines $name [list $layer [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
-            [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        dict set lines $name [list $layer [expr {$x1 / $per_um}] [expr {$y1 / $per_um}] \
+            [expr {$x2 / $per_um}] [expr {$y2 / $per_um}]]
     }
     foreach name $names {
         if {![dict exists $lines $name]} {
@@ -206,6 +211,46 @@ proc aps::cell_size {cell} {
         aps::fail "$cell does not start at the origin"
     }
     return [list [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+}
+
+# ---- long devices ---------------------------------------------------------------
+
+# Wiring of a multi-finger device drawn with its gate contacts on top: metal
+# contacts along every diffusion, the sources (the even contacts) down to a
+# ring side at RING_Y on metal1, a via1 on each drain at mid height, and the
+# gate contacts joined on local interconnect. Returns the drains' x and the
+# mid height.
+proc aps::finger_wiring {geometry ring_y} {
+    set contacts [dict get $geometry contacts]
+    set bottom [dict get $geometry bottom]
+    set top    [dict get $geometry top]
+    set gate_y [dict get $geometry gate_y]
+    set mid    [expr {($bottom + $top) / 2.0}]
+
+    # Contacts along every source and drain
+    foreach x $contacts {
+        aps::setbox [expr {$x - 0.085}] [expr {$bottom + 0.20}] \
+            [expr {$x + 0.085}] [expr {$top - 0.20}]
+        sky130::mcon_draw vert
+    }
+
+    # Sources to the ring, drains up to metal2
+    set drains {}
+    set k 0
+    foreach x $contacts {
+        if {$k % 2 == 0} {
+            aps::rect m1 [expr {$x - 0.115}] $ring_y [expr {$x + 0.115}] [expr {$top - 0.14}]
+        } else {
+            aps::via1 $x $mid
+            lappend drains $x
+        }
+        incr k
+    }
+
+    # Gate contacts joined
+    aps::rect locali [expr {[dict get $geometry left] + 0.29}] [expr {$gate_y - 0.085}] \
+        [expr {[dict get $geometry right] - 0.29}] [expr {$gate_y + 0.085}]
+    return [list $drains $mid]
 }
 
 # ---- guard ring -----------------------------------------------------------------
