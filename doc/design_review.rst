@@ -106,31 +106,37 @@ The nine findings of the first review are listed below.
        tempc=-40 vreset=V`` with V the level. The second level is the one
        that is sampled, so the 1.08 V target is missed by 14 mV and the pixel
        must be resized with the pixel bench.
-     - The pixel bench of ``signoff run`` at ss and -40 C on the schematic of
-       aps_core4 gives 1.0845 V with the reset level taken at the end of the
-       SHR sample. The pixel's devices were already at the largest sizes of
-       the 12 um pitch, so M4 (and with it each MB device) was resized from
-       16/4 to 48/2, which raised the swing there from 1.057 V; the sample
-       settling check (``make settling``) covers the mirrored bias. The row
-       stays open as ``aps:spec:pixel_swing`` until aps_core4 is laid out and
-       extracted.
+     - The pixel bench at ss and -40 C on the schematic of aps_core4 gives
+       1.0842 V with the reset level taken at the end of the SHR sample
+       (``signoff sim signoff/aps.toml pixel --corner ss_cold
+       --schematic``). The pixel's devices were already at the largest sizes
+       of the 12 um pitch, so M4 (and with it each MB device) was resized
+       from 16/4 to 48/2, which raised the swing there from 1.057 V; the
+       sample settling check (``make settling``) covers the mirrored bias.
+       M4 is now written as four fingers of 12/2, as its layout draws it.
+       The row stays open as ``aps:spec:pixel_swing`` until aps_core4 is laid
+       out and extracted.
    * - 4
      - CI cannot end within 60 minutes on 2 cores.
      - About 860 ngspice runs with 4 s of model parsing each.
      - high
      - The budget is kept in core-minutes and the transient reference runs its
        40 seeds in one session a corner.
-     - ``.ci/run`` prints the time of each step. A clean clone run with
-       ``taskset -c 0,1 .ci/run`` and an empty HOME took 849 s, with only the
-       pixel and the array laid out, the central block on its schematic with
-       the 2.00 pF storage capacitor, and the settling check of both branches
-       with its 15% allowance. Its steps took 1 s to install, 7 s to build,
-       42 s for the unit tests, 144 s for the lag accuracy, 79 s for the
+     - ``.ci/run`` prints the time of each step. An earlier clean clone run
+       with ``taskset -c 0,1 .ci/run`` and an empty HOME took 849 s, with only
+       the pixel and the array laid out, the central block on its schematic
+       with the 2.00 pF storage capacitor, and the settling check of both
+       branches with its 15% allowance. Its steps took 1 s to install, 7 s to
+       build, 42 s for the unit tests, 144 s for the lag accuracy, 79 s for the
        settling check and 577 s for ``signoff run`` (420 s of it in the spec
-       check and 156 s in the faults). The runs at the end of steps 5 and 6
-       of the order of work, with the extracted central block and the 400 cds
-       runs, are kept open
-       by ``own:method:ci_budget``.
+       check and 156 s in the faults). The latest run of the same command on a
+       clean clone, with aps_sample and aps_column laid out and the central
+       block still on its schematic, took 735 s (12 s to build, 49 s for the
+       unit tests, 0 s for the layout check, 106 s for the lag accuracy, 86 s
+       for the settling check with the extracted column and 482 s for ``signoff
+       run``), as ``own:method:ci_budget`` records it. The runs at the end of
+       steps 5 and 6 of the order of work, with the extracted central block and
+       the 400 cds runs, are kept open by ``own:method:ci_budget``.
    * - 5
      - The reset-L fault cannot fail the lag row, and the lag accuracy check
        cannot fail.
@@ -142,17 +148,19 @@ The nine findings of the first review are listed below.
        a rerun at reltol 1e-7 and half the step.
      - The fault ``reset_length_lag`` (tests/faults/reset_length.patch) is
        entered against spec:reset_lag. It cannot be judged while aps_core4 has
-       no layout. On the patched schematic the lag bench by hand gives 0.055
-       to 0.350 uV at the five corners (``tclsh bin/aropixelsizer lag
+       no layout. On the patched schematic the lag bench by hand gives 0.041
+       to 1.289 uV at the five corners (``tclsh bin/aropixelsizer lag
        --corner C --netlist N`` with N the aps_core4 of a copy of
        ``netlist/`` with the patch applied), so the fault escapes as expected
        and is listed as ``aps:faults:reset_length_lag``. The second entry,
        ``reset_length_swing`` against spec:pixel_swing, is caught by
-       ``signoff run`` (0.855 V at ss and -40 C on the patched schematic).
-       The accuracy rerun runs in ``make test`` (``make lag-accuracy``). On
-       the sized column the bench and the rerun agreed within 0.016 to
-       0.343 uV at the five corners (``make lag-accuracy`` in ``taskset -c 0,1
-       .ci/run`` on a clean clone, the largest at ff_cold). The rerun failed at first,
+       ``signoff run``, and the pixel bench gives 0.855 V at ss and -40 C on
+       the patched schematic (``signoff sim signoff/aps.toml pixel --corner
+       ss_cold --schematic`` on a patched copy). The accuracy rerun runs in
+       ``make test`` (``make lag-accuracy``). On the sized column the bench
+       and the rerun agree within 0.017 to 0.493 uV at the five corners, the
+       largest at ss_cold (``tclsh bin/aropixelsizer lagaccuracy --corner
+       C``, which ``make lag-accuracy`` runs). The rerun failed at first,
        because at reltol 1e-7 the operating point did not converge with the
        idle rows' follower sources floating, and ngspice's transient-ramp
        fallback started them elsewhere. The bench now selects the idle rows
@@ -174,9 +182,10 @@ The nine findings of the first review are listed below.
      - medium
      - gs2 = gm2 + gmbs2 + gds2 in the column conductance and both division
        factors.
-     - The readout bench's term errors (2.1 to 6.7% at the five corners,
-       ``signoff run``, readout bench held to the schematic, the access term
-       the largest at four of them) with gs2 = gm2 + gmbs2 + gds2, and the unit
+     - The readout bench's term errors (1.8 to 5.4% at the five corners,
+       ``signoff sim signoff/aps.toml readout --corner C --schematic``, the
+       access term the largest at three of them) with gs2 = gm2 + gmbs2 +
+       gds2, and the unit
        cases ``readout-terms-hand`` (gmbs = 0.24 gm against hand values) and
        ``readout-terms-body`` (leaving gmbs out moves the follower term by
        30%) in tests/readout.test.
@@ -238,9 +247,10 @@ run for each and the outcome.
        other three conditions. Its first pick, 0.85 pF at 2 uA, rested on a
        settling run whose follower was loaded by a 16/4 device on IBN and so
        carried about 0.33 uA. With the column's own bias device the sizing
-       (``make sizing``) picks 1.00 pF at 2 uA, which leaves 44.4 uV at ff
-       and 85 C and at most 0.038 uV at the other corners (``make
-       settling``).
+       (``make sizing``) then picked 1.00 pF at 2 uA, which left 44.4 uV at
+       ff and 85 C and at most 0.038 uV at the other corners (``make
+       settling``). The present sizing also holds the stretch row of the
+       readout noise and picks 2.00 pF a branch (finding 18).
    * - 2
      - M1 at L = 0.5 um has no valid kit noise at -40 C in the overdriven reset,
        and lengthening it breaks the swing.
@@ -256,8 +266,9 @@ run for each and the outcome.
        (gate at 3.3 V with drain and source at 0 V), at every length up to
        1.0 um at -40 C (-4.53 of 4kT gds at L = 0.5 um, ss and -40 C). The
        kit-source table of eq. (9) is therefore taken only with the drain
-       high, from the end of the flash, where W is below 1e-8 at every
-       corner (2.0e-9 to 6.0e-9, ``signoff run``, resetnoise bench), and the
+       high, from the end of the flash, where W is below 2e-8 at every
+       corner (3.4e-9 to 1.5e-8, ``signoff sim signoff/aps.toml resetnoise
+       --corner C`` at each corner), and the
        tool stops on any density of the table that is not positive (reset
        noise note, Section 1).
    * - 3
@@ -274,10 +285,12 @@ run for each and the outcome.
 ===========================
 
 The five findings of the readout and column review are listed below. The lag
-figures are those of ``signoff run`` (lag bench held to the schematic of
-aps_core4) and of the studies in ``bench/study/``, which run the same bench by
-hand. Every lag figure here is of the sized column (M4 and each of the ten MB
-devices at 48/2, 2 uA a column), and each names its run.
+figures are those of ``signoff sim signoff/aps.toml lag --corner C
+--schematic`` (the lag bench on the schematic of aps_core4) and of the
+studies in ``bench/study/``, which run the same bench by hand. Every lag
+figure here is of the sized column (M4 and each of the ten MB devices at
+48/2, M4 written as four fingers of 12/2, 2 uA a column), and each names its
+run.
 
 .. list-table::
    :header-rows: 1
@@ -299,12 +312,13 @@ devices at 48/2, 2 uA a column), and each names its run.
      - MB is ten devices of M4's size fed 20 uA through IBN, and the clamp
        holds every column at VSS during the flash.
      - The lag bench runs both patterns (every column the same way, and
-       columns 0, 2 and 3 against column 1) at the five corners, 0.019 to
-       0.356 uV for the worse pattern (``signoff run``, lag bench). The tile
-       study (``tclsh bench/study/lag_tile.tcl``, 16 columns of 16 rows)
-       gave 7.761 uV at ff and 85 C with all sixteen columns switching,
-       3.037 uV with four and 1.098 uV with one, and at most 1.724 uV at ss
-       and -40 C and at tt.
+       columns 0, 2 and 3 against column 1) at the five corners, 0.037 to
+       0.504 uV for the worse pattern (``signoff sim signoff/aps.toml lag
+       --corner C --schematic``). The tile study (``tclsh
+       bench/study/lag_tile.tcl CORNER``, 16 columns of 16 rows) gives
+       7.077 uV at ff and 85 C with all sixteen columns switching, 2.737 uV
+       with four and 0.527 uV with one, and at most 1.742 uV at ss and -40 C
+       and at tt.
    * - 11
      - The bitline budget was checked at the wrong corner.
      - The dark column level is 0.96 V at ss and -40 C but 1.40 V at ff and
@@ -315,9 +329,10 @@ devices at 48/2, 2 uA a column), and each names its run.
        the bench run at ff and 85 C as well as ss and -40 C.
      - The bitline study at ff and 85 C and at ss and -40 C
        (``tclsh bench/study/lag_bitline.tcl``). Without the clamp the lag
-       passes 50 uV with 0.1 pF added at ff and 85 C (92 uV) and above
-       0.1 pF at ss and -40 C (72 uV at 0.2 pF), so the hot fast corner
-       binds, as found.
+       passes 50 uV with 0.1 pF added at ff and 85 C (74 uV) and above
+       0.1 pF at ss and -40 C (63 uV at 0.2 pF), so the hot fast corner
+       binds, as found (``tclsh bin/aropixelsizer lag --corner C --clamp off
+       --bitline F``, the runs that the study makes without the clamp).
    * - 12
      - With a 0.1 us flash no bias current meets both lag and swing on a
        0.3 pF bitline.
@@ -327,9 +342,11 @@ devices at 48/2, 2 uA a column), and each names its run.
      - The column clamp MCL (2/0.5) pulls COL to VSS while CLP is high during
        the flash, with 2 uA kept for the swing.
      - The bitline study (``tclsh bench/study/lag_bitline.tcl``) gives, with
-       the clamp, at most 2.878 uV up to 1 pF added at ff and 85 C and
-       1.251 uV at ss and -40 C, against 1877 uV and 245 uV without it at
-       0.3 pF. The clamp holds the row over the whole sweep.
+       the clamp, at most 4.588 uV up to 1 pF added at ff and 85 C and
+       1.089 uV at ss and -40 C, against 1737 uV and 218 uV without it at
+       0.3 pF (``tclsh bin/aropixelsizer lag --corner C --clamp on --bitline
+       F`` and the same with ``--clamp off``, the runs that the study makes).
+       The clamp holds the row over the whole sweep.
    * - 13
      - The swing gate used the reset level from before RST's feedthrough.
      - At ss and -40 C PD is 2.2156 V when RST falls and 2.1981 V 2 us later,
@@ -339,7 +356,8 @@ devices at 48/2, 2 uA a column), and each names its run.
        to 1.08 V at ss and -40 C. The lag bench already takes PD at the end
        of the SHR sample (7 us).
      - The pixel bench takes the reset level at the end of the SHR sample
-       (1.0845 V of swing at ss and -40 C, ``signoff run``), and the reset
+       (1.0842 V of swing at ss and -40 C, ``signoff sim signoff/aps.toml
+       pixel --corner ss_cold --schematic``), and the reset
        length fault ``reset_length_swing`` is caught by it. The row stays open
        as ``aps:spec:pixel_swing`` until aps_core4 is laid out.
    * - 14
@@ -353,19 +371,21 @@ devices at 48/2, 2 uA a column), and each names its run.
        M2, M3, M4 and MB.
      - The readout bench prints MB's contribution (the ten MB devices
        summed) and the total with MB beside the row at the five corners,
-       for example 23.2 uV and 123.0 uV against 120.8 uV for the row at ss
-       and 85 C (``signoff run``, readout bench).
+       for example 17.6 uV and 93.3 uV against 91.6 uV for the row at ss and
+       85 C (``signoff sim signoff/aps.toml readout --corner ss_hot
+       --schematic``).
 
 5 Layout, matching and CI review
 ================================
 
 The three findings of the layout, matching and CI review are listed below. The
 failing cases are the reviewer's probes as *Design review of the
-architecture* ("Layout, matching and CI review") gives them. None of the
-covering parts is built yet, so each row names its step in the order of work
-of the architecture (Section 8) and the rows of ``signoff/pending`` that keep
-it open. The CI budget is kept open by ``own:method:ci_budget``, a row that
-``signoff/pending`` does not hold yet.
+architecture* ("Layout, matching and CI review") gives them. The layouts of
+aps_sample and aps_column are built and pass drc, lvs and pex (datasheet,
+Section 6.2). The other covering parts are not built yet, so each row names
+its step in the order of work of the architecture (Section 8) and the rows of
+``signoff/pending`` that keep it open. The CI budget is kept open by
+``own:method:ci_budget``.
 
 .. list-table::
    :header-rows: 1
@@ -393,12 +413,15 @@ it open. The CI budget is kept open by ``own:method:ci_budget``, a row that
        is rebuilt from measured run times (102 core-minutes), and
        ``taskset -c 0,1 .ci/run`` is measured at the end of step 5 and of
        step 6, where it must finish within 55 minutes.
-     - Not built yet. The extracted aps_column that the cds bench holds comes
-       with the layouts of aps_sample and aps_column in step 5 of the order
-       of work, and the 2-core run with each step's time printed is measured
-       at the end of step 5 and again at the end of step 6, after the cds
-       bench. Kept open by ``own:cell:aps_sample``, ``own:cell:aps_column``,
-       ``aps:spec:cds_offset`` and ``own:method:ci_budget``.
+     - The cds bench is not built yet (step 6 of the order of work). The
+       extracted aps_column that it holds exists, since aps_sample and
+       aps_column are laid out and pass drc, lvs and pex (datasheet,
+       Section 6.2). The 2-core run with each step's time printed is
+       measured at the end of step 5, with the central block extracted, and
+       again at the end of step 6, after the cds bench. The latest, with the
+       column cells laid out and the central block on its schematic, took
+       735 s (finding 4). Kept open by ``aps:spec:cds_offset`` and
+       ``own:method:ci_budget``.
    * - 16
      - MiM units at the 12 um pitch fail Magic's full DRC.
      - The kit's generator draws a unit of 9.5 x 21.74 um (the unit of the
@@ -412,11 +435,13 @@ it open. The CI budget is kept open by ``own:method:ci_budget``, a row that
        plate across the full width of the column, joined by abutment (no
        error in the review's probe). The MiM spacing fault must then cut the
        cap-to-cap gap below 0.84 um (capm.2a) to fail.
-     - Not built yet. Magic's full DRC of aps_sample, aps_column and
-       aps_core4 and the MiM spacing fault come with the layouts of
-       aps_sample and aps_column in step 5 of the order of work. Kept open by
-       ``own:cell:aps_sample``, ``own:cell:aps_column`` and
-       ``own:fault:mim_spacing``.
+     - ``signoff run signoff/aps.toml`` passed drc of aps_sample and
+       aps_column with zero errors in the kit's KLayout deck and in Magic's
+       full rules, with the bottom plates drawn as one VSS plate, and its
+       fault ``mim_spacing`` (the gap cut to 0.60 um) was caught by capm.2a
+       in drc of aps_sample (datasheet, Section 6.2). Magic's full DRC of
+       aps_core4 comes with its layout in step 5 of the order of work. Kept
+       open by ``own:cell:aps_core4``.
    * - 17
      - The kit has no beta mismatch for nfet_g5v0d10v5.
      - The kit's mismatch card varies delvto alone, and its mobility and
@@ -468,15 +493,20 @@ rows of ``signoff/pending`` that keep them open are named.
        check judges both branches and runs again with the storage
        capacitance raised by 15%, and the sizing picks the smallest
        capacitance that meets the 100 uV stretch row with a margin of 5%.
-     - The settling check at the five corners with and without the
-       allowance (``make settling`` in CI) gave at most 2.3 uV and, with the
-       storage capacitance raised by 15%, 10.9 uV at ff and 85 C, where the
-       reset branch binds. ``make sizing`` picked 2.00 pF a branch at 2 uA,
-       with 91.4 uV of readout noise at ss and 85 C, and ``make crossings``
-       gave at most 12.2 uV with the allowance at the eight crossings. The
-       settling on the extracted column at ff and 85 C comes with the layouts
-       of aps_sample and aps_column in step 5. Kept open by
-       ``own:cell:aps_sample`` and ``own:cell:aps_column``.
+     - The settling check at the five corners (``tclsh bin/aropixelsizer
+       settling --corner C``, which ``make settling`` runs in CI) gives at
+       most 2.1 uV and, with the storage capacitance raised by 15%, 10.1 uV
+       at ff and 85 C, where the reset branch binds. ``make sizing`` picks
+       2.00 pF a branch at 2 uA, with 91.6 uV of readout noise at ss and
+       85 C (the sizing report), and ``make crossings`` gave at most 11.7 uV
+       with the allowance at the eight crossings (the crossings report).
+       aps_sample and aps_column are laid out and pass drc, lvs and pex, and
+       the same check on the extracted column at ff and 85 C, without the
+       allowance, gives 4.747 uV against 50 uV (``tclsh bin/aropixelsizer
+       settling --corner ff_hot --netlist build/extcolumn/aps_core4.spice
+       --allowance 0``, which ``make settling`` runs), as the datasheet gives
+       in Section 6.3. No row of ``signoff/pending`` keeps the finding open,
+       so these runs close it.
    * - 19
      - The snr bench cannot set its signal levels, because the dark current
        of a plain deck is mostly gmin and at 85 C the diode empties PD.
@@ -540,8 +570,9 @@ rows of ``signoff/pending`` that keep them open are named.
    * - 23
      - The planned SNR sum counts one reset sample and one readout sample
        where the CDS output holds two of each.
-     - At tt with C = 28.984 fF and a ratio of 0.82265, the reset noise is
-       343.0 uV and the readout noise 105.17 uV. The plan's sum gives
+     - With the figures at tt at the time of the review (C = 28.984 fF, a
+       ratio of 0.82265 and 105.17 uV of readout noise), the reset noise is
+       343.0 uV. The plan's sum gives
        358.7 uV at zero signal and a dynamic range of 71.4 dB, and counting
        both samples gives 507.3 uV and 68.4 dB.
      - medium
