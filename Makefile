@@ -146,11 +146,16 @@ unit: all
 	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
 	echo "time unit: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Closed p-tap and metal1 rings round the long-gate diffusion of aps_column,
-# the column bias device M4
-layoutcheck: $(BUILD)/gds/aps_column.gds
-	@start=$$(date +%s); PYTHON_EXE=$(PYTHON) $(TCLSH) bin/aropixelsizer layoutcheck \
-	    --gds $(BUILD)/gds/aps_column.gds --cell aps_column; status=$$?; \
+# Closed p-tap and metal1 rings round the long-gate diffusions of aps_column,
+# the column bias device M4, and of aps_core4, the four columns and MB; in
+# aps_core4 also the pitch of the pixels and the columns
+layoutcheck: $(BUILD)/gds/aps_column.gds $(BUILD)/gds/aps_core4.gds
+	@start=$$(date +%s); status=0; \
+	for cell in aps_column aps_core4; do \
+	    echo "layout check of $$cell"; \
+	    PYTHON_EXE=$(PYTHON) $(TCLSH) bin/aropixelsizer layoutcheck \
+	        --gds $(BUILD)/gds/$$cell.gds --cell $$cell || status=1; \
+	done; \
 	echo "time layoutcheck: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Lag pair of the lag bench against a rerun at reltol 1e-7 and half the

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# layoutcheck.test  p-tap guard rings of the long-gate diffusions
+# layoutcheck.test  guard rings and pitch of the laid-out cells
 # ----------------------------------------------------------------------------
 
 package require tcltest 2
@@ -81,30 +81,69 @@ proc generator {folder script build} {
         magic -dnull -noconsole -rcfile $magicrc $folder/$script < /dev/null]
 }
 
-# The sample cell once, then the column from the generator as it is and
-# from a copy with the planted ring gap side by side
-set build $scratch/column
-set gap   $scratch/gap
-exec {*}[generator $root/layout aps_sample.tcl $build] 2>@1
-file mkdir $gap/build/mag
-file copy $root/layout $gap
-file copy $build/mag/aps_sample.mag $gap/build/mag
-exec patch -s -p1 -d $gap < $root/tests/faults/ring_gap.patch
-set builds [run_all [dict create \
-    column [generator $root/layout aps_column.tcl $build] \
-    gap    [generator $gap/layout aps_column.tcl $gap/build]]]
-dict for {name result} $builds {
-    lassign $result status output
-    if {$status} {
-        error "the $name build failed: $output"
+# Copy of the layout folder in FOLDER with PATCH of tests/faults applied,
+# and the saved cells CELLS of the build copied into its own build
+proc variant {folder patch cells} {
+    global root build
+    file mkdir $folder/build/mag
+    file copy $root/layout $folder
+    foreach cell $cells {
+        file copy $build/mag/$cell.mag $folder/build/mag
+    }
+    exec patch -s -p1 -d $folder < $root/tests/faults/$patch
+    return $folder
+}
+
+# Generator builds of LINES, which must all succeed, added to builds
+proc build_all {lines} {
+    global builds
+    dict for {name result} [run_all $lines] {
+        lassign $result status output
+        if {$status} {
+            error "the $name build failed: $output"
+        }
+        dict set builds $name $result
     }
 }
+
+# Each cell once from the generators as they are, in the order that each
+# needs the cells before it, and beside them the copies with planted faults:
+# the column with the ring gap, the array off the pixel pitch, and the
+# core with a gap in an MB ring, with a column moved, and on the array off
+# the pitch
+set build $scratch/build
+set builds [dict create]
+build_all [dict create \
+    sample [generator $root/layout aps_sample.tcl $build] \
+    pixel  [generator $root/layout aps_pixel.tcl $build]]
+set gap         [variant $scratch/gap ring_gap.patch {aps_sample}]
+set array_pitch [variant $scratch/array_pitch array_pitch.patch {aps_pixel}]
+build_all [dict create \
+    column      [generator $root/layout aps_column.tcl $build] \
+    gap         [generator $gap/layout aps_column.tcl $gap/build] \
+    array       [generator $root/layout aps_array4.tcl $build] \
+    array_pitch [generator $array_pitch/layout aps_array4.tcl $array_pitch/build]]
+set core_cells {aps_pixel aps_array4 aps_sample aps_column}
+set mb_gap [variant $scratch/mb_gap mb_ring_gap.patch $core_cells]
+set moved  [variant $scratch/moved column_moved.patch $core_cells]
+
+# Columns for the core on the array off the pitch
+foreach cell {aps_sample aps_column} {
+    file copy $build/mag/$cell.mag $array_pitch/build/mag
+}
+build_all [dict create \
+    core             [generator $root/layout aps_core4.tcl $build] \
+    mb_gap           [generator $mb_gap/layout aps_core4.tcl $mb_gap/build] \
+    moved            [generator $moved/layout aps_core4.tcl $moved/build] \
+    core_array_pitch [generator $array_pitch/layout aps_core4.tcl $array_pitch/build]]
 set column $build/gds/aps_column.gds
+set core   $build/gds/aps_core4.gds
 
 # ---- inputs ----------------------------------------------------------------
 
 # The column cut short, the column without metal1, a Python started without
-# its site packages, and the plain cells
+# its site packages, the plain cells, and the core flattened without its
+# subcells
 set file [open $column rb]
 set data [read $file 2000]
 close $file
@@ -119,6 +158,7 @@ close $file
 file attributes $bare -permissions 0755
 set cells $scratch/cells.gds
 exec $python $cases/layoutcheck_cells.py $cells
+exec $python $cases/layoutcheck_flatten.py $core aps_core4 $scratch/flat.gds
 
 # ---- every run -------------------------------------------------------------
 
@@ -134,7 +174,12 @@ set lines [dict create \
     bare           [command_line $bare [list --gds $column --cell aps_column]] \
     no_python      [command_line $scratch/no_python [list --gds $column --cell aps_column]] \
     no_cell_option [command_line $python [list --gds $column]] \
-    length_word    [command_line $python [list --gds $column --cell aps_column --length long]]]
+    length_word    [command_line $python [list --gds $column --cell aps_column --length long]] \
+    core           [command_line $python [list --gds $core --cell aps_core4]] \
+    mb_gap         [command_line $python [list --gds $mb_gap/build/gds/aps_core4.gds --cell aps_core4]] \
+    moved          [command_line $python [list --gds $moved/build/gds/aps_core4.gds --cell aps_core4]] \
+    array_pitch    [command_line $python [list --gds $array_pitch/build/gds/aps_core4.gds --cell aps_core4]] \
+    flat           [command_line $python [list --gds $scratch/flat.gds --cell aps_core4]]]
 foreach {name cell length} {
     closed       closed       2
     tap_gap      tap_gap      2
@@ -150,10 +195,20 @@ foreach {name cell length} {
     narrow       narrow       2
     narrow_given narrow       1
     pair         pair         2
+    shared       shared       2
+    shared_gap   shared_gap   2
+    bent         bent         2
 } {
     dict set lines $name [command_line $python [list --gds $cells --cell $cell --length $length]]
 }
 set runs [run_all $lines]
+
+# Exit status and error line of a run
+proc outcome {name} {
+    global runs
+    lassign [dict get $runs $name] status output
+    return [list $status [failure $output]]
+}
 
 # ---- the column ------------------------------------------------------------
 
@@ -188,14 +243,83 @@ test layoutcheck-column-ring-gap {the column with the planted ring gap fails on 
         [regexp {the tap ring is not closed} $output] [regexp {the met1 ring is not closed} $output]
 } -result {1 1 1 1 1}
 
-# ---- bad inputs ------------------------------------------------------------
+# ---- the core --------------------------------------------------------------
 
-# Exit status and error line of a run
-proc outcome {name} {
-    global runs
-    lassign [dict get $runs $name] status output
-    return [list $status [failure $output]]
+# Pitch figures of a run's output in their printed order
+proc pitch_figures {output} {
+    set figures [run_figures $output]
+    return [lmap name $layoutcheck::pitches {
+        format %.3f [dict get $figures ${name}_um]
+    }]
 }
+
+# Tap and metal1 gaps of every ring of a run's output
+proc ring_gaps {output} {
+    set figures [run_figures $output]
+    set gaps {}
+    for {set index 1} {$index <= [dict get $figures rings]} {incr index} {
+        lappend gaps [dict get $figures ring${index}_tap_gaps] [dict get $figures ring${index}_met1_gaps]
+    }
+    return $gaps
+}
+
+test layoutcheck-core-closed {the core as generated has 14 diffusions in 4 column rings and 2 MB rings, all closed} -body {
+    lassign [dict get $runs core] status output
+    set figures [run_figures $output]
+    set rows [regexp -all -line {^# ring \d+ round the diffusions (?:[^,]+, ){4}[^,]+ um with 20 long gates$} $output]
+    set columns [regexp -all -line {^# ring \d+ round the diffusion [^,]+ um with 4 long gates$} $output]
+    list $status [dict get $figures diffusions] [dict get $figures rings] $columns $rows \
+        [lsort -unique [ring_gaps $output]]
+} -result {0 14 6 4 2 0}
+
+test layoutcheck-core-printed-rings {the MB tap rings found match the generator's aps ring lines within 0.005 um} -body {
+    set generated [lindex [dict get $builds core] 1]
+    lassign [dict get $runs core] status output
+    set apart {}
+    foreach {name index} {MB_lower 1 MB_upper 6} {
+        if {![regexp -line "^aps ring $name outer (.*) inner (.*)\$" $generated -> outer inner]} {
+            error "the generator printed no aps ring line of $name"
+        }
+        lassign [ring_figures $output $index] found_outer found_inner
+        foreach printed [concat $outer $inner] found [concat $found_outer $found_inner] {
+            if {abs($printed - $found) > 0.005} {
+                lappend apart "$name $printed against $found"
+            }
+        }
+    }
+    list $status $apart
+} -result {0 {}}
+
+test layoutcheck-core-pitch {the core as generated has its array and columns on the pixel pitch} -body {
+    lassign [dict get $runs core] status output
+    list $status [pitch_figures $output]
+} -result {0 {12.000 12.000 12.000 12.000 12.000 0.000 0.000}}
+
+test layoutcheck-core-mb-gap {the core with the planted gap in the upper MB ring fails on that ring alone} -body {
+    lassign [dict get $runs mb_gap] status output
+    list $status [ring_gaps $output] [failure $output]
+} -result {1 {0 0 0 0 0 0 0 0 0 0 1 1} {aropixelsizer layoutcheck: ring 6: the tap ring is not closed, 1 gap in its frame; ring 6: the tap ring holds no hole round the whole diffusion; ring 6: the met1 ring is not closed, 1 gap in its frame; ring 6: the met1 ring holds no hole round the whole diffusion}}
+
+test layoutcheck-core-column-moved {the core with column 2 moved 0.1 um fails on the column pitch and COL} -body {
+    lassign [dict get $runs moved] status output
+    list $status [lsort -unique [ring_gaps $output]] [pitch_figures $output] [failure $output]
+} -result {1 0 {12.000 12.000 12.000 12.000 12.100 0.100 0.000} {aropixelsizer layoutcheck: the aps_column instances of aps_core4 stand 12.100 um apart, not the width of aps_pixel, 12.000 um; a column's COL is 0.100 um from its line in aps_array4 in x}}
+
+test layoutcheck-core-array-pitch {the core on the array with rows 0.1 um apart fails on the array pitch} -body {
+    lassign [dict get $runs array_pitch] status output
+    list $status [pitch_figures $output] [failure $output]
+} -result {1 {12.000 12.000 12.000 12.100 12.000 0.000 0.000} {aropixelsizer layoutcheck: the pixels of aps_array4 stand 12.100 um apart in y, not the height of aps_pixel, 12.000 um}}
+
+test layoutcheck-core-flat {the core flattened without its subcells fails} -body {
+    outcome flat
+} -match glob -result {1 {aropixelsizer layoutcheck: */flat.gds has no cell aps_array4 (it holds aps_core4)}}
+
+test layoutcheck-column-no-pitch {the column, which is no block, prints no pitch figures} -body {
+    lassign [dict get $runs column] status output
+    list $status [regexp {_um } $output]
+} -result {0 0}
+
+# ---- bad inputs ------------------------------------------------------------
 
 test layoutcheck-gds-missing {a missing GDS fails} -body {
     outcome absent
@@ -302,6 +426,27 @@ test layoutcheck-cells-pair {of two rings side by side the open right one fails 
         [dict get $figures ring2_tap_gaps] [failure $output]
 } -result {1 2 0 1 {aropixelsizer layoutcheck: ring 2: the tap ring is not closed, 1 gap in its frame; ring 2: the tap ring holds no hole round the whole diffusion}}
 
+test layoutcheck-cells-shared {rings sharing a side pass, the metal1 line along the shared side widening that side of both metal1 rings} -body {
+    lassign [dict get $runs shared] status output
+    list $status [ring_figures $output 1] [ring_figures $output 2]
+} -result {0 {{0.915 0.915 13.585 16.085} {1.085 1.085 13.415 15.915} 0\
+    {0.855 0.855 13.645 16.150} {1.145 1.145 13.355 15.850} 0}\
+    {{0.915 15.915 13.585 31.085} {1.085 16.085 13.415 30.915} 0\
+    {0.855 15.850 13.645 31.145} {1.145 16.150 13.355 30.855} 0}}
+
+test layoutcheck-cells-shared-gap {of rings sharing a side the cut upper one fails alone with its own boxes} -body {
+    lassign [dict get $runs shared_gap] status output
+    list $status [ring_figures $output 1] [lrange [ring_figures $output 2] 0 2] \
+        [lindex [ring_figures $output 2] 5] [failure $output]
+} -result {1 {{0.915 0.915 13.585 16.085} {1.085 1.085 13.415 15.915} 0\
+    {0.855 0.855 13.645 16.150} {1.145 1.145 13.355 15.850} 0}\
+    {{0.915 15.915 13.585 31.085} {1.085 16.085 13.415 30.915} 1} 1\
+    {aropixelsizer layoutcheck: ring 2: the tap ring is not closed, 1 gap in its frame; ring 2: the tap ring holds no hole round the whole diffusion; ring 2: the met1 ring is not closed, 1 gap in its frame; ring 2: the met1 ring holds no hole round the whole diffusion}}
+
+test layoutcheck-cells-bent {a ring bent round a corner, whose width cannot be measured, fails} -body {
+    outcome bent
+} -result {1 {aropixelsizer layoutcheck: the ring round the diffusion at 2.000 2.000 12.500 14.000 um does not run along every side of the box of its hole, 0.170 0.170 29.830 17.830 um, so its width cannot be measured}}
+
 # ---- reading the script's output -------------------------------------------
 
 proc case_text {name} {
@@ -338,6 +483,119 @@ test layoutcheck-read-order {a metal1 ring before the tap ring fails} -body {
 test layoutcheck-read-empty {output without a diffusion fails} -body {
     layoutcheck::read_rings ""
 } -returnCodes error -result {layoutcheck output names no diffusion}
+
+# ---- pitch figures -------------------------------------------------------
+
+# The core's pitch lines with each pair of MAP replaced
+proc pitch_case {map} {
+    global cases
+    set text [string trimright [common::read_file $cases/layoutcheck_pitch_good.txt \
+        "layoutcheck pitch case"] \n]
+    return [string map $map $text]
+}
+
+set core_names [dict get $layoutcheck::blocks aps_core4]
+
+# Figures and faults of pitch lines
+proc pitch_of {text} {
+    global core_names
+    set pitch [layoutcheck::pitch [layoutcheck::read_pitch $text] aps_core4 $core_names]
+    return [list [lmap name $layoutcheck::pitches {format %.3f [dict get $pitch $name]}] \
+        [layoutcheck::pitch_faults $pitch aps_core4 $core_names]]
+}
+
+test layoutcheck-pitch-good {the core's pitch lines give the pixel pitch and no fault} -body {
+    pitch_of [pitch_case {}]
+} -result {{12.000 12.000 12.000 12.000 12.000 0.000 0.000} {}}
+
+test layoutcheck-pitch-column-limit {a column 0.001 um off passes and 0.002 um off fails} -body {
+    list [pitch_of [pitch_case {"aps_column 24.000000" "aps_column 24.001000"}]] \
+        [pitch_of [pitch_case {"aps_column 24.000000" "aps_column 24.002000"}]]
+} -result {{{12.000 12.000 12.000 12.000 12.001 0.001 0.000} {}} {{12.000 12.000 12.000 12.000 12.002 0.002 0.000} {{the aps_column instances of aps_core4 stand 12.002 um apart, not the width of aps_pixel, 12.000 um} {a column's COL is 0.002 um from its line in aps_array4 in x}}}}
+
+test layoutcheck-pitch-array-limit {a pixel column 0.001 um off passes and 0.002 um off fails} -body {
+    list [lindex [pitch_of [pitch_case {"aps_pixel 12.000000" "aps_pixel 12.001000"}]] 1] \
+        [lindex [pitch_of [pitch_case {"aps_pixel 12.000000" "aps_pixel 12.002000"}]] 1]
+} -result {{} {{the pixels of aps_array4 stand 12.002 um apart in x, not the width of aps_pixel, 12.000 um}}}
+
+# The row moved leaves steps of 12.002 and 11.998 um, of which the first is
+# taken on the tie
+test layoutcheck-pitch-row-limit {a pixel row 0.001 um off passes and 0.002 um off fails} -body {
+    list [lindex [pitch_of [pitch_case {" 24.000000\n" " 24.001000\n"}]] 1] \
+        [lindex [pitch_of [pitch_case {" 24.000000\n" " 24.002000\n"}]] 1]
+} -result {{} {{the pixels of aps_array4 stand 12.002 um apart in y, not the height of aps_pixel, 12.000 um}}}
+
+test layoutcheck-pitch-gap-limit {the array 0.001 um above the columns passes and 0.002 um fails} -body {
+    list [lindex [pitch_of [pitch_case {"aps_array4 0.000000 245.490000" "aps_array4 0.000000 245.491000"}]] 1] \
+        [lindex [pitch_of [pitch_case {"aps_array4 0.000000 245.490000" "aps_array4 0.000000 245.492000"}]] 1]
+} -result {{} {{aps_array4 stands 0.002 um off the top of a column}}}
+
+test layoutcheck-pitch-label-limit {a COL label of the array 0.001 um off passes and 0.002 um off fails} -body {
+    list [lindex [pitch_of [pitch_case {"COL3 47.100000" "COL3 47.101000"}]] 1] \
+        [lindex [pitch_of [pitch_case {"COL3 47.100000" "COL3 47.102000"}]] 1]
+} -result {{} {{a column's COL is 0.002 um from its line in aps_array4 in x}}}
+
+test layoutcheck-pitch-worst-later {of two columns off, the later and further one is taken} -body {
+    lindex [pitch_of [pitch_case {"aps_column 12.000000" "aps_column 12.002000"
+        "aps_column 36.000000" "aps_column 36.005000"}]] 0
+} -result {12.000 12.000 12.000 12.000 12.005 0.005 0.000}
+
+test layoutcheck-pitch-worst-earlier {of two columns off, the earlier and further one is taken} -body {
+    lindex [pitch_of [pitch_case {"aps_column 12.000000" "aps_column 12.005000"
+        "aps_column 24.000000" "aps_column 24.002000"}]] 0
+} -result {12.000 12.000 12.000 12.000 12.005 0.005 0.000}
+
+test layoutcheck-pitch-gap-later {of two columns off in height, the later and further one is taken} -body {
+    lindex [pitch_of [pitch_case {"aps_column 12.000000 0.000000" "aps_column 12.000000 0.002000"
+        "aps_column 36.000000 0.000000" "aps_column 36.000000 -0.004000"}]] 0
+} -result {12.000 12.000 12.000 12.000 12.000 0.000 0.004}
+
+test layoutcheck-pitch-gap-earlier {of two columns off in height, the earlier and further one is taken} -body {
+    lindex [pitch_of [pitch_case {"aps_column 12.000000 0.000000" "aps_column 12.000000 -0.004000"
+        "aps_column 36.000000 0.000000" "aps_column 36.000000 0.002000"}]] 0
+} -result {12.000 12.000 12.000 12.000 12.000 0.000 0.004}
+
+test layoutcheck-pitch-furthest {the step furthest from the target is taken in either order} -body {
+    list [layoutcheck::furthest {12.002 11.995} 12.0] [layoutcheck::furthest {11.995 12.002} 12.0]
+} -result {11.995 11.995}
+
+test layoutcheck-pitch-garbled {a place line with a coordinate short fails} -body {
+    pitch_of [pitch_case {"place aps_core4 aps_array4 0.000000 245.490000" "place aps_core4 aps_array4 0.000000"}]
+} -returnCodes error -match glob -result {layoutcheck pitch line * does not parse: *}
+
+test layoutcheck-pitch-twice {a label given twice fails} -body {
+    pitch_of "[pitch_case {}]\nlabel aps_column COL 11.100000"
+} -returnCodes error -result {layoutcheck pitch line 30 gives the label COL of aps_column again: 'label aps_column COL 11.100000'}
+
+test layoutcheck-pitch-empty {output without pitch lines fails} -body {
+    pitch_of ""
+} -returnCodes error -result {layoutcheck output gives no bounds of a cell for the pitch}
+
+test layoutcheck-pitch-no-array {a core without the array placed fails} -body {
+    pitch_of [pitch_case {"place aps_core4 aps_array4 0.000000 245.490000\n" ""}]
+} -returnCodes error -result {the aps_array4 instances of aps_core4 number 0, not one}
+
+test layoutcheck-pitch-no-bounds {pitch lines without the column's bounds fail} -body {
+    pitch_of [pitch_case {"bounds aps_column 0.000000 0.000000 12.000000 245.490000\n" ""}]
+} -returnCodes error -result {layoutcheck output gives no bounds of aps_column}
+
+test layoutcheck-pitch-pixel-missing {an array with one pixel missing fails} -body {
+    pitch_of [pitch_case {"place aps_array4 aps_pixel 36.000000 36.000000\n" ""}]
+} -returnCodes error -result {the 15 aps_pixel instances of aps_array4 do not fill one grid of 4 rows and 4 columns}
+
+test layoutcheck-pitch-label-missing {an array without COL3 fails} -body {
+    pitch_of [pitch_case {"label aps_array4 COL3 47.100000\n" ""}]
+} -returnCodes error -result {aps_array4 has the metal2 labels {COL0 COL1 COL2}, not {COL0 COL1 COL2 COL3} for the 4 aps_column instances of aps_core4}
+
+test layoutcheck-pitch-column-label-missing {a column without COL fails} -body {
+    pitch_of [string trimright [pitch_case {"label aps_column COL 11.100000" ""}] \n]
+} -returnCodes error -result {aps_column has no metal2 label COL}
+
+test layoutcheck-pitch-one-column {a core of one column fails} -body {
+    pitch_of [pitch_case {"place aps_core4 aps_column 36.000000 0.000000\n" ""
+        "place aps_core4 aps_column 24.000000 0.000000\n" ""
+        "place aps_core4 aps_column 12.000000 0.000000\n" ""}]
+} -returnCodes error -result {the aps_column instances of aps_core4 number 1, too few for a pitch}
 
 # ---- default length --------------------------------------------------------
 

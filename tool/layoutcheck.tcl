@@ -1,20 +1,31 @@
 # ----------------------------------------------------------------------------
-# layoutcheck.tcl  p-tap guard rings of the long-gate diffusions
+# layoutcheck.tcl  guard rings and pitch of the laid-out cells
 # ----------------------------------------------------------------------------
 
 namespace eval layoutcheck {
-    variable project [file dirname [file dirname [file normalize [info script]]]]
-    variable script  [file join $project tool layoutcheck.py]
-    variable column  [file join $project netlist aps_column.spice]
+    variable project   [file dirname [file dirname [file normalize [info script]]]]
+    variable script    [file join $project tool layoutcheck.py]
+    variable column    [file join $project netlist aps_column.spice]
 
     # Layers of each ring in the order the script reports them
-    variable layers  {tap met1}
+    variable layers    {tap met1}
+
+    # Blocks whose pitch is checked: cell -> its array, pixel and column
+    variable blocks    {aps_core4 {array aps_array4 pixel aps_pixel column aps_column}}
+
+    # Largest mismatch of the pitch, um
+    variable tolerance 0.001
+
+    # Pitch figures in the order printed
+    variable pitches   {pixel_w pixel_h array_pitch_x array_pitch_y column_pitch col_offset array_gap}
 }
 
 # ---- command ---------------------------------------------------------------
 
 proc layoutcheck::command {args} {
     variable column
+    variable blocks
+    variable pitches
     set options [setup::options $args {gds cell length}]
     foreach name {gds cell} {
         if {![dict exists $options $name]} {
@@ -32,10 +43,22 @@ proc layoutcheck::command {args} {
     set gds  [dict get $options gds]
     set cell [dict get $options cell]
 
-    # Rings found by KLayout
-    set output [layoutcheck::run [layoutcheck::python] $gds $cell [format %.10g $length]]
-    set diffusions [layoutcheck::read_rings $output]
+    # Rings and, in a block, its cells' places found by KLayout
+    set names {}
+    set cells {}
+    if {[dict exists $blocks $cell]} {
+        set names [dict get $blocks $cell]
+        set cells [lmap part {array pixel column} {dict get $names $part}]
+    }
+    set output [layoutcheck::run [layoutcheck::python] $gds $cell [format %.10g $length] {*}$cells]
+    lassign [layoutcheck::split_output $output] ring_output pitch_output
+    set diffusions [layoutcheck::read_rings $ring_output]
     set rings [layoutcheck::group $diffusions]
+    if {$names ne ""} {
+        set pitch [layoutcheck::pitch [layoutcheck::read_pitch $pitch_output] $cell $names]
+    } elseif {$pitch_output ne ""} {
+        error "layoutcheck output gives places of cells in $cell, which is no block"
+    }
 
     # Figures
     setup::note "p-tap rings in $cell of $gds around the diffusions with a gate\
@@ -47,9 +70,20 @@ proc layoutcheck::command {args} {
         incr index
         layoutcheck::print $index $ring
     }
+    if {$names ne ""} {
+        setup::note "pitch of $cell: [dict get $names array] of [dict get $names pixel]\
+            above the [dict get $names column] instances in um, of each pitch the step\
+            furthest from the pixel's size, of COL offset and array gap the largest"
+        foreach name $pitches {
+            setup::figure ${name}_um [dict get $pitch $name] %.3f 22
+        }
+    }
 
     # Verdict
     set faults [layoutcheck::faults $rings]
+    if {$names ne ""} {
+        lappend faults {*}[layoutcheck::pitch_faults $pitch $cell $names]
+    }
     if {[llength $faults] > 0} {
         error [join $faults "; "]
     }
@@ -81,9 +115,9 @@ proc layoutcheck::python {} {
 
 # Output of the script. Any line on stderr fails the run too, since a
 # warning of KLayout's reader leaves the rings undecided.
-proc layoutcheck::run {python gds cell length} {
+proc layoutcheck::run {python gds cell length args} {
     variable script
-    if {![catch {exec $python $script $gds $cell $length} output options]} {
+    if {![catch {exec $python $script $gds $cell $length {*}$args} output options]} {
         return $output
     }
     set lines [split $output \n]
@@ -96,6 +130,20 @@ proc layoutcheck::run {python gds cell length} {
 }
 
 # ---- reading ---------------------------------------------------------------
+
+# Ring lines and pitch lines of the script's output
+proc layoutcheck::split_output {output} {
+    set rings {}
+    set pitch {}
+    foreach line [split $output \n] {
+        if {[lindex [split $line] 0] in {bounds place label}} {
+            lappend pitch $line
+        } else {
+            lappend rings $line
+        }
+    }
+    return [list [join $rings \n] [join $pitch \n]]
+}
 
 # Diffusions of the script's OUTPUT, each a dict of box (um), gates and one
 # ring a layer, the ring a dict of outer, inner (boxes in um), enclosed and
@@ -174,6 +222,177 @@ proc layoutcheck::group {diffusions} {
         dict set rings $key $ring
     }
     return [dict values $rings]
+}
+
+# ---- pitch -----------------------------------------------------------------
+
+# Facts of the script's pitch lines: bounds (cell -> box), places (parent
+# child -> list of x y) and labels (cell -> name -> x), all in um
+proc layoutcheck::read_pitch {output} {
+    set number {(-?[0-9]+\.[0-9]+)}
+    set facts [dict create bounds {} places {} labels {}]
+    set index 0
+    foreach line [split $output \n] {
+        incr index
+        set where "layoutcheck pitch line $index"
+        if {[regexp "^bounds (\\S+) $number $number $number $number\$" $line \
+            -> cell x1 y1 x2 y2]} {
+            if {[dict exists $facts bounds $cell]} {
+                error "$where gives the bounds of $cell again: '$line'"
+            }
+            dict set facts bounds $cell [list $x1 $y1 $x2 $y2]
+        } elseif {[regexp "^place (\\S+) (\\S+) $number $number\$" $line -> parent child x y]} {
+            dict set facts places "$parent $child" \
+                [concat [layoutcheck::places $facts $parent $child] [list [list $x $y]]]
+        } elseif {[regexp "^label (\\S+) (\\S+) $number\$" $line -> cell name x]} {
+            if {[dict exists $facts labels $cell $name]} {
+                error "$where gives the label $name of $cell again: '$line'"
+            }
+            dict set facts labels $cell $name $x
+        } else {
+            error "$where does not parse: '$line'"
+        }
+    }
+    if {[dict size [dict get $facts bounds]] == 0} {
+        error "layoutcheck output gives no bounds of a cell for the pitch"
+    }
+    return $facts
+}
+
+# Places of CHILD in PARENT of the facts
+proc layoutcheck::places {facts parent child} {
+    set key "$parent $child"
+    return [expr {[dict exists $facts places $key] ? [dict get $facts places $key] : {}}]
+}
+
+# Of VALUES the one furthest from TARGET, the first on a tie
+proc layoutcheck::furthest {values target} {
+    set found [lindex $values 0]
+    foreach value $values {
+        if {abs($value - $target) > abs($found - $target)} {
+            set found $value
+        }
+    }
+    return $found
+}
+
+# Steps between sorted positions
+proc layoutcheck::steps {positions} {
+    return [lmap low [lrange $positions 0 end-1] high [lrange $positions 1 end] {
+        expr {$high - $low}
+    }]
+}
+
+# Pitch figures of the block CELL of NAMES (array, pixel, column), um: the
+# pixel's size, of each pitch the step furthest from the pixel's size, and
+# the largest misalignment of the COL lines and of the array's bottom on
+# the columns' top
+proc layoutcheck::pitch {facts cell names} {
+    dict with names {}
+    foreach name [list $pixel $array $column] {
+        if {![dict exists $facts bounds $name]} {
+            error "layoutcheck output gives no bounds of $name"
+        }
+    }
+    lassign [dict get $facts bounds $pixel] x1 y1 x2 y2
+    set pixel_w [expr {$x2 - $x1}]
+    set pixel_h [expr {$y2 - $y1}]
+
+    # Pixels on a full grid
+    set pixels [layoutcheck::places $facts $array $pixel]
+    set xs [lsort -real -unique [lmap place $pixels {lindex $place 0}]]
+    set ys [lsort -real -unique [lmap place $pixels {lindex $place 1}]]
+    if {[llength $xs] < 2 || [llength $ys] < 2} {
+        error "the [llength $pixels] $pixel instances of $array stand in [llength $ys]\
+            rows and [llength $xs] columns, too few for a pitch"
+    }
+    if {[llength [lsort -unique $pixels]] != [llength $pixels]
+        || [llength $pixels] != [llength $xs] * [llength $ys]} {
+        error "the [llength $pixels] $pixel instances of $array do not fill one grid\
+            of [llength $ys] rows and [llength $xs] columns"
+    }
+
+    # Columns side by side under one array
+    set arrays [layoutcheck::places $facts $cell $array]
+    if {[llength $arrays] != 1} {
+        error "the $array instances of $cell number [llength $arrays], not one"
+    }
+    lassign [lindex $arrays 0] array_x array_y
+    set columns [lsort -real -index 0 [layoutcheck::places $facts $cell $column]]
+    if {[llength $columns] < 2} {
+        error "the $column instances of $cell number [llength $columns], too few for a pitch"
+    }
+
+    # COL labels, one a column
+    set wanted {}
+    for {set index 0} {$index < [llength $columns]} {incr index} {
+        lappend wanted COL$index
+    }
+    set held [expr {[dict exists $facts labels $array]
+        ? [lsort [dict keys [dict get $facts labels $array]]] : {}}]
+    if {$held ne [lsort $wanted]} {
+        error "$array has the metal2 labels {$held}, not {$wanted} for the\
+            [llength $columns] $column instances of $cell"
+    }
+    if {![dict exists $facts labels $column COL]} {
+        error "$column has no metal2 label COL"
+    }
+    set column_col [dict get $facts labels $column COL]
+    set column_top [lindex [dict get $facts bounds $column] 3]
+    set array_bottom [lindex [dict get $facts bounds $array] 1]
+
+    # Misalignments
+    set offsets {}
+    set gaps {}
+    set index 0
+    foreach place $columns {
+        lassign $place x y
+        set array_col [dict get $facts labels $array COL$index]
+        lappend offsets [expr {($x + $column_col) - ($array_x + $array_col)}]
+        lappend gaps [expr {($array_y + $array_bottom) - ($y + $column_top)}]
+        incr index
+    }
+
+    return [dict create \
+        pixel_w       $pixel_w \
+        pixel_h       $pixel_h \
+        array_pitch_x [layoutcheck::furthest [layoutcheck::steps $xs] $pixel_w] \
+        array_pitch_y [layoutcheck::furthest [layoutcheck::steps $ys] $pixel_h] \
+        column_pitch  [layoutcheck::furthest [layoutcheck::steps \
+            [lmap place $columns {lindex $place 0}]] $pixel_w] \
+        col_offset    [expr {abs([layoutcheck::furthest $offsets 0.0])}] \
+        array_gap     [expr {abs([layoutcheck::furthest $gaps 0.0])}]]
+}
+
+# Whether two lengths differ by more than the tolerance. The guard of
+# 1e-9 um keeps a mismatch of exactly the tolerance, read as two numbers
+# of six decimals, from failing on the rounding of their difference.
+proc layoutcheck::apart {a b} {
+    variable tolerance
+    return [expr {abs($a - $b) > $tolerance + 1e-9}]
+}
+
+# Reasons the pitch fails
+proc layoutcheck::pitch_faults {pitch cell names} {
+    dict with names {}
+    dict with pitch {}
+    set faults {}
+    foreach {figure size what} [list \
+        array_pitch_x $pixel_w "the pixels of $array stand [format %.3f $array_pitch_x] um\
+            apart in x, not the width of $pixel, [format %.3f $pixel_w] um" \
+        array_pitch_y $pixel_h "the pixels of $array stand [format %.3f $array_pitch_y] um\
+            apart in y, not the height of $pixel, [format %.3f $pixel_h] um" \
+        column_pitch  $pixel_w "the $column instances of $cell stand [format %.3f $column_pitch]\
+            um apart, not the width of $pixel, [format %.3f $pixel_w] um" \
+        col_offset    0.0      "a column's COL is [format %.3f $col_offset] um from its\
+            line in $array in x" \
+        array_gap     0.0      "$array stands [format %.3f $array_gap] um off the top of a\
+            column"] {
+        if {[layoutcheck::apart [set $figure] $size]} {
+            lappend faults $what
+        }
+    }
+    return $faults
 }
 
 # ---- output ----------------------------------------------------------------

@@ -161,4 +161,29 @@ rings(cell, centreline(device(cell, 2.0, 2.0, 4, 2.0, 12.0)))
 line = centreline(device(cell, 30.0, 2.0, 4, 2.0, 12.0))
 rings(cell, line, tap_cut=right_cut(line))
 
+# Two devices one above the other in rings that share a side, a metal1
+# line along the shared side and one across the top side, both running on
+# past the rings; then the same with the upper ring cut on tap and metal1
+for name in ("shared", "shared_gap"):
+    cell = layout.create_cell(name)
+    device(cell, 2.0, 2.0, 4, 2.0, 12.0)
+    device(cell, 2.0, 18.0, 4, 2.0, 12.0)
+    lower = (1.0, 1.0, 13.5, 16.0)
+    upper = (1.0, 16.0, 13.5, 31.0)
+    rings(cell, lower)
+    cut = right_cut(upper) if name == "shared_gap" else None
+    rings(cell, upper, cut, cut)
+    cell.shapes(LAYER["met1"]).insert(region((-5.0, 15.85, 20.0, 16.15)))
+    cell.shapes(LAYER["met1"]).insert(region((6.0, 28.0, 6.3, 35.0)))
+
+# A closed ring bent round a corner, whose hole is no rectangle
+cell = layout.create_cell("bent")
+device(cell, 2.0, 2.0, 4, 2.0, 12.0)
+outline = region((0.0, 0.0, 16.0, 18.0)) + region((0.0, 0.0, 30.0, 8.0))
+for name, width in (("tap", 2 * TAP_HALF), ("met1", 2 * MET1_HALF)):
+    shape = outline - outline.sized(-round(width / layout.dbu))
+    cell.shapes(LAYER[name]).insert(shape)
+    if name == "tap":
+        cell.shapes(LAYER["psdm"]).insert(shape.sized(round(IMPLANT / layout.dbu)))
+
 layout.write(sys.argv[1])

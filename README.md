@@ -37,6 +37,7 @@ commands as benches on the extracted cells.
     tclsh bin/aropixelsizer settling --corner ff_hot # settling of both sample branches after a row step
     tclsh bin/aropixelsizer columncap                # capacitance the extracted aps_column adds to OUTS
     tclsh bin/aropixelsizer layoutcheck --gds build/gds/aps_column.gds --cell aps_column  # p-tap ring of M4
+    tclsh bin/aropixelsizer layoutcheck --gds build/gds/aps_core4.gds --cell aps_core4    # rings and pitch of the core
     make sizing                                      # bias current and storage capacitor, about 9 minutes
     make crossings                                   # the column benches at the eight crossings
     make plots                                       # the reset and frame plots of the datasheet
@@ -67,8 +68,22 @@ crossings are in `bench/study/`. `layoutcheck` runs `tool/layoutcheck.py`
 with the Python of `PYTHON_EXE`, which must have KLayout's `klayout.db`
 module. It looks for the diffusions with a gate of the length of M4 in the
 column netlist, or of `--length L`, and fails unless each sits in a closed
-p-tap ring and a closed metal1 ring. `make test` runs it on aps_column as its
-step `layoutcheck`.
+p-tap ring and a closed metal1 ring. A tap ring (tap and p implant) is
+closed when a hole of the merged tap holds the whole diffusion. Its inner
+box is the box of that hole and its outer box the inner box grown by the
+ring's narrowest side. The metal1 ring is closed when metal1 covers that
+whole frame, so that lines merged into it or rings that share a side do not
+disturb the check. An open ring is found by closing its gaps with the least
+sizing, and each gap count is the number of pieces of the frame that the
+layer leaves bare. On aps_core4 the same command also reads the pitch from
+the GDS. It fails unless the pixels of aps_array4 stand on the width and
+height of aps_pixel, the aps_column instances on the pixel width, the array
+directly on top of the columns, and COL of each column under COLn of the
+array, each within 0.001 um. It prints `pixel_w_um`, `pixel_h_um`,
+`array_pitch_x_um`, `array_pitch_y_um`, `column_pitch_um`, `col_offset_um`
+and `array_gap_um`, each pitch being the step furthest from the pixel's
+size. `make test` runs it on aps_column and on aps_core4 as its step
+`layoutcheck`.
 
 ## Tools
 
