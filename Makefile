@@ -14,6 +14,10 @@ APS_BUILD = $(BUILD)
 export PDK_ROOT PDK APS_BUILD
 
 CELLS    := aps_pixel aps_array4 aps_sample aps_column aps_core4
+
+# Cells entered for sign-off, whose extraction the benches take; aps_core4
+# is built and checked by the layout check but not entered yet
+SIGNED   := aps_pixel aps_array4 aps_sample aps_column
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 
@@ -70,7 +74,7 @@ extracted: build/extracted/aps_pixel.spice
 
 build/extracted/aps_pixel.spice: $(GDS) netlist/aps_pixel.spice netlist/aps_array4.spice \
     netlist/aps_sample.spice netlist/aps_column.spice
-	signoff extract signoff/aps.toml $(CELLS)
+	signoff extract signoff/aps.toml $(SIGNED)
 
 # Written by the rule above with the other cells
 build/extracted/aps_column.spice: build/extracted/aps_pixel.spice

@@ -99,7 +99,7 @@ set lower [row_geometry [dict get $upper ring_bot] $finger_w $bias_l $bias_nf \
     $mb_left $per_row $mb_gap]
 set ring_x1 [expr {$mb_left - 0.525}]
 set ring_x2 [expr {[dict get $upper right] + 0.525}]
-set width   [expr {$ring_x2 + 0.145 + 0.50}]
+set width   [expr {$ring_x2 + 0.145}]
 set height  [expr {$column_h + $array_h}]
 
 # ---- bias reference MB --------------------------------------------------------------

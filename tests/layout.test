@@ -121,10 +121,11 @@ test layout-smoke {every cell builds from a clean tree with the expected sizes a
             lappend counts $cell $devices
         }
     }
-    set boxes [lmap cell {aps_pixel aps_array4 aps_sample aps_column} {built_box $build $cell}]
-    list {*}$boxes $counts \
-        {*}[lmap cell {aps_pixel aps_array4 aps_sample aps_column} {file exists $build/gds/$cell.gds}]
+    set cells {aps_pixel aps_array4 aps_sample aps_column aps_core4}
+    set boxes [lmap cell $cells {built_box $build $cell}]
+    list {*}$boxes $counts {*}[lmap cell $cells {file exists $build/gds/$cell.gds}]
 } -result {{0.000 0.000 12.000 12.000} {0.000 0.000 48.000 48.000} {0.000 0.000 12.000 112.820}\
-    {0.000 0.000 12.000 245.490} {aps_pixel 5 aps_array4 80 aps_sample 6 aps_column 17} 1 1 1 1}
+    {0.000 0.000 12.000 245.490} {0.000 0.000 101.020 293.490}\
+    {aps_pixel 5 aps_array4 80 aps_sample 6 aps_column 17 aps_core4 188} 1 1 1 1 1}
 
 cleanupTests

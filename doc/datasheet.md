@@ -536,7 +536,9 @@ passives, 11.7 uV with the allowance.
 Every cell is drawn by a Magic Tcl generator in `layout/` with the kit's
 device procedures and built from source by `make`. The cells laid out so far
 are listed below with the size of their boundary and their devices, as
-`make report` prints them. aps_core4 is not laid out yet.
+`make report` prints them. aps_core4 is drawn and checked by the project's
+layout check, but it is not yet entered for sign-off, so its rows are still
+measured on its schematic.
 
 | cell | generator | width (um) | height (um) | devices |
 |---|---|---|---|---|
@@ -544,6 +546,7 @@ are listed below with the size of their boundary and their devices, as
 | aps_array4 | `layout/aps_array4.tcl` | 48.00 | 48.00 | 16 aps_pixel by abutment |
 | aps_sample | `layout/aps_sample.tcl` | 12.00 | 112.82 | switch, dummy, 4 cap_mim_m3_1 units |
 | aps_column | `layout/aps_column.tcl` | 12.00 | 245.49 | MCL, M4 as four fingers, 2 aps_sample |
+| aps_core4 | `layout/aps_core4.tcl` | 101.02 | 293.49 | aps_array4 above four aps_column, MB as ten devices of four fingers in two rings |
 
 ### 6.1 Column cells
 
@@ -590,11 +593,16 @@ wiring capacitance below.
 | aps_column | 2945.9 | 314.4 |
 
 The project's own layout check (`aropixelsizer layoutcheck`, run by `make
-test` on the built GDS of aps_column) finds one diffusion with gates of the
-bias length, 2 um, and around it a closed ring with no gap in the tap or in
-metal1. It prints the tap ring's outer box as 0.665, 226.155 to 11.335,
-240.255 um and its inner box as 0.835, 226.325 to 11.165, 240.085 um, the
-boxes that the generator drew (`make layoutcheck`).
+test` on the built GDS of aps_column and of aps_core4) finds every diffusion
+with gates of the bias length, 2 um, and confirms a closed p-tap ring around
+it, with metal1 over the whole ring. On aps_column it finds one ring and
+prints the tap ring's outer box as 0.665, 226.155 to 11.335, 240.255 um and
+its inner box as 0.835, 226.325 to 11.165, 240.085 um, the boxes that the
+generator drew. On aps_core4 it finds 14 diffusions in 6 closed rings (M4 of
+each column and the two rows of MB) and confirms that the pixel pitch of
+aps_array4 and the column pitch equal the 12.000 um of aps_pixel, that the
+array sits on the columns and that each column's COL meets the array's
+(offset 0.000 um), as `make layoutcheck` prints.
 
 ### 6.3 Extracted column
 
