@@ -15,16 +15,15 @@ export PDK_ROOT PDK APS_BUILD
 
 CELLS    := aps_pixel aps_array4 aps_sample aps_column aps_core4
 
-# Cells entered for sign-off, whose extraction the benches take; aps_core4
-# is built and checked by the layout check but not entered yet
-SIGNED   := aps_pixel aps_array4 aps_sample aps_column
+# Cells entered for sign-off, whose extraction the benches take
+SIGNED   := aps_pixel aps_array4 aps_sample aps_column aps_core4
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 
 # Cells drawn by make pictures
 PICTURE_CELLS := aps_pixel aps_sample aps_column
 
-.PHONY: all layouts netlists report extracted pdcap plots pictures sizing crossings attempts test unit layoutcheck lag-accuracy settling signoff lock clean
+.PHONY: all layouts netlists report extracted pdcap plots pictures sizing crossings attempts test unit layoutcheck lag-accuracy lag-accuracy-extracted settling signoff lock clean
 
 # ---- build -----------------------------------------------------------------
 
@@ -72,12 +71,11 @@ report: layouts netlists
 # Sign-off's extraction with parasitics, the netlist that is characterised
 extracted: build/extracted/aps_pixel.spice
 
-build/extracted/aps_pixel.spice: $(GDS) netlist/aps_pixel.spice netlist/aps_array4.spice \
-    netlist/aps_sample.spice netlist/aps_column.spice
+build/extracted/aps_pixel.spice: $(GDS) $(SIGNED:%=netlist/%.spice)
 	signoff extract signoff/aps.toml $(SIGNED)
 
 # Written by the rule above with the other cells
-build/extracted/aps_column.spice: build/extracted/aps_pixel.spice
+build/extracted/aps_column.spice build/extracted/aps_core4.spice: build/extracted/aps_pixel.spice
 	@test -f $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
 # Core folder with the extracted column in place of its schematic
@@ -143,7 +141,11 @@ attempts:
 
 # ---- test ------------------------------------------------------------------
 
-test: unit layoutcheck lag-accuracy settling signoff
+# Two jobs at a time, the longest first, so that a machine of two cores
+# stays busy; each step's output is printed whole when it ends
+test:
+	@$(MAKE) --no-print-directory -k -j2 --output-sync=target \
+	    lag-accuracy-extracted unit layoutcheck lag-accuracy settling signoff
 
 # Each step prints its own time
 unit: all
@@ -173,6 +175,14 @@ lag-accuracy:
 	    $(TCLSH) bin/aropixelsizer lagaccuracy --corner $$corner || status=1; \
 	done; \
 	echo "time lag-accuracy: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# The same on the extracted aps_core4 at ff_hot, about ten minutes
+lag-accuracy-extracted: build/extracted/aps_core4.spice
+	@start=$$(date +%s); \
+	echo "lag accuracy at ff_hot on the extracted aps_core4"; \
+	$(TCLSH) bin/aropixelsizer lagaccuracy --corner ff_hot \
+	    --netlist build/extracted/aps_core4.spice; status=$$?; \
+	echo "time lag-accuracy-extracted: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Signal sample after a dark-to-floor step and the reverse, and reset sample
 # after a 0.2 V step between reset levels both ways, each against a window

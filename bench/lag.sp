@@ -15,6 +15,7 @@ lag bench: reset level after a dark and after a bright previous frame
 .include row_timing.sp
 .include bias.sp
 .csparam t_step = {t_step}
+.csparam t_max  = {t_max}
 .csparam t_stop = {t_stop}
 
 * ---- previous frame --------------------------------------------------------
@@ -119,7 +120,7 @@ set numdgt      = 12
 * column the same way, "opposite" columns 0, 2 and 3 against column 1.
 
 * every column bright
-tran $&t_step $&t_stop 0 $&t_step
+tran $&t_step $&t_stop 0 $&t_max
 let level = v(xcore.xarr.xp01.pd)[length(time) - 1]
 let same_bright = level
 print same_bright
@@ -131,7 +132,7 @@ alterparam start1 = $dark
 alterparam start2 = $dark
 alterparam start3 = $dark
 reset
-tran $&t_step $&t_stop 0 $&t_step
+tran $&t_step $&t_stop 0 $&t_max
 let level = v(xcore.xarr.xp01.pd)[length(time) - 1]
 let same_dark = level
 print same_dark
@@ -139,7 +140,7 @@ print same_dark
 * column 1 bright, the others dark
 alterparam start1 = 0.5
 reset
-tran $&t_step $&t_stop 0 $&t_step
+tran $&t_step $&t_stop 0 $&t_max
 let level = v(xcore.xarr.xp01.pd)[length(time) - 1]
 let opposite_bright = level
 print opposite_bright
@@ -150,7 +151,7 @@ alterparam start1 = $dark
 alterparam start2 = 0.5
 alterparam start3 = 0.5
 reset
-tran $&t_step $&t_stop 0 $&t_step
+tran $&t_step $&t_stop 0 $&t_max
 let level = v(xcore.xarr.xp01.pd)[length(time) - 1]
 let opposite_dark = level
 print opposite_dark

@@ -10,10 +10,16 @@ pixel bench: reset level, follower gain, floor and swing
 * than ten minutes.
 .options reltol=1e-6 vntol=1e-9 method=gear gmin=1e-12
 
+* On the extracted core a step of the DC sweep needed more than the 50
+* iterations of itl2, and every later step then went through gmin stepping,
+* over 25 minutes at tt. With 500 the sweep takes about 30 s.
+.options itl2=500
+
 * ---- row timing ------------------------------------------------------------
 .include row_timing.sp
 .include bias.sp
 .csparam t_step = {t_step}
+.csparam t_max  = {t_max}
 .csparam t_stop = {t_stop}
 
 * ---- supplies and bias -----------------------------------------------------
@@ -100,15 +106,18 @@ set wr_vecnames
 
 * Pixel of row 0, column 1 measured.
 
-* follower transfer in 5 mV steps, above VDD for the feedthrough of RST;
-* first, because a sweep after the transient found the switches open
-dc vforce 0 3.8 0.005
+* follower transfer in 10 mV steps from below the lowest floor to above
+* the highest reset level; first, because a sweep after the transient
+* found the switches open. Each step takes about 47 Newton iterations in
+* the kit's HSPICE mode, so that on the extracted core the sweep costs
+* about as much as the transient.
+dc vforce 0.2 3.0 0.01
 let col = v(xcore.col1)
 let pd = v(xcore.xarr.xp01.pd)
 wrdata transfer.txt col pd
 
 * reset level, the last point, which ngspice puts exactly at the stop time
-tran $&t_step $&t_stop 0 $&t_step
+tran $&t_step $&t_stop 0 $&t_max
 let level_at_shr = v(xcore.xarr.xp01.pd)[length(time) - 1]
 print level_at_shr
 .endc

@@ -4,8 +4,8 @@
 * Hand-written schematic. Sizes in um. The bias line VBN is the port IBN
 * itself: the testbench feeds 20 uA into it, and the ten diode-connected
 * MB devices of M4's size set VBN for a mirrored 2 uA in every column.
-* MB is written as ten instances, so that VBN stays stiff when every
-* column falls at once in the flash.
+* MB is written as ten instances of four fingers each, as laid out, so
+* that VBN stays stiff when every column falls at once in the flash.
 
 .include aps_array4.spice
 .include aps_column.spice
@@ -26,25 +26,25 @@ XC2  COL2 IBN CLP SHS SHSB SHR SHRB OUTS2 OUTR2 VSS aps_column
 XC3  COL3 IBN CLP SHS SHSB SHR SHRB OUTS3 OUTR3 VSS aps_column
 
 * bias reference, ten devices of M4's size
-XMB0 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=1
-+    ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMB1 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=1
-+    ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMB2 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=1
-+    ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMB3 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=1
-+    ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMB4 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=1
-+    ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMB5 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=1
-+    ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMB6 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=1
-+    ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMB7 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=1
-+    ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMB8 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=1
-+    ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMB9 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=1
-+    ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMB0 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=4
++    ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMB1 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=4
++    ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMB2 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=4
++    ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMB3 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=4
++    ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMB4 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=4
++    ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMB5 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=4
++    ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMB6 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=4
++    ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMB7 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=4
++    ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMB8 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=4
++    ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMB9 IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  W=48 L=2 nf=4
++    ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 .ends aps_core4

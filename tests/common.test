@@ -97,10 +97,10 @@ test common-value-unequal {unequal lists fail} -body {
 
 test common-timing-good {every time of a good file, in seconds} -body {
     set timing [common::row_timing $cases/row_timing_good.sp]
-    lmap name {t_release t_shs_fall t_flash_end t_stop t_step} {
+    lmap name {t_release t_shs_fall t_flash_end t_stop t_step t_max} {
         format %.4g [dict get $timing $name]
     }
-} -result {1e-08 2.99e-06 3.1e-06 7e-06 5e-09}
+} -result {1e-08 2.99e-06 3.1e-06 7e-06 5e-09 2e-08}
 
 test common-timing-project {the project's file gives the operation table's windows} -body {
     set timing [common::row_timing]

@@ -182,15 +182,44 @@ test lag-accuracy-infinite {an infinite bench lag fails instead of disagreeing} 
 # ---- deck by hand ----------------------------------------------------------
 
 test lag-deck-settings {the tight deck changes the options and every transient} -body {
-    set context [dict create header {{* kit}} vdd 3.3 netlist core.spice]
+    set context [dict create header {{* kit}} vdd 3.3 netlist $lag::core]
     set text [lag::deck $context {reltol 1e-7 step 2.5e-9 bitline 1e-13 clamp 0}]
     list [regexp -all -line {^\.options reltol=1e-7 vntol=1e-9 method=gear gmin=1e-12$} $text] \
-        [regexp -all -line {^tran 2\.5e-09 7e-06 0 2\.5e-09$} $text] \
+        [regexp -all -line {^tran 5e-09 7e-06 0 2\.5e-09$} $text] \
         [regexp -all -line {^tran \$&t_step} $text] \
         [regexp -all -line {^Cbitline[0-3] xcore\.col[0-3] 0 1e-13$} $text] \
         [regexp -all -line {^Vclp   clp   0  0$} $text] \
         [regexp -all -line {^\+} $text]
 } -result {1 4 0 4 1 0}
+
+# ---- flat netlist ----------------------------------------------------------
+
+test lag-flat-schematic {the schematic of the core is not flat} -body {
+    lag::flat $lag::core
+} -result 0
+
+test lag-flat-extracted {a core without the array instance is flat} -body {
+    lag::flat $cases/core_flat.spice
+} -result 1
+
+test lag-flat-missing {a netlist without the core fails} -body {
+    lag::flat $cases/core_none.spice
+} -returnCodes error -match glob -result {lag: */core_none.spice has no subcircuit aps_core4}
+
+test lag-flat-names {array nets are renamed, other nets are kept} -body {
+    lag::flat_names {
+        {Spre01 xcore.xarr.xp01.pd start1 pre 0 precharge}
+        {let level = v(xcore.xarr.xp33.pd)[length(time) - 1]}
+        {Cbitline1 xcore.col1 0 1e-13}
+    }
+} -result {{Spre01 xcore.xarr_xp01_pd start1 pre 0 precharge} {let level = v(xcore.xarr_xp33_pd)[length(time) - 1]} {Cbitline1 xcore.col1 0 1e-13}}
+
+test lag-flat-deck {the bench by hand on a flat netlist probes the flat names} -body {
+    set context [dict create header {{* kit}} vdd 3.3 netlist $cases/core_flat.spice]
+    set text [lag::deck $context {}]
+    list [regexp -all {xcore\.xarr\.} $text] [regexp -all -line {^Spre[0-9]+ xcore\.xarr_xp[0-9]+_pd } $text] \
+        [regexp -all {v\(xcore\.xarr_xp01_pd\)} $text]
+} -result {0 16 4}
 
 test lag-deck-line-missing {a bench without the options line fails} -body {
     lag::replace_line {{tran 5n 7u 0 5n}} $lag::options_line {.options reltol=1e-7}

@@ -10,7 +10,7 @@ namespace eval common {
     variable row_timing_file [file join $project bench row_timing.sp]
     variable row_names {
         t_release t_edge t_shs t_shs_fall t_flash t_clamp_fall t_flash_end
-        t_rst_fall t_shr t_shr_fall t_stop t_step
+        t_rst_fall t_shr t_shr_fall t_stop t_step t_max
     }
 
     # Bias current into IBN, included by the lag and pixel decks

@@ -15,7 +15,7 @@ namespace eval lag {
 
     # Accuracy settings of the bench, as written in the deck
     variable options_line {.options reltol=1e-6 vntol=1e-9 method=gear gmin=1e-12}
-    variable tran_line    {tran $&t_step $&t_stop 0 $&t_step}
+    variable tran_line    {tran $&t_step $&t_stop 0 $&t_max}
 
     # Agreement of the tight rerun, V
     variable accuracy_limit 5e-6
@@ -104,9 +104,10 @@ proc lag::replace_line {lines old new} {
     return [lreplace $lines $index $index $new]
 }
 
-# The bench deck for a run by hand. SETTINGS may hold reltol, step (s),
-# ibn (A into IBN), bitline (F added on every column), clamp (0 holds CLP
-# low) and trace (a file stem: each frame's nets are written to STEM_N.txt).
+# The bench deck for a run by hand. SETTINGS may hold reltol, step (the
+# largest time step, s), ibn (A into IBN), bitline (F added on every
+# column), clamp (0 holds CLP low) and trace (a file stem: each frame's
+# nets are written to STEM_N.txt).
 proc lag::deck {context settings} {
     variable bench
     variable options_line
@@ -120,10 +121,11 @@ proc lag::deck {context settings} {
         set timing [common::row_timing]
         set reltol [expr {[dict exists $settings reltol] ? [dict get $settings reltol] : 1e-6}]
         set step   [expr {[dict exists $settings step] ? [dict get $settings step]
-            : [dict get $timing t_step]}]
+            : [dict get $timing t_max]}]
         set lines [lag::replace_line $lines $options_line \
             ".options reltol=$reltol vntol=1e-9 method=gear gmin=$ngspice::gmin"]
-        set new_tran [format "tran %g %g 0 %g" $step [dict get $timing t_stop] $step]
+        set new_tran [format "tran %g %g 0 %g" [dict get $timing t_step] \
+            [dict get $timing t_stop] $step]
         while {[lsearch -exact $lines $tran_line] >= 0} {
             set index [lsearch -exact $lines $tran_line]
             set lines [lreplace $lines $index $index $new_tran]
@@ -169,10 +171,37 @@ proc lag::deck {context settings} {
     return [lag::by_hand $lines $context $added]
 }
 
+# True when aps_core4 in NETLIST holds no instance of aps_array4, as in
+# the flat netlist that signoff extracts
+proc lag::flat {netlist} {
+    set circuits [spice::subcircuits $netlist]
+    set core [lsearch -inline -nocase [dict keys $circuits] aps_core4]
+    if {$core eq ""} {
+        error "lag: $netlist has no subcircuit aps_core4"
+    }
+    foreach instance [dict get $circuits $core] {
+        if {[string equal -nocase [lindex $instance 0] aps_array4]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Net names of the array in LINES as the flat netlist spells them
+# (xcore.xarr.xp01.pd becomes xcore.xarr_xp01_pd), as signoff renames them
+# in its own runs
+proc lag::flat_names {lines} {
+    return [lmap line $lines {
+        regsub -all -nocase {\mxcore\.xarr\.(xp[0-9]+)\.([a-z0-9_]+)} $line \
+            {xcore.xarr_\1_\2}
+    }]
+}
+
 # Bench LINES for a run by hand: the corner's models, VDD and the context's
 # netlist, then ADDED lines, after the title line. The run folder lies
 # elsewhere, so an include of the bench folder is made absolute. The bench
-# must state the tool's gmin.
+# must state the tool's gmin. On a flat netlist the array's nets are
+# renamed.
 proc lag::by_hand {lines context {added {}}} {
     variable bench
 
@@ -190,6 +219,9 @@ proc lag::by_hand {lines context {added {}}} {
         }
         set line
     }]
+    if {[lag::flat [dict get $context netlist]]} {
+        set lines [lag::flat_names $lines]
+    }
     return [join [concat [lrange $lines 0 0] $circuit [lrange $lines 1 end]] \n]
 }
 
@@ -259,11 +291,13 @@ proc lag::print_figures {result} {
 # the step; fails when they differ by more than the limit
 proc lag::accuracy_command {args} {
     set start [clock milliseconds]
-    set options [setup::options $args {corner process temp passives}]
-    dict set options netlist $lag::core
+    set options [setup::options $args {corner process temp passives netlist}]
+    if {![dict exists $options netlist]} {
+        dict set options netlist $lag::core
+    }
     set context [setup::context lagaccuracy $options]
     setup::prepare $context
-    set step [expr {[dict get [common::row_timing] t_step] / 2.0}]
+    set step [expr {[dict get [common::row_timing] t_max] / 2.0}]
     set bench [lag::run $context bench {}]
     set tight [lag::run $context tight [dict create reltol 1e-7 step $step]]
     lassign [lag::agreement $bench $tight] difference agrees

@@ -11,3 +11,4 @@
 .param t_shr_fall   = 6,99u
 .param t_stop       = 7u
 .param t_step       = 5n
+.param t_max        = 20n

@@ -12,3 +12,4 @@
 .param t_stop       = 7u
 .param t_stop       = 8u
 .param t_step       = 5n
+.param t_max        = 20n
