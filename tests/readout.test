@@ -142,6 +142,15 @@ test readout-kit-density-missing {a copy without a printed channel noise fails} 
 
 # ---- devices by connection -------------------------------------------------
 
+# Copy NAME of the case SOURCE with EXPRESSION (a regsub pattern) replaced
+# by REPLACEMENT on every line
+proc variant {source name expression replacement} {
+    global cases
+    set text [common::read_file $cases/$source netlist]
+    regsub -all -line $expression $text $replacement text
+    return [makeFile $text $name]
+}
+
 test readout-find-schematic {the schematic's devices and nodes of row 0, column 1} -body {
     set path [readout::expand $root/netlist/aps_core4.spice [makeFile {} readout_core.spice]]
     set found [readout::find $path]
@@ -179,6 +188,11 @@ test readout-find-no-m3 {a pixel without an access device on the follower fails}
     readout::find $cases/readout_no_m3.spice
 } -returnCodes error -match glob -result {readout: no access device M3 (gate on SEL, one diffusion on the follower source fol) in aps_pixel of */readout_no_m3.spice}
 
+test readout-find-two-m3 {two access devices on the follower source with other diffusions on two nets fail} -body {
+    readout::find [variant readout_good.spice readout_two_m3.spice {^(XM3 .*)$} \
+        "\\1\nXM3B FOL SEL SPARE VSS $fet W=2 L=1"]
+} -returnCodes error -match glob -result {readout: the access devices M3 in aps_pixel of */readout_two_m3.spice have their other diffusions on col, spare, not on one net}
+
 test readout-find-no-m4 {a column whose bias device misses VSS fails} -body {
     readout::find $cases/readout_no_m4.spice
 } -returnCodes error -match glob -result {readout: no column bias M4 (gate on VBN, drain on COL, source on VSS) in aps_column of */readout_no_m4.spice}
@@ -187,9 +201,64 @@ test readout-find-no-mb {a core without a diode-connected bias device fails} -bo
     readout::find $cases/readout_no_mb.spice
 } -returnCodes error -match glob -result {readout: no bias reference MB (gate and drain on IBN) in aps_core4 of */readout_no_mb.spice}
 
-test readout-find-no-cell {a netlist without the column fails} -body {
+test readout-find-no-core {a netlist without the core fails} -body {
     readout::find $cases/devices_none.spice
-} -returnCodes error -match glob -result {devices: */devices_none.spice has no subcircuit aps_array4}
+} -returnCodes error -match glob -result {devices: */devices_none.spice has no subcircuit aps_core4}
+
+test readout-find-no-pixel {a core whose array has no pixel cell fails} -body {
+    readout::find $cases/readout_no_pixel.spice
+} -returnCodes error -match glob -result {devices: */readout_no_pixel.spice has no subcircuit aps_pixel}
+
+# ---- devices by connection on a flat core ----------------------------------
+
+
+test readout-find-flat {the flat core's devices and nodes of row 0, column 1, by their pieces} -body {
+    set found [readout::find $cases/readout_flat.spice]
+    list [dict get $found pd] [dict get $found col] [dict get $found out] \
+        [dict get $found row_pds] [dict get $found pds] \
+        [lmap device [dict get $found m2] {list [dict get $device instance] [dict get $device side]}] \
+        [dict get [lindex [dict get $found m3] 0] nodes] \
+        [lmap device [dict get $found m4] {dict get $device bsim}] \
+        [lmap device [dict get $found mb] {dict get $device instance}]
+} -result [list xcore.xarr_xp01_pd xcore.col1 outs1 xcore.xarr_xp00_pd \
+    {xcore.xarr_xp00_pd xcore.xarr_xp01_pd xcore.xarr_xp10_pd xcore.xarr_xp11_pd} {{x7 d} {x8 s}} \
+    {xcore.xarr_xp01_fol xcore.sel0__label20xt1 xcore.col1 xcore.vss__label9xt13} \
+    [list m.xcore.x29.m$fet m.xcore.x30.m$fet] {x38 x39}]
+
+test readout-find-flat-no-m4 {a flat core whose column has no bias device fails} -body {
+    readout::find $cases/readout_flat_no_m4.spice
+} -returnCodes error -match glob -result {readout: no column bias M4 (gate on IBN, drain on the column net col1, source on VSS) in aps_core4 of */readout_flat_no_m4.spice}
+
+test readout-find-flat-two-followers {two followers on PD with their sources on two nets fail} -body {
+    readout::find $cases/readout_flat_two_followers.spice
+} -returnCodes error -match glob -result {readout: the fingers of M2 in aps_core4 of */readout_flat_two_followers.spice have their sources on xarr_xp01_fol, xarr_xp01_spare, not on one net}
+
+test readout-find-flat-no-sel {a flat core without the row's select net fails} -body {
+    readout::find $cases/readout_flat_no_sel.spice
+} -returnCodes error -match glob -result {readout: no net SEL0 in aps_core4 of */readout_flat_no_sel.spice}
+
+test readout-find-flat-two-access {two access devices on the row and column with other sources on two nets fail} -body {
+    readout::find [variant readout_flat.spice readout_flat_two_access.spice {^(X39 .*)$} \
+        "\\1\nX40 xarr_xp01_spare SEL0__label20xt1 col1 VSS__label9xt13 $fet w=2 l=1"]
+} -returnCodes error -match glob -result {readout: the access devices M3 on SEL0 and col1 in aps_core4 of */readout_flat_two_access.spice have their other diffusions on xarr_xp01_fol, xarr_xp01_spare, not on one net}
+
+test readout-find-flat-two-gates {follower fingers with their gates on two nets fail} -body {
+    readout::find [variant readout_flat.spice readout_flat_two_gates.spice {^X8 (\S+) xarr_xp01_pd__} \
+        {X8 \1 xarr_xp00_pd__}]
+} -returnCodes error -match glob -result {readout: the followers on xarr_xp01_fol in aps_core4 of */readout_flat_two_gates.spice have their gates on xarr_xp00_pd, xarr_xp01_pd, not on one net}
+
+test readout-find-flat-two-switches {sample switches on OUTS1 from two column nets fail} -body {
+    readout::find [variant readout_flat.spice readout_flat_two_switches.spice {^(X39 .*)$} \
+        "\\1\nX40 col0 SHS__label24xt0 OUTS1__label2xt0 VSS__label9xt124 $fet w=0.84 l=0.5"]
+} -returnCodes error -match glob -result {readout: the sample switches on OUTS1 in aps_core4 of */readout_flat_two_switches.spice have their other diffusions on col0, col1, not on one net}
+
+test readout-find-flat-no-mb {a flat core without a diode-connected bias device fails} -body {
+    readout::find [variant readout_flat.spice readout_flat_no_mb.spice {^X3[89] .*$} {}]
+} -returnCodes error -match glob -result {readout: no bias reference MB (gate and drain on IBN) in aps_core4 of */readout_flat_no_mb.spice}
+
+test readout-find-flat-no-node {a photodiode net with pieces only fails} -body {
+    readout::find [variant readout_flat.spice readout_flat_pieces.spice {(\s)xarr_xp01_pd(\s)} {\1xarr_xp01_pd__n9\2}]
+} -returnCodes error -match glob -result {readout: the net xarr_xp01_pd has no node of its own name in aps_core4 of */readout_flat_pieces.spice}
 
 # ---- results ---------------------------------------------------------------
 
@@ -252,13 +321,29 @@ test readout-other-parts {the parts of M4 outside its channel noise} -body {
     format %.4e [readout::other_parts [readout::integrals $cases/readout_integrated.txt] $judged]
 } -result 6.8538e-13
 
+test readout-wiring {the wiring resistors under the core are summed, their parts and other resistors left out} -body {
+    format %.4e [readout::wiring $cases/readout_wiring.txt]
+} -result 1.1948e-08
+
+test readout-wiring-negative {a negative wiring noise fails} -body {
+    readout::wiring $cases/readout_wiring_negative.txt
+} -returnCodes error -result {readout: onoise_total_r.xcore.rw91 is negative: -5.426537480759e-09 V^2}
+
+test readout-wiring-nan {a wiring noise that is not a number fails} -body {
+    readout::wiring $cases/readout_wiring_nan.txt
+} -returnCodes error -result {readout: onoise_total_r.xcore.rw91 is not finite: nan}
+
+test readout-wiring-missing {a missing integrated noise file fails} -body {
+    readout::wiring $cases/readout_wiring_none.txt
+} -returnCodes error -match glob -result {readout: printed values */readout_wiring_none.txt is missing}
+
 # ---- deck ------------------------------------------------------------------
 
 test readout-deck-noise {densities in V^2, no save list, summary points of one, integrals then spectra} -body {
     set found [readout::find $cases/readout_good.spice]
     set judged [readout::judged $found]
     lassign [readout::copies $judged] lines copies out
-    set text [readout::commands $found $judged $copies $out]
+    set text [readout::commands $found $judged $copies $out {outr0 outr1}]
     set noise [lsearch -all -regexp [split $text \n] {^noise }]
     list [lsearch -regexp [split $text \n] {^set sqrnoise$}] [llength $noise] \
         [regexp -line {^save } $text] \
@@ -275,6 +360,22 @@ test readout-deck-circuit {the readout point is forced through closed resistors,
         [lsearch -inline -glob $lines {Vsel0 *}] [lsearch -inline -glob $lines {Icol *}] \
         [lsearch -inline -glob $lines {Ibn *}]
 } -result {{Rpd  vpd  xcore.xarr.xp01.pd  1e16  noisy=0} {Vsel1  sel1  0  dc 0 pwl(0 3.3 1e-08 3.3 2e-08 0)} {Vsel0  sel0  0  3.3} {Icol  0  xcore.bl1  dc 0 ac 0} {Ibn   vdd  ibn  2e-05}}
+
+test readout-deck-flat {on the flat core the deck forces the pieces' nets, holds the reset samples and reads the flat devices} -body {
+    set path $cases/readout_flat.spice
+    set found [readout::find $path]
+    set judged [readout::judged $found]
+    lassign [readout::copies $judged] copy_lines copies out
+    set lines [readout::circuit {header {{* kit}} vdd 3.3} $path $found 20e-6]
+    set text [split [readout::commands $found $judged $copies $out [readout::held $path]] \n]
+    list [lsearch -inline -glob $lines {Rpd *}] [lsearch -inline -glob $lines {Rrow0 *}] \
+        [lsearch -all -inline -glob $lines {Rhold*}] [lsearch -inline -glob $lines {Icol *}] \
+        [lsearch -all -inline -glob $text {alter rhold*}] [lsearch -inline -glob $text {option *}] \
+        [lsearch -inline -glob $text {let m2_1_gm = *}]
+} -result [list {Rpd  vpd  xcore.xarr_xp01_pd  1e16  noisy=0} {Rrow0  vrow  xcore.xarr_xp00_pd  1e16  noisy=0} \
+    {{Rholdoutr0  outr0  0  1e16  noisy=0} {Rholdoutr1  outr1  0  1e16  noisy=0}} \
+    {Icol  0  xcore.col1  dc 0 ac 0} {{alter rholdoutr0 = 1.0} {alter rholdoutr1 = 1.0}} \
+    {option reltol=1e-5} "let m2_1_gm = @m.xcore.x8.m$fet\[gm\]"]
 
 # The level is read at the last point of the transient, in the SHR sample
 test readout-timing-shr {the reset sample ends at the transient's stop} -body {

@@ -18,8 +18,9 @@ namespace eval readout {
     variable row     SEL0
     variable output  OUTS1
 
-    # Simulator options
+    # Simulator options, and the relative tolerance at the readout point
     variable options {.options reltol=1e-6 vntol=1e-9 method=gear}
+    variable point_reltol 1e-5
 
     # Previous frame and readout point, V
     variable start 0.5
@@ -178,7 +179,7 @@ proc readout::analyse {context ibn} {
     # Deck and run
     set circuit [join [concat [readout::circuit $context $netlist $found $ibn] $copy_lines] \n]
     set deck [ngspice::deck "readout noise of row 0, column 1, at 100 mV below the reset level" \
-        $circuit [readout::commands $found $judged $copies $kit_out]]
+        $circuit [readout::commands $found $judged $copies $kit_out [readout::held $netlist]]]
     set folder [ngspice::run readout $deck]
     ngspice::operating_point $folder "readout: the reset transient at corner $corner"
 
@@ -284,6 +285,7 @@ proc readout::analyse {context ibn} {
         others        $others \
         judged_parts  $parts_of_judged \
         other_parts   [readout::other_parts $integrals $judged] \
+        wiring        [readout::wiring [file join $folder integrated.txt]] \
         folder        $folder]
 }
 
@@ -395,6 +397,18 @@ proc readout::command {args} {
     setup::note [format "the diffusion and body resistances of M2, M3 and M4 add %.3g V^2 at OUTS\
         (%.2f%% of the row's), left out of noise_uv" [dict get $result other_parts] \
         [expr {[dict get $result other_parts] / $row * 100.0}]]
+
+    # Wiring resistors of the extraction. Those between OUTS and its storage
+    # capacitors have no capacitance on the OUTS side, so their white noise
+    # reaches OUTS up to the top of the band: 77% of the total output noise
+    # at tt (signoff sim signoff/aps.toml readout --corner tt), which lifts
+    # onoise_total_uv to 167 uV against 83 uV on the schematic.
+    set wiring [dict get $result wiring]
+    if {$wiring > 0.0} {
+        setup::note [format "the wiring resistors of the extraction add %.3g V^2 at OUTS\
+            (%.1f%% of the total output noise), left out of noise_uv" $wiring \
+            [expr {$wiring / [dict get $values total] * 100.0}]]
+    }
     if {[dict size [dict get $result others]] > 0} {
         setup::note "density not available (nan or negative), not judged:\
             [readout::listing [dict get $result others]]"

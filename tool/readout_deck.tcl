@@ -53,6 +53,13 @@ proc readout::entry {judged key} {
     error "readout: no judged device $key"
 }
 
+# Reset samples held at the readout point, whose switches are open there
+proc readout::held {netlist} {
+    variable cells
+    set ports [devices::ports $netlist [dict get $cells core]]
+    return [lsearch -all -inline -regexp [lmap port $ports {string tolower $port}] {^outr[0-9]+$}]
+}
+
 # Circuit lines of the run
 proc readout::circuit {context netlist found ibn} {
     variable row
@@ -125,6 +132,9 @@ proc readout::circuit {context netlist found ibn} {
         lappend lines "Rrow$index  vrow  $pd  $open_resistance  noisy=0"
         incr index
     }
+    foreach net [readout::held $netlist] {
+        lappend lines "Rhold$net  $net  0  $open_resistance  noisy=0"
+    }
     lappend lines "Icol  0  [dict get $found col]  dc 0 ac 0"
 
     # Central block
@@ -161,8 +171,9 @@ proc readout::copies {judged} {
 }
 
 # Control lines of the run
-proc readout::commands {found judged copies kit_out} {
+proc readout::commands {found judged copies kit_out held} {
     variable below
+    variable point_reltol
     variable closed_resistance
     variable gain_frequency
     variable c_frequency
@@ -187,6 +198,16 @@ proc readout::commands {found judged copies kit_out} {
     for {set i 0} {$i < [llength [dict get $found row_pds]]} {incr i} {
         lappend lines "alter rrow$i = $closed_resistance"
     }
+
+    # Readout point. On the extracted core the reset samples and the
+    # sources of the idle rows' followers float behind their wiring pieces,
+    # so Newton cannot meet reltol 1e-6 and ngspice falls back to a
+    # transient ramp; the samples are held at ground and the point is
+    # solved at a looser reltol.
+    foreach net $held {
+        lappend lines "alter rhold$net = $closed_resistance"
+    }
+    lappend lines "option reltol=$point_reltol"
 
     # Judged operating points
     lappend lines op

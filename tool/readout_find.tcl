@@ -84,6 +84,20 @@ proc readout::only {list what} {
     return [lindex $list 0]
 }
 
+# Net on the other diffusion of a device found from one side
+proc readout::far {device} {
+    return [dict get $device [expr {[dict get $device side] eq "d" ? "source" : "drain"}]]
+}
+
+# The one net of a list, or an error that begins with WHAT and names them
+proc readout::one_net {nets what} {
+    set nets [lsort -unique $nets]
+    if {[llength $nets] != 1} {
+        error "readout: $what [join $nets {, }], not on one net"
+    }
+    return [lindex $nets 0]
+}
+
 # Node of NET in the innermost scope. A port is followed out to the net
 # of the enclosing scope, so SCOPES run innermost first.
 proc readout::node {scopes net} {
@@ -122,8 +136,28 @@ proc readout::placed {path cell found prefix scopes} {
 
 # ---- devices ---------------------------------------------------------------
 
-# Devices of the measured column
+# Devices of the measured column. An extracted core is flat: it holds the
+# kit devices themselves and no instance of the array or the columns.
 proc readout::find {path} {
+    variable cells
+    dict with cells {}
+    devices::ports $path $core
+    set elements {}
+    set models {}
+    foreach element [spice::elements $path] {
+        if {[dict get $element cell] eq $core && [dict get $element element] ne ".subckt"} {
+            lappend elements $element
+            lappend models [lindex [dict get $element nets] end]
+        }
+    }
+    if {$array ni $models && $column ni $models} {
+        return [readout::find_flat $path $elements]
+    }
+    return [readout::find_hierarchy $path]
+}
+
+# Devices of the measured column in the hierarchy of the schematic
+proc readout::find_hierarchy {path} {
     variable cells
     variable row
     variable output
@@ -202,14 +236,8 @@ proc readout::find {path} {
     if {[llength $m2] == 0} {
         error "readout: no follower M2 (gate on PD, one diffusion on VDD) in $pixel of $path"
     }
-    set sources [lsort -unique [lmap device $m2 {
-        dict get $device [expr {[dict get $device side] eq "d" ? "source" : "drain"}]
-    }]]
-    if {[llength $sources] != 1} {
-        error "readout: the fingers of M2 in $pixel of $path have their sources on\
-            [join $sources {, }], not on one net"
-    }
-    set follower [lindex $sources 0]
+    set follower [readout::one_net [lmap device $m2 {readout::far $device}] \
+        "the fingers of M2 in $pixel of $path have their sources on"]
 
     # Access device M3
     set m3 [devices::fets_between $path $pixel $fet SEL $follower]
@@ -217,6 +245,8 @@ proc readout::find {path} {
         error "readout: no access device M3 (gate on SEL, one diffusion on the\
             follower source $follower) in $pixel of $path"
     }
+    readout::one_net [lmap device $m3 {readout::far $device}] \
+        "the access devices M3 in $pixel of $path have their other diffusions on"
 
     # Column bias M4
     set m4 [devices::column_bias $path $column]
@@ -239,6 +269,178 @@ proc readout::find {path} {
         [dict get $column_scope prefix] [list $column_scope $core_scope]]
     dict set result mb [readout::placed $path $core $mb xcore [list $core_scope]]
     return $result
+}
+
+# ---- flat netlist ----------------------------------------------------------
+
+# Node of a piece in the deck: a port of the core is the net of the same
+# name outside Xcore, any other piece a node inside it
+proc readout::flat_node {ports piece} {
+    set piece [string tolower $piece]
+    if {$piece in $ports} {
+        return $piece
+    }
+    return xcore.$piece
+}
+
+# FETs of the flat core as dicts of devices::fets_between, the side left
+# empty, with their nodes in the deck and their BSIM4 paths
+proc readout::flat_fets {elements ports} {
+    set fet $devices::fet_model
+    set found {}
+    foreach element $elements {
+        set name [dict get $element element]
+        set nets [dict get $element nets]
+        if {[string index $name 0] ne "x" || [llength $nets] != 5 || [lindex $nets end] ne $fet} {
+            continue
+        }
+        set pieces [lrange $nets 0 3]
+        lassign [lmap piece $pieces {devices::net_of $piece}] drain gate source bulk
+        set device [dict create instance $name side "" drain $drain gate $gate \
+            source $source bulk $bulk settings [dict get $element settings] \
+            nodes [lmap piece $pieces {readout::flat_node $ports $piece}]]
+        dict set device bsim [devices::bsim_path xcore $device]
+        lappend found $device
+    }
+    return $found
+}
+
+# FETs with one diffusion on NET, side set to it, the gate on GATE and the
+# other diffusion on OTHER; an empty GATE or OTHER takes any net
+proc readout::flat_between {fets gate net other} {
+    set found {}
+    foreach device $fets {
+        if {$gate ne "" && [dict get $device gate] ne $gate} {
+            continue
+        }
+        foreach side {d s} diffusion {drain source} opposite {source drain} {
+            set far [dict get $device $opposite]
+            if {[dict get $device $diffusion] eq $net && $far ne $net
+                && ($other eq "" || $far eq $other)} {
+                dict set device side $side
+                lappend found $device
+            }
+        }
+    }
+    return $found
+}
+
+# Devices of the measured column in a flat core. Nets are found by the
+# devices on them, so the extracted pieces of a net count as one.
+proc readout::find_flat {path elements} {
+    variable cells
+    variable row
+    variable output
+    set core [dict get $cells core]
+    set place "in $core of $path"
+    set ports [lmap port [devices::ports $path $core] {string tolower $port}]
+    set select [string tolower $row]
+    set out [string tolower $output]
+
+    # Nets and nodes of the core
+    set nets [dict create]
+    set nodes [dict create]
+    foreach element $elements {
+        foreach node [lrange [dict get $element nets] 0 end-1] {
+            set node [string tolower $node]
+            dict set nets [devices::net_of $node] 1
+            dict set nodes $node 1
+        }
+    }
+    foreach net [list $select $out vdd vss ibn shs] {
+        if {![dict exists $nets $net]} {
+            error "readout: no net [string toupper $net] $place"
+        }
+    }
+    set fets [readout::flat_fets $elements $ports]
+
+    # Column net from the signal sample switch
+    set switches [readout::flat_between $fets shs $out ""]
+    if {[llength $switches] == 0} {
+        error "readout: no sample switch (gate on SHS, one diffusion on $output) $place"
+    }
+    set col [readout::one_net [lmap device $switches {readout::far $device}] \
+        "the sample switches on $output $place have their other diffusions on"]
+
+    # Access device M3
+    set m3 [readout::flat_between $fets $select $col ""]
+    if {[llength $m3] == 0} {
+        error "readout: no access device M3 (gate on $row, one diffusion on the column net\
+            $col) $place"
+    }
+    set follower [readout::one_net [lmap device $m3 {readout::far $device}] \
+        "the access devices M3 on $row and $col $place have their other diffusions on"]
+
+    # Follower M2 fingers, all the devices on PD and VDD
+    set fingers [readout::flat_between $fets "" $follower vdd]
+    if {[llength $fingers] == 0} {
+        error "readout: no follower M2 (one diffusion on the follower source $follower,\
+            the other on VDD) $place"
+    }
+    set pd [readout::one_net [lmap device $fingers {dict get $device gate}] \
+        "the followers on $follower $place have their gates on"]
+    set m2 [readout::flat_between $fets $pd vdd ""]
+    readout::one_net [lmap device $m2 {readout::far $device}] \
+        "the fingers of M2 $place have their sources on"
+
+    # Column bias M4
+    set m4 [readout::flat_between $fets ibn $col vss]
+    if {[llength $m4] == 0} {
+        error "readout: no column bias M4 (gate on IBN, drain on the column net $col,\
+            source on VSS) $place"
+    }
+
+    # Bias reference MB
+    set mb [readout::flat_between $fets ibn ibn ""]
+    if {[llength $mb] == 0} {
+        error "readout: no bias reference MB (gate and drain on IBN) $place"
+    }
+
+    # Photodiodes: the gates of every follower, that is a device on VDD
+    # whose source carries an access device of some row
+    set rows [lsearch -all -inline -regexp $ports {^sel[0-9]+$}]
+    set access [dict create]
+    foreach device $fets {
+        if {[dict get $device gate] in $rows} {
+            foreach diffusion {drain source} {
+                dict lappend access [dict get $device $diffusion] [dict get $device gate]
+            }
+        }
+    }
+    set pds {}
+    set row_pds {}
+    foreach device [readout::flat_between $fets "" vdd ""] {
+        set source [readout::far $device]
+        if {![dict exists $access $source]} {
+            continue
+        }
+        set gate [dict get $device gate]
+        lappend pds $gate
+        if {$select in [dict get $access $source] && $gate ne $pd} {
+            lappend row_pds $gate
+        }
+    }
+
+    # Nodes named as their nets
+    set node [list readout::flat_named $nodes $ports $place]
+    return [dict create \
+        pd      [{*}$node $pd] \
+        row_pds [lmap net [lsort -unique -dictionary $row_pds] {{*}$node $net}] \
+        pds     [lmap net [lsort -unique -dictionary $pds] {{*}$node $net}] \
+        col     [{*}$node $col] \
+        out     $out \
+        m2      $m2 \
+        m3      $m3 \
+        m4      $m4 \
+        mb      $mb]
+}
+
+# Node of the piece named as its net NET
+proc readout::flat_named {nodes ports place net} {
+    if {![dict exists $nodes $net]} {
+        error "readout: the net $net has no node of its own name $place"
+    }
+    return [readout::flat_node $ports $net]
 }
 
 # Device name in notes (xcore.xc1.xm4)

@@ -114,3 +114,20 @@ proc readout::other_parts {integrals judged} {
     }
     return $sum
 }
+
+# Output noise of the wiring resistors under the core, V^2 at OUTS
+proc readout::wiring {path} {
+    set sum 0.0
+    dict for {name value} [readout::printed $path] {
+        if {![regexp {^onoise_total_r\.xcore\.[^.]+$} $name]
+            || [regexp {_(thermal|1overf)$} $name]} {
+            continue
+        }
+        set number [ngspice::number "readout: $name" $value]
+        if {$number < 0.0} {
+            error "readout: $name is negative: $value V^2"
+        }
+        set sum [expr {$sum + $number}]
+    }
+    return $sum
+}
