@@ -24,8 +24,8 @@
 .param t_shr_fall   = 6.99u
 .param t_stop       = 7u
 
-* transient print step, and the largest time step of the lag and pixel
-* transients, whose levels are read at the stop time. On the extracted
-* core 20 ns halves the time of a lag run against 5 ns.
+* transient print step, and the largest time step of the lag, pixel and
+* readout transients, whose levels are read at the stop time. On the
+* extracted core 20 ns halves the time of a lag run against 5 ns.
 .param t_step       = 5n
 .param t_max        = 20n

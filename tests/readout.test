@@ -381,7 +381,7 @@ test readout-deck-flat {on the flat core the deck forces the pieces' nets, holds
 test readout-timing-shr {the reset sample ends at the transient's stop} -body {
     set timing [readout::timing]
     list [format %.9g [lindex [dict get $timing clocks shr] 1 end-1]] [dict get $timing tran]
-} -result {7e-06 {tran 5e-09 7e-06 0 5e-09}}
+} -result {7e-06 {tran 5e-09 7e-06 0 2e-08}}
 
 # ---- command ---------------------------------------------------------------
 

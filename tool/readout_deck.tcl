@@ -24,7 +24,7 @@ proc readout::timing {} {
             rst   [list 0 {}] \
             rstd  [list H {}]] \
         precharge [common::step 1 0 $t_release $t_edge] \
-        tran      [format "tran %.9g %.9g 0 %.9g" $t_step $t_stop $t_step]]
+        tran      [format "tran %.9g %.9g 0 %.9g" $t_step $t_stop $t_max]]
 }
 
 # ---- deck ------------------------------------------------------------------
