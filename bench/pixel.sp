@@ -6,21 +6,25 @@ pixel bench: reset level, follower gain, floor and swing
 * ---- options ---------------------------------------------------------------
 * gmin is ngspice's default written out. At 2.4 V on PD it carries about
 * 2.4 pA a junction, about fifty times the photodiode's own leakage at tt
-* (50 fA). A gmin of 1e-15 stalled the DC sweep at tt and ss_cold for more
-* than ten minutes.
+* (50 fA).
 .options reltol=1e-6 vntol=1e-9 method=gear gmin=1e-12
 
-* On the extracted core a step of the DC sweep needed more than the 50
-* iterations of itl2, and every later step then went through gmin stepping,
-* over 25 minutes at tt. With 500 the sweep takes about 30 s.
-.options itl2=500
-
-* ---- row timing ------------------------------------------------------------
+* ---- row timing and sweep --------------------------------------------------
+* The follower transfer is a ramp up and down after the reset and not a
+* DC sweep. In the kit's HSPICE mode ngspice solves every point of a DC
+* sweep as a new operating point, about 47 Newton iterations a point,
+* which took over ten minutes on the extracted core. The column lags PD on
+* a ramp, by 5 mV at the floor at 0.2 V/us, and the tool averages the two
+* directions, which cancels the lag to first order.
 .include row_timing.sp
 .include bias.sp
+.include pixel_sweep.sp
+.param t_sweep = {t_stop + t_edge + sweep_settle}
+.param t_turn  = {t_sweep + sweep_time}
+.param t_end   = {t_turn + sweep_time}
 .csparam t_step = {t_step}
 .csparam t_max  = {t_max}
-.csparam t_stop = {t_stop}
+.csparam t_end  = {t_end}
 
 * ---- supplies and bias -----------------------------------------------------
 Vvdd  vdd   0  {vdd}
@@ -45,11 +49,11 @@ Vshr   shr   0  pwl(0 0  {t_shr} 0  {t_shr + t_edge} {vdd}
 Vshrb  shrb  0  pwl(0 {vdd}  {t_shr} {vdd}  {t_shr + t_edge} 0
 +                   {t_shr_fall} 0  {t_shr_fall + t_edge} {vdd})
 
-* idle rows, selected until 20 ns so that the transient's operating point
-* finds their follower sources at the column level; deselected in the sweep
-Vsel1  sel1  0  dc 0 pwl(0 {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
-Vsel2  sel2  0  dc 0 pwl(0 {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
-Vsel3  sel3  0  dc 0 pwl(0 {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
+* idle rows, selected until 20 ns so that the operating point finds their
+* follower sources at the column level
+Vsel1  sel1  0  pwl(0 {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
+Vsel2  sel2  0  pwl(0 {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
+Vsel3  sel3  0  pwl(0 {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
 Vrst1  rst1  0  0
 Vrst2  rst2  0  0
 Vrst3  rst3  0  0
@@ -64,11 +68,13 @@ Xcore vdd vss ibn clp rst0 rst1 rst2 rst3 rstd0 rstd1 rstd2 rstd3
 
 * ---- photodiodes -----------------------------------------------------------
 * Held through switches until 20 ns (0.5 V for the measured pixel, a dark
-* level for the others), and through the whole sweep, where the switch
-* control sits at its DC value. Open, a switch leaks 0.24 fA.
-Vpre    pre    0  dc 1 pwl(0 1  {t_release} 1  {t_release + t_edge} 0)
-Vforce  force  0  dc 0.5
-Vdark   dark   0  dc 2.3
+* level for the others), and again through the sweep after the stop time.
+* Open, a switch leaks 0.24 fA.
+Vpre    pre    0  pwl(0 1  {t_release} 1  {t_release + t_edge} 0
++                     {t_stop} 0  {t_stop + t_edge} 1)
+Vforce  force  0  pwl(0 0.5  {t_stop} 0.5  {t_stop + t_edge} {sweep_from}
++                     {t_sweep} {sweep_from}  {t_turn} {sweep_to}  {t_end} {sweep_from})
+Vdark   dark   0  2.3
 .model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16
 Spre00 xcore.xarr.xp00.pd dark pre 0 precharge
 Spre01 xcore.xarr.xp01.pd force pre 0 precharge
@@ -87,7 +93,7 @@ Spre31 xcore.xarr.xp31.pd dark pre 0 precharge
 Spre32 xcore.xarr.xp32.pd dark pre 0 precharge
 Spre33 xcore.xarr.xp33.pd dark pre 0 precharge
 
-* The storage capacitors start empty
+* The storage capacitors start empty, and are emptied again in the sweep
 Spreouts0 outs0 0 pre 0 precharge
 Spreouts1 outs1 0 pre 0 precharge
 Spreouts2 outs2 0 pre 0 precharge
@@ -104,22 +110,14 @@ set numdgt        = 12
 set wr_singlescale
 set wr_vecnames
 
-* Pixel of row 0, column 1 measured.
-
-* follower transfer in 10 mV steps from below the lowest floor to above
-* the highest reset level; first, because a sweep after the transient
-* found the switches open. Each step takes about 47 Newton iterations in
-* the kit's HSPICE mode, so that on the extracted core the sweep costs
-* about as much as the transient.
-dc vforce 0.2 3.0 0.01
-let col = v(xcore.col1)
-let pd = v(xcore.xarr.xp01.pd)
-wrdata transfer.txt col pd
-
-* reset level, the last point, which ngspice puts exactly at the stop time
-tran $&t_step $&t_stop 0 $&t_max
-let level_at_shr = v(xcore.xarr.xp01.pd)[length(time) - 1]
-print level_at_shr
+* Pixel of row 0, column 1 measured. The tool reads the reset level at the
+* stop time of the row timing, where every clock has an edge and ngspice
+* puts a point, and the transfer from the ramps after t_sweep.
+tran $&t_step $&t_end 0 $&t_max
+let col   = v(xcore.col1)
+let pd    = v(xcore.xarr.xp01.pd)
+let force = v(force)
+wrdata sweep.txt col pd force
 .endc
 
 .end

@@ -7,6 +7,13 @@ namespace eval pixel {
     variable bench   [file join $project bench pixel.sp]
     variable core    [file join $project netlist aps_core4.spice]
 
+    # Follower sweep of the bench, and the names it must define
+    variable sweep_file  [file join $project bench pixel_sweep.sp]
+    variable sweep_names {sweep_from sweep_to sweep_settle sweep_time}
+
+    # Largest distance of the level's point from the stop time, s
+    variable time_tolerance 1e-12
+
     # Gain point below the reset level, V
     variable gain_offset 0.1
 
@@ -16,14 +23,97 @@ namespace eval pixel {
 
 # ---- figures ---------------------------------------------------------------
 
-# The reset level printed once in TEXT, the bench log at PATH; a line that
-# names it in another form fails
-proc pixel::level {text path} {
-    set found [dict get [ngspice::printed $text $path level_at_shr pixel] level_at_shr]
+# Window of the bench's trace: the stop time of the row timing, and the
+# start, turn and end of the ramps (s)
+proc pixel::window {{timing_path ""} {sweep_path ""}} {
+    variable sweep_file
+    variable sweep_names
+    if {$sweep_path eq ""} {
+        set sweep_path $sweep_file
+    }
+    set timing [common::row_timing $timing_path]
+    set sweep [common::params $sweep_path $sweep_names "pixel sweep"]
+    set start [expr {[dict get $timing t_stop] + [dict get $timing t_edge]
+        + [dict get $sweep sweep_settle]}]
+    set turn [expr {$start + [dict get $sweep sweep_time]}]
+    return [dict create stop [dict get $timing t_stop] start $start turn $turn \
+        end [expr {$turn + [dict get $sweep sweep_time]}]]
+}
+
+# The reset level: PD at the one point of the trace at the stop time
+proc pixel::level {trace stop} {
+    variable time_tolerance
+    set found {}
+    foreach time [dict get $trace time] pd [dict get $trace pd] {
+        if {abs($time - $stop) <= $time_tolerance} {
+            lappend found $pd
+        }
+    }
     if {[llength $found] != 1} {
-        error "pixel: the bench printed level_at_shr [llength $found] times, not once"
+        error [format "pixel: the trace holds %d points at the stop time %.9g s, not one" \
+            [llength $found] $stop]
     }
     return [lindex $found 0]
+}
+
+# Points of the trace in TIMES (a list of first and last, s): lists of pd
+# and col, where PD must follow the forcing source
+proc pixel::ramp {trace first last} {
+    set pds {}
+    set cols {}
+    foreach time [dict get $trace time] pd [dict get $trace pd] \
+        col [dict get $trace col] forced [dict get $trace force] {
+        if {$time < $first || $time > $last} {
+            continue
+        }
+        if {abs($pd - $forced) > $pixel::forcing_tolerance} {
+            error "pixel: PD is $pd V with $forced V forced; the precharge switch is not closed"
+        }
+        lappend pds $pd
+        lappend cols $col
+    }
+    if {[llength $pds] < 3} {
+        error [format "pixel: the trace holds %d points from %.9g to %.9g s, fewer than 3" \
+            [llength $pds] $first $last]
+    }
+    return [list $pds $cols]
+}
+
+# The follower transfer: at each point of the rising ramp, the mean of its
+# column level and the falling ramp's at the same PD
+proc pixel::transfer {trace window} {
+    lassign [pixel::ramp $trace [expr {[dict get $window start] + $pixel::time_tolerance}] \
+        [dict get $window turn]] up_pd up_col
+    lassign [pixel::ramp $trace [dict get $window turn] [dict get $window end]] down_pd down_col
+    set down_pd  [lreverse $down_pd]
+    set down_col [lreverse $down_col]
+    for {set i 1} {$i < [llength $down_pd]} {incr i} {
+        if {[lindex $down_pd $i] <= [lindex $down_pd $i-1]} {
+            error "pixel: PD does not fall at point $i of the falling ramp"
+        }
+    }
+    set pds {}
+    set cols {}
+    set k 1
+    foreach pd $up_pd col $up_col {
+        if {$pd < [lindex $down_pd 0] || $pd > [lindex $down_pd end]} {
+            continue
+        }
+        while {[lindex $down_pd $k] < $pd} {
+            incr k
+        }
+        set x0 [lindex $down_pd $k-1]
+        set x1 [lindex $down_pd $k]
+        set y0 [lindex $down_col $k-1]
+        set y1 [lindex $down_col $k]
+        set down [expr {$y0 + ($y1 - $y0) * ($pd - $x0) / ($x1 - $x0)}]
+        lappend pds $pd
+        lappend cols [expr {($col + $down) / 2.0}]
+    }
+    if {[llength $pds] < 3} {
+        error "pixel: the two ramps share [llength $pds] points of PD, fewer than 3"
+    }
+    return [dict create pd $pds col $cols]
 }
 
 # Incremental gain of a transfer at PD = AT, interpolated between the
@@ -48,19 +138,14 @@ proc pixel::figures {level transfer} {
         swing       [expr {$level - $floor}]]
 }
 
-# Figures from a bench log and its transfer table
-proc pixel::from_files {log table} {
-    set text [common::read_file $log "pixel: bench log"]
-    set sweep [ngspice::read_table $table v-sweep {col pd}]
-
-    # PD must follow the forcing source through its closed switch
-    foreach forced [dict get $sweep v-sweep] pd [dict get $sweep pd] {
-        if {abs($pd - $forced) > $pixel::forcing_tolerance} {
-            error "pixel: PD is $pd V with $forced V forced; the precharge switch is not closed"
-        }
+# Figures from the bench's trace table
+proc pixel::from_table {table {window ""}} {
+    if {$window eq ""} {
+        set window [pixel::window]
     }
-    return [pixel::figures [pixel::level $text $log] \
-        [dict create pd [dict get $sweep pd] col [dict get $sweep col]]]
+    set trace [ngspice::read_table $table time {col pd force}]
+    return [pixel::figures [pixel::level $trace [dict get $window stop]] \
+        [pixel::transfer $trace $window]]
 }
 
 # ---- bench by hand ---------------------------------------------------------
@@ -84,25 +169,23 @@ proc pixel::deck {context netlist {ibn ""}} {
 # Run the bench by hand in run folder NAME: the figures, with the folder
 proc pixel::run {context name {ibn ""}} {
     set folder [ngspice::run $name [pixel::deck $context [dict get $context netlist] $ibn]]
-    set result [pixel::from_files [file join $folder ngspice.log] \
-        [file join $folder transfer.txt]]
+    set result [pixel::from_table [file join $folder sweep.txt]]
     dict set result folder $folder
     return $result
 }
 
 # ---- command ---------------------------------------------------------------
 
-# With --log and --table, the figures of a pixel bench run (signoff's post
-# step); otherwise the bench is run by hand at a corner
+# With --table, the figures of a pixel bench run (signoff's post step);
+# otherwise the bench is run by hand at a corner
 proc pixel::command {args} {
     set start [clock milliseconds]
-    set options [setup::options $args {log table corner process temp passives netlist ibn}]
-    if {[dict exists $options log] || [dict exists $options table]} {
-        if {[dict size $options] != 2 || ![dict exists $options log]
-            || ![dict exists $options table]} {
-            error "--log and --table go together and take no other option"
+    set options [setup::options $args {table corner process temp passives netlist ibn}]
+    if {[dict exists $options table]} {
+        if {[dict size $options] != 1} {
+            error "--table takes no other option"
         }
-        pixel::print_figures [pixel::from_files [dict get $options log] [dict get $options table]]
+        pixel::print_figures [pixel::from_table [dict get $options table]]
         return
     }
     if {![dict exists $options netlist]} {
