@@ -112,11 +112,20 @@ test pixel-window-short {a sweep file without one name fails, naming it} -body {
 
 test pixel-level-missing {a trace without a point at the stop time fails} -body {
     pixel::from_table [trace_file none.txt {stop {1e-6 6.9e-6}}]
-} -returnCodes error -result {pixel: the trace holds 0 points at the stop time 7e-06 s, not one}
+} -returnCodes error -result {pixel: the trace holds no point within 1 ps of the stop time 7e-06 s}
 
-test pixel-level-twice {two points within 1 ps of the stop time fail} -body {
-    pixel::from_table [trace_file twice.txt {stop {1e-6 6.9999999999995e-6 7.0000000000005e-6}}]
-} -returnCodes error -result {pixel: the trace holds 2 points at the stop time 7e-06 s, not one}
+test pixel-level-outside {a point 1.001 ps from the stop time is not taken} -body {
+    pixel::level [dict create time {1e-6 7.000001001e-6} pd {0.5 2.4}] 7e-6
+} -returnCodes error -result {pixel: the trace holds no point within 1 ps of the stop time 7e-06 s}
+
+test pixel-level-inside {a point 0.999 ps from the stop time is taken} -body {
+    pixel::level [dict create time {1e-6 7.000000999e-6} pd {0.5 2.4}] 7e-6
+} -result 2.4
+
+test pixel-level-nearest {of two close points the nearer is taken, in either order} -body {
+    list [pixel::level [dict create time {7e-6 7.0000007e-6} pd {2.4 2.5}] 7e-6] \
+        [pixel::level [dict create time {6.9999993e-6 7.0000000000001e-6} pd {2.5 2.4}] 7e-6]
+} -result {2.4 2.4}
 
 # The sweep takes PD up to 1 mV from its forcing source
 test pixel-ramp-inside {PD 0.999 mV above and below its source passes} -body {
@@ -169,7 +178,7 @@ test pixel-post-figures {the post step prints the four figures} -body {
 
 test pixel-post-garbled {the post step exits non-zero on a trace without the stop time} -body {
     lassign [run_tool pixel --table [trace_file post_none.txt {stop {1e-6}}]] status output
-    list $status [string match {*holds 0 points at the stop time*} $output]
+    list $status [string match {*holds no point within 1 ps of the stop time*} $output]
 } -result {1 1}
 
 test pixel-post-alone {the post step takes no other option} -body {

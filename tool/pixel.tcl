@@ -40,20 +40,24 @@ proc pixel::window {{timing_path ""} {sweep_path ""}} {
         end [expr {$turn + [dict get $sweep sweep_time]}]]
 }
 
-# The reset level: PD at the one point of the trace at the stop time
+# The reset level: PD at the point of the trace nearest the stop time,
+# which must lie within the tolerance. ngspice puts a point at the stop
+# time and the next one may follow less than a picosecond later.
 proc pixel::level {trace stop} {
     variable time_tolerance
-    set found {}
+    set nearest ""
+    set level ""
     foreach time [dict get $trace time] pd [dict get $trace pd] {
-        if {abs($time - $stop) <= $time_tolerance} {
-            lappend found $pd
+        set distance [expr {abs($time - $stop)}]
+        if {$nearest eq "" || $distance < $nearest} {
+            set nearest $distance
+            set level $pd
         }
     }
-    if {[llength $found] != 1} {
-        error [format "pixel: the trace holds %d points at the stop time %.9g s, not one" \
-            [llength $found] $stop]
+    if {$nearest eq "" || $nearest > $time_tolerance} {
+        error [format "pixel: the trace holds no point within 1 ps of the stop time %.9g s" $stop]
     }
-    return [lindex $found 0]
+    return $level
 }
 
 # Points of the trace in TIMES (a list of first and last, s): lists of pd

@@ -52,8 +52,9 @@ specification is given as `--corner NAME --process P --temp T`, and
 `--passives high` or `low` crosses the resistors and capacitors. `lag` also
 takes `--bitline F` (added on every column), `--clamp off`, `--reltol`,
 `--step` and `--trace STEM`, and under `signoff` it reads the lag bench's log
-with `--log`; `pixel` reads its bench's log and sweep with `--log` and
-`--table`. `pixel`, `readout` and `settling` take `--ibn A`, the current into
+with `--log`; `pixel` reads its bench's trace with `--table`, and
+`lagaccuracy` takes `--netlist` as well (the extracted aps_core4, for
+example). `pixel`, `readout` and `settling` take `--ibn A`, the current into
 IBN, and run on the schematic of aps_core4 unless `--netlist` names another.
 `settling --allowance F` raises the storage capacitance by the fraction F
 (0.15 unless given), and `--allowance 0` runs the netlist as it is, as an
