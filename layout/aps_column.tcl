@@ -115,7 +115,9 @@ aps::via1 $vbn_x $g4_y
 aps::rect m2 [expr {$vbn_x - 0.15}] $g4_y [expr {$vbn_x + 0.15}] [expr {$vbn_y + $half_w}]
 aps::via1 $vbn_x [expr {$vbn_y + $half_w}]
 
-# Closed p-tap ring around M4
+# Closed p-tap ring around M4, contacted at the default size by 14 spots
+# of two cuts, about 21 ohm to the substrate in 28 cuts, and not along its
+# whole length, because sign-off extraction gives every cut its own resistor
 set ring [aps::tap_ring [expr {$bias_x - $ring_half}] $ring_bot \
     [expr {$bias_x + $ring_half}] $ring_top]
 lassign $ring outer inner

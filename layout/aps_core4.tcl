@@ -157,7 +157,10 @@ foreach device [dict get $upper devices] {
     aps::via1 $x [expr {$vbn_y + $half_w}]
 }
 
-# Closed p-tap rings round both rows, sharing the side between them
+# Closed p-tap rings round both rows, sharing the side between them, each
+# contacted at the default size by 30 spots of two cuts, about 10 ohm to the
+# substrate in 60 cuts, and not along its whole length, because sign-off
+# extraction gives every cut its own resistor
 set rings {}
 foreach {name row} [list MB_upper $upper MB_lower $lower] {
     set ring [aps::tap_ring $ring_x1 [dict get $row ring_bot] $ring_x2 [dict get $row ring_top]]

@@ -197,11 +197,45 @@ aps::mcon $m1_x [expr {$rst_y + $half_w}]
 
 # ---- ground tap ------------------------------------------------------------------------
 
-# The ring's bottom side carries VSS up to the metal1 line
+# The kit's contact rows on the left and bottom sides of the photodiode's
+# ring give way to five spots of two cuts, ten cuts of 585 ohm or about
+# 59 ohm to the substrate, because sign-off extraction gives every cut its
+# own resistor and a row of cuts in every pixel made the array's VSS net a
+# dense mesh.
+set tap_x [expr {$pd_x - $pd_w / 2.0 - 0.425}]
+set tap_y [expr {$pd_y - $pd_l / 2.0 - 0.425}]
+aps::setbox [expr {$tap_x - 0.085}] [expr {$tap_y + 0.085}] \
+    [expr {$tap_x + 0.085}] [expr {$pd_y + $pd_l / 2.0 + 0.34}]
+erase psc
+erase locali
+paint psd
+aps::setbox [expr {$tap_x + 0.085}] [expr {$tap_y - 0.085}] \
+    [expr {$pd_x + $pd_w / 2.0 + 0.34}] [expr {$tap_y + 0.085}]
+erase psc
+erase locali
+paint psd
+
+# Bottom spots, each under a metal contact up to the VSS line
 set ring_y [expr {$pd_y - 2.855}]
-foreach x {1.5 3.45 5.4} {
+foreach dx {-1.95 0.0 1.95} {
+    set x [expr {$pd_x + $dx}]
+    aps::rect psc [expr {$x - 0.255}] [expr {$tap_y - 0.085}] \
+        [expr {$x + 0.255}] [expr {$tap_y + 0.085}]
+    aps::rect locali [expr {$x - 0.335}] [expr {$tap_y - 0.085}] \
+        [expr {$x + 0.335}] [expr {$tap_y + 0.085}]
     aps::mcon $x $ring_y
 }
+
+# Left spots, down to the VSS line on a metal1 strap
+set top_spot [expr {$pd_y + 1.25}]
+foreach y [list [expr {$pd_y - 1.25}] $top_spot] {
+    aps::rect psc [expr {$tap_x - 0.085}] [expr {$y - 0.255}] \
+        [expr {$tap_x + 0.085}] [expr {$y + 0.255}]
+    aps::rect locali [expr {$tap_x - 0.085}] [expr {$y - 0.335}] \
+        [expr {$tap_x + 0.085}] [expr {$y + 0.335}]
+    aps::mcon $tap_x $y
+}
+aps::rect m1 [expr {$tap_x - 0.145}] $vss_y [expr {$tap_x + 0.145}] [expr {$top_spot + 0.145}]
 
 # ---- lines -------------------------------------------------------------------------
 

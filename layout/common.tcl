@@ -255,34 +255,70 @@ proc aps::finger_wiring {geometry ring_y} {
 
 # ---- guard ring -----------------------------------------------------------------
 
-# Closed p-tap ring in thick-oxide tap, with its contacts, local interconnect
-# and a closed metal1 ring, on the centreline box (x1, y1) to (x2, y2).
+# Closed p-tap ring in thick-oxide tap with a closed metal1 ring, on the
+# centreline box (x1, y1) to (x2, y2), its tap contacted at spots of two
+# cuts about every SPACING um along each side and at least two a side.
 # Returns the tap's outer and inner boxes.
-proc aps::tap_ring {x1 y1 x2 y2} {
-    aps::setbox $x1 $y1 $x2 $y2
-    sky130::mvsubconn_guard_draw
-    # Metal contacts held back 0.35 um from the corners (mcon.2)
-    set back 0.35
-    foreach {a b c d} [list \
-        $x1 [expr {$y1 + $back}] $x1 [expr {$y2 - $back}] \
-        $x2 [expr {$y1 + $back}] $x2 [expr {$y2 - $back}] \
-        [expr {$x1 + $back}] $y1 [expr {$x2 - $back}] $y1 \
-        [expr {$x1 + $back}] $y2 [expr {$x2 - $back}] $y2] {
-        aps::setbox [expr {$a - 0.085}] [expr {$b - 0.085}] \
-            [expr {$c + 0.085}] [expr {$d + 0.085}]
-        sky130::mcon_draw
+proc aps::tap_ring {x1 y1 x2 y2 {spacing 5.0}} {
+    set t 0.085
+
+    # Tap
+    aps::rect mvpsd [expr {$x1 - $t}] [expr {$y1 - $t}] [expr {$x1 + $t}] [expr {$y2 + $t}]
+    aps::rect mvpsd [expr {$x2 - $t}] [expr {$y1 - $t}] [expr {$x2 + $t}] [expr {$y2 + $t}]
+    aps::rect mvpsd [expr {$x1 - $t}] [expr {$y1 - $t}] [expr {$x2 + $t}] [expr {$y1 + $t}]
+    aps::rect mvpsd [expr {$x1 - $t}] [expr {$y2 - $t}] [expr {$x2 + $t}] [expr {$y2 + $t}]
+
+    # Contact spots
+    foreach x [list $x1 $x2] {
+        foreach y [aps::spot_places $y1 $y2 $spacing] {
+            aps::tap_spot $x $y vertical
+        }
     }
+    foreach y [list $y1 $y2] {
+        foreach x [aps::spot_places $x1 $x2 $spacing] {
+            aps::tap_spot $x $y horizontal
+        }
+    }
+
+    # Metal1 ring
     set h 0.145
     aps::rect m1 [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]
     aps::rect m1 [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
     aps::rect m1 [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
     aps::rect m1 [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
 
-    # The kit's procedure draws the tap as wide as its contacts
-    set t 0.085
     return [list \
         [list [expr {$x1 - $t}] [expr {$y1 - $t}] [expr {$x2 + $t}] [expr {$y2 + $t}]] \
         [list [expr {$x1 + $t}] [expr {$y1 + $t}] [expr {$x2 - $t}] [expr {$y2 - $t}]]]
+}
+
+# Centres of the contact spots along a ring side from LOW to HIGH, evenly
+# spread and each spot's middle at least 1 um from a corner
+proc aps::spot_places {low high spacing} {
+    set inner [expr {$high - $low - 2.0}]
+    set count [expr {max(2, int(ceil($inner / $spacing)) + 1)}]
+    set step  [expr {$inner / ($count - 1)}]
+    set places {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend places [expr {$low + 1.0 + $k * $step}]
+    }
+    return $places
+}
+
+# Two tap contact cuts centred on (x, y) along a ring side, with local
+# interconnect past their ends (li.5) and one metal contact between them
+proc aps::tap_spot {x y direction} {
+    set along 0.255
+    set across 0.085
+    set li [expr {$along + 0.08}]
+    if {$direction eq "vertical"} {
+        aps::rect mvpsc [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
+        aps::rect locali [expr {$x - $across}] [expr {$y - $li}] [expr {$x + $across}] [expr {$y + $li}]
+    } else {
+        aps::rect mvpsc [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]
+        aps::rect locali [expr {$x - $li}] [expr {$y - $across}] [expr {$x + $li}] [expr {$y + $across}]
+    }
+    aps::mcon $x $y
 }
 
 # Remove an earlier build of a cell, so that a generator never loads its own

@@ -568,7 +568,7 @@ vertical wiring runs on metal2 under the plate, in the lanes below.
 
 aps_column holds, from its top edge, the line CLP, the clamp MCL, the line
 VBN, M4 as four fingers of 12/2 inside a closed p-tap ring with a metal1 ring
-over it, the VSS line on the ring's bottom side, the signal branch and the
+over it, the tap contacted at 14 spots of two cuts, the VSS line on the ring's bottom side, the signal branch and the
 reset branch, each an aps_sample. The gate of M4 crosses the ring to VBN on
 metal2, and its drains join the COL lane on metal2. OUTS leaves the signal
 branch on its OUT lane and steps over to the free lane above the reset
@@ -588,9 +588,9 @@ wiring capacitance below.
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|
 | aps_pixel | 144.0 | 11.7 |
-| aps_array4 | 2304.0 | 188.5 |
+| aps_array4 | 2304.0 | 188.0 |
 | aps_sample | 1353.8 | 140.4 |
-| aps_column | 2945.9 | 314.4 |
+| aps_column | 2945.9 | 314.1 |
 
 The project's own layout check (`aropixelsizer layoutcheck`, run by `make
 test` on the built GDS of aps_column and of aps_core4) finds every diffusion

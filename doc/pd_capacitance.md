@@ -61,10 +61,10 @@ The following table was made by `tclsh tool/pdcap.tcl build/extracted/aps_pixel.
 | M2 gate to drain | 2.345 |
 | M2 gate to source, times (1 − A) | 3.143 |
 | M2 gate to bulk | 1.325 |
-| Wiring to fixed nets | 2.134 |
+| Wiring to fixed nets | 2.061 |
 | Wiring to the follower, times (1 − A) | 0.107 |
-| **Hand total** | **27.865** |
-| **Simulated at 1 MHz** | **28.667** |
+| **Hand total** | **27.792** |
+| **Simulated at 1 MHz** | **28.594** |
 | **Difference** | **2.80 %** (hand low) |
 
 The same run gives the operating point, the gains and the flatness listed in the following table.
@@ -74,11 +74,11 @@ The same run gives the operating point, the gains and the flatness listed in the
 | pd DC voltage | 2.400 V |
 | Gain v(fol)/v(pd) at 1 MHz (A) | 0.8077 |
 | Gain v(col)/v(pd) at 1 MHz | 0.7982 |
-| C at 100 kHz | 28.667 fF |
-| C at 10 MHz | 28.676 fF |
+| C at 100 kHz | 28.593 fF |
+| C at 10 MHz | 28.602 fF |
 | Largest change from the 1 MHz value | 0.031 % |
 
-The capacitance of pd at 2.4 V is 28.67 fF. The hand and simulated values must agree within 10 %.
+The capacitance of pd at 2.4 V is 28.59 fF. The hand and simulated values must agree within 10 %.
 
 ## 5. Remaining difference
 
@@ -91,7 +91,7 @@ The hand value is 0.80 fF low, and the intrinsic charge of the follower accounts
 | Vgs − Vth of the finger with its source on fol | | 0.008 V |
 | Photodiode junction | 18.497 fF | 18.497 fF |
 
-In the same run each finger carries 1 uA at 8 mV above threshold, so the follower is in moderate inversion. There the inversion charge is below its strong-inversion value and more of the gate charge is balanced by depletion charge. Cgs is therefore 10 % below 2/3·Cox·W·Lcv and Cgb is 1.8 times the saturation value. From the two tables above, the intrinsic part of the follower adds 4.776 fF to pd in simulation and 3.975 fF by hand. Without the gate-to-bulk term the hand total would be 26.54 fF, 7.4 % low.
+In the same run each finger carries 1 uA at 8 mV above threshold, so the follower is in moderate inversion. There the inversion charge is below its strong-inversion value and more of the gate charge is balanced by depletion charge. Cgs is therefore 10 % below 2/3·Cox·W·Lcv and Cgb is 1.8 times the saturation value. From the two tables above, the intrinsic part of the follower adds 4.776 fF to pd in simulation and 3.975 fF by hand. Without the gate-to-bulk term the hand total would be 26.47 fF, 7.4 % low.
 
 ## 6. Reproduction
 

@@ -41,7 +41,11 @@ The node PD is labelled on local interconnect inside the cell for benches.
 
 The photodiode sits in the lower left corner inside a p-tap ring, which is the
 ground tap of the cell. The ring is contacted on its left and bottom sides, so
-the wiring of PD leaves on the other two. The photodiode carries one contact at
+the wiring of PD leaves on the other two. It is contacted at five spots of two
+cuts, about 59 ohm to the substrate, in place of the kit generator's rows of
+cuts, because the sign-off extraction gives every cut its own resistor. The
+three bottom spots sit under the contacts to the VSS line and the two left
+spots reach it on a metal1 strap. The photodiode carries one contact at
 its upper right corner in place of the kit generator's full contact array, so
 that contacts and local interconnect do not cover the sensitive area. M2 and M3
 are stacked on the right, clear of the ring by 0.6 um so that the thick-oxide
@@ -86,8 +90,8 @@ on the photodiode node capacitance.
 | devices matched by lvs | 5 | 80 |
 | ports matched by lvs | 6 | 18 |
 | drc (Magic full rules and the KLayout deck) | no violation | no violation |
-| wiring capacitance (pex, rc) | 11.72 fF | 188.5 fF |
-| capacitance of PD at 2.4 V | 28.67 fF simulated, 27.86 fF by hand | |
+| wiring capacitance (pex, rc) | 11.65 fF | 188.0 fF |
+| capacitance of PD at 2.4 V | 28.59 fF simulated, 27.79 fF by hand | |
 
 ## 4. The 8 um stretch pitch
 
