@@ -21,7 +21,7 @@ GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 
 # Cells drawn by make pictures
-PICTURE_CELLS := aps_pixel aps_sample aps_column
+PICTURE_CELLS := aps_pixel aps_sample aps_column aps_core4
 
 .PHONY: all layouts netlists report extracted pdcap plots pictures sizing crossings attempts test unit layoutcheck lag-accuracy lag-accuracy-extracted settling signoff lock clean
 

@@ -82,7 +82,7 @@ The nine findings of the first review are listed below.
        in the pixel. The readout bench must take M3 at its real operating
        point.
      - The readout bench of ``signoff run`` (``aropixelsizer readout``, on
-       the schematic of aps_core4 until its layout exists) sums the M2, M3 and
+       the extracted aps_core4) sums the M2, M3 and
        M4 lines found by connection and stops on a negative or non-finite
        density of M2, M3, M4 or MB. With M3 at 2/1 on COL near 1 V every
        judged density was positive at the five corners and eight crossings,
@@ -114,8 +114,8 @@ The nine findings of the first review are listed below.
        from 16/4 to 48/2, which raised the swing there from 1.057 V; the
        sample settling check (``make settling``) covers the mirrored bias.
        M4 is now written as four fingers of 12/2, as its layout draws it.
-       The row stays open as ``aps:spec:pixel_swing`` until aps_core4 is laid
-       out and extracted.
+       On the extracted aps_core4 the swing at ss and -40 C is 1.0791 V
+       (datasheet, Section 6.5).
    * - 4
      - CI cannot end within 60 minutes on 2 cores.
      - About 860 ngspice runs with 4 s of model parsing each.
@@ -129,14 +129,15 @@ The nine findings of the first review are listed below.
        branches with its 15% allowance. Its steps took 1 s to install, 7 s to
        build, 42 s for the unit tests, 144 s for the lag accuracy, 79 s for the
        settling check and 577 s for ``signoff run`` (420 s of it in the spec
-       check and 156 s in the faults). The latest run of the same command on a
-       clean clone, with aps_sample and aps_column laid out and the central
-       block still on its schematic, took 735 s (12 s to build, 49 s for the
-       unit tests, 0 s for the layout check, 106 s for the lag accuracy, 86 s
-       for the settling check with the extracted column and 482 s for ``signoff
-       run``), as ``own:method:ci_budget`` records it. The runs at the end of
-       steps 5 and 6 of the order of work, with the extracted central block and
-       the 400 cds runs, are kept open by ``own:method:ci_budget``.
+       check and 156 s in the faults). The run at the end of step 5 of the
+       order of work, with aps_core4 extracted and its rows and faults
+       judged on that netlist, took 1708 s. Three changes kept it there. The
+       lag, pixel and readout transients take steps of at most 20 ns, the
+       pixel bench takes the follower transfer from two ramps instead of a
+       DC sweep, which the kit's HSPICE mode solves as a new operating point
+       at every step, and ``make test`` runs two jobs at a time. The run at
+       the end of step 6, with the 400 cds runs, is kept open by
+       ``own:method:ci_budget``.
    * - 5
      - The reset-L fault cannot fail the lag row, and the lag accuracy check
        cannot fail.
@@ -215,9 +216,10 @@ The nine findings of the first review are listed below.
      - The clamp MCL replaced the budget (finding 12). The lag bench on the
        schematic of aps_core4 meets the row at the five corners (``signoff
        run``, lag bench held to the schematic) and the bitline study
-       (bench/study/lag_bitline.tcl) covers added bitlines to 1 pF. The row
-       stays open as ``aps:spec:reset_lag`` until aps_core4 is laid out, and
-       the 16 x 16 tile as ``own:method:tile16``.
+       (bench/study/lag_bitline.tcl) covers added bitlines to 1 pF. On the
+       extracted aps_core4 the row gives 1.327 to 2.789 uV at the five
+       corners (the 2-core CI run of the datasheet, Section 6.5). The 16 x 16
+       tile stays open as ``own:method:tile16``.
 
 3 Second review
 ===============
@@ -356,10 +358,10 @@ run.
        to 1.08 V at ss and -40 C. The lag bench already takes PD at the end
        of the SHR sample (7 us).
      - The pixel bench takes the reset level at the end of the SHR sample
-       (1.0842 V of swing at ss and -40 C, ``signoff sim signoff/aps.toml
-       pixel --corner ss_cold --schematic``), and the reset
-       length fault ``reset_length_swing`` is caught by it. The row stays open
-       as ``aps:spec:pixel_swing`` until aps_core4 is laid out.
+       (1.0843 V of swing at ss and -40 C, ``signoff sim signoff/aps.toml
+       pixel --corner ss_cold --schematic``, and 1.0791 V on the extracted
+       aps_core4 in the 2-core CI run of the datasheet, Section 6.5), and
+       the reset length fault ``reset_length_swing`` is caught by it.
    * - 14
      - The noise of the bias reference is left out and is common to all
        columns.
@@ -416,11 +418,11 @@ its step in the order of work of the architecture (Section 8) and the rows of
      - The cds bench is not built yet (step 6 of the order of work). The
        extracted aps_column that it holds exists, since aps_sample and
        aps_column are laid out and pass drc, lvs and pex (datasheet,
-       Section 6.2). The 2-core run with each step's time printed is
-       measured at the end of step 5, with the central block extracted, and
-       again at the end of step 6, after the cds bench. The latest, with the
-       column cells laid out and the central block on its schematic, took
-       735 s (finding 4). Kept open by ``aps:spec:cds_offset`` and
+       Section 6.2). The 2-core run with each step's time printed was
+       measured at the end of step 5, with the central block extracted and
+       its rows and faults judged on that netlist, and took 1708 s
+       (datasheet, Section 6.5). It is measured again at the end of step 6,
+       after the cds bench. Kept open by ``aps:spec:cds_offset`` and
        ``own:method:ci_budget``.
    * - 16
      - MiM units at the 12 um pitch fail Magic's full DRC.
@@ -439,9 +441,10 @@ its step in the order of work of the architecture (Section 8) and the rows of
        aps_column with zero errors in the kit's KLayout deck and in Magic's
        full rules, with the bottom plates drawn as one VSS plate, and its
        fault ``mim_spacing`` (the gap cut to 0.60 um) was caught by capm.2a
-       in drc of aps_sample (datasheet, Section 6.2). Magic's full DRC of
-       aps_core4 comes with its layout in step 5 of the order of work. Kept
-       open by ``own:cell:aps_core4``.
+       in drc of aps_sample (datasheet, Section 6.2). The same run passed
+       drc of aps_core4, the four columns abutted beside the ten MB devices,
+       with zero errors in both decks (the 2-core CI run of the datasheet,
+       Section 6.5).
    * - 17
      - The kit has no beta mismatch for nfet_g5v0d10v5.
      - The kit's mismatch card varies delvto alone, and its mobility and

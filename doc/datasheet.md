@@ -12,18 +12,19 @@ laid out, and the pixel note describes them. The reset noise (Section 2) and
 the reset schemes with their frame waveforms (Section 4) are measured on the
 extracted pixel.
 
-The sample cell (aps_sample) and the column (aps_column) are laid out and
-extracted (Section 6), and the central block (aps_core4) exists as a schematic
-only. The lag (Section 3) and the pixel gain, swing, readout noise and sample
-settling (Section 5) are therefore measured on the schematic of aps_core4, and
-the column sizing (Section 5.1) on copies of the schematics. The sample
-settling is also measured with the extracted column in place of its
-schematic (Section 6.3).
+The sample cell (aps_sample), the column (aps_column) and the central block
+(aps_core4) are laid out and extracted (Section 6). Sections 3 and 5 give the
+lag, the pixel gain and swing, the readout noise and the sample settling on
+the schematic of aps_core4, where the design was sized, and the column
+sizing (Section 5.1) on copies of the schematics. The rows of the
+specification are judged on the extracted aps_core4, whose figures Section
+6.5 sets beside the schematic's. The sample settling is also measured with
+the extracted column in place of its schematic (Section 6.3).
 
-The layout of aps_core4 is not built yet, and neither are the cds bench with
-its offset and pedestal figures, the matching fit, the Verilog-A pixel with
-its behaviour bench and the LEF views. Every row of the specification that
-waits for one of them stands in `signoff/pending`.
+The cds bench with its offset and pedestal figures, the matching fit, the
+Verilog-A pixel with its behaviour bench and the LEF views are not built yet.
+Every row of the specification that waits for one of them stands in
+`signoff/pending`.
 
 ### 1.1 Row timing
 
@@ -113,24 +114,29 @@ pattern "same" every column switches the same way, and in the pattern
 "opposite" columns 0, 2 and 3 switch against column 1. The figure `lag_uv` is
 the worse of the two.
 
-The table below was made by `signoff sim signoff/aps.toml lag --corner C
---schematic`, the lag bench on the schematic of aps_core4 with the 2.00 pF
-storage capacitor of Section 5.1, one run each corner of 8 to 10 s of wall
-time.
+The table below was made by `tclsh bin/aropixelsizer lagaccuracy --corner C`
+at each corner (`make lag-accuracy` runs the same, in the CI run of Section
+6.5), which runs the lag bench on the schematic of aps_core4 with the 2.00 pF
+storage capacitor of Section 5.1 and again at reltol 1e-7 and half the
+largest time step, about 10 s of wall time a corner. The bench takes
+transient steps of at most 20 ns (`t_max` of the row timing), because on the
+extracted core that halves its time against 5 ns.
 
 | figure (uV) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| lag, pattern same | | 0.110 | 0.504 | 0.029 | 0.242 | 0.035 |
-| lag, pattern opposite | | 0.027 | 0.406 | 0.037 | 0.202 | 0.051 |
-| lag_uv, the worse | at most 50 | 0.110 | 0.504 | 0.037 | 0.242 | 0.051 |
-| rerun at reltol 1e-7 and half the step, largest change | at most 5 (own check) | 0.070 | 0.493 | 0.025 | 0.224 | 0.017 |
+| lag, pattern same | | 0.031 | 0.478 | 0.051 | 0.268 | 0.280 |
+| lag, pattern opposite | | 0.189 | 0.254 | 0.050 | 0.177 | 0.393 |
+| lag_uv, the worse | at most 50 | 0.189 | 0.478 | 0.051 | 0.268 | 0.393 |
+| rerun at reltol 1e-7 and half the step, largest change | at most 5 (own check) | 0.175 | 1.044 | 0.050 | 1.717 | 0.334 |
 
-The last line was made by `tclsh bin/aropixelsizer lagaccuracy --corner C` at
-each corner (`make lag-accuracy` runs the same), 21 to 24 s of wall time a
-corner. The tighter rerun moves each lag by as much as the lag itself at
-ss_cold (0.493 of 0.504 uV) and by a large part of it at the other corners.
-The figures therefore show that the row holds with a margin of about 100,
-and not how the lag is shared between the patterns.
+The tighter rerun moves each lag by as much as the lag itself (at ff_cold
+the pattern same goes from 0.268 to 1.984 uV). The figures therefore show
+that the row holds with a margin of about 25, and not how the lag is shared
+between the patterns. The same check on the extracted aps_core4 at ff_hot
+(`tclsh bin/aropixelsizer lagaccuracy --corner ff_hot --netlist
+build/extracted/aps_core4.spice`, run by `make lag-accuracy-extracted`, 370 s)
+gave 2.561 and 2.452 uV for the two patterns and 2.765 and 2.560 uV in the
+tighter rerun, a change of 0.203 uV.
 
 ### 3.1 Bitline study
 
@@ -356,26 +362,39 @@ capacitance, so the clamp carries the lag at 2 uA.
 
 The pixel bench (`bench/pixel.sp`) reads row 0 of aps_core4 once with the
 row timing and takes the reset level of the pixel in column 1 at the end of
-the SHR sample. It then sweeps that pixel's PD through its precharge switch
-with RST low and the other rows deselected, and the post step
-(`aropixelsizer pixel`) takes the gain 100 mV below the reset level and the
-floor where the gain falls to 90% of its value at the reset level. The table
-below was made by `signoff sim signoff/aps.toml pixel --corner C
---schematic`, the pixel bench on the schematic of aps_core4, one run each
-corner.
+the SHR sample. It then forces that pixel's PD again through its precharge
+switch, with RST low and the other rows deselected, and ramps it from 0.2 V
+to 3.0 V in 7 us and back in 7 us (`bench/pixel_sweep.sp`). The post step
+(`aropixelsizer pixel`) averages the column level of the two ramps at each
+PD, takes the gain 100 mV below the reset level, and takes the floor where
+the gain falls to 90% of its value at the reset level. The table below was
+made by `signoff sim signoff/aps.toml pixel --corner C --schematic`, the
+pixel bench on the schematic of aps_core4, one run each corner.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain (V/V) | at least 0.75 | 0.79520 | 0.79043 | 0.78981 | 0.79955 | 0.79540 |
-| swing (V) | at least 1.0 | 1.33914 | 1.08416 | 1.37039 | 1.28180 | 1.58888 |
-| reset level (V) | | 2.371300 | 2.196067 | 2.379987 | 2.340575 | 2.531792 |
-| floor (V) | | 1.03216 | 1.11191 | 1.00959 | 1.05877 | 0.94292 |
+| gain (V/V) | at least 0.75 | 0.79525 | 0.79046 | 0.78983 | 0.79961 | 0.79549 |
+| swing (V) | at least 1.0 | 1.33936 | 1.08432 | 1.37054 | 1.28213 | 1.58926 |
+| reset level (V) | | 2.371386 | 2.196151 | 2.380085 | 2.340649 | 2.531885 |
+| floor (V) | | 1.03203 | 1.11183 | 1.00954 | 1.05851 | 0.94263 |
+
+The ramps replaced a DC sweep in 5 mV steps. In the kit's HSPICE mode,
+which signoff and the tool both set, ngspice solves every point of a DC
+sweep as a new operating point, about 47 Newton iterations a point, and on
+the extracted core that sweep ran for more than ten minutes a corner. The
+two methods were compared at tt on the schematic. The DC sweep gave a gain
+of 0.79525, a floor of 1.0318 V and a swing of 1.3395 V, and the two ramps
+gave 0.79525, 1.0320 V and 1.3394 V. A single rising ramp leaves the floor
+low, because the column lags PD, by 5.0 mV at 0.2 V/us, 2.6 mV at 0.1 V/us
+and 1.3 mV at 0.05 V/us. The mean of the two directions cancels that lag to
+first order (`signoff sim signoff/aps.toml pixel --corner tt --schematic`
+with each form of the bench).
 
 The storage capacitor and the tracking signal sample leave these figures as
 they were with 1.00 pF and a 1 us window, because the reset level is taken at
-PD and the floor from a DC sweep. The gain was compared at one point with the
+PD and the floor from the follower with the samples open. The gain was compared at one point with the
 hand value gm2 / (gs2 + gds4 + gs2 gds4 / g3) from the operating point of the
-readout bench, which accounts for the drop across M3: 0.80250 against 0.79520
+readout bench, which accounts for the drop across M3: 0.80250 against 0.79525
 at tt, 0.9% apart (`signoff sim signoff/aps.toml readout --corner tt
 --schematic`, `gain_hand`).
 
@@ -536,9 +555,8 @@ passives, 11.7 uV with the allowance.
 Every cell is drawn by a Magic Tcl generator in `layout/` with the kit's
 device procedures and built from source by `make`. The cells laid out so far
 are listed below with the size of their boundary and their devices, as
-`make report` prints them. aps_core4 is drawn and checked by the project's
-layout check, but it is not yet entered for sign-off, so its rows are still
-measured on its schematic.
+`make report` prints them. Every cell is entered for sign-off, and the rows
+of aps_core4 are measured on its R-C extracted netlist (Section 6.5).
 
 | cell | generator | width (um) | height (um) | devices |
 |---|---|---|---|---|
@@ -671,7 +689,95 @@ crossing is run by `make settling` as a case of its own.
 | ff_cold, high passives | 0.014 | 1.175 |
 | ff_hot, low passives | 0.267 | 0.963 |
 
-### 6.4 Pictures
+### 6.5 Extracted core
+
+aps_core4 is entered for sign-off with its layout, so `signoff run` extracts
+it flat with R and C and runs the pixel, readout and lag benches on that
+netlist at the five corners. The table below sets the extracted figures of
+the CI run on 2 cores (`taskset -c 0,1 .ci/run` on a clean clone, whose
+`signoff run signoff/aps.toml` wrote them to its specification table) beside
+the schematic's (`signoff sim signoff/aps.toml BENCH --corner C
+--schematic`, and the lag of `make lag-accuracy` in Section 3).
+
+| figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| gain (V/V) | at least 0.75 | schematic | 0.79525 | 0.79046 | 0.78983 | 0.79961 | 0.79549 |
+| | | extracted | 0.79513 | 0.79031 | 0.78974 | 0.79947 | 0.79547 |
+| swing (V) | at least 1.0 | schematic | 1.33936 | 1.08432 | 1.37054 | 1.28213 | 1.58926 |
+| | | extracted | 1.33343 | 1.07907 | 1.36436 | 1.27677 | 1.58234 |
+| reset level (V) | | schematic | 2.371386 | 2.196151 | 2.380085 | 2.340649 | 2.531885 |
+| | | extracted | 2.366938 | 2.192533 | 2.375503 | 2.336731 | 2.526863 |
+| readout noise (uV) | at most 150 | schematic | 80.217 | 68.013 | 91.579 | 74.720 | 83.435 |
+| | | extracted | 77.311 | 65.826 | 87.836 | 71.624 | 80.765 |
+| hand terms, largest error (%) | at most 25 | schematic | 3.023 | 5.350 | 1.732 | 5.471 | 2.098 |
+| | | extracted | 2.603 | 3.354 | 2.785 | 3.251 | 3.108 |
+| lag_uv, the worse pattern (uV) | at most 50 | schematic | 0.189 | 0.478 | 0.051 | 0.268 | 0.393 |
+| | | extracted | 2.464 | 1.327 | 1.899 | 2.789 | 2.561 |
+
+Every row holds on the extracted block. The reset level is about 4.5 mV
+lower than on the schematic and the swing about 5 mV lower with it, and no
+run here separates the causes. The swing at ss_cold,
+the row at risk, keeps 79 mV of margin. The readout noise falls by about 4%,
+because the extraction adds about 10% to the capacitance that the readout
+prints at COL (2643 fF against 2389 fF at tt), which narrows the noise band. The wiring
+resistors themselves add noise at OUTS that the row does not count: at tt
+they carry 77% of the integrated output noise there, mostly the two
+resistors between the OUTS port and the storage capacitors, which nothing
+filters below 10 GHz (`aropixelsizer readout` prints it as a note). The lag
+rises from below 0.5 uV to 1.3 to 2.8 uV, still a twentieth of the limit,
+and the accuracy check on the extracted block at ff_hot moved it 0.203 uV
+(Section 3).
+
+The extraction gives every contact cut its own resistor, and with the
+kit's guard rings (a cut every 0.34 um) the VSS net of aps_core4 came out as
+5668 resistors among 245 nodes. One transient of the lag bench on it took
+74 s. The rings of M4 and MB and the photodiode's tap are therefore
+contacted at spots of two cuts, about every 5 um on the rings and at five
+spots on the photodiode's ring, which gives 2319 resistors and 48 s
+(signoff's lag deck at tt cut to its first transient, run by hand on each
+extraction). The rest of the time is set by the 137 device nodes on VSS that
+the extraction keeps.
+
+The faults of the pixel now judge the extracted rows. The table below gives
+each fault's result in the same CI run (`signoff run signoff/aps.toml`,
+which applies each patch to a copy, rebuilds the layouts and extracts them
+again).
+
+| fault | row | figures on the patched copy | result |
+|---|---|---|---|
+| reset device 2 um long | reset_lag | 1.383 to 1.980 uV | escapes, as the design review expects |
+| reset device 2 um long | pixel_swing | 0.848 V at ss_cold, 2 of 5 corners below 1.0 V | caught |
+| follower at its minimum width | readout_noise | 160.0 to 206.6 uV | caught |
+| follower at its minimum width | follower_gain | 0.7906 to 0.7989 | escapes, because the body effect sets the gain |
+
+The two escapes stand in `signoff/pending` with these figures. The whole CI
+run took 1708 s of wall time on cores 0 and 1, of which `signoff run` took
+1524 s (868 s for the specification rows and 655 s for the faults), while
+other runs of this project used four other cores of the machine.
+
+On the flat netlist the readout finds its devices by connection instead of
+by the hierarchy. At the readout point the OUTR nodes are held through 1
+ohm and the point is solved at reltol 1e-5, because the storage nodes hang
+behind milliohm wiring and an open switch and the operating point did not
+converge without both. The pixel bench ran once outside CI on the extracted
+block at the eight crossings of Section 5.5 (`tclsh bin/aropixelsizer pixel
+OPTIONS --netlist build/extracted/aps_core4.spice`), with the figures below.
+
+| crossing | gain (V/V) | swing (V) | reset level (V) |
+|---|---|---|---|
+| tt, -40 C | 0.79502 | 1.17729 | 2.263756 |
+| tt, 85 C | 0.79287 | 1.47141 | 2.450265 |
+| ss, 27 C | 0.79116 | 1.23136 | 2.293643 |
+| ff, 27 C | 0.79875 | 1.43785 | 2.442075 |
+| ss_cold, low passives | 0.79031 | 1.07907 | 2.192532 |
+| ss_hot, high passives | 0.78974 | 1.36435 | 2.375503 |
+| ff_cold, high passives | 0.79947 | 1.27674 | 2.336734 |
+| ff_hot, low passives | 0.79547 | 1.58238 | 2.526863 |
+
+The pixel holds no kit passive, so the crossed passives move its figures
+only through the MiM units of the column, by less than 0.1 mV.
+
+### 6.6 Pictures
 
 The pictures below were drawn from the built GDS in the kit's KLayout
 colours by `make pictures` (`$PYTHON_EXE layout/picture.py GDS CELL PNG`).
@@ -683,3 +789,5 @@ its top edge at the left.
 ![aps_sample, turned with its top at the left](layout_aps_sample.png)
 
 ![aps_column, turned with its top at the left](layout_aps_column.png)
+
+![aps_core4, turned with its top at the left](layout_aps_core4.png)
