@@ -36,6 +36,7 @@ commands as benches on the extracted cells.
     tclsh bin/aropixelsizer readout --corner ss_hot  # readout noise of M2 to M4 and eqs. (22) to (24)
     tclsh bin/aropixelsizer settling --corner ff_hot # settling of both sample branches after a row step
     tclsh bin/aropixelsizer columncap                # capacitance the extracted aps_column adds to OUTS
+    tclsh bin/aropixelsizer match --plot doc/matching_tt.png  # A_VT of the 5 V nfet by a Pelgrom fit, tt
     tclsh bin/aropixelsizer layoutcheck --gds build/gds/aps_column.gds --cell aps_column  # p-tap ring of M4
     tclsh bin/aropixelsizer layoutcheck --gds build/gds/aps_core4.gds --cell aps_core4    # rings and pitch of the core
     make sizing                                      # bias current and storage capacitor, about 9 minutes
