@@ -9,7 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tool/pdcap.tcl
 foreach part {
     common spice ngspice setup devices eq9 plot resetnoise tranref lag schemes frames
-    pixel settling readout readout_find readout_deck readout_results
+    pixel settling readout readout_find readout_deck readout_results match
 } {
     source $root/tool/$part.tcl
 }
@@ -68,6 +68,7 @@ set writers {
     pixel                 {pixel::deck $core_context $core}
     lag_tile              {tile_deck $core_context}
     pd_cap                {pd_cap_deck}
+    match                 {match::deck 2 1 4 101}
 }
 
 # ---- gmin ------------------------------------------------------------------
@@ -79,7 +80,7 @@ test decks-gmin-every-writer {every deck writer states the tool's gmin once} -bo
         lappend result $writer [ngspice::stated_gmin [split $deck \n] $writer]
     }
     set result
-} -result {resetnoise_flash 1e-12 resetnoise_overdriven 1e-12 resetnoise_kit 1e-12 tranref 1e-12 schemes_run 1e-12 schemes_floor 1e-12 frames 1e-12 readout 1e-12 pdcap 1e-12 lag 1e-12 lag_tight 1e-12 pixel 1e-12 lag_tile 1e-12 pd_cap 1e-12}
+} -result {resetnoise_flash 1e-12 resetnoise_overdriven 1e-12 resetnoise_kit 1e-12 tranref 1e-12 schemes_run 1e-12 schemes_floor 1e-12 frames 1e-12 readout 1e-12 pdcap 1e-12 lag 1e-12 lag_tight 1e-12 pixel 1e-12 lag_tile 1e-12 pd_cap 1e-12 match 1e-12}
 
 test decks-gmin-static {the static lag and pixel decks state ngspice's default} -body {
     lmap bench {lag pixel} {
