@@ -23,7 +23,7 @@ EXTRACT  := $(CELLS:%=$(BUILD)/ext/%.spice)
 # Cells drawn by make pictures
 PICTURE_CELLS := aps_pixel aps_sample aps_column aps_core4
 
-.PHONY: all layouts netlists report extracted pdcap plots pictures sizing crossings attempts test unit layoutcheck lag-accuracy lag-accuracy-extracted settling signoff lock clean
+.PHONY: all layouts netlists report extracted pdcap plots pictures sizing crossings attempts test unit layoutcheck lag-accuracy lag-accuracy-extracted settling pedestal signoff lock clean
 
 # ---- build -----------------------------------------------------------------
 
@@ -145,7 +145,7 @@ attempts:
 # stays busy; each step's output is printed whole when it ends
 test:
 	@$(MAKE) --no-print-directory -k -j2 --output-sync=target \
-	    lag-accuracy-extracted unit layoutcheck lag-accuracy settling signoff
+	    lag-accuracy-extracted unit layoutcheck lag-accuracy settling pedestal signoff
 
 # Each step prints its own time
 unit: all
@@ -206,6 +206,16 @@ settling: build/extcolumn/aps_core4.spice
 	echo "added capacitance of the extracted column at tt"; \
 	$(TCLSH) bin/aropixelsizer columncap || status=1; \
 	echo "time settling: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Pedestal of both sample branches of the extracted aps_column against a
+# quarter of the lone-switch estimate, at every corner
+pedestal: build/extracted/aps_column.spice
+	@start=$$(date +%s); status=0; \
+	for corner in $(CORNERS); do \
+	    echo "sample pedestal at $$corner"; \
+	    $(TCLSH) bin/aropixelsizer pedestal --corner $$corner || status=1; \
+	done; \
+	echo "time pedestal: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: all
 	@start=$$(date +%s); signoff run signoff/aps.toml; status=$$?; \

@@ -36,6 +36,7 @@ commands as benches on the extracted cells.
     tclsh bin/aropixelsizer readout --corner ss_hot  # readout noise of M2 to M4 and eqs. (22) to (24)
     tclsh bin/aropixelsizer settling --corner ff_hot # settling of both sample branches after a row step
     tclsh bin/aropixelsizer columncap                # capacitance the extracted aps_column adds to OUTS
+    tclsh bin/aropixelsizer pedestal --corner tt     # pedestal of both sample branches against W L Cox Vov / 2C
     tclsh bin/aropixelsizer layoutcheck --gds build/gds/aps_column.gds --cell aps_column  # p-tap ring of M4
     tclsh bin/aropixelsizer layoutcheck --gds build/gds/aps_core4.gds --cell aps_core4    # rings and pitch of the core
     make sizing                                      # bias current and storage capacitor, about 9 minutes
@@ -64,7 +65,10 @@ copies the schematic folder with it), `settling` takes the storage from the
 units on OUTS and prints the capacitance that the extraction adds to OUTS and
 OUTR. `columncap` compares that sum on OUTS with an .ac run of the extracted
 and the schematic aps_column at tt (`--extracted` and `--schematic` name
-other netlists). The bitline and tile studies of the lag and the
+other netlists). `pedestal` opens both sample switches of the extracted
+aps_column (`--netlist netlist/aps_column.spice` for the schematic) with COL
+at 1.5 V and fails where a pedestal exceeds a quarter of the lone-switch
+estimate; it prints beside it the same run on a copy without the dummies. The bitline and tile studies of the lag and the
 crossings are in `bench/study/`. `layoutcheck` runs `tool/layoutcheck.py`
 with the Python of `PYTHON_EXE`, which must have KLayout's `klayout.db`
 module. It looks for the diffusions with a gate of the length of M4 in the
@@ -119,7 +123,7 @@ The folders hold one kind of source each, as listed below.
 |---|---|
 | `netlist/` | hand-written SPICE schematics of the cells |
 | `layout/` | Magic Tcl generators, one a cell, the extraction script and `picture.py`, the KLayout picture of a built cell |
-| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`, `schemes`, `frames`, `pixel`, `readout`, `settling`, `columncap`, `size`) |
+| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`, `schemes`, `frames`, `pixel`, `readout`, `settling`, `columncap`, `pedestal`, `size`) |
 | `tool/` | Tcl library of the tool and the build report |
 | `bench/` | ngspice decks and `row_timing.sp`, the row timing that the decks include and the tool reads; `bench/probe/` holds the probes behind the design notes, `bench/study/` the studies run outside CI |
 | `signoff/` | `aps.toml`, the copied specification and `pending` |
