@@ -694,7 +694,8 @@ crossing is run by `make settling` as a case of its own.
 aps_core4 is entered for sign-off with its layout, so `signoff run` extracts
 it flat with R and C and runs the pixel, readout and lag benches on that
 netlist at the five corners. The table below sets the extracted figures of
-the CI run on 2 cores (`taskset -c 0,1 .ci/run` on a clean clone, whose
+the CI run on 2 cores of commit 679dc55 (`taskset -c 0,1 .ci/run` on a clean
+clone, whose
 `signoff run signoff/aps.toml` wrote them to its specification table) beside
 the schematic's (`signoff sim signoff/aps.toml BENCH --corner C
 --schematic`, and the lag of `make lag-accuracy` in Section 3).
@@ -791,3 +792,76 @@ its top edge at the left.
 ![aps_column, turned with its top at the left](layout_aps_column.png)
 
 ![aps_core4, turned with its top at the left](layout_aps_core4.png)
+
+## 7. Matching
+
+The threshold mismatch of the 5 V n-channel device (sky130_fd_pr__nfet_g5v0d10v5) is given here as its Pelgrom constant A_VT, fitted from mismatch runs of the kit's models. Each gate area is simulated once with 400 diode-connected copies of the device in the kit's tt_mm section at 27 C, where every copy draws its own threshold sample, and each copy is fed 100 nA a square. The spread of the gate voltages at that fixed current is the spread of the threshold, and its sample deviation is taken at each area. The deviations are fitted to sigma = A_VT / sqrt(W L) by least squares through the origin, with no offset term, because the kit's mismatch card has no area-independent part. A_VT is that of one device, so the difference of a pair spreads by sqrt(2) times as much.
+
+The figures below were made by `tclsh bin/aropixelsizer match --plot doc/matching_tt.png` at corner tt, with the fixed seeds 101 to 105 given per area in the table. The run took 6 s of wall time.
+
+| W / L (um) | W L (um^2) | seed | sigma of V_GS (mV) | sigma by the kit's card (mV) |
+|---|---|---|---|---|
+| 0.84 / 0.5 | 0.42 | 101 | 12.193 | 12.653 |
+| 2 / 1 | 2 | 102 | 6.069 | 5.798 |
+| 4 / 4 | 16 | 103 | 2.016 | 2.050 |
+| 8 / 1 | 8 | 104 | 2.900 | 2.899 |
+| 48 / 2 | 96 | 105 | 0.855 | 0.837 |
+
+The fit and the hand value are compared in the following table.
+
+| figure | value |
+|---|---|
+| A_VT, fitted | 8.030 mV um |
+| standard error of A_VT | 0.127 mV um (1.58%) |
+| A_VT by hand from the kit's card | 8.200 mV um |
+| sigma at W / L = 2 / 1 um, fitted | 5.678 mV |
+| sigma at W / L = 2 / 1 um, by hand | 5.798 mV |
+| ratio of the two | 1.021 |
+
+The hand value is the sigma on vth0 of the delvto mismatch term of the device's model card (8.2 mV, divided there by sqrt(l w mult) with l and w in um) times the section's mismatch factor of 1. The command fails when the fitted and hand sigmas at W / L = 2 / 1 um differ by more than a factor 1.5. With 400 copies an area, each sigma carries a statistical error of about 3.5%, which is the scale of the scatter of the table's runs about the card.
+
+Note that A_beta is not modelled. The kit's mismatch card varies the threshold alone, so current-factor mismatch cannot be taken from these models and is left out of this section.
+
+The figure below shows the five sigmas against 1/sqrt(W L) with the fitted line and the line of the kit's card, from the same run at tt.
+
+![Sigma of V_GS against 1/sqrt(W L) of the 5 V n-channel device at tt](matching_tt.png)
+
+### 7.1 Pedestal
+
+`aropixelsizer pedestal` runs one aps_column, the extracted one unless
+`--netlist` names another, with COL held at 1.5 V, VBN from a copy of the
+column's bias device at 2 uA and CLP low. Both switches start closed, SHS
+opens at 200 ns and SHR at 500 ns, each over the 10 ns edge of the row
+timing. A branch's pedestal is the step of OUT minus COL across its edge,
+from 1 ns before the edge to 100 ns after it, because on the extracted
+column OUTS already sits 84.5 uV below COL with its switch closed, the bias
+current's drop along the COL wiring. A negative pedestal has OUT falling
+below COL. The estimate of a lone switch is W L Cox (V_SH - V_COL - Vth) / 2
+over the storage capacitance, with the drawn 0.84/0.5 um, Cox of 2.977
+fF/um2 from the kit's toxe and epsrox, Vth of the closed switch at the
+operating point and the MiM units at typical density (1.9997 pF). The check
+fails when either branch's pedestal is more than a quarter of its estimate.
+The table below was made by `make pedestal` (`tclsh bin/aropixelsizer
+pedestal --corner C`).
+
+| corner | signal (mV) | reset (mV) | estimate (mV) | ratio, at most 0.25 | without dummies, ratio |
+|---|---|---|---|---|---|
+| tt | -0.0514 | -0.0528 | 0.2107 | 0.2505 | 3.24 |
+| ss_cold | -0.0468 | -0.0482 | 0.1670 | 0.2889 | 3.42 |
+| ss_hot | -0.0600 | -0.0622 | 0.2088 | 0.2976 | 3.60 |
+| ff_cold | -0.0540 | -0.0551 | 0.2104 | 0.2617 | 3.75 |
+| ff_hot | -0.0449 | -0.0459 | 0.2515 | 0.1825 | 2.57 |
+
+The check misses at four corners on the extracted column and stands in
+`signoff/pending`. The schematic column gives pedestals of +0.009 to
++0.017 mV and ratios of 0.043 to 0.082 (`--netlist
+netlist/aps_column.spice`), so the extraction adds about -60 uV a branch.
+The extracted netlist couples each OUT more to its clock line than to its
+inverse (OUTS to SHS 92 aF against OUTS to SHSB 52 aF, and OUTR to SHR 92 aF
+against 50 aF to SHRB), which points to the layout of the SH lines in
+aps_sample and aps_column, and no mend has been tried yet. The last column
+is a second simulation of the same run with the dummies removed from a copy
+of the netlist. A lone switch gives 2.6 to 3.8 times the estimate, because
+the estimate holds half the channel charge only and the switch's overlap
+and fringe coupling to OUT (about 0.27 fF) adds as much again. The dummy
+cancels that coupling.
