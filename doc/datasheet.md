@@ -695,8 +695,8 @@ aps_core4 is entered for sign-off with its layout, so `signoff run` extracts
 it flat with R and C and runs the pixel, readout and lag benches on that
 netlist at the five corners. The table below sets the extracted figures of
 the CI run on 2 cores of commit 679dc55 (`taskset -c 0,1 .ci/run` on a clean
-clone, whose
-`signoff run signoff/aps.toml` wrote them to its specification table) beside
+clone, whose `signoff run signoff/aps.toml` wrote them to its specification
+table) beside
 the schematic's (`signoff sim signoff/aps.toml BENCH --corner C
 --schematic`, and the lag of `make lag-accuracy` in Section 3).
 
