@@ -36,6 +36,7 @@ commands as benches on the extracted cells.
     tclsh bin/aropixelsizer readout --corner ss_hot  # readout noise of M2 to M4 and eqs. (22) to (24)
     tclsh bin/aropixelsizer settling --corner ff_hot # settling of both sample branches after a row step
     tclsh bin/aropixelsizer columncap                # capacitance the extracted aps_column adds to OUTS
+    tclsh bin/aropixelsizer cds --seed 41            # the cds bench at tt, 40 mismatch samples from seed 41
     tclsh bin/aropixelsizer layoutcheck --gds build/gds/aps_column.gds --cell aps_column  # p-tap ring of M4
     tclsh bin/aropixelsizer layoutcheck --gds build/gds/aps_core4.gds --cell aps_core4    # rings and pitch of the core
     make sizing                                      # bias current and storage capacitor, about 9 minutes
@@ -54,8 +55,11 @@ takes `--bitline F` (added on every column), `--clamp off`, `--reltol`,
 `--step` and `--trace STEM`, and under `signoff` it reads the lag bench's log
 with `--log`; `pixel` reads its bench's trace with `--table`, and
 `lagaccuracy` takes `--netlist` as well (the extracted aps_core4, for
-example). `pixel`, `readout` and `settling` take `--ibn A`, the current into
-IBN, and run on the schematic of aps_core4 unless `--netlist` names another.
+example). `cds` runs the cds bench at tt on the extracted aps_column (or
+`--netlist`) for the seeds from `--seed` on, one run a seed, and prints the
+mean and sigma of the offset. It gates nothing. `pixel`, `readout` and
+`settling` take `--ibn A`, the current into IBN, and run on the schematic
+of aps_core4 unless `--netlist` names another.
 `settling --allowance F` raises the storage capacitance by the fraction F
 (0.15 unless given), and `--allowance 0` runs the netlist as it is, as an
 extracted netlist must. Where the aps_column beside the core holds its MiM
@@ -119,7 +123,7 @@ The folders hold one kind of source each, as listed below.
 |---|---|
 | `netlist/` | hand-written SPICE schematics of the cells |
 | `layout/` | Magic Tcl generators, one a cell, the extraction script and `picture.py`, the KLayout picture of a built cell |
-| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`, `schemes`, `frames`, `pixel`, `readout`, `settling`, `columncap`, `size`) |
+| `bin/` | `aropixelsizer`, the tool's entry point (`resetnoise`, `tranref`, `lag`, `lagaccuracy`, `schemes`, `frames`, `pixel`, `readout`, `settling`, `columncap`, `size`, `cds`) |
 | `tool/` | Tcl library of the tool and the build report |
 | `bench/` | ngspice decks and `row_timing.sp`, the row timing that the decks include and the tool reads; `bench/probe/` holds the probes behind the design notes, `bench/study/` the studies run outside CI |
 | `signoff/` | `aps.toml`, the copied specification and `pending` |
