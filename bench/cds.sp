@@ -58,13 +58,13 @@ Vshrb  shrb  0  pwl(0 {vdd}  {t_cds_shr} {vdd}  {t_cds_shr + t_edge} 0
 * ---- column ----------------------------------------------------------------
 Xcol  col  vbn  clp  shs  shsb  shr  shrb  outs  outr  vss  aps_column
 
-* ---- capacitors at the column level ---------------------------------------
+* ---- capacitors at the column level ----------------------------------------
 * Both storage capacitors are held at the column level through switches
 * that open at 20 ns, before SHS rises, so that each sample starts from the
 * same state however ngspice finds the operating point. The level and not
 * empty, as in a readout of equal rows: the extracted column holds 6.3 fF
 * between OUTS and OUTR, and OUTR charging from empty after SHS has opened
-* would lift OUTS by 4.3 mV. Open, a switch leaks 0.15 fA.
+* would lift OUTS by 4.3 mV. Open, each switch is 1e16 ohm.
 Vpre  pre  0  pwl(0 1  {t_release} 1  {t_release + t_edge} 0)
 .model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e16
 Spreouts  outs  col  pre  0  precharge
@@ -76,7 +76,7 @@ set num_threads = 1
 set numdgt      = 12
 
 * The offset is read at the last point, which ngspice puts exactly at the
-* stop time, three edges after SHR has opened; meas rounds to seven digits.
+* stop time, 20 ns after SHR has opened; meas rounds to seven digits.
 tran $&t_step $&t_cds_stop 0 $&t_max
 let offset_mv = 1000 * (v(outr)[length(time) - 1] - v(outs)[length(time) - 1])
 print offset_mv
