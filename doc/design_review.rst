@@ -415,14 +415,11 @@ its step in the order of work of the architecture (Section 8) and the rows of
        is rebuilt from measured run times (102 core-minutes), and
        ``taskset -c 0,1 .ci/run`` is measured at the end of step 5 and of
        step 6, where it must finish within 55 minutes.
-     - The cds bench is not built yet (step 6 of the order of work). The
-       extracted aps_column that it holds exists, since aps_sample and
-       aps_column are laid out and pass drc, lvs and pex (datasheet,
-       Section 6.2). The 2-core run with each step's time printed was
-       measured at the end of step 5, with the central block extracted and
-       its rows and faults judged on that netlist, and took 1708 s
-       (datasheet, Section 6.5). It is measured again at the end of step 6,
-       after the cds bench. Kept open by ``aps:spec:cds_offset`` and
+     - The cds bench (``bench/cds.sp``) holds the extracted aps_column with
+       COL driven and windows of 0.4 us, about 0.3 s of ngspice a sample,
+       and the row holds at the five corners with a sigma of 0.0053 to
+       0.0067 mV (datasheet, Section 7.2). The 2-core run with the 400 cds
+       runs in place (the row and the dummy fault) is kept in
        ``own:method:ci_budget``.
    * - 16
      - MiM units at the 12 um pitch fail Magic's full DRC.
@@ -456,10 +453,12 @@ its step in the order of work of the architecture (Section 8) and the rows of
      - A_VT alone is fitted, each gate area from many copies of the device in
        one run, because every instance draws its own sample. A_beta is
        printed as not modelled by the kit.
-     - Not built yet. The Pelgrom fit and its unit case with a negative
-       residual variance, which must fail, come with the matching in step 6
-       of the order of work, before the 2-core run at the end of that step.
-       Kept open by ``own:method:pelgrom_fit``.
+     - ``tclsh bin/aropixelsizer match`` fits A_VT from 400 copies at each
+       of five gate areas at tt and gives 8.030 mV um (standard error
+       1.58%) against 8.200 mV um by hand from the kit's card, and prints
+       A_beta as not modelled (datasheet, Section 7). Its unit cases
+       include a negative residual variance in the fit with an offset term,
+       which fails.
 
 6 Readout timing and later-work review
 ======================================

@@ -21,8 +21,9 @@ specification are judged on the extracted aps_core4, whose figures Section
 6.5 sets beside the schematic's. The sample settling is also measured with
 the extracted column in place of its schematic (Section 6.3).
 
-The cds bench with its offset and pedestal figures, the matching fit, the
-Verilog-A pixel with its behaviour bench and the LEF views are not built yet.
+The matching fit, the cds bench and the pedestal check are given in Section
+7. The hand prediction of the offset, the Verilog-A pixel with its
+behaviour bench and the LEF views are not built yet.
 Every row of the specification that waits for one of them stands in
 `signoff/pending`.
 
@@ -696,9 +697,8 @@ it flat with R and C and runs the pixel, readout and lag benches on that
 netlist at the five corners. The table below sets the extracted figures of
 the CI run on 2 cores of commit 679dc55 (`taskset -c 0,1 .ci/run` on a clean
 clone, whose `signoff run signoff/aps.toml` wrote them to its specification
-table) beside
-the schematic's (`signoff sim signoff/aps.toml BENCH --corner C
---schematic`, and the lag of `make lag-accuracy` in Section 3).
+table) beside the schematic's (`signoff sim signoff/aps.toml BENCH --corner
+C --schematic`, and the lag of `make lag-accuracy` in Section 3).
 
 | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -865,3 +865,45 @@ of the netlist. A lone switch gives 2.6 to 3.8 times the estimate, because
 the estimate holds half the channel charge only and the switch's overlap
 and fringe coupling to OUT (about 0.27 fF) adds as much again. The dummy
 cancels that coupling.
+
+### 7.2 CDS offset
+
+The cds bench (`bench/cds.sp`) holds one extracted aps_column with COL
+driven at 1.5 V, CLP low and VBN from a diode-connected 48/2 device of four
+fingers fed 2 uA. It covers the SHS and SHR windows only, each 0.4 us with
+the 10 ns edges of the row timing, because the switch's on-resistance of
+4.4 to 9.5 kohm and the 2 pF give a time constant of at most 19 ns. Both
+storage capacitors start at the column level, since the 6.3 fF between OUTS
+and OUTR of the extracted column otherwise lifts OUTS by 4.3 mV while OUTR
+charges. The bench prints `offset_mv`, OUTR minus OUTS after the second
+switch opens, and the row cds_offset takes its sigma over 40 mismatch
+samples at each corner. The table below was made by `signoff sim
+signoff/aps.toml cds --corner C --samples 40`, and the mean from the 40
+run logs.
+
+| corner | sigma (mV), at most 1.0 | mean (mV) |
+|---|---|---|
+| tt | 0.00599 | 0.0830 |
+| ss_cold | 0.00555 | 0.0817 |
+| ss_hot | 0.00669 | 0.0821 |
+| ff_cold | 0.00674 | 0.0841 |
+| ff_hot | 0.00531 | 0.0842 |
+
+The row holds with a margin of about 150. On the schematic column at tt the
+sigma is 0.00605 mV and the mean -0.0005 mV, so the mean of 0.083 mV is an
+effect of the layout whose cause has not been found. Removing the dummies
+(the fault `dummy_offset`, run on a patched copy with the same command)
+gives a sigma of 0.00344 mV and a mean of 0.0783 mV at tt, and 0.0031 to
+0.0040 mV and 0.0761 to 0.0803 mV at the other corners. The sigma falls,
+which suggests that the dummies' own mismatch adds to the difference of the
+two branches, though no run here separates it. The row sees only that
+difference, so the fault escapes the row as the design review expects. What
+the dummies remove is each branch's own pedestal, which the pedestal check
+of Section 7.1 judges. A tighter run of one sample (reltol 1e-8, 0.5 ns
+largest step) moved the offset by 0.15 uV. `tclsh bin/aropixelsizer cds
+--seed 41` draws the 40 samples from another seed and gave a sigma of
+0.00739 mV and a mean of 0.0847 mV, and with `--seed 1` it gives the
+signed-off figures at tt exactly.
+
+The hand prediction of the offset sigma from A_VT, the switch's channel
+charge and the storage capacitance is not built yet.
