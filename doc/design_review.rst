@@ -419,8 +419,9 @@ its step in the order of work of the architecture (Section 8) and the rows of
        COL driven and windows of 0.4 us, about 0.3 s of ngspice a sample,
        and the row holds at the five corners with a sigma of 0.0053 to
        0.0067 mV (datasheet, Section 7.2). The 2-core run with the 400 cds
-       runs in place (the row and the dummy fault) is kept in
-       ``own:method:ci_budget``.
+       runs in place (the row and the dummy fault) took 1773 s on a clean
+       clone, 887 s of it in the specification rows and 699 s in the
+       faults, as ``own:method:ci_budget`` records it.
    * - 16
      - MiM units at the 12 um pitch fail Magic's full DRC.
      - The kit's generator draws a unit of 9.5 x 21.74 um (the unit of the
