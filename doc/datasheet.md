@@ -755,9 +755,10 @@ The two escapes stand in `signoff/pending` with these figures. A later CI
 run of the same design, with the cds bench added (1773 s), gave the same
 gain, swing and noise to within 0.11 mV of swing, a lag of 1.827 to 2.740
 uV and 0.551 to 2.110 uV under the reset-length fault. Two extractions of
-the same layout name the pieces of a net differently, and the lag, a few
-microvolts computed on an ill-conditioned network, moves by some tenths of
-a microvolt with that order. The whole CI
+the same layout named the pieces of a net differently, and the lag of the
+two runs differed by up to 0.6 uV at a corner. No run here separates that
+naming from other causes, and the difference stays well inside the 5 uV of
+the accuracy check. The whole CI
 run took 1708 s of wall time on cores 0 and 1, of which `signoff run` took
 1524 s (868 s for the specification rows and 655 s for the faults), while
 other runs of this project used four other cores of the machine.
