@@ -896,14 +896,16 @@ run logs.
 | ff_cold | 0.00674 | 0.0841 |
 | ff_hot | 0.00531 | 0.0842 |
 
-The row holds with a margin of about 150. On the schematic column at tt the
-sigma is 0.00605 mV and the mean -0.0005 mV, so the mean of 0.083 mV is an
-effect of the layout whose cause has not been found. Removing the dummies
-(the fault `dummy_offset`, run on a patched copy with the same command)
-gives a sigma of 0.00344 mV and a mean of 0.0783 mV at tt, and 0.0031 to
-0.0040 mV and 0.0761 to 0.0803 mV at the other corners. The sigma falls,
-which suggests that the dummies' own mismatch adds to the difference of the
-two branches, though no run here separates it. The row sees only that
+These figures hold with COL driven by a source, where the row holds with a
+margin of about 150. In a row read the pixel's follower drives COL, which
+gives a larger sigma, and no run here measures that case. On the schematic
+column at tt the sigma is 0.00605 mV and the mean -0.0005 mV, so the mean of
+0.083 mV is an effect of the layout whose cause has not been found. Removing
+the dummies (the fault `dummy_offset`, run on a patched copy with the same
+command) gives a sigma of 0.00344 mV and a mean of 0.0783 mV at tt, and
+0.0031 to 0.0040 mV and 0.0761 to 0.0803 mV at the other corners. The sigma
+falls, which suggests that the dummies' own mismatch adds to the difference
+of the two branches, though no run here separates it. The row sees only that
 difference, so the fault escapes the row as the design review expects. What
 the dummies remove is each branch's own pedestal, which the pedestal check
 of Section 7.1 judges. A tighter run of one sample (reltol 1e-8, 0.5 ns
